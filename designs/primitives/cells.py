@@ -1,0 +1,15 @@
+from dholp.primitives import DiffPair, Mirror
+
+CELLS = [
+    # MIRRORS
+    Mirror("nmirror_1to4_w2l1", "nmos", w=2, l=1, ratios=[1, 4]),
+    Mirror("nmirror_1to4_w4l2", "nmos", w=4, l=2, ratios=[1, 4], arrangement="interdigitated"),
+    Mirror("pmirror_1to1to2_w2l1", "pmos", w=2, l=1, ratios=[1, 1, 2], units=2),
+    Mirror("pmirror_1to1to2_w5l2", "pmos", w=5, l=2, ratios=[1, 1, 2], arrangement="interdigitated"),
+
+    # PAIRS
+    DiffPair("npair_w2l1", "nmos", w=2, l=1, fingers=2),
+    DiffPair("npair_w4l1", "nmos", w=4, l=1, fingers=4),
+    DiffPair("ppair_w2l1", "pmos", w=2, l=1, fingers=2),
+    DiffPair("ppair_w5l1", "pmos", w=5, l=1, fingers=4),
+]

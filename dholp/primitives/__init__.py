@@ -1,0 +1,5 @@
+from dholp.primitives.diffpair import DiffPair
+from dholp.primitives.guard_ring import GuardRing
+from dholp.primitives.mirror import Mirror
+
+__all__ = ["DiffPair", "GuardRing", "Mirror"]

@@ -1,0 +1,63 @@
+"""Matched current mirror of unit fingers with a ratio list."""
+
+from dholp.magic import Rect
+from dholp.primitives.row import Row, Unit, common_centroid, spread
+
+ARRANGEMENTS = {"common_centroid": common_centroid, "interdigitated": spread}
+
+
+class Mirror(Row):
+    """Output k carries ratios[k] times the unit current; output 0 is the diode-connected input."""
+
+    template = "mirror.spice.j2"
+
+    def __init__(self, name, kind, w, l, ratios, units=1, arrangement="common_centroid", dummies=1):
+        super().__init__(name, kind, w, l, dummies)
+        if not isinstance(ratios, (list, tuple)) or len(ratios) < 2:
+            raise ValueError("a mirror needs a ratio list of two or more entries, not %r" % (ratios,))
+        for ratio in ratios:
+            if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
+                raise ValueError("mirror ratios must be whole numbers of 1 or more, not %r" % (ratio,))
+        if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+            raise ValueError("units per ratio step must be a whole number of 1 or more, not %r" % (units,))
+        if arrangement not in ARRANGEMENTS:
+            raise ValueError("arrangement must be one of %s, not %r" % (", ".join(ARRANGEMENTS), arrangement))
+        self.ratios, self.units_per_step, self.arrangement = list(ratios), units, arrangement
+        self.counts = [ratio * units for ratio in ratios]
+        self.order = ARRANGEMENTS[arrangement](self.counts)
+
+    @property
+    def outputs(self):
+        return ["D%d" % index for index in range(len(self.ratios))]
+
+    @property
+    def ports(self):
+        return self.outputs + [self.supply]
+
+    def active_units(self):
+        seen = [0] * len(self.ratios)
+        units = []
+        for output in self.order:
+            name = "M%d_%d" % (output, seen[output])
+            seen[output] += 1
+            units.append(Unit(name, self.outputs[output], "D0", self.supply, self.supply))
+        return units
+
+    def gate_nets(self):
+        return ["D0"]
+
+    def bus_nets(self):
+        return [self.supply] + self.outputs
+
+    def labelled_nets(self):
+        return self.outputs
+
+    def connect(self, layout, centre):
+        # Diode connection by a Metal3 jumper from the gate bus up to the D0 bus. It sits over the gap
+        # nearest the centre, because Magic drops a via1 that a via2 is painted on.
+        x = centre if len(self.order) % 2 == 0 else centre - self.pitch / 2
+        low, high = self.gate_bus_y(0), self.drain_bus_y(self.bus_nets().index("D0"))
+        layout.via("metal2", "metal3", x, low)
+        layout.via("metal2", "metal3", x, high)
+        layout.paint("metal3", Rect(x - 0.15, low, x + 0.15, high))
+        return {"D0": [x]}

@@ -1,0 +1,209 @@
+"""A row of unit fingers with dummies at both ends, bused in Metal2 and enclosed by a guard ring."""
+
+from dholp import spice
+from dholp.magic import Layout, Rect, snap
+from dholp.primitives.device import Finger
+from dholp.primitives.guard_ring import GuardRing
+
+FINGER_GAP = 0.6             # Activ to Activ between neighbouring fingers
+BUS_WIDTH = 0.4             # as wide as a via pad, to avoid Metal2 notches between pads
+BUS_PITCH = 0.7
+BUS_FIRST = 0.55             # Activ edge to the centre of the nearest bus, beyond the gate pad
+STUB_WIDTH = 0.3
+RING_CLEARANCE = 1.0         # contents to the inner edge of the ring
+RING_WIDTH = 1.0
+
+SUPPLY = {"nmos": ("p", "VSS"), "pmos": ("n", "VDD")}
+
+
+# ARRANGEMENTS
+def spread(counts):
+    """Units of every device spread evenly along a row, as a list of device indices."""
+    total = sum(counts)
+    slots = []
+    for device, count in enumerate(counts):
+        for unit in range(count):
+            slots.append(((unit + 0.5) * total / count, device))
+    return [device for _, device in sorted(slots)]
+
+
+def common_centroid(counts):
+    """A row symmetric about its centre, so that every device has its centroid there."""
+    odd = [device for device, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        raise ValueError("common centroid in one row takes at most one odd unit count, not %s"
+                         % ", ".join(str(counts[device]) for device in odd))
+    half = spread([count // 2 for count in counts]) if any(count // 2 for count in counts) else []
+    return half + odd + half[::-1]
+
+
+def abba(fingers):
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 2 or fingers % 2:
+        raise ValueError("an ABBA pair needs an even finger count of 2 or more for each side, not %r"
+                         % (fingers,))
+    return [0, 1, 1, 0] * (fingers // 2)
+
+
+# ROW
+class Unit:
+    """One finger of the row with the nets on its terminals."""
+
+    __slots__ = ("name", "drain", "gate", "source", "body", "dummy")
+
+    def __init__(self, name, drain, gate, source, body, dummy=False):
+        self.name, self.drain, self.gate, self.source, self.body = name, drain, gate, source, body
+        self.dummy = dummy
+
+
+class Row:
+    """Common layout of the mirror and the pair: subclasses give units, gate nets and bus order."""
+
+    template = None
+
+    def __init__(self, name, kind, w, l, dummies=1):
+        if not isinstance(name, str) or not name.isidentifier():
+            raise ValueError("cell name must be an identifier, not %r" % (name,))
+        self.finger = Finger(kind, w, l)
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise ValueError("a row needs at least one dummy finger at each end, not %r" % (dummies,))
+        self.name, self.kind, self.w, self.l, self.dummies = name, kind, self.finger.w, self.finger.l, dummies
+        self.ring_kind, self.supply = SUPPLY[kind]
+
+    @property
+    def model(self):
+        return self.finger.model
+
+    # subclasses
+    def active_units(self):
+        raise NotImplementedError
+
+    def gate_nets(self):
+        raise NotImplementedError
+
+    def bus_nets(self):
+        raise NotImplementedError
+
+    def labelled_nets(self):
+        raise NotImplementedError
+
+    @property
+    def ports(self):
+        raise NotImplementedError
+
+    # netlist
+    def units(self):
+        ends = ["DL%d" % index for index in range(self.dummies)]
+        left = [Unit(name, self.supply, self.supply, self.supply, self.supply, True) for name in ends]
+        right = [Unit(name.replace("DL", "DR"), self.supply, self.supply, self.supply, self.supply, True)
+                 for name in ends]
+        return left + self.active_units() + right
+
+    def spice(self):
+        return spice.render(self.template, cell=self, units=self.units())
+
+    # geometry
+    @property
+    def pitch(self):
+        return snap(self.finger.activ_width + FINGER_GAP)
+
+    def activ_origin(self, slot):
+        return snap(slot * self.pitch), 0.0
+
+    def gate_bus_y(self, index):
+        return snap(-BUS_FIRST - 0.3 - index * BUS_PITCH)
+
+    def drain_bus_y(self, index):
+        return snap(self.w + BUS_FIRST + index * BUS_PITCH)
+
+    def contents(self):
+        """Bounding box of everything inside the ring."""
+        units = self.units()
+        last = self.finger.activ(*self.activ_origin(len(units) - 1))
+        low = self.gate_bus_y(len(self.gate_nets()) - 1) - 0.2
+        high = self.drain_bus_y(len(self.bus_nets()) - 1) + 0.2
+        box = Rect(0, low, last.x2, high)
+        if self.kind == "pmos":
+            box = Rect(box.x1 - 0.62, min(box.y1, -0.62), box.x2 + 0.62, max(box.y2, self.w + 0.62))
+        return box
+
+    def ring(self):
+        return GuardRing(self.name, self.ring_kind, self.contents().grow(RING_CLEARANCE), RING_WIDTH,
+                         net=self.supply)
+
+    def layout(self):
+        layout = Layout(self.name)
+        finger = self.finger
+        units = self.units()
+        gates, buses = self.gate_nets(), self.bus_nets()
+        ring = self.ring()
+        ring.draw(layout)
+        gate_taps = {net: [] for net in gates}
+        bus_taps = {net: [] for net in buses}
+
+        # FINGERS
+        centre = (finger.activ(*self.activ_origin(0)).x1 + finger.activ(*self.activ_origin(len(units) - 1)).x2) / 2
+        for slot, unit in enumerate(units):
+            ax, ay = self.activ_origin(slot)
+            layout.device(finger.model, "%s_%s" % (self.name, unit.name), finger.parameters(),
+                          *finger.origin(ax, ay))
+            left, right = finger.columns(ax, ay)
+            pad = finger.gate_pad(ax, ay)
+
+            if unit.dummy:
+                plate = Rect(left.x1, pad.y1, right.x2, right.y2)
+                layout.paint("metal1", plate)
+                band = ring.sides()[2] if slot < len(units) / 2 else ring.sides()[3]
+                strap_y = (plate.y1 + plate.y2) / 2
+                x1, x2 = sorted((plate.cx, band.cx))
+                layout.paint("metal1", Rect(x1, strap_y - 0.2, x2, strap_y + 0.2))
+                continue
+
+            # source outboard, drain toward the centre
+            if (left.cx + right.cx) / 2 < centre:
+                columns = ((left, unit.source), (right, unit.drain))
+            else:
+                columns = ((left, unit.drain), (right, unit.source))
+            for column, net in columns:
+                y = self.drain_bus_y(buses.index(net))
+                layout.paint("metal1", Rect(column.x1, column.y1, column.x2, y + 0.2))
+                layout.via("metal1", "metal2", column.cx, y)
+                bus_taps[net].append(column.cx)
+
+            y = self.gate_bus_y(gates.index(unit.gate))
+            layout.paint("metal1", Rect(pad.cx - STUB_WIDTH / 2, y - 0.2, pad.cx + STUB_WIDTH / 2, pad.y2))
+            layout.via("metal1", "metal2", pad.cx, y)
+            gate_taps[unit.gate].append(pad.cx)
+
+        # BUSES
+        for net, taps in self.connect(layout, centre).items():
+            for found in (gate_taps, bus_taps):
+                if net in found:
+                    found[net].extend(taps)
+        for net, taps in gate_taps.items():
+            y = self.gate_bus_y(gates.index(net))
+            layout.paint("metal2", Rect(min(taps) - 0.2, y - BUS_WIDTH / 2, max(taps) + 0.2, y + BUS_WIDTH / 2))
+        for net, taps in bus_taps.items():
+            y = self.drain_bus_y(buses.index(net))
+            if net == self.supply:
+                # the source bus lands on the ring at both ends
+                taps = taps + [ring.sides()[2].cx, ring.sides()[3].cx]
+                for x in taps[-2:]:
+                    layout.via("metal1", "metal2", x, y)
+            layout.paint("metal2", Rect(min(taps) - 0.2, y - BUS_WIDTH / 2, max(taps) + 0.2, y + BUS_WIDTH / 2))
+
+        # LABELS
+        for port, net in enumerate(self.labelled_nets(), start=2):
+            if net in buses:
+                y, taps = self.drain_bus_y(buses.index(net)), bus_taps[net]
+            else:
+                y, taps = self.gate_bus_y(gates.index(net)), gate_taps[net]
+            x = snap((min(taps) + max(taps)) / 2)
+            layout.label(net, "metal2", Rect(x, y, x, y), port=port)
+        return layout
+
+    def connect(self, layout, centre):
+        """Extra wiring between buses, such as a mirror's diode connection, as more taps for each net."""
+        return {}
+
+    def magic_tcl(self, gds_path):
+        return self.layout().tcl(gds_path)

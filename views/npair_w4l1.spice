@@ -1,0 +1,14 @@
+* npair_w4l1: written by dholp.primitives.diffpair; do not edit
+* nmos ABBA pair, 4 fingers a side, unit w=4u l=1u
+.subckt npair_w4l1 G1 G2 D1 D2 S VSS
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+XM1_0 D1 G1 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM2_0 D2 G2 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM2_1 D2 G2 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM1_1 D1 G1 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM1_2 D1 G1 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM2_2 D2 G2 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM2_3 D2 G2 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XM1_3 D1 G1 S VSS sg13_hv_nmos w=4u l=1u ng=1
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+.ends npair_w4l1

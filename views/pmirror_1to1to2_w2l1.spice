@@ -1,0 +1,14 @@
+* pmirror_1to1to2_w2l1: written by dholp.primitives.mirror; do not edit
+* pmos mirror 1:1:2, common_centroid, unit w=2u l=1u
+.subckt pmirror_1to1to2_w2l1 D0 D1 D2 VDD
+XDL0 VDD VDD VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM2_0 D2 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM0_0 D0 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM1_0 D1 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM2_1 D2 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM2_2 D2 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM1_1 D1 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM0_1 D0 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XM2_3 D2 D0 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XDR0 VDD VDD VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+.ends pmirror_1to1to2_w2l1
