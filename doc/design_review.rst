@@ -1,0 +1,97 @@
+=============
+Design review
+=============
+
+The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
+
+Only the guard ring, the matched mirror and the differential pair are being built now. No oscillator bench, analysis test, measurement test or oscillator fault exists yet, so each row names the part that will bring its test and says that this part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - OTRA losses eat the start-up margin. At R4:R5 = 7:8 the ideal loop grows at σ = 1.34 × 10⁵ s⁻¹, but R0 = 10 MΩ and Rin = 2 kΩ leave about 1.5 × 10³ s⁻¹ at tt, code 8. Each lossless integrator loses 1/(2R0C) = 2.5 × 10⁴ s⁻¹, and nothing is left for the corners.
+     - high
+     - R4:R5 = 7:10, R0 ≥ 30 MΩ at every corner and Rin ≤ 1 kΩ, which gives 2.4 × 10⁵ s⁻¹ at code 8. The start-up budget is σ ≥ 1.0 × 10⁵ s⁻¹ at every code, corner and crossing.
+     - σ at codes 0, 8 and 15 with the OTRA model in the tests of the oscillator analysis code (not built yet). Growth run and spec:startup at the slow corner with the oscillator (not built yet).
+   * - 2
+     - An OTRA can oscillate by itself as an integrator. Above a few MHz the local loop through the 2 pF feedback capacitor has a gain of C/Cp (100 at Cp = 20 fF), and Rin with the OTRA's own poles can move it into the right half plane at hundreds of MHz.
+     - high
+     - A stability row in the OTRA table asks for a phase margin of at least 60° at every corner. The Cp that stability needs enters the frequency plan, and the trim ladder is centred with it.
+     - Integrator stability bench of one OTRA with 2 pF and 80 kΩ, by loop break and step response at every corner, with the OTRA at schematic level (not built yet).
+   * - 3
+     - Trim reach down has almost no margin. Series resistance at the p input of OTRA2 (switch and input, Rx) adds to every tap and compresses the reach. A ladder that reaches 30.2% down when ideal reaches 29.8% with Rx = 2 kΩ.
+     - high
+     - Taps are placed at R2(k) − Rx with Rx at its largest corner, and the switches are at least 10 µm wide. Reach is at least 33% each way at tt and 31% at every corner, with end steps up to 7%.
+     - spec:trim_down and spec:trim_up at every corner, with the oscillator and its trim ladder (not built yet).
+   * - 4
+     - Taps rounded to whole rppd units give uneven steps. In a geometric ladder with 33% reach, 16 kΩ units make taps coincide and one step reach 15.5%, and even 2 kΩ units leave a step of 4.9% across codes 2 to 14.
+     - medium
+     - Segment lengths are computed per tap in a string of their own, so rounding is on the 5 nm grid. Steps stay at or below 4.6% across codes 2 to 14.
+     - Ladder generator test over codes 2 to 14 at both extremes of Rx, and spec:freq_trimmed, with the oscillator and its trim ladder (not built yet).
+   * - 5
+     - A diode limiter sets the amplitude by the threshold voltage, which moves with process and temperature, and an nmos pair in the substrate conducts on one side only through body effect. V01 is about 1.5 times V02 at code 0, so any V02 above 0.6 V peak drives V01 past VMID ± 0.9 V.
+     - high
+     - The limiter threshold comes from a reference, by a replica-biased clamp or by an amplitude loop with a MOS resistor beside R5. The target is 0.5 V peak at V02 within ±15%.
+     - Amplitude printed by the oscillator bench at every corner, and the crossing study, with the oscillator and its limiter (not built yet).
+   * - 6
+     - A short run from a guessed initial condition measures a frequency that still moves. The growing ideal 7:8 loop has its poles at 1016 kHz against 994.7 kHz settled (2.2%), and a decaying loop, as with R4 and R5 swapped, still gives clean figures over twenty cycles.
+     - medium
+     - Figures are taken only where the envelope changes by less than 0.1% per cycle, and every run starts from the saved settled state of its corner. A figure fails on an unsettled or decaying envelope.
+     - Tests of the measurement library on synthetic growing and decaying sines (not built yet). The r4_r5_swap fault, with the oscillator layout (not built yet).
+   * - 7
+     - Start-up to 90% of the final amplitude passes a loop that hardly runs. A weak loop at ff and 125 °C settles near zero and reaches 90% of that at once.
+     - medium
+     - The settled amplitude must be at least 0.3 V. Below it the bench prints the window length, which is longer than the 200 µs limit.
+     - Floor test in the measurement library (not built yet). spec:startup and the r4_r5_swap fault, with the oscillator (not built yet).
+   * - 8
+     - Opened at V01 into R2, the broken loop has no usable 0° crossing, because the two integrators give a nearly flat phase around f.
+     - medium
+     - The loop is opened at V03 into R1, and V03 is loaded with a replica of the p input of OTRA1.
+     - spec:loop_crossing at tt, in the broken-loop bench of the oscillator (not built yet).
+   * - 9
+     - The phase budget had wrong terms. The lead of the OTRA2 input resistance in series with C2 was missing (1.44° at 2 kΩ, 0.72° at 1 kΩ), the pole term was overstated and the capacitance along R2 understated. The sum closed only because the errors cancelled.
+     - low
+     - A signed budget at codes 3 and 13, with at most 100 fF along R2 up to the tap of code 3.
+     - spec:phase_error, with the oscillator (not built yet). One comparison of the analysis phase with a simulation, with the oscillator analysis code (not built yet).
+   * - 10
+     - Halving C2 can be trimmed out at tt. The frequency rises by √2 to 1.407 MHz, and 30% of reach down brings it back to 0.985 MHz, inside 970 to 1030 kHz.
+     - low
+     - The fault runs at every corner and is caught at the fast corner. Reach down stays below 38%, and at 38% the fault escapes the trim only while the fast corner runs above 1.175 MHz at code 8.
+     - c2_halved fault at every corner, with the oscillator layout (not built yet).
+   * - 11
+     - The GDS fix-up step may be redundant, because Magic on our machines already writes EXTBlock over rppd and rhigh and nSD over rhigh.
+     - low
+     - No fix-up step for now. It is added only if the layer test fails.
+     - Layer test on every resistor cell, with the resistor ratio array (not built yet).
+   * - 12
+     - The mismatch samples could overrun the CI time if each ran the trim search.
+     - low
+     - Mismatch samples run the nominal code only, with no trim search.
+     - CI time recorded in the sign-off report, with the mismatch samples (not built yet).
+   * - 13
+     - The limiter can hold all three outputs at a rail. From V01, V02 and V03 at the positive rail (1.5 V above VMID at 3.0 V), OTRA2 keeps V02 high, and V03 stays high once the limiter passes more than 1.5 V × (g3 + g4 − g5) = 22.8 µA. A clamp that conducts from about 0.5 V, or an amplitude loop with its MOS resistor fully on, passes that much. OTRA1 then sees V03/R1 − V02/R6 > 0 because V02 carries the heavier load and sits lower, and the loop stays at DC. The only start-up run is a 1 µs ramp, which never starts from that state.
+     - high
+     - Limiter current below half of V02 × (g3g6/g1 + g4 − g5) for every V02 up to the rails, which is 11.4 µA at 1.5 V. A MOS resistor fully on must therefore stay below 7.6 µS (above 132 kΩ), while it must reach 2.68 µS to cancel g4 − g5. Start-up also runs from both all-rail states and from a slow supply ramp.
+     - spec:startup and the added start-up runs, with the oscillator and its limiter (not built yet).
+   * - 14
+     - Cp has no limit, yet spec:loop_crossing allows only about 60 fF. Each integrator acts as C + Cp, so with Cp = 0.2 pF the loop crosses 9.1% below 1/(2π√(R2R6C1C2)). Recentring R2 to 1.0 MHz raises the formula to 1.10 MHz and keeps the 9.1% against a limit of 3%, which is reached at Cp = 62 fF. At Cp = 60 fF and Rin = 1 kΩ the local loop crosses near 2.65 GHz, where the OTRA must still keep 60° of margin.
+     - high
+     - Cp ≤ 60 fF in the OTRA table, checked together with the stability row at every corner. If the margin runs short, a resistor in series with C1 and C2 can help, with its lead cancelled by capacitance along the input resistors.
+     - Integrator stability bench, with the OTRA at schematic level (not built yet). spec:loop_crossing at tt, with the oscillator (not built yet).
+   * - 15
+     - No output load is defined, and the stability row counts only the 2 pF feedback capacitor and the 80 kΩ loads, while V01 and V02 drive the next block as clocks. With Rin = 1 kΩ and Cp = 0.2 pF the local loop crosses near 796 MHz. An output resistance of 500 Ω with 0.5 pF adds a pole at 637 MHz and 51° of lag at the crossover, or about 40° when the 1 kΩ seen through the feedback capacitor is counted. Most of the 60° margin is gone in the receiver.
+     - high
+     - A maximum load capacitance on V01, V02 and V03 in the Ports table, connected in the stability bench and in every oscillator bench.
+     - Integrator stability bench, with the OTRA at schematic level (not built yet). Every oscillator bench, with the oscillator (not built yet).
+   * - 16
+     - The end-point supply slope hides a steep part of the range. With 990 kHz at 3.0 V and 1000 kHz at 3.3 V and 3.6 V, the end-point slope is 1.67 %/V and passes 2 %/V, while the slope from 3.0 V to 3.3 V is 3.33 %/V. A frequency that peaks at 3.3 V with equal ends gives 0 %/V whatever the height of the peak.
+     - medium
+     - The frequency is also measured at 3.3 V, and the larger magnitude of the 3.0 to 3.3 V and 3.3 to 3.6 V slopes is printed.
+     - Supply sensitivity tests in the measurement library, with the steep half in both orders (not built yet). spec:supply_sensitivity, with the oscillator (not built yet).
