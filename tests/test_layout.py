@@ -1,0 +1,99 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from dholp import magic
+from dholp.build import build_cell, load_cells
+from dholp.kit import Kit
+from dholp.magic import Layout
+from dholp.primitives import DiffPair, Mirror
+from dholp.primitives.device import Finger
+
+ACTIV, GATPOLY, METAL1, NWELL = (1, 0), (5, 0), (8, 0), (31, 0)
+LABELS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
+
+
+def flat_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def microns(box):
+    return tuple(round(value * 1e-3, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    assert len(tops) == 1
+    return layout, tops[0]
+
+
+@pytest.mark.parametrize("kind, w, l", [("nmos", 2, 1), ("pmos", 5, 2), ("nmos", 1, 0.5)])
+def test_finger_geometry_matches_magic(tmp_path, kind, w, l):
+    finger = Finger(kind, w, l)
+    ax, ay = 3.0, 4.0
+    cell = "finger_%s" % kind
+    layout = Layout(cell)
+    layout.device(finger.model, cell + "_m", finger.parameters(), *finger.origin(ax, ay))
+    gds = tmp_path / (cell + ".gds")
+    tcl = tmp_path / (cell + ".tcl")
+    tcl.write_text(layout.tcl(str(gds)))
+    magic.run(tcl, tmp_path, Kit())
+
+    found, top = read(gds)
+    assert microns(flat_region(found, top, ACTIV).bbox()) == tuple(finger.activ(ax, ay))
+    metal = flat_region(found, top, METAL1)
+    for rect in list(finger.columns(ax, ay)) + [finger.gate_pad(ax, ay)]:
+        box = db.Region(db.Box(*(round(value * 1000) for value in rect)))
+        assert (box - metal).is_empty(), rect
+    poly = microns(flat_region(found, top, GATPOLY).bbox())
+    assert poly[1] == pytest.approx(ay - 0.37)
+    if kind == "pmos":
+        well = microns(flat_region(found, top, NWELL).bbox())
+        assert well[:2] == pytest.approx(finger.origin(ax, ay))
+
+
+@pytest.mark.parametrize("cell", [
+    Mirror("mirror_built", "nmos", 2, 1, [1, 2], arrangement="interdigitated"),
+    DiffPair("pair_built", "pmos", 2, 1, fingers=2),
+])
+def test_every_port_is_labelled_in_the_top_cell(tmp_path, cell):
+    for folder in ("netlists", "tcl", "gds"):
+        (tmp_path / folder).mkdir()
+    build_cell(cell, tmp_path, Kit())
+    found, top = read(tmp_path / "gds" / (cell.name + ".gds"))
+    assert top.name == cell.name
+    texts = set()
+    for layer in LABELS:
+        index = found.find_layer(*layer)
+        if index is not None:
+            texts |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    assert set(cell.ports) <= texts
+
+
+def test_design_list_errors(tmp_path):
+    with pytest.raises(Exception, match="not found"):
+        load_cells(tmp_path / "missing.py")
+    empty = tmp_path / "empty.py"
+    empty.write_text("CELLS = []\n")
+    with pytest.raises(ValueError, match="no CELLS"):
+        load_cells(empty)
+    twice = tmp_path / "twice.py"
+    twice.write_text("from dholp.primitives import DiffPair\n"
+                     "CELLS = [DiffPair('p', 'nmos', 2, 1), DiffPair('p', 'pmos', 2, 1)]\n")
+    with pytest.raises(ValueError, match="used twice"):
+        load_cells(twice)
+
+
+def test_reference_cells_are_listed_in_signoff():
+    root = Path(__file__).resolve().parents[1]
+    names = [cell.name for cell in load_cells(root / "designs" / "primitives" / "cells.py")]
+    config = (root / "signoff" / "primitives.toml").read_text()
+    assert len(names) >= 6
+    for name in names:
+        assert '"%s"' % name in config

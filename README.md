@@ -1,0 +1,48 @@
+# dholp
+
+dholp is a Python library of analog layout primitives for the 3.3 V devices of the IHP SG13G2 process. Each primitive is a Jinja2 SPICE template and a Python class that writes Magic Tcl, so one set of parameters gives both the schematic netlist and the layout. Magic runs the Tcl in batch and writes GDS. The first release proves the library on a 1 MHz three-OTRA quadrature oscillator for a wake-up receiver.
+
+## Primitives
+
+| primitive | class | devices | ports |
+|---|---|---|---|
+| matched mirror | `dholp.primitives.Mirror` | sg13_hv_nmos or sg13_hv_pmos unit fingers, common centroid or interdigitated, dummies at both ends | D0 (diode-connected input), D1 and on, VSS or VDD |
+| differential pair | `dholp.primitives.DiffPair` | ABBA fingers with dummies | G1, G2, D1, D2, S, VSS or VDD |
+| guard ring | `dholp.primitives.GuardRing` | p+ taps to VSS, or n+ taps in NWell to VDD, two contact rows under a Metal1 band | VSS or VDD |
+
+Every mirror and pair sits inside its own ring (p+ for nmos, n-well for pmos). The reference cells are listed in `designs/primitives/cells.py`, and their rendered netlists are committed under `views/`.
+
+## Fresh machine
+
+Set up and run the main job, which builds every cell, runs the tests and signs every configuration off:
+
+    bash .ci/run
+
+Pass the tests alone:
+
+    python3 -m pip install ".[test]" && make && make test
+
+## Tools
+
+The project takes these from the machine and installs none of them:
+
+- Magic 8.3, which runs the Tcl and writes GDS,
+- Netgen and KLayout, through `signoff`,
+- ngspice, for the benches,
+- the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`),
+- `signoff`, the project's sign-off command.
+
+Python 3.9 or newer with Jinja2 and NumPy runs the library, and the tests also need pytest and the klayout module.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make` | netlists, Tcl and GDS of every cell under `build/` |
+| `make views` | rewrites the committed netlists under `views/` |
+| `make test` | pytest |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+
+## Sign-off
+
+`signoff run signoff/primitives.toml` judges the reference cells (DRC on the kit's full KLayout deck, LVS by Magic and Netgen, extraction and the matching rows), and `signoff run signoff/otra_quad_osc.toml` judges the oscillator. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
