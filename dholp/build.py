@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dholp import magic
+from dholp import gdsfix, magic
 from dholp.kit import Kit, KitError
 
 
@@ -43,6 +43,7 @@ def build_cell(cell, build, kit):
     (workdir / "magic.log").write_text(log)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise KitError("magic wrote no GDS for %s; see %s" % (cell.name, workdir / "magic.log"))
+    gdsfix.fix(gds)
     return cell.name
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from dholp.primitives.row import abba, common_centroid, spread
+from dholp.primitives.arrange import abba, common_centroid, interleave, spread
 
 
 def centroids(order):
@@ -40,3 +40,22 @@ def test_abba():
     assert abba(4) == [0, 1, 1, 0, 0, 1, 1, 0]
     order = abba(6)
     assert centroids(order)[0] == centroids(order)[1]
+
+
+def test_interleave_keeps_counts_and_centres():
+    counts = [5, 5, 7, 10, 5]
+    order = interleave(counts)
+    assert [order.count(device) for device in range(5)] == counts
+    centre = (len(order) - 1) / 2
+    offsets = {device: value - centre for device, value in centroids(order).items()}
+    assert offsets[3] == 0
+    assert max(abs(value) for value in offsets.values()) <= 0.3 + 1e-9
+
+
+def test_interleave_puts_fewer_units_nearer_the_centre():
+    for counts in ([3, 5, 9], [9, 5, 3]):
+        order = interleave(counts)
+        assert order[len(order) // 2] == counts.index(3)
+    for counts in ([3, 9], [9, 3]):
+        order = interleave(counts)
+        assert order[len(order) // 2 - 1: len(order) // 2 + 1].count(counts.index(3)) == 1

@@ -1,4 +1,4 @@
-from dholp.primitives import DiffPair, Mirror
+from dholp.primitives import DiffPair, Mirror, ResistorArray
 
 CELLS = [
     # MIRRORS
@@ -12,4 +12,10 @@ CELLS = [
     DiffPair("npair_w4l1", "nmos", w=4, l=1, fingers=4),
     DiffPair("ppair_w2l1", "pmos", w=2, l=1, fingers=2),
     DiffPair("ppair_w5l1", "pmos", w=5, l=1, fingers=4),
+
+    # RESISTOR ARRAYS
+    # 16 kOhm rppd segments for the oscillator: R1, R3, R6 = 80k, R4 = 112k, R5 = 160k
+    ResistorArray("osc_rarray", "rppd", w=2, l=123.545,
+                  resistors=[("R1", 5), ("R3", 5), ("R4", 7), ("R5", 10), ("R6", 5)]),
+    ResistorArray("rhigh_ratio", "rhigh", w=1, l=13.42, resistors=[("R1", 4), ("R2", 8)]),
 ]

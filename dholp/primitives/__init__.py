@@ -1,5 +1,6 @@
 from dholp.primitives.diffpair import DiffPair
 from dholp.primitives.guard_ring import GuardRing
 from dholp.primitives.mirror import Mirror
+from dholp.primitives.resistor_array import ResistorArray
 
-__all__ = ["DiffPair", "GuardRing", "Mirror"]
+__all__ = ["DiffPair", "GuardRing", "Mirror", "ResistorArray"]

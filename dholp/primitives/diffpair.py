@@ -1,6 +1,7 @@
 """Cross-coupled differential pair in ABBA order."""
 
-from dholp.primitives.row import Row, Unit, abba
+from dholp.primitives.arrange import abba
+from dholp.primitives.row import Row, Unit
 
 
 class DiffPair(Row):

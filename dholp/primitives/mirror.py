@@ -1,7 +1,8 @@
 """Matched current mirror of unit fingers with a ratio list."""
 
 from dholp.magic import Rect
-from dholp.primitives.row import Row, Unit, common_centroid, spread
+from dholp.primitives.arrange import common_centroid, spread
+from dholp.primitives.row import Row, Unit
 
 ARRANGEMENTS = {"common_centroid": common_centroid, "interdigitated": spread}
 

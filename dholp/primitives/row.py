@@ -16,34 +16,6 @@ RING_WIDTH = 1.0
 SUPPLY = {"nmos": ("p", "VSS"), "pmos": ("n", "VDD")}
 
 
-# ARRANGEMENTS
-def spread(counts):
-    """Units of every device spread evenly along a row, as a list of device indices."""
-    total = sum(counts)
-    slots = []
-    for device, count in enumerate(counts):
-        for unit in range(count):
-            slots.append(((unit + 0.5) * total / count, device))
-    return [device for _, device in sorted(slots)]
-
-
-def common_centroid(counts):
-    """A row symmetric about its centre, so that every device has its centroid there."""
-    odd = [device for device, count in enumerate(counts) if count % 2]
-    if len(odd) > 1:
-        raise ValueError("common centroid in one row takes at most one odd unit count, not %s"
-                         % ", ".join(str(counts[device]) for device in odd))
-    half = spread([count // 2 for count in counts]) if any(count // 2 for count in counts) else []
-    return half + odd + half[::-1]
-
-
-def abba(fingers):
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 2 or fingers % 2:
-        raise ValueError("an ABBA pair needs an even finger count of 2 or more for each side, not %r"
-                         % (fingers,))
-    return [0, 1, 1, 0] * (fingers // 2)
-
-
 # ROW
 class Unit:
     """One finger of the row with the nets on its terminals."""
