@@ -1,4 +1,4 @@
-from dholp.primitives import DiffPair, Mirror, ResistorArray
+from dholp.primitives import CapArray, DiffPair, Mirror, ResistorArray
 
 CELLS = [
     # MIRRORS
@@ -18,4 +18,9 @@ CELLS = [
     ResistorArray("osc_rarray", "rppd", w=2, l=123.545,
                   resistors=[("R1", 5), ("R3", 5), ("R4", 7), ("R5", 10), ("R6", 5)]),
     ResistorArray("rhigh_ratio", "rhigh", w=1, l=13.42, resistors=[("R1", 4), ("R2", 8)]),
+
+    # CAPACITOR ARRAYS
+    # 18.2 um units of 0.5 pF, four to each 2 pF capacitor
+    CapArray("cap_array_3x2p", side=18.2, capacitors=[("C1", 4), ("C2", 4), ("C3", 4)], rows=3),
+    CapArray("cap_ratio_1to4", side=12, capacitors=[("C1", 2), ("C2", 8)], rows=2),
 ]
