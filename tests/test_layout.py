@@ -97,3 +97,82 @@ def test_reference_cells_are_listed_in_signoff():
     assert len(names) >= 6
     for name in names:
         assert '"%s"' % name in config
+
+
+# RESISTOR LAYERS
+POLYRES, PSD, NSD, EXTBLOCK = (128, 0), (14, 0), (7, 0), (111, 0)
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def resistor_cells():
+    from dholp.primitives import ResistorArray
+    return [cell for cell in load_cells(ROOT / "designs" / "primitives" / "cells.py")
+            if isinstance(cell, ResistorArray)]
+
+
+def bodies(layout, top):
+    return flat_region(layout, top, POLYRES)
+
+
+@pytest.mark.parametrize("cell", resistor_cells(), ids=lambda cell: cell.name)
+def test_resistor_bodies_carry_extblock_and_nsd(tmp_path, cell):
+    for folder in ("netlists", "tcl", "gds"):
+        (tmp_path / folder).mkdir()
+    build_cell(cell, tmp_path, Kit())
+    found, top = read(tmp_path / "gds" / (cell.name + ".gds"))
+    body = bodies(found, top)
+    assert body.count() == len(cell.segments())
+    assert (body - flat_region(found, top, EXTBLOCK)).is_empty()
+    if cell.kind == "rhigh":
+        assert (body - flat_region(found, top, NSD)).is_empty()
+    else:
+        assert (body & flat_region(found, top, NSD)).is_empty()
+
+
+def test_magic_alone_leaves_the_markers_out(tmp_path):
+    # If this starts failing, Magic writes the markers itself and dholp.gdsfix can go.
+    from dholp.primitives import ResistorArray
+    cell = ResistorArray("raw_case", "rhigh", 1, 5, [("RA", 1)])
+    gds = tmp_path / "raw_case.gds"
+    tcl = tmp_path / "raw_case.tcl"
+    tcl.write_text(cell.magic_tcl(str(gds)))
+    magic.run(tcl, tmp_path, Kit())
+    found, top = read(gds)
+    assert not bodies(found, top).is_empty()
+    assert flat_region(found, top, EXTBLOCK).is_empty()
+    assert flat_region(found, top, NSD).is_empty()
+
+
+def test_resistor_heads_match_magic(tmp_path):
+    from dholp.primitives import ResistorArray
+    cell = ResistorArray("head_case", "rppd", 2, 7.5, [("RA", 1)])
+    gds = tmp_path / "head_case.gds"
+    tcl = tmp_path / "head_case.tcl"
+    tcl.write_text(cell.magic_tcl(str(gds)))
+    magic.run(tcl, tmp_path, Kit())
+    found, top = read(gds)
+    metal = flat_region(found, top, METAL1)
+    for slot in range(3):
+        x, y = cell.centre(slot)
+        for head in cell.heads(x, y):
+            box = db.Region(db.Box(*(round(value * 1000) for value in head)))
+            assert (box - metal).is_empty(), head
+    body = microns(bodies(found, top).bbox())
+    assert body[1] == pytest.approx(-cell.l / 2) and body[3] == pytest.approx(cell.l / 2)
+
+
+def test_gdsfix_refuses_bad_input(tmp_path):
+    from dholp import gdsfix
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(Exception):
+        gdsfix.fix(garbled)
+    with pytest.raises(Exception):
+        gdsfix.fix(tmp_path / "missing.gds")
+
+    layout = db.Layout()
+    layout.create_cell("top").insert(db.CellInstArray(layout.create_cell("rppd_ABC123").cell_index(), db.Trans()))
+    bare = tmp_path / "bare.gds"
+    layout.write(str(bare))
+    with pytest.raises(ValueError, match="no pSD"):
+        gdsfix.fix(bare)

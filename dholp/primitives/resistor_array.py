@@ -118,7 +118,7 @@ class ResistorArray:
         assigned = {}
         for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
             for track, end in enumerate(ends):
-                if low - end >= TRACK_PITCH - TRACK_WIDTH:
+                if low - end >= TRACK_PITCH - TRACK_WIDTH - 1e-9:
                     ends[track] = high
                     assigned[net] = track
                     break

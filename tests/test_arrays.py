@@ -1,0 +1,121 @@
+import pytest
+
+from dholp.primitives import CapArray, ResistorArray
+
+OSC = [("R1", 5), ("R3", 5), ("R4", 7), ("R5", 10), ("R6", 5)]
+
+
+def test_small_resistor_array_netlist():
+    array = ResistorArray("res_case", "rppd", w=2, l=10, resistors=[("RA", 1), ("RB", 2)])
+    assert array.spice().splitlines() == [
+        "* res_case: written by dholp.primitives.resistor_array; do not edit",
+        "* rppd ratio array, segment w=2u l=10u, RA of 1, RB of 2",
+        ".subckt res_case RAA RAB RBA RBB VSS",
+        "XDL0 VSS VSS VSS rppd w=2u l=10u b=0",
+        "XRB_0 RBA RB_n1 VSS rppd w=2u l=10u b=0",
+        "XRA_0 RAA RAB VSS rppd w=2u l=10u b=0",
+        "XRB_1 RB_n1 RBB VSS rppd w=2u l=10u b=0",
+        "XDR0 VSS VSS VSS rppd w=2u l=10u b=0",
+        ".ends res_case",
+    ]
+
+
+def test_small_capacitor_array_netlist():
+    array = CapArray("cap_case", side=10, capacitors=[("CA", 2)], rows=1)
+    lines = array.spice().splitlines()
+    assert lines[:5] == [
+        "* cap_case: written by dholp.primitives.cap_array; do not edit",
+        "* cap_cmim array of 10u square units, CA of 2",
+        ".subckt cap_case CAT CAB VSS",
+        "XCA_0 CAT CAB cap_cmim w=10u l=10u",
+        "XCA_1 CAT CAB cap_cmim w=10u l=10u",
+    ]
+    # a ring of 10 dummies around a 1 x 2 grid
+    assert sum(line.startswith("XD") for line in lines) == 10
+    assert all(line.split()[1:3] == ["VSS", "VSS"] for line in lines if line.startswith("XD"))
+    assert lines[-1] == ".ends cap_case"
+
+
+def test_series_strings_are_chains():
+    array = ResistorArray("osc", "rppd", 2, 123.545, OSC)
+    segments = [segment for segment in array.segments() if not segment.dummy]
+    for label, count in OSC:
+        mine = [segment for segment in segments if segment.resistor == label]
+        assert len(mine) == count
+        nodes = [node for segment in mine for node in (segment.low, segment.high)]
+        assert nodes.count(label + "A") == 1 and nodes.count(label + "B") == 1
+        assert all(nodes.count(node) == 2 for node in nodes if node not in (label + "A", label + "B"))
+        for segment in mine:
+            assert {segment.top, segment.bottom} == {segment.low, segment.high}
+
+
+def test_links_of_a_string_turn_at_the_same_end():
+    array = ResistorArray("osc", "rppd", 2, 123.545, OSC)
+    heads = {}
+    for segment in array.segments():
+        if not segment.dummy:
+            heads.setdefault(segment.top, set()).add("top")
+            heads.setdefault(segment.bottom, set()).add("bottom")
+    assert all(len(sides) == 1 for sides in heads.values())
+
+
+def test_tracks_share_only_apart():
+    assigned, count = ResistorArray.tracks({"a": (0, 2), "b": (2.4, 4), "c": (1, 3), "d": (2.5, 5)})
+    assert assigned["a"] == assigned["b"] == 0
+    assert assigned["c"] == 1
+    assert assigned["d"] == 2
+    assert count == 3
+    # just under the space between two spans forces a second track
+    assigned, count = ResistorArray.tracks({"a": (0, 2), "b": (2.395, 4)})
+    assert count == 2
+
+
+@pytest.mark.parametrize("counts", [[("CA", 4), ("CB", 4), ("CC", 4)], [("CA", 2), ("CB", 8)],
+                                    [("CA", 8), ("CB", 2)], [("CA", 6), ("CB", 2), ("CC", 4)]])
+def test_capacitor_grid_is_point_symmetric(counts):
+    array = CapArray("c", 10, counts, rows=2)
+    rows, columns = array.rows, array.columns
+    for index, (_, count) in enumerate(counts):
+        cells = [(row, column) for row in range(rows) for column in range(columns)
+                 if array.grid[row][column] == index]
+        assert len(cells) == count
+        assert sum(row for row, _ in cells) / count == pytest.approx((rows - 1) / 2)
+        assert sum(column for _, column in cells) / count == pytest.approx((columns - 1) / 2)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("r", "rppd", -2, 10, OSC), "w must be at least"),
+    (("r", "rppd", 2, 0.4, OSC), "l must be at least"),
+    (("r", "rppd", 2, 10.001, OSC), "5 nm grid"),
+    (("r", "rsil", 2, 10, OSC), "rppd or rhigh"),
+    (("r", "rppd", 2, 10, []), "list of"),
+    (("r", "rppd", 2, 10, [("R1", 0)]), "segment count of R1"),
+    (("r", "rppd", 2, 10, [("R1", 2), ("R1", 3)]), "repeat"),
+    (("r", "rppd", 2, 10, [("VSS", 2)]), "other than VSS"),
+    (("r", "rppd", 2, 10, [("R1", 2.5)]), "whole number"),
+    (("r", "rppd", 2, 10, ["R1"]), "pair"),
+])
+def test_resistor_array_rejects(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        ResistorArray(*arguments)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("c", 5.995, [("CA", 2)], 1), "unit side"),
+    (("c", 30.005, [("CA", 2)], 1), "unit side"),
+    (("c", -10, [("CA", 2)], 1), "unit side"),
+    (("c", 10, [], 1), "list of"),
+    (("c", 10, [("CA", 3)], 2), "don't fill"),
+    (("c", 10, [("CA", 3), ("CB", 3)], 2), "odd unit count"),
+    (("c", 10, [("CA", 1), ("CB", 1), ("CC", 1)], 1), "odd unit count"),
+    (("c", 10, [("CA", 2)], 0), "rows"),
+    (("c", 10, [("CA", 0)], 1), "unit count of CA"),
+])
+def test_capacitor_array_rejects(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        CapArray(*arguments)
+
+
+def test_one_odd_count_takes_the_centre():
+    array = CapArray("c", 10, [("CA", 1), ("CB", 8)], rows=3)
+    assert array.grid[1][1] == 0
