@@ -8,9 +8,11 @@ dholp is a Python library of analog layout primitives for the 3.3 V devices of t
 |---|---|---|---|
 | matched mirror | `dholp.primitives.Mirror` | sg13_hv_nmos or sg13_hv_pmos unit fingers, common centroid or interdigitated, dummies at both ends | D0 (diode-connected input), D1 and on, VSS or VDD |
 | differential pair | `dholp.primitives.DiffPair` | ABBA fingers with dummies | G1, G2, D1, D2, S, VSS or VDD |
+| resistor ratio array | `dholp.primitives.ResistorArray` | one row of identical rppd or rhigh segments, each resistor a whole number of segments interleaved about the centre, a dummy at each end | NAMEA and NAMEB of each resistor, VSS |
+| capacitor array | `dholp.primitives.CapArray` | square cap_cmim units in a point-symmetric grid with a ring of dummy units | NAMET (top plate) and NAMEB of each capacitor, VSS |
 | guard ring | `dholp.primitives.GuardRing` | p+ taps to VSS, or n+ taps in NWell to VDD, two contact rows under a Metal1 band | VSS or VDD |
 
-Every mirror and pair sits inside its own ring (p+ for nmos, n-well for pmos). The reference cells are listed in `designs/primitives/cells.py`, and their rendered netlists are committed under `views/`.
+Every mirror and pair sits inside its own ring (p+ for nmos, n-well for pmos), and every array inside a p+ ring. Magic leaves EXTBlock out of its GDS for rppd and rhigh, and nSD for rhigh, so `dholp.gdsfix` draws them over every segment after Magic has run. The reference cells are listed in `designs/primitives/cells.py`, and their rendered netlists are committed under `views/`.
 
 ## Fresh machine
 
@@ -32,7 +34,7 @@ The project takes these from the machine and installs none of them:
 - the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`),
 - `signoff`, the project's sign-off command.
 
-Python 3.9 or newer with Jinja2 and NumPy runs the library, and the tests also need pytest and the klayout module.
+Python 3.9 or newer with Jinja2, NumPy and the klayout module runs the library, and the tests also need pytest.
 
 ## Make targets
 
