@@ -1,0 +1,44 @@
+* resarray_mc: ratio error of the oscillator's rppd array at one mismatch sample
+
+* 100 mV across every resistor, centred on mid-supply as in the oscillator
+.param vacross=0.1
+
+* SUPPLY AND RESISTORS
+* Each end of a resistor has its own source, and the current is read at the B end.
+Vmid mid 0 {vdd/2}
+Xr r1a r1b r3a r3b r4a r4b r5a r5b r6a r6b 0 osc_rarray
+Vr1a r1a mid {vacross/2}
+Vr1b r1b mid {-vacross/2}
+Vr3a r3a mid {vacross/2}
+Vr3b r3b mid {-vacross/2}
+Vr4a r4a mid {vacross/2}
+Vr4b r4b mid {-vacross/2}
+Vr5a r5a mid {vacross/2}
+Vr5b r5b mid {-vacross/2}
+Vr6a r6a mid {vacross/2}
+Vr6b r6b mid {-vacross/2}
+
+* RATIOS
+.control
+op
+let across = v(r1a) - v(r1b)
+let r1 = across / i(vr1b)
+let r3 = across / i(vr3b)
+let r4 = across / i(vr4b)
+let r5 = across / i(vr5b)
+let r6 = across / i(vr6b)
+print r1 r3 r4 r5 r6
+let r5_r4_pct = 100 * ((r5 / r4) / (10 / 7) - 1)
+let r1_r3_pct = 100 * (r1 / r3 - 1)
+let r1_r6_pct = 100 * (r1 / r6 - 1)
+.endc
+
+* One value a sample: the signed error of the ratio that is furthest off. It keeps its sign,
+* because the 3-sigma statistic is taken about the mean of the samples.
+.control
+set parts = ( r5_r4_pct r1_r3_pct r1_r6_pct )
+set figure = ratio_error_pct
+.endc
+.include signed_worst.inc
+
+.end

@@ -1,0 +1,15 @@
+* Prints each vector named in $parts, then the one of largest magnitude, with its sign, as $figure
+.control
+let worst = 0
+let total = 0
+foreach part $parts
+  print $part
+  let total = total + abs($part)
+  if abs($part) > abs(worst)
+    let worst = $part
+  end
+end
+* A NaN in any part must reach the printed figure, and 0 times a sum carries it there.
+let $figure = worst + 0 * total
+print $figure
+.endc

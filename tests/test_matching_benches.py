@@ -1,0 +1,205 @@
+import math
+import re
+
+import pytest
+
+from kit_sim import (BENCHES, NUMBER, block, header, instances, model_file, parameter, run_bench, run_samples,
+                     sigma, simulate, values)
+
+SEEDS = range(1, 41)
+MIRRORS = ["nmirror_1to4_w2l1", "nmirror_1to4_w4l2", "pmirror_1to1to2_w2l1", "pmirror_1to1to2_w5l2"]
+PAIRS = ["npair_w2l1", "npair_w4l1", "ppair_w2l1", "ppair_w5l1"]
+RATIOS = {"r5_r4_pct": ("R5", "R4"), "r1_r3_pct": ("R1", "R3"), "r1_r6_pct": ("R1", "R6")}
+
+
+def bench_current():
+    """Current of one unit finger in the mirror and pair benches."""
+    text = (BENCHES / "mirror_circuit.inc").read_text() + (BENCHES / "pair_mc.sp").read_text()
+    found = set(re.findall(r"(?m)^\.param iunit=(\S+)", text))
+    assert len(found) == 1, "the benches disagree on iunit: %s" % found
+    return float(found.pop().rstrip("u")) * 1e-6
+
+
+def mos_mismatch(kind):
+    """Pelgrom coefficients of the kit's hv devices: delvto (V um), factuo (um), dw and dl (m)."""
+    text = model_file("sg13g2_moshv_mismatch.lib")
+    return {name: parameter(text, "sg13g2_hv_%s_%s_mm" % (kind, name)) for name in ("delvto", "factuo", "dw", "dl")}
+
+
+def unit(cell):
+    """Device kind, w and l (m) and the unit count of each drain of a mirror or pair."""
+    devices = [device for device in instances(cell) if not device[0].upper().startswith("XD")]
+    kinds = {model for _, _, model, _ in devices}
+    sizes = {(settings["w"], settings["l"]) for _, _, _, settings in devices}
+    assert len(kinds) == 1 and len(sizes) == 1
+    counts = {}
+    for _, nodes, _, _ in devices:
+        counts[nodes[0]] = counts.get(nodes[0], 0) + 1
+    return kinds.pop().split("_")[-1], *sizes.pop(), counts
+
+
+def gm_over_id(tmp_path, kind, w, l, current):
+    """gm/Id of one diode-connected unit at the bench current, from two nominal operating points 2 % apart."""
+    device = "X1 d d 0 0 sg13_hv_nmos" if kind == "nmos" else "X1 d d vdd vdd sg13_hv_pmos"
+    source = "I1 vdd d" if kind == "nmos" else "I1 d 0"
+    lines = header() + [
+        "Vdd vdd 0 3.3",
+        "%s dc %g" % (source, current),
+        "%s w=%g l=%g ng=1" % (device, w, l),
+        ".control",
+        "dc i1 %g %g %g" % (current, 1.02 * current, 0.02 * current),
+        "let gm_over_id = ln(1.02) / abs(v(d)[1] - v(d)[0])",
+        "print gm_over_id",
+        ".endc",
+    ]
+    return values(simulate(tmp_path / ("gm_%s" % kind), lines))["gm_over_id"][0]
+
+
+def unit_current_sigma(kind, w, l, gm_id):
+    """Relative sigma of one unit's drain current at equal gate and drain voltages."""
+    kit = mos_mismatch(kind)
+    area = w * l * 1e12
+    return math.sqrt((gm_id * kit["delvto"]) ** 2 / area + kit["factuo"] ** 2 / area
+                     + (kit["dw"] / w) ** 2 + (kit["dl"] / l) ** 2)
+
+
+# MIRRORS
+
+def test_mirror_error_is_zero_for_identical_units(tmp_path):
+    # Identical units at equal drain voltages carry exactly the ratio, so only the layout can add error.
+    found = run_bench(tmp_path, "mirror.sp", MIRRORS)
+    assert len(found["ratio_error_pct"]) == 6
+    assert max(found["ratio_error_pct"]) < 1e-6
+
+
+def test_mirror_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "mirror_mc.sp", MIRRORS, SEEDS)
+    current = bench_current()
+    for cell in MIRRORS:
+        kind, w, l, counts = unit(cell)
+        gm_id = gm_over_id(tmp_path / cell, kind, w, l, current)
+        unit_sigma = unit_current_sigma(kind, w, l, gm_id)
+        for output in sorted(counts)[1:]:
+            name = "%s_%s" % (cell, output.lower())
+            expected = 100 * unit_sigma * math.sqrt(1 / counts[output] + 1 / counts["D0"])
+            measured = sigma([sample[name][0] for sample in samples])
+            assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)
+
+
+def test_mirror_figure_is_worst_output(tmp_path):
+    for sample in run_samples(tmp_path, "mirror_mc.sp", MIRRORS, range(1, 4)):
+        outputs = [sample[name][0] for name in sample if name.startswith(("nmirror", "pmirror"))]
+        assert len(outputs) == 6
+        assert sample["ratio_error_pct"] == [max(outputs, key=abs)]
+
+
+# PAIRS
+
+def test_pair_offset_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "pair_mc.sp", PAIRS, SEEDS)
+    current = bench_current()
+    for cell in PAIRS:
+        kind, w, l, counts = unit(cell)
+        fingers = counts["D1"]
+        assert counts["D2"] == fingers
+        kit = mos_mismatch(kind)
+        gm_id = gm_over_id(tmp_path / cell, kind, w, l, current)
+        area = w * l * 1e12
+        beta = math.sqrt(kit["factuo"] ** 2 / area + (kit["dw"] / w) ** 2 + (kit["dl"] / l) ** 2)
+        threshold = kit["delvto"] / math.sqrt(area)
+        expected = 1e3 * math.sqrt(2 / fingers) * math.hypot(threshold, beta / gm_id)
+        measured = sigma([sample[cell + "_mv"][0] for sample in samples])
+        assert 0.7 < measured / expected < 1.4, "%s: %.3g mV simulated, %.3g mV by hand" % (cell, measured, expected)
+
+
+# RESISTOR ARRAY
+
+def rppd_card():
+    text = model_file("resistors_mod_mismatch.lib")
+    card = block(text, ".subckt rppd", ".ends rppd")
+    widening = float(re.search(r"weff=w\+(\S+)", card)[1])
+    return card, widening
+
+
+def resistor_units(cell):
+    """Unit w and l (m) of an array and the unit count of each resistor."""
+    counts, sizes = {}, set()
+    for name, _, model, settings in instances(cell):
+        assert model == "rppd"
+        sizes.add((settings["w"], settings["l"]))
+        if not name.upper().startswith("XD"):
+            resistor = name[1:].split("_")[0]
+            counts[resistor] = counts.get(resistor, 0) + 1
+    assert len(sizes) == 1
+    return (*sizes.pop(), counts)
+
+
+def test_rppd_unit_against_sheet_and_head(tmp_path):
+    found = run_bench(tmp_path, "resarray_mc.sp", ["osc_rarray"])
+    card, widening = rppd_card()
+    sheet = parameter(block(model_file("cornerRES.lib"), ".LIB res_typ", ".ENDL res_typ"), "rsh_rppd")
+    w, l, counts = resistor_units("osc_rarray")
+    head = parameter(card, "rzspec") / w
+    body = sheet * l / (w + widening) * (1 - parameter(card, "dfinf") * math.sqrt(parameter(card, "dp")))
+    expected = body + 2 * head
+    for resistor, count in counts.items():
+        measured = found[resistor.lower()][0] / count
+        assert measured == pytest.approx(expected, rel=2e-3), "%s: %.1f ohm a unit" % (resistor, measured)
+
+
+def test_rppd_ratio_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "resarray_mc.sp", ["osc_rarray"], SEEDS)
+    card, widening = rppd_card()
+    w, l, counts = resistor_units("osc_rarray")
+    width, length = (w + widening) * 1e6, l * 1e6
+    unit_sigma = math.sqrt((parameter(card, "smm_rsh") / 100) ** 2 / (width * length)
+                           + (parameter(card, "smm_w") / math.sqrt(length) / width) ** 2
+                           + (parameter(card, "smm_l") / math.sqrt(width) / length) ** 2)
+    for name, (upper, lower) in RATIOS.items():
+        expected = 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
+        measured = sigma([sample[name][0] for sample in samples])
+        assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)
+
+
+# CAPACITOR ARRAYS
+
+CAPACITORS = ["cap_array_3x2p", "cap_ratio_1to4"]
+CAPACITOR_RATIOS = {"c1_c2_pct": ("cap_array_3x2p", "C1", "C2"), "c2_c3_pct": ("cap_array_3x2p", "C2", "C3"),
+                    "c2_c1_pct": ("cap_ratio_1to4", "C2", "C1")}
+
+
+def capacitor_units(cell):
+    """Unit w and l (m) of an array and the unit count of each capacitor."""
+    counts, sizes = {}, set()
+    for name, _, model, settings in instances(cell):
+        assert model == "cap_cmim"
+        sizes.add((settings["w"], settings["l"]))
+        if not name.upper().startswith("XD"):
+            capacitor = name[1:].split("_")[0]
+            counts[capacitor] = counts.get(capacitor, 0) + 1
+    assert len(sizes) == 1
+    return (*sizes.pop(), counts)
+
+
+def test_cmim_unit_against_area_and_perimeter(tmp_path):
+    found = run_bench(tmp_path, "caparray_mc.sp", CAPACITORS)
+    area = parameter(block(model_file("cornerCAP.lib"), ".LIB cap_typ", ".ENDL cap_typ"), "cap_carea")
+    perimeter = parameter(model_file("capacitors_mod.lib"), "CJSW")
+    for cell in CAPACITORS:
+        w, l, counts = capacitor_units(cell)
+        expected = area * (w * l * 1e12) + perimeter * 2 * (w + l) * 1e6
+        for capacitor, count in counts.items():
+            measured = found["%s_%s" % (cell, capacitor.lower())][0] / count
+            assert measured == pytest.approx(expected, rel=2e-3), "%s %s: %.4g F a unit" % (cell, capacitor, measured)
+
+
+def test_cmim_ratio_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "caparray_mc.sp", CAPACITORS, SEEDS)
+    card = block(model_file("capacitors_mod_mismatch.lib"), ".subckt cap_cmim", ".ends cap_cmim")
+    coefficient = float(re.search(r"cap_carea_mm='agauss\(1,\s*(%s)" % NUMBER, card)[1])
+    for name, (cell, upper, lower) in CAPACITOR_RATIOS.items():
+        w, l, counts = capacitor_units(cell)
+        unit_sigma = coefficient / math.sqrt(w * l * 1e12)
+        expected = 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
+        measured = sigma([sample[name][0] for sample in samples])
+        assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)
