@@ -112,20 +112,29 @@ def test_pair_offset_sigma_against_pelgrom(tmp_path):
         assert 0.7 < measured / expected < 1.4, "%s: %.3g mV simulated, %.3g mV by hand" % (cell, measured, expected)
 
 
-# RESISTOR ARRAY
+# RESISTOR ARRAYS
 
-def rppd_card():
+# The resistor cells, the model of their units, the prefix of their printed names and their ratios
+RESISTOR_CELLS = {
+    "osc_rarray": ("rppd", "", RATIOS),
+    "rhigh_ratio": ("rhigh", "rhigh_", {"rhigh_r2_r1_pct": ("R2", "R1")}),
+}
+RESISTOR_CELLS_LIST = list(RESISTOR_CELLS)
+
+
+def resistor_card(model):
+    """The kit's mismatch subcircuit of a resistor model and the widening of its body (m)."""
     text = model_file("resistors_mod_mismatch.lib")
-    card = block(text, ".subckt rppd", ".ends rppd")
-    widening = float(re.search(r"weff=w\+(\S+)", card)[1])
+    card = block(text, ".subckt %s" % model, ".ends %s" % model)
+    widening = float(re.search(r"weff=w([-+]\S+)", card)[1])
     return card, widening
 
 
-def resistor_units(cell):
+def resistor_units(cell, model):
     """Unit w and l (m) of an array and the unit count of each resistor."""
     counts, sizes = {}, set()
-    for name, _, model, settings in instances(cell):
-        assert model == "rppd"
+    for name, _, found, settings in instances(cell):
+        assert found == model
         sizes.add((settings["w"], settings["l"]))
         if not name.upper().startswith("XD"):
             resistor = name[1:].split("_")[0]
@@ -134,28 +143,33 @@ def resistor_units(cell):
     return (*sizes.pop(), counts)
 
 
-def test_rppd_unit_against_sheet_and_head(tmp_path):
-    found = run_bench(tmp_path, "resarray_mc.sp", ["osc_rarray"])
-    card, widening = rppd_card()
-    sheet = parameter(block(model_file("cornerRES.lib"), ".LIB res_typ", ".ENDL res_typ"), "rsh_rppd")
-    w, l, counts = resistor_units("osc_rarray")
+@pytest.mark.parametrize("cell", RESISTOR_CELLS_LIST)
+def test_resistor_unit_against_sheet_and_head(tmp_path, cell):
+    model, prefix, _ = RESISTOR_CELLS[cell]
+    found = run_bench(tmp_path, "resarray_mc.sp", RESISTOR_CELLS_LIST)
+    card, widening = resistor_card(model)
+    sheet = parameter(block(model_file("cornerRES.lib"), ".LIB res_typ", ".ENDL res_typ"), "rsh_%s" % model)
+    w, l, counts = resistor_units(cell, model)
     head = parameter(card, "rzspec") / w
-    body = sheet * l / (w + widening) * (1 - parameter(card, "dfinf") * math.sqrt(parameter(card, "dp")))
+    # The subcircuit widens the body by weff, and the r3_cmc model card widens it again by xw (in um).
+    body = sheet * l / (w + widening + parameter(card, "xw") * 1e-6)
     expected = body + 2 * head
     for resistor, count in counts.items():
-        measured = found[resistor.lower()][0] / count
-        assert measured == pytest.approx(expected, rel=2e-3), "%s: %.1f ohm a unit" % (resistor, measured)
+        measured = found[prefix + resistor.lower()][0] / count
+        assert measured == pytest.approx(expected, rel=2e-3), "%s %s: %.1f ohm a unit" % (cell, resistor, measured)
 
 
-def test_rppd_ratio_sigma_against_pelgrom(tmp_path):
-    samples = run_samples(tmp_path, "resarray_mc.sp", ["osc_rarray"], SEEDS)
-    card, widening = rppd_card()
-    w, l, counts = resistor_units("osc_rarray")
+@pytest.mark.parametrize("cell", RESISTOR_CELLS_LIST)
+def test_resistor_ratio_sigma_against_pelgrom(tmp_path, cell):
+    model, _, ratios = RESISTOR_CELLS[cell]
+    samples = run_samples(tmp_path, "resarray_mc.sp", RESISTOR_CELLS_LIST, SEEDS)
+    card, widening = resistor_card(model)
+    w, l, counts = resistor_units(cell, model)
     width, length = (w + widening) * 1e6, l * 1e6
     unit_sigma = math.sqrt((parameter(card, "smm_rsh") / 100) ** 2 / (width * length)
                            + (parameter(card, "smm_w") / math.sqrt(length) / width) ** 2
                            + (parameter(card, "smm_l") / math.sqrt(width) / length) ** 2)
-    for name, (upper, lower) in RATIOS.items():
+    for name, (upper, lower) in ratios.items():
         expected = 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
         measured = sigma([sample[name][0] for sample in samples])
         assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)

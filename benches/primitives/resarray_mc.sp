@@ -1,5 +1,8 @@
 * resarray_mc: ratio error of the oscillator's rppd array at one mismatch sample
 
+* The rhigh array is read in the same runs. Its ratio is printed under its own names and kept out
+* of the figure, which the specification gives to the rppd array.
+
 * 100 mV across every resistor, centred on mid-supply as in the oscillator
 .param vacross=0.1
 
@@ -18,6 +21,12 @@ Vr5b r5b mid {-vacross/2}
 Vr6a r6a mid {vacross/2}
 Vr6b r6b mid {-vacross/2}
 
+Xh h1a h1b h2a h2b 0 rhigh_ratio
+Vh1a h1a mid {vacross/2}
+Vh1b h1b mid {-vacross/2}
+Vh2a h2a mid {vacross/2}
+Vh2b h2b mid {-vacross/2}
+
 * RATIOS
 .control
 op
@@ -31,6 +40,10 @@ print r1 r3 r4 r5 r6
 let r5_r4_pct = 100 * ((r5 / r4) / (10 / 7) - 1)
 let r1_r3_pct = 100 * (r1 / r3 - 1)
 let r1_r6_pct = 100 * (r1 / r6 - 1)
+let rhigh_r1 = across / i(vh1b)
+let rhigh_r2 = across / i(vh2b)
+let rhigh_r2_r1_pct = 100 * ((rhigh_r2 / rhigh_r1) / 2 - 1)
+print rhigh_r1 rhigh_r2 rhigh_r2_r1_pct
 .endc
 
 * One value a sample: the signed error of the ratio that is furthest off. It keeps its sign,
