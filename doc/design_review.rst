@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-Only the guard ring, the matched mirror and the differential pair are being built now. No oscillator bench, analysis test, measurement test or oscillator fault exists yet, so each row names the part that will bring its test and says that this part is not built yet.
+The primitives are built: guard rings, matched mirror, differential pair, resistor ratio array and capacitor array, with their matching benches. No oscillator bench, analysis test, measurement test or oscillator fault exists yet, so each row names the part that will bring its test and says that this part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +66,10 @@ Only the guard ring, the matched mirror and the differential pair are being buil
      - The fault runs at every corner and is caught at the fast corner. Reach down stays below 38%, and at 38% the fault escapes the trim only while the fast corner runs above 1.175 MHz at code 8.
      - c2_halved fault at every corner, with the oscillator layout (not built yet).
    * - 11
-     - The GDS fix-up step may be redundant, because Magic on our machines already writes EXTBlock over rppd and rhigh and nSD over rhigh.
+     - The GDS fix-up step may be redundant, because Magic on our machines was expected to write EXTBlock over rppd and rhigh and nSD over rhigh.
      - low
-     - No fix-up step for now. It is added only if the layer test fails.
-     - Layer test on every resistor cell, with the resistor ratio array (not built yet).
+     - The layer test failed. Magic here writes neither layer, and LVS then finds no resistor, so ``dholp.gdsfix`` adds both after Magic streams the GDS.
+     - Layer test on every resistor cell after the fix-up, and a test that Magic alone still leaves the layers out (tests/test_layout.py).
    * - 12
      - The mismatch samples could overrun the CI time if each ran the trim search.
      - low
