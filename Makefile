@@ -3,7 +3,7 @@ DESIGNS = designs/primitives/cells.py
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells views test signoff clean
+.PHONY: all cells views test check-rings check-rules signoff clean
 
 all: cells
 
@@ -16,6 +16,14 @@ views:
 
 test:
 	$(PYTHON) -m pytest -q
+
+# own layout checks on every built GDS; an empty build/gds leaves the pattern, which fails
+check-rings:
+	$(PYTHON) -m dholp.checks.rings build/gds/*.gds
+
+check-rules:
+	$(PYTHON) -m dholp.checks.latchup build/gds/*.gds
+	$(PYTHON) -m dholp.checks.wide_metal build/gds/*.gds
 
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
