@@ -1,0 +1,1 @@
+"""Measurements on ngspice output, usable as bench post scripts."""

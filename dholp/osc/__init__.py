@@ -1,0 +1,1 @@
+"""Analysis of the three-OTRA quadrature oscillator."""
