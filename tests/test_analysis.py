@@ -1,0 +1,252 @@
+import math
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from dholp.osc import analysis as an
+from dholp.osc.analysis import C, C1, C2, C3, Cp, Elements, Otra, R2, R6, g, g1, g2, g3, g4, g5, g6, s
+
+ON_AXIS = [
+    Elements(r5=112e3),
+    Elements(r1=62e3, r2=147e3, r3=91e3, r4=103e3, r5=103e3, r6=54e3, c1=1.5e-12, c2=3.3e-12, c3=2.2e-12),
+    Elements(r1=10e3, r2=5e3, r3=20e3, r4=7e3, r5=7e3, r6=15e3, c1=100e-12, c2=47e-12, c3=68e-12),
+]
+
+
+def values(elements):
+    e = elements
+    return {
+        g1: 1 / e.r1, g2: 1 / e.r2, g3: 1 / e.r3, g4: 1 / e.r4, g5: 1 / e.r5, g6: 1 / e.r6,
+        C1: e.c1, C2: e.c2, C3: e.c3,
+    }
+
+
+def symbolic_roots(elements):
+    w_ref = 1 / math.sqrt(elements.r2 * elements.r6 * elements.c1 * elements.c2)
+    x = sp.Symbol("x")
+    poly = sp.Poly(an.characteristic_polynomial().subs(values(elements)).subs(s, w_ref * x), x)
+    coefficients = np.array([float(c) for c in poly.all_coeffs()])
+    return np.roots(coefficients / coefficients[0]) * w_ref
+
+
+def formula_frequency(elements):
+    e = elements
+    return float(an.oscillation_frequency().subs({R2: e.r2, R6: e.r6, C1: e.c1, C2: e.c2}))
+
+
+def first_order_sigma(r, c, r4, r5):
+    return float(an.growth_rate().subs({g4: 1 / r4, g5: 1 / r5, C: c}))
+
+
+def sigma_at(elements, otra=Otra()):
+    return an.oscillation(an.loop_poles(elements, otra))
+
+
+# SYMBOLIC LOOP
+
+def test_polynomial_matches_equation_3_4():
+    printed = C1 * C2 * C3 * s**3 + g3 * s**2 * C1 * C2 + g2 * g6 * s * C3 + g2 * g3 * g6 + g1 * g2 * g4 - g1 * g2 * g5
+    assert sp.expand(an.characteristic_polynomial() - printed) == 0
+
+
+def test_condition_and_frequency():
+    assert an.oscillation_condition() == sp.Eq(g4, g5)
+    assert sp.simplify(an.oscillation_frequency() - 1 / (2 * sp.pi * sp.sqrt(R2 * R6 * C1 * C2))) == 0
+
+
+def test_growth_rate_closed_form():
+    assert sp.simplify(an.growth_rate() - (g4 - g5) / (4 * C)) == 0
+    assert g not in an.growth_rate().free_symbols
+
+
+@pytest.mark.parametrize("elements", ON_AXIS)
+def test_roots_on_axis_at_formula_frequency(elements):
+    w = 2 * math.pi * formula_frequency(elements)
+    roots = symbolic_roots(elements)
+    pair = roots[np.abs(roots.imag) > 0]
+
+    assert len(pair) == 2
+    assert np.all(np.abs(pair.real) < 1e-9 * w)
+    assert np.allclose(np.abs(pair.imag), w, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("elements", ON_AXIS + [Elements(), Elements(r5=128e3), Elements(r4=160e3, r5=112e3)])
+def test_ideal_loop_poles_match_symbolic_roots(elements):
+    numeric = np.sort_complex(an.loop_poles(elements, Otra()))
+    symbolic = np.sort_complex(symbolic_roots(elements))
+
+    assert len(numeric) == 3
+    assert np.allclose(numeric, symbolic, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.98, 1.05, 0.95])
+def test_first_order_growth_rate(ratio):
+    r, c = 80e3, 2e-12
+    elements = Elements(r1=r, r2=r, r3=r, r6=r, r4=r, r5=r * ratio, c1=c, c2=c, c3=c)
+    exact, _ = sigma_at(elements)
+    estimate = first_order_sigma(r, c, r, r * ratio)
+
+    assert math.copysign(1, exact) == (1 if ratio > 1 else -1)
+    assert exact == pytest.approx(estimate, rel=0.05)
+
+
+# PLAN FIGURES
+
+def test_ideal_growth_at_7_to_8():
+    sigma, frequency = sigma_at(Elements(r5=128e3))
+
+    assert sigma == pytest.approx(1.34e5, rel=0.01)
+    assert first_order_sigma(80e3, 2e-12, 112e3, 128e3) == pytest.approx(1.395e5, rel=0.002)
+    assert frequency == pytest.approx(1016e3, abs=1e3)
+    assert formula_frequency(Elements()) == pytest.approx(994.7e3, abs=0.1e3)
+
+
+def test_settled_loop_sits_at_formula():
+    sigma, frequency = sigma_at(Elements(r5=112e3))
+
+    assert abs(sigma) < 1e-6 * 2 * math.pi * frequency
+    assert frequency == pytest.approx(994.7e3, abs=0.1e3)
+
+
+def test_weak_otra_barely_starts_at_7_to_8():
+    sigma, _ = sigma_at(Elements(r5=128e3), Otra(r0=10e6, rin=2e3))
+
+    assert sigma < 1e5
+    assert sigma == pytest.approx(1.5e3, rel=0.1)
+
+
+@pytest.mark.parametrize("code, low, high", [(0, 1.4e5, math.inf), (8, 2.35e5, 2.45e5)])
+def test_target_otra_at_7_to_10(code, low, high):
+    sigma, _ = sigma_at(Elements(r2=an.ladder_r2(code), r5=160e3), Otra(r0=30e6, rin=1e3))
+
+    assert low <= sigma <= high
+
+
+def test_integrator_loss_from_r0():
+    elements = Elements(r5=128e3)
+    ideal, _ = sigma_at(elements)
+    lossy, _ = sigma_at(elements, Otra(r0=10e6))
+
+    assert ideal - lossy == pytest.approx(2 / (2 * 10e6 * elements.c1), rel=0.2)
+
+
+def test_cp_lowers_frequency_by_cp_over_c():
+    elements = Elements(r5=128e3)
+    _, ideal = sigma_at(elements)
+    _, loaded = sigma_at(elements, Otra(cp=60e-15))
+
+    assert (ideal - loaded) / ideal == pytest.approx(60e-15 / elements.c1, rel=0.2)
+
+
+def test_budget_lines():
+    lines = an.budget()
+
+    assert len(lines) == 2 * len(an.BUDGET_CASES) * len(an.BUDGET_CODES)
+    assert all(" = " in line and line.count("=") == 1 for line in lines)
+
+
+# TRIM LADDER
+
+def test_ladder_ends_and_steps():
+    r2 = [an.ladder_r2(code) for code in range(16)]
+    frequency = [1 / math.sqrt(value) for value in r2]
+    steps = [frequency[k + 1] / frequency[k] - 1 for k in range(15)]
+
+    assert r2[8] == pytest.approx(80e3, rel=1e-12)
+    assert r2[0] == pytest.approx(178.2e3, rel=1e-3)
+    assert r2[15] == pytest.approx(45.2e3, rel=1e-3)
+    assert frequency[0] / frequency[8] == pytest.approx(0.67, rel=1e-12)
+    assert frequency[15] / frequency[8] == pytest.approx(1.33, rel=1e-12)
+    assert steps[:8] == pytest.approx([(1 / 0.67) ** (1 / 8) - 1] * 8, rel=1e-9)
+    assert steps[8:] == pytest.approx([1.33 ** (1 / 7) - 1] * 7, rel=1e-9)
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("kwargs", [{"r1": -80e3}, {"r4": 0.0}, {"c2": 0.0}, {"c3": -2e-12}, {"r6": math.nan},
+                                    {"r2": math.inf}, {"c1": "2p"}])
+def test_bad_elements(kwargs):
+    with pytest.raises(ValueError):
+        Elements(**kwargs)
+
+
+@pytest.mark.parametrize("kwargs", [{"rin": -1.0}, {"cp": -1e-15}, {"r0": 0.0}, {"r0": -1e6}, {"pole_hz": 0.0},
+                                    {"cp": math.inf}])
+def test_bad_otra(kwargs):
+    with pytest.raises(ValueError):
+        Otra(**kwargs)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5, True, "8"])
+def test_bad_code(code):
+    with pytest.raises(ValueError):
+        an.ladder_r2(code)
+
+
+def test_bad_ladder_reach():
+    with pytest.raises(ValueError):
+        an.ladder_r2(0, reach_down=1.0)
+    with pytest.raises(ValueError):
+        an.ladder_r2(15, reach_up=-0.3)
+
+
+def test_no_pair_raises():
+    with pytest.raises(ValueError):
+        an.oscillation(np.array([-1e6, -2e7, 0.0]))
+    with pytest.raises(ValueError):
+        an.oscillation([])
+
+
+def test_loop_poles_rejects_other_types():
+    with pytest.raises(ValueError):
+        an.loop_poles({"r1": 80e3}, Otra())
+
+
+# SECTION 3.4
+
+def test_finite_rm_is_ideal_loop_with_cp_added():
+    moved = an.characteristic_polynomial().subs({C1: C1 + Cp, C2: C2 + Cp, C3: C3 + Cp}, simultaneous=True)
+    assert sp.expand(an.finite_rm_polynomial() - moved) == 0
+
+
+def test_printed_terms_that_do_not_follow():
+    slips = [(slip.equation, slip.part, slip.printed, slip.derived) for slip in an.section_3_4_slips()]
+    wrong, right = g3 * C3 * Cp, (g3 * C2 * Cp,)
+
+    assert slips == [
+        ("3.15", "s^2 coefficient", wrong, right),
+        ("3.16", "first factor", wrong, right),
+        ("3.17", "denominator", wrong, right),
+    ]
+
+
+def test_printed_equations_hold_once_corrected():
+    fix = {g3 * C3 * Cp: g3 * C2 * Cp}
+    printed = sum(coefficient.subs(fix) * s**k for k, coefficient in an.PRINTED_3_15.items())
+    first, second, third, fourth = an.PRINTED_3_16
+    numerator, denominator = an.PRINTED_3_17
+
+    assert sp.expand(printed - an.finite_rm_polynomial()) == 0
+    assert sp.expand(first.subs(fix) * second - third * fourth - an.finite_rm_condition()) == 0
+    assert sp.simplify(numerator / denominator.subs(fix) - (2 * sp.pi * an.finite_rm_frequency()) ** 2) == 0
+
+    assert sp.expand(sum(c * s**k for k, c in an.PRINTED_3_15.items()) - an.finite_rm_polynomial()) != 0
+    assert sp.expand(an.printed_3_16() - an.finite_rm_condition()) != 0
+
+
+def test_finite_rm_condition_and_frequency():
+    assert sp.solve(an.finite_rm_condition(), g4) == [g5]
+
+    on_condition = an.finite_rm_frequency().subs(g4, g5)
+    expected = 1 / (2 * sp.pi * sp.sqrt(R2 * R6 * (C1 + Cp) * (C2 + Cp)))
+    assert sp.simplify(on_condition.subs({g2: 1 / R2, g6: 1 / R6}) - expected) == 0
+
+
+def test_finite_rm_matches_numerical_loop():
+    elements = Elements(r5=112e3)
+    cp = 60e-15
+    _, frequency = sigma_at(elements, Otra(cp=cp))
+    formula = an.finite_rm_frequency().subs(values(elements)).subs(Cp, cp)
+
+    assert frequency == pytest.approx(float(formula), rel=1e-9)
