@@ -34,7 +34,7 @@ The project takes these from the machine and installs none of them:
 - the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`),
 - `signoff`, the project's sign-off command.
 
-Python 3.9 or newer with Jinja2, NumPy and the klayout module runs the library, and the tests also need pytest.
+Python 3.9 or newer with Jinja2, NumPy, SymPy and the klayout module runs the library, and the tests also need pytest.
 
 ## Make targets
 
@@ -43,6 +43,8 @@ Python 3.9 or newer with Jinja2, NumPy and the klayout module runs the library, 
 | `make` | netlists, Tcl and GDS of every cell under `build/` |
 | `make views` | rewrites the committed netlists under `views/` |
 | `make test` | pytest |
+| `make check-rings` | the guard-ring check on every built GDS |
+| `make check-rules` | our own LU.b and wide-line spacing checks on every built GDS |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 
 ## Sign-off
