@@ -1,0 +1,189 @@
+"""The worked example of Section 3.5 with behavioural OTRAs, against the loop analysis."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dholp.kit import KitError, tool
+from dholp.measure.envelope import envelope
+from dholp.measure.osc import measure
+from dholp.measure.waveform import MeasureError, level_crossings
+from dholp.measure.wrdata import read_wrdata
+from dholp.osc.analysis import Elements, Otra, loop_poles, oscillation
+
+BENCH = Path(__file__).resolve().parents[2] / "benches" / "osc"
+DECK = "worked_example.sp"
+FILES = (DECK, "otra_behavioural.inc")
+DATA = "worked_example.data"
+
+RECOMPUTED_HZ = 318.3e3  # equation 3.6 with the stated values, the reference
+PUBLISHED_HZ = 318.47e3  # printed, never asserted
+PUBLISHED_SIMULATED_HZ = 300e3  # printed, never asserted
+
+SMALL_SIGNAL_V = (10e-3, 100e-3)  # V02 envelope of the small-signal phase
+SETTLED_FROM = 0.4e-3  # s
+FREQUENCY_TOLERANCE_PCT = 0.5
+GROWTH_TOLERANCE_PCT = 3.0
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class WorkedExampleError(Exception):
+    pass
+
+
+# DECK PARAMETERS
+
+def spice_number(word):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.lower())
+    if not found:
+        raise WorkedExampleError("not a SPICE number: %r" % word)
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def deck_parameters(deck=BENCH / DECK):
+    """Every name=value of the deck's top-level .param lines."""
+    parameters = {}
+    for line in Path(deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+                parameters[name.lower()] = spice_number(value)
+    return parameters
+
+
+def model(parameters):
+    """Elements and OTRA model of the deck, as the analysis takes them."""
+    try:
+        elements = Elements(r1=parameters["r1"], r2=parameters["r2"], r3=parameters["r3"], r4=parameters["r4"],
+                            r5=parameters["r5"], r6=parameters["r6"],
+                            c1=parameters["c"], c2=parameters["c"], c3=parameters["c"])
+        otra = Otra(r0=parameters["r0"], cp=parameters["cp"], rin=parameters["rin"], pole_hz=parameters["fp"])
+    except KeyError as missing:
+        raise WorkedExampleError("the deck gives no .param %s" % missing)
+    return elements, otra
+
+
+# SIMULATION
+
+def simulate(folder):
+    """Runs the deck in its own folder on one thread and returns the wrdata file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in FILES:
+        shutil.copy(BENCH / name, folder / name)
+    data = folder / DATA
+    if data.exists():
+        data.unlink()
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run([tool("ngspice"), "-b", DECK], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "worked_example.out").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if done.returncode or errors or not data.exists():
+        raise WorkedExampleError("ngspice failed in %s: %s" % (folder, "; ".join(errors) or "no %s" % DATA))
+    return data
+
+
+# SMALL-SIGNAL PHASE
+
+def small_signal(time, values, band=SMALL_SIGNAL_V):
+    """Growth rate (1/s) and frequency (Hz) of the cycles whose envelope lies inside band (V)."""
+    low, high = band
+    amplitude = np.abs(values)
+    inside = np.nonzero(amplitude >= low)[0]
+    if inside.size == 0:
+        raise WorkedExampleError("the signal never reaches %g V" % low)
+    first = inside[0]
+    beyond = np.nonzero(amplitude[first:] > high)[0]
+    if beyond.size == 0:
+        raise WorkedExampleError("the signal never grows past %g V" % high)
+    stop = first + beyond[0]
+    time, values = time[first:stop], values[first:stop]
+
+    # The loop is centred on 0 V, and a growing sine has a non-zero mean, so the crossings are
+    # taken at 0 V and not about the mean as in a settled record.
+    try:
+        crossings = level_crossings(time, values, 0.0, low / 10)
+        middles, amplitudes = envelope(time, values)
+    except MeasureError as error:
+        raise WorkedExampleError("small-signal phase: %s" % error)
+    if amplitudes.size < 5:
+        raise WorkedExampleError("only %d whole cycles between %g V and %g V" % (amplitudes.size, low, high))
+
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    growth = np.polyfit(middles, np.log(amplitudes), 1)[0]
+    return float(growth), float(frequency), int(amplitudes.size)
+
+
+# REPORT
+
+def figures(data, parameters):
+    waves = read_wrdata(data)
+    growth, frequency, cycles = small_signal(waves.time, waves.signal("v02"))
+    sigma, f = oscillation(loop_poles(*model(parameters)))
+
+    found = [
+        ("analysis_f_hz", f),
+        ("analysis_sigma_per_s", sigma),
+        ("small_signal_f_hz", frequency),
+        ("small_signal_sigma_per_s", growth),
+        ("small_signal_cycles", cycles),
+        ("small_signal_f_error_pct", 100 * (frequency / f - 1)),
+        ("small_signal_sigma_error_pct", 100 * (growth / sigma - 1)),
+    ]
+    settled, _, _ = measure(waves, ["v01", "v02"], "v02", start=SETTLED_FROM)
+    found += [("settled_" + name, value) for name, value in settled]
+    settled = dict(settled)
+    found += [
+        ("formula_f_hz", 1 / (2 * math.pi * math.sqrt(parameters["r2"] * parameters["r6"]) * parameters["c"])),
+        ("recomputed_hz", RECOMPUTED_HZ),
+        ("settled_against_recomputed_pct", 100 * (settled["frequency_hz"] / RECOMPUTED_HZ - 1)),
+        ("published_hz", PUBLISHED_HZ),
+        ("published_simulated_hz", PUBLISHED_SIMULATED_HZ),
+    ]
+    return found
+
+
+def verdict(found):
+    """Problems with the small-signal comparison, as lines; none means it agrees."""
+    values = dict(found)
+    problems = []
+    if not abs(values["small_signal_f_error_pct"]) <= FREQUENCY_TOLERANCE_PCT:
+        problems.append("small-signal frequency is %.3f %% from the analysis, beyond %g %%"
+                        % (values["small_signal_f_error_pct"], FREQUENCY_TOLERANCE_PCT))
+    if not abs(values["small_signal_sigma_error_pct"]) <= GROWTH_TOLERANCE_PCT:
+        problems.append("small-signal growth rate is %.2f %% from the analysis, beyond %g %%"
+                        % (values["small_signal_sigma_error_pct"], GROWTH_TOLERANCE_PCT))
+    if values["settled_settled"] != 1:
+        problems.append("the oscillation has not settled after %g s" % SETTLED_FROM)
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dholp.osc.worked_example",
+                                     description="Runs the worked example and compares it with the loop analysis.")
+    parser.add_argument("--folder", default="build/worked_example")
+    arguments = parser.parse_args(argv)
+    try:
+        found = figures(simulate(arguments.folder), deck_parameters())
+    except (WorkedExampleError, MeasureError, KitError, ValueError) as error:
+        print("worked example: %s" % error, file=sys.stderr)
+        return 2
+    for name, value in found:
+        print("%s = %.7g" % (name, value))
+    problems = verdict(found)
+    for problem in problems:
+        print("worked example: %s" % problem, file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
