@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built: guard rings, matched mirror, differential pair, resistor ratio array and capacitor array, with their matching benches. No oscillator bench, analysis test, measurement test or oscillator fault exists yet, so each row names the part that will bring its test and says that this part is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library and the behavioural worked example. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The primitives are built: guard rings, matched mirror, differential pair, resist
      - OTRA losses eat the start-up margin. At R4:R5 = 7:8 the ideal loop grows at σ = 1.34 × 10⁵ s⁻¹, but R0 = 10 MΩ and Rin = 2 kΩ leave about 1.5 × 10³ s⁻¹ at tt, code 8. Each lossless integrator loses 1/(2R0C) = 2.5 × 10⁴ s⁻¹, and nothing is left for the corners.
      - high
      - R4:R5 = 7:10, R0 ≥ 30 MΩ at every corner and Rin ≤ 1 kΩ, which gives 2.4 × 10⁵ s⁻¹ at code 8. The start-up budget is σ ≥ 1.0 × 10⁵ s⁻¹ at every code, corner and crossing.
-     - σ at codes 0, 8 and 15 with the OTRA model in the tests of the oscillator analysis code (not built yet). Growth run and spec:startup at the slow corner with the oscillator (not built yet).
+     - σ at codes 0 and 8 with the OTRA model in tests/test_analysis.py, and the budget table of doc/oscillator_analysis.rst. Growth run and spec:startup at the slow corner, with the oscillator (not built yet).
    * - 2
      - An OTRA can oscillate by itself as an integrator. Above a few MHz the local loop through the 2 pF feedback capacitor has a gain of C/Cp (100 at Cp = 20 fF), and Rin with the OTRA's own poles can move it into the right half plane at hundreds of MHz.
      - high
@@ -44,12 +44,12 @@ The primitives are built: guard rings, matched mirror, differential pair, resist
      - A short run from a guessed initial condition measures a frequency that still moves. The growing ideal 7:8 loop has its poles at 1016 kHz against 994.7 kHz settled (2.2%), and a decaying loop, as with R4 and R5 swapped, still gives clean figures over twenty cycles.
      - medium
      - Figures are taken only where the envelope changes by less than 0.1% per cycle, and every run starts from the saved settled state of its corner. A figure fails on an unsettled or decaying envelope.
-     - Tests of the measurement library on synthetic growing and decaying sines (not built yet). The r4_r5_swap fault, with the oscillator layout (not built yet).
+     - Growing and decaying sines in tests/test_measure.py. The r4_r5_swap fault, with the oscillator layout (not built yet).
    * - 7
      - Start-up to 90% of the final amplitude passes a loop that hardly runs. A weak loop at ff and 125 °C settles near zero and reaches 90% of that at once.
      - medium
      - The settled amplitude must be at least 0.3 V. Below it the bench prints the window length, which is longer than the 200 µs limit.
-     - Floor test in the measurement library (not built yet). spec:startup and the r4_r5_swap fault, with the oscillator (not built yet).
+     - Amplitude floor cases in tests/test_measure.py. spec:startup and the r4_r5_swap fault, with the oscillator (not built yet).
    * - 8
      - Opened at V01 into R2, the broken loop has no usable 0° crossing, because the two integrators give a nearly flat phase around f.
      - medium
@@ -94,4 +94,4 @@ The primitives are built: guard rings, matched mirror, differential pair, resist
      - The end-point supply slope hides a steep part of the range. With 990 kHz at 3.0 V and 1000 kHz at 3.3 V and 3.6 V, the end-point slope is 1.67 %/V and passes 2 %/V, while the slope from 3.0 V to 3.3 V is 3.33 %/V. A frequency that peaks at 3.3 V with equal ends gives 0 %/V whatever the height of the peak.
      - medium
      - The frequency is also measured at 3.3 V, and the larger magnitude of the 3.0 to 3.3 V and 3.3 to 3.6 V slopes is printed.
-     - Supply sensitivity tests in the measurement library, with the steep half in both orders (not built yet). spec:supply_sensitivity, with the oscillator (not built yet).
+     - Supply sensitivity cases in tests/test_measure.py, with the steep half in both orders and a peak at 3.3 V. spec:supply_sensitivity, with the oscillator (not built yet).

@@ -1,0 +1,175 @@
+===================
+Oscillator analysis
+===================
+
+The oscillator is the three-OTRA loop of Section 3.3 of "Implementation of Third Order Quadrature Sinusoidal Oscillator Employing OTRAs". Two lossless integrators (OTRA1 and OTRA2) and one lossy integrator (OTRA3) close the loop, and the difference of g4 and g5 at OTRA3 sets whether the oscillation grows or decays. ``dholp.osc.analysis`` derives everything below from the three KCL equations with sympy, and its tests in ``tests/test_analysis.py`` hold each closed form against numerical roots.
+
+Ideal loop
+==========
+
+Each OTRA holds both inputs at a virtual ground and integrates the difference of its input currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTRA
+     - KCL at its inputs
+   * - 1
+     - s C1 V01 = g1 V03 − g6 V02
+   * - 2
+     - s C2 V02 = g2 V01
+   * - 3
+     - s C3 V03 = (g5 − g4) V02 − g3 V03
+
+The determinant of the system gives the characteristic equation
+
+    s³ C1 C2 C3 + s² g3 C1 C2 + s g2 g6 C3 + g2 g3 g6 + g1 g2 (g4 − g5) = 0,
+
+which is equation 3.4. Putting s = jω and eliminating ω from the real and imaginary parts leaves g4 = g5 as the condition of oscillation, and the frequency is then f = 1/(2π√(R2 R6 C1 C2)). For equal elements (g1 = g2 = g3 = g6 = g and C1 = C2 = C3 = C) the complex pair moves off the jω axis at the rate
+
+    σ = (g4 − g5) / (4C)
+
+to first order, so the oscillation grows when R5 > R4. The tests check that the roots at g4 = g5 lie on the jω axis at exactly 2πf for unequal element sets, and that the first-order σ is within 5% of the exact root at small g4 − g5.
+
+Finite transresistance
+======================
+
+Section 3.4 of the same document replaces the ideal OTRA by Rm = 1/(sCp). Deriving equations 3.12 to 3.14 afresh gives the ideal loop with every C replaced by C + Cp:
+
+    s³ (C1 + Cp)(C2 + Cp)(C3 + Cp) + s² g3 (C1 + Cp)(C2 + Cp) + s g2 g6 (C3 + Cp) + g2 g3 g6 + g1 g2 (g4 − g5) = 0.
+
+The condition is still g4 = g5, and the frequency is 1/(2π√(R2 R6 (C1 + Cp)(C2 + Cp))). One printed term does not follow, and the same slip runs through all three printed equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - equation
+     - part
+     - printed
+     - derived
+   * - 3.15
+     - s² coefficient
+     - g3 C3 Cp
+     - g3 C2 Cp
+   * - 3.16
+     - first factor
+     - g3 C3 Cp
+     - g3 C2 Cp
+   * - 3.17
+     - denominator
+     - g3 C3 Cp
+     - g3 C2 Cp
+
+With that term corrected the printed equations equal the derived ones. As printed, 3.16 reduces to g4 = g5 only when C2 = C3. ``section_3_4_slips()`` returns this table, and a test asserts it.
+
+Loop with the OTRA model
+========================
+
+The numerical loop (``loop_poles``) gives every OTRA the same model: each input sits at Rin times its current, and the output is Zt(s)(Ip − In) with
+
+    Zt(s) = R0 / ((1 + s R0 Cp)(1 + s / ωp))
+
+and no output resistance. ``oscillation`` returns the growth rate and frequency of the complex pair with the largest real part. R2 at a trim code comes from ``ladder_r2``, which spaces the 16 codes evenly in log frequency between 33% down at code 0 and 33% up at code 15, with code 8 at 80 kΩ.
+
+``ladder_r2`` stands in for the trim ladder, which is not designed yet. Its even spacing gives steps of 5.1% below code 8 and 4.2% above, so the ladder itself must place its taps closer inside codes 2 to 14 (at most 4.6%) and let the end steps grow.
+
+Growth-rate budget
+==================
+
+The figures come from ``python -m dholp.osc.analysis`` at commit 61ba8cf, with C1 = C2 = C3 = 2 pF and R1 = R3 = R6 = 80 kΩ. σ is in 10⁵ s⁻¹ and f in kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - R4:R5
+     - σ, code 0
+     - σ, code 8
+     - σ, code 15
+     - f, code 8
+   * - ideal OTRA
+     - 7:8
+     - 0.833
+     - 1.337
+     - 1.713
+     - 1016.4
+   * - ideal OTRA
+     - 7:10
+     - 1.909
+     - 3.038
+     - 3.904
+     - 1045.3
+   * - R0 = 10 MΩ, Rin = 2 kΩ
+     - 7:8
+     - −0.058
+     - 0.015
+     - −0.174
+     - 997.3
+   * - R0 = 30 MΩ, Rin = 1 kΩ
+     - 7:10
+     - 1.514
+     - 2.403
+     - 2.955
+     - 1037.2
+   * - as above, Cp = 60 fF
+     - 7:10
+     - 1.485
+     - 2.365
+     - 2.925
+     - 1006.7
+   * - as above, pole at 50 MHz
+     - 7:10
+     - 1.503
+     - 2.403
+     - 2.989
+     - 1006.7
+
+The plan's start-up budget asks for σ ≥ 1.0 × 10⁵ s⁻¹ at every code. The OTRA targets (R0 ≥ 30 MΩ, Rin ≤ 1 kΩ) meet it with at least 1.49 × 10⁵ s⁻¹ at code 0, Cp of 60 fF included. At 7:8 with R0 = 10 MΩ and Rin = 2 kΩ the loop grows at 1.5 × 10³ s⁻¹ at code 8 and decays at codes 0 and 15, which is why the design moved to 7:10.
+
+Some of the plan's estimates differ from the exact roots:
+
+- The ideal σ at 7:10 is 3.04 × 10⁵ s⁻¹ from the root. The 3.35 × 10⁵ s⁻¹ of the plan is the first-order figure.
+- R0 = 10 MΩ costs exactly 1/(R0 C) = 0.5 × 10⁵ s⁻¹ over the two lossless integrators, as the plan's 1/(2R0C) each predicts.
+- The plan's estimate of ω²C Rin/2 for each integrator is about twice too pessimistic. At 7:8, code 8, Rin = 2 kΩ alone lowers σ from 1.34 to 0.52 × 10⁵ s⁻¹, a loss of 0.82 × 10⁵ s⁻¹ against 1.6 × 10⁵ s⁻¹ estimated.
+- Cp = 60 fF lowers f by 2.9% at code 8, close to Cp/C = 3%.
+
+A growing loop runs fast. The ideal 7:8 pair sits at 1016 kHz against 994.7 kHz for the settled formula, which is why every figure of the oscillator is taken only on a settled envelope.
+
+Worked example
+==============
+
+``benches/osc/worked_example.sp`` is the example of Section 3.5 with behavioural OTRAs (``benches/osc/otra_behavioural.inc``): C1 = C2 = C3 = 0.1 nF, R1 = R2 = R3 = R6 = 5 kΩ, R4 = 7 kΩ and R5 = 8 kΩ. The OTRA model is the one of the analysis, with R0 = 10 MΩ, Cp = 0.1 pF, Rin = 50 Ω and a pole at 100 MHz, and exponential clamps hold each gain node near ±2.2 V, so the outputs limit near the ±2.5 V supplies of the example. The run starts from 1 mV on V02, grows through the small-signal range and settles on the clamps.
+
+``python -m dholp.osc.worked_example`` runs the deck and compares the small-signal phase with the analysis root of the same elements and OTRA model. The frequency comes from the zero crossings of V02 and the growth rate from a fit of the logarithm of its envelope, over every whole cycle whose envelope lies between 10 mV and 100 mV. The settled figures come from ``dholp.measure`` over the record after 0.4 ms. The command exits non-zero if the small-signal frequency is more than 0.5% or the growth rate more than 3% from the root, or if the envelope has not settled, and ``tests/test_worked_example.py`` asserts the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - analysis root, f
+     - 322.496 kHz
+   * - analysis root, σ
+     - 3.0998 × 10⁴ s⁻¹
+   * - small-signal phase, f (23 cycles)
+     - 322.493 kHz (−0.001%)
+   * - small-signal phase, σ
+     - 3.0999 × 10⁴ s⁻¹ (+0.005%)
+   * - settled f, by FFT and by zero crossings
+     - 321.816 kHz
+   * - settled f against the recomputed 318.3 kHz
+     - +1.10%
+   * - settled amplitude of V01 and V02
+     - 2.25 V and 2.22 V peak
+   * - V01 against V02, fundamental
+     - 89.26°
+   * - THD of V01 and V02
+     - 1.24% and 0.32%
+   * - published, equation 3.6
+     - 318.47 kHz (printed only)
+   * - published, simulated
+     - 300 kHz (printed only)
+
+These figures come from ``python -m dholp.osc.worked_example`` at commit f43aafe. The behavioural model has no corner or temperature.
+
+The small-signal root lies 1.3% above 318.3 kHz, because R5 > R4 makes the loop grow (σ/ω is 1.5%) and the OTRA model adds Rin, Cp and its pole. The settled frequency depends on how the clamps limit the two integrators, which the model does not claim to match, so it is reported and not judged. Our recomputed 318.3 kHz is the reference. The published 318.47 kHz and 300 kHz are printed beside it and never asserted.

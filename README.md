@@ -47,6 +47,10 @@ Python 3.9 or newer with Jinja2, NumPy, SymPy and the klayout module runs the li
 | `make check-rules` | our own LU.b and wide-line spacing checks on every built GDS |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 
+## Oscillator study
+
+`python -m dholp.osc.analysis` prints the growth-rate budget of the linearised loop, and `python -m dholp.osc.worked_example` runs the worked example of the oscillator's source document with behavioural OTRAs and compares it with the analysis. `dholp.measure` holds the measurements that the oscillator benches use (frequency by FFT and by zero crossings, THD, phase, the settled-envelope test, start-up time and supply sensitivity), and each of its modules runs as a bench post script. The derivation and the figures are in `doc/oscillator_analysis.rst`.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` judges the reference cells (DRC on the kit's full KLayout deck, LVS by Magic and Netgen, extraction and the matching rows), and `signoff run signoff/otra_quad_osc.toml` judges the oscillator. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
