@@ -80,3 +80,17 @@ class Gds:
     def units(self, microns):
         """Microns to database units, on the grid."""
         return int(round(microns / self.dbu))
+
+
+def run_check(check, name, paths):
+    """Runs check(path) -> (lines, clean) on every file, prints its lines and returns the exit status."""
+    status = 0
+    for path in paths:
+        try:
+            lines, clean = check(path)
+        except GdsError as error:
+            lines, clean = ["ERROR %s %s" % (name, error)], False
+        print("\n".join(lines), flush=True)
+        if not clean:
+            status = 1
+    return status

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from dholp.checks.gds import ACTIV, CONT, NWELL, PSD, Gds, GdsError
+from dholp.checks.gds import ACTIV, CONT, NWELL, PSD, Gds, GdsError, run_check
 
 RULE = "LU.b"
 REACH = 20.0  # um from any N+ outside NWell to a substrate tie
@@ -132,16 +132,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     arguments = parser.parse_args(argv)
 
-    status = 0
-    for path in arguments.gds:
-        try:
-            lines, clean = check(path)
-        except GdsError as error:
-            lines, clean = ["ERROR %s %s" % (RULE, error)], False
-        print("\n".join(lines), flush=True)
-        if not clean:
-            status = 1
-    return status
+    return run_check(check, RULE, arguments.gds)
 
 
 if __name__ == "__main__":

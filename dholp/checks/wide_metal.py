@@ -5,7 +5,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from dholp.checks.gds import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, Gds, GdsError
+from dholp.checks.gds import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, Gds, GdsError, run_check
 
 # RULES (um)
 M1_SPACE, M1_WIDTH = 0.22, 0.3  # M1.e
@@ -127,16 +127,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     arguments = parser.parse_args(argv)
 
-    status = 0
-    for path in arguments.gds:
-        try:
-            lines, clean = check(path)
-        except GdsError as error:
-            lines, clean = ["ERROR %s %s" % (NAME, error)], False
-        print("\n".join(lines), flush=True)
-        if not clean:
-            status = 1
-    return status
+    return run_check(check, NAME, arguments.gds)
 
 
 if __name__ == "__main__":
