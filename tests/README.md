@@ -1,0 +1,34 @@
+# Tests
+
+`make test` runs every file below with pytest from the project's root. The layout tests build the reference cells with Magic into temporary folders, and the bench tests run ngspice with one thread, so the whole suite takes about a minute.
+
+| file | what it holds |
+|---|---|
+| `test_kit.py` | kit paths, and the clear error for a missing kit (`nokit`), file or tool |
+| `test_templates.py`, `test_parameters.py`, `test_arrangement.py` | netlist lines of the templates, rejection of garbled parameters, finger and segment orders |
+| `test_tcl_case.py` | the Tcl of one guard ring against `cases/guard_ring_p.tcl` |
+| `test_layout.py` | built GDS: finger geometry and resistor heads against Magic's own devices, port labels, resistor marker layers, the GDS fix-up |
+| `test_arrays.py` | array netlists, series strings and tracks, the point-symmetric capacitor grid, rejection of garbled array parameters |
+| `test_matching_benches.py`, `test_signed_worst.py` | the matching benches against hand calculations from the kit's mismatch parameters |
+| `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell |
+| `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell |
+| `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates |
+| `test_measure.py` | the measurement library on synthetic and ngspice waveforms, and on the bad files in `cases/measure/` |
+| `test_worked_example.py` | the behavioural worked example against the analysis root |
+
+## Cases
+
+`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/` are written by hand.
+
+## Faults
+
+Each patch in `faults/` is a deliberate test bug that signoff applies to a copy of the project. `open_segment.patch` opens one segment of the oscillator's resistor array in the layout and must fail lvs. `ring_contact_row.patch` drops the inner contact row of the bottom side of every guard ring and must fail `make check-rings`.
+
+## Listed misses
+
+These cases fail and stay in the suite as strict expected failures. signoff/pending keeps the check's row open for each.
+
+| case | check | what goes wrong |
+|---|---|---|
+| `corner_gap` | rings | a ring cut diagonally through a corner fails as an open band, not as a gap on its side |
+| `m1e_jogged` | wide_metal | a neighbour that jogs by 5 nm splits a 1.2 µm run into two of 0.6 µm, so a 0.21 µm space passes |
