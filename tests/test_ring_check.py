@@ -45,14 +45,6 @@ def case_folder(tmp_path_factory):
     return folder
 
 
-@pytest.fixture(scope="session")
-def built_cells(tmp_path_factory):
-    build = tmp_path_factory.mktemp("ring_build")
-    subprocess.run([sys.executable, "-m", "dholp.build", str(DESIGNS), "--build", str(build), "--jobs", "1"],
-                   cwd=ROOT, check=True, capture_output=True, timeout=900)
-    return build / "gds"
-
-
 # CASES
 def test_committed_listing_is_current(case_folder):
     assert (ROOT / "tests" / "cases" / "ring_cases.txt").read_text() == (case_folder / "ring_cases.txt").read_text()
@@ -111,9 +103,9 @@ def test_no_arguments_is_refused():
 
 
 # REFERENCE CELLS
-def test_every_reference_cell_passes(built_cells):
+def test_every_reference_cell_passes(reference_gds):
     cells = load_cells(DESIGNS)
-    paths = sorted(built_cells.glob("*.gds"))
+    paths = sorted(reference_gds.glob("*.gds"))
     assert sorted(path.stem for path in paths) == sorted(cell.name for cell in cells)
     status, lines = run_check(*paths)
     assert status == 0, "\n".join(lines)

@@ -6,9 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from dholp.build import build_cell, load_cells
+from dholp.build import load_cells
 from dholp.checks import latchup, wide_metal
-from dholp.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tests" / "cases" / "rule_cases.py"
@@ -149,30 +148,17 @@ def test_command_line_fails_on_any_bad_file(cases, module):
 CELLS = load_cells(DESIGNS)
 
 
-@pytest.fixture(scope="module")
-def built():
-    build = ROOT / "build"
-    missing = [cell for cell in CELLS if not (build / "gds" / (cell.name + ".gds")).is_file()]
-    if missing:
-        for folder in ("netlists", "tcl", "gds", "magic"):
-            (build / folder).mkdir(parents=True, exist_ok=True)
-        kit = Kit()
-        for cell in missing:
-            build_cell(cell, build, kit)
-    return build / "gds"
-
-
 @pytest.mark.parametrize("name", [cell.name for cell in CELLS])
-def test_reference_cell_meets_lub(built, capsys, name):
-    status, lines = run(latchup, built / (name + ".gds"), capsys)
+def test_reference_cell_meets_lub(reference_gds, capsys, name):
+    status, lines = run(latchup, reference_gds / (name + ".gds"), capsys)
     verdict = latchup_verdict(lines)
     assert status == 0, lines
     assert verdict == "PASS no-N+" or float(verdict.split()[1]) <= latchup.REACH
 
 
 @pytest.mark.parametrize("name", [cell.name for cell in CELLS])
-def test_reference_cell_meets_wide_metal_spacing(built, capsys, name):
-    status, lines = run(wide_metal, built / (name + ".gds"), capsys)
+def test_reference_cell_meets_wide_metal_spacing(reference_gds, capsys, name):
+    status, lines = run(wide_metal, reference_gds / (name + ".gds"), capsys)
     verdict = wide_verdict(lines)
     assert status == 0, lines
     if verdict != "PASS none":

@@ -15,6 +15,7 @@ PSD = (14, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
+POLYRES = (128, 0)  # resistor body marker
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)

@@ -3,9 +3,7 @@ import sys
 
 import klayout.db as db
 
-from dholp.checks.gds import ACTIV, CONT, GATPOLY, METAL1, MIM, NWELL, PSD, Gds, GdsError
-
-POLYRES = (128, 0)           # resistor body marker, not in dholp.checks.gds
+from dholp.checks.gds import ACTIV, CONT, GATPOLY, METAL1, MIM, NWELL, POLYRES, PSD, Gds, GdsError
 
 CONTACT_ROWS = 2
 CONTACT_PITCH = 0.34         # centre to centre along a row, and from either end of a side

@@ -7,6 +7,24 @@ def whole(value, least, what):
     return value
 
 
+def named_counts(entries, what, unit, supply):
+    """Checks a list of (name, count) pairs, such as the resistors of an array, and returns it as tuples."""
+    if not isinstance(entries, (list, tuple)) or not entries:
+        raise ValueError("a %s array needs a list of (name, count) pairs, not %r" % (what, entries))
+    names = []
+    for entry in entries:
+        if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+            raise ValueError("each %s is a (name, count) pair, not %r" % (what, entry))
+        label, count = entry
+        if not isinstance(label, str) or not label.isidentifier() or label == supply:
+            raise ValueError("%s name must be an identifier other than %s, not %r" % (what, supply, label))
+        whole(count, 1, "the %s count of %s" % (unit, label))
+        names.append(label)
+    if len(set(names)) != len(names):
+        raise ValueError("%s names repeat: %s" % (what, ", ".join(names)))
+    return [(label, count) for label, count in entries]
+
+
 def spread(counts):
     """Units of every device spread evenly along the row."""
     total = sum(counts)

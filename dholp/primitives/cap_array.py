@@ -2,7 +2,7 @@
 
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
-from dholp.primitives.arrange import spread, whole
+from dholp.primitives.arrange import named_counts, spread, whole
 from dholp.primitives.guard_ring import GuardRing
 
 MIN_SIDE = 6.0
@@ -40,19 +40,7 @@ class CapArray:
             raise ValueError("unit side must be %g um to %g um, not %r" % (MIN_SIDE, MAX_SIDE, side))
         if abs(snap(side) - side) > 1e-9:
             raise ValueError("unit side %g um is off the 5 nm grid" % side)
-        if not isinstance(capacitors, (list, tuple)) or not capacitors:
-            raise ValueError("a capacitor array needs a list of (name, count) pairs, not %r" % (capacitors,))
-        names = []
-        for entry in capacitors:
-            if not isinstance(entry, (list, tuple)) or len(entry) != 2:
-                raise ValueError("each capacitor is a (name, count) pair, not %r" % (entry,))
-            label, count = entry
-            if not isinstance(label, str) or not label.isidentifier() or label == SUPPLY:
-                raise ValueError("capacitor name must be an identifier other than %s, not %r" % (SUPPLY, label))
-            whole(count, 1, "the unit count of %s" % label)
-            names.append(label)
-        if len(set(names)) != len(names):
-            raise ValueError("capacitor names repeat: %s" % ", ".join(names))
+        capacitors = named_counts(capacitors, "capacitor", "unit", SUPPLY)
         total = sum(count for _, count in capacitors)
         whole(rows, 1, "rows")
         if total % rows:

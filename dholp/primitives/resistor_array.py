@@ -2,7 +2,7 @@
 
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
-from dholp.primitives.arrange import interleave, whole
+from dholp.primitives.arrange import interleave, named_counts, whole
 from dholp.primitives.guard_ring import GuardRing
 
 KINDS = {"rppd": 0.5, "rhigh": 0.5}    # least width
@@ -49,19 +49,7 @@ class ResistorArray:
                 raise ValueError("segment %s must be at least %g um, not %r" % (label, least, value))
             if abs(snap(value) - value) > 1e-9:
                 raise ValueError("segment %s = %g um is off the 5 nm grid" % (label, value))
-        if not isinstance(resistors, (list, tuple)) or not resistors:
-            raise ValueError("a resistor array needs a list of (name, count) pairs, not %r" % (resistors,))
-        names = []
-        for entry in resistors:
-            if not isinstance(entry, (list, tuple)) or len(entry) != 2:
-                raise ValueError("each resistor is a (name, count) pair, not %r" % (entry,))
-            label, count = entry
-            if not isinstance(label, str) or not label.isidentifier() or label == SUPPLY:
-                raise ValueError("resistor name must be an identifier other than %s, not %r" % (SUPPLY, label))
-            whole(count, 1, "the segment count of %s" % label)
-            names.append(label)
-        if len(set(names)) != len(names):
-            raise ValueError("resistor names repeat: %s" % ", ".join(names))
+        resistors = named_counts(resistors, "resistor", "segment", SUPPLY)
         self.name, self.kind, self.w, self.l = name, kind, float(w), float(l)
         self.resistors = [(label, count) for label, count in resistors]
         self.dummies = whole(dummies, 1, "dummy segments at each end")
