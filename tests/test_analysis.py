@@ -142,8 +142,11 @@ def test_cp_lowers_frequency_by_cp_over_c():
 def test_budget_lines():
     lines = an.budget()
 
-    assert len(lines) == 2 * len(an.BUDGET_CASES) * len(an.BUDGET_CODES)
+    assert len(lines) == 2 * len(an.BUDGET_CASES) * len(an.BUDGET_CODES) + 2
     assert all(" = " in line and line.count("=") == 1 for line in lines)
+    steps = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in lines[-2:]}
+    assert steps["ladder.step_below_nominal"] == pytest.approx(100 * ((1 / 0.67) ** (1 / 8) - 1), abs=0.01)
+    assert steps["ladder.step_above_nominal"] == pytest.approx(100 * (1.33 ** (1 / 7) - 1), abs=0.01)
 
 
 # TRIM LADDER

@@ -27,6 +27,9 @@ def test_small_signal_phase_matches_the_analysis(bench):
 
 def test_settled_oscillation_is_reported(bench):
     assert bench["settled_settled"] == 1
+    # the clamps hold each gain node near 2.2 V, inside the 2.5 V supplies of the example
+    for name in ("v01", "v02"):
+        assert 2.0 < bench["settled_%s_amplitude_v" % name] < 2.5
     assert bench["settled_against_recomputed_pct"] == pytest.approx(
         100 * (bench["settled_frequency_hz"] / 318.3e3 - 1))
     assert bench["published_hz"] == 318.47e3 and bench["published_simulated_hz"] == 300e3

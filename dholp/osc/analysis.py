@@ -356,6 +356,8 @@ def ladder_r2(code, r2_nominal=80e3, reach_down=0.33, reach_up=0.33):
 BUDGET_CASES = [
     ("ideal_7to8", Otra(), 128e3),
     ("ideal_7to10", Otra(), 160e3),
+    ("r0_10M_7to8", Otra(r0=10e6), 128e3),
+    ("rin_2k_7to8", Otra(rin=2e3), 128e3),
     ("r0_10M_rin_2k_7to8", Otra(r0=10e6, rin=2e3), 128e3),
     ("r0_30M_rin_1k_7to10", Otra(r0=30e6, rin=1e3), 160e3),
     ("r0_30M_rin_1k_cp_60f_7to10", Otra(r0=30e6, rin=1e3, cp=60e-15), 160e3),
@@ -371,6 +373,11 @@ def budget():
             sigma, frequency = oscillation(loop_poles(Elements(r2=ladder_r2(code), r5=r5), otra))
             lines.append(f"{name}.code{code}.sigma = {sigma:.3e} 1/s")
             lines.append(f"{name}.code{code}.f = {frequency / 1e3:.1f} kHz")
+
+    # frequency steps of the ladder below and above the nominal code
+    steps = [math.sqrt(ladder_r2(code) / ladder_r2(code + 1)) for code in range(15)]
+    lines.append(f"ladder.step_below_nominal = {100 * (max(steps[:NOMINAL_CODE]) - 1):.2f} %")
+    lines.append(f"ladder.step_above_nominal = {100 * (max(steps[NOMINAL_CODE:]) - 1):.2f} %")
     return lines
 
 

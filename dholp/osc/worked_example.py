@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from dholp.kit import KitError, tool
-from dholp.measure.envelope import envelope
+from dholp.measure.envelope import envelope, settling
 from dholp.measure.osc import measure
 from dholp.measure.waveform import MeasureError, level_crossings
 from dholp.measure.wrdata import read_wrdata
@@ -141,6 +141,9 @@ def figures(data, parameters):
     ]
     settled, _, _ = measure(waves, ["v01", "v02"], "v02", start=SETTLED_FROM)
     found += [("settled_" + name, value) for name, value in settled]
+    kept = waves.time >= SETTLED_FROM
+    for name in ("v01", "v02"):
+        found.append(("settled_%s_amplitude_v" % name, settling(waves.time[kept], waves.signal(name)[kept]).amplitude))
     settled = dict(settled)
     found += [
         ("formula_f_hz", 1 / (2 * math.pi * math.sqrt(parameters["r2"] * parameters["r6"]) * parameters["c"])),
