@@ -59,7 +59,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The phase budget had wrong terms. The lead of the OTRA2 input resistance in series with C2 was missing (1.44° at 2 kΩ, 0.72° at 1 kΩ), the pole term was overstated and the capacitance along R2 understated. The sum closed only because the errors cancelled.
      - low
      - A signed budget at codes 3 and 13, with at most 100 fF along R2 up to the tap of code 3.
-     - spec:phase_error, with the oscillator (not built yet). One comparison of the analysis phase with a simulation, with the oscillator analysis code (not built yet).
+     - spec:phase_error, with the oscillator (not built yet). One comparison of the V01 to V02 phase of the analysis with a simulation, which the analysis code does not compute yet.
    * - 10
      - Halving C2 can be trimmed out at tt. The frequency rises by √2 to 1.407 MHz, and 30% of reach down brings it back to 0.985 MHz, inside 970 to 1030 kHz.
      - low

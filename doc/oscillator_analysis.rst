@@ -71,12 +71,12 @@ The numerical loop (``loop_poles``) gives every OTRA the same model: each input 
 
 and no output resistance. ``oscillation`` returns the growth rate and frequency of the complex pair with the largest real part. R2 at a trim code comes from ``ladder_r2``, which spaces the 16 codes evenly in log frequency between 33% down at code 0 and 33% up at code 15, with code 8 at 80 kΩ.
 
-``ladder_r2`` stands in for the trim ladder, which is not designed yet. Its even spacing gives steps of 5.1% below code 8 and 4.2% above, so the ladder itself must place its taps closer inside codes 2 to 14 (at most 4.6%) and let the end steps grow.
+``ladder_r2`` stands in for the trim ladder, which is not designed yet. Its even spacing gives steps of 5.13% below code 8 and 4.16% above (``python -m dholp.osc.analysis`` at commit f52c774), so the ladder itself must place its taps closer inside codes 2 to 14 (at most 4.6%) and let the end steps grow.
 
 Growth-rate budget
 ==================
 
-The figures come from ``python -m dholp.osc.analysis`` at commit 61ba8cf, with C1 = C2 = C3 = 2 pF and R1 = R3 = R6 = 80 kΩ. σ is in 10⁵ s⁻¹ and f in kHz.
+The figures come from ``python -m dholp.osc.analysis`` at commit f52c774, with C1 = C2 = C3 = 2 pF and R1 = R3 = R6 = 80 kΩ. σ is in 10⁵ s⁻¹ and f in kHz.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,8 @@ The plan's start-up budget asks for σ ≥ 1.0 × 10⁵ s⁻¹ at every code. Th
 Some of the plan's estimates differ from the exact roots:
 
 - The ideal σ at 7:10 is 3.04 × 10⁵ s⁻¹ from the root. The 3.35 × 10⁵ s⁻¹ of the plan is the first-order figure.
-- R0 = 10 MΩ costs exactly 1/(R0 C) = 0.5 × 10⁵ s⁻¹ over the two lossless integrators, as the plan's 1/(2R0C) each predicts.
-- The plan's estimate of ω²C Rin/2 for each integrator is about twice too pessimistic. At 7:8, code 8, Rin = 2 kΩ alone lowers σ from 1.34 to 0.52 × 10⁵ s⁻¹, a loss of 0.82 × 10⁵ s⁻¹ against 1.6 × 10⁵ s⁻¹ estimated.
+- R0 = 10 MΩ alone costs 1/(R0 C) = 0.5 × 10⁵ s⁻¹ over the two lossless integrators (``r0_10M_7to8`` gives 0.837 against 1.337 × 10⁵ s⁻¹ at code 8), as the plan's 1/(2R0C) each predicts.
+- The plan's estimate of ω²C Rin/2 for each integrator is about twice too pessimistic. At 7:8, code 8, Rin = 2 kΩ alone lowers σ from 1.34 to 0.52 × 10⁵ s⁻¹ (``rin_2k_7to8`` in the same run), a loss of 0.82 × 10⁵ s⁻¹ against 1.6 × 10⁵ s⁻¹ estimated.
 - Cp = 60 fF lowers f by 2.9% at code 8, close to Cp/C = 3%.
 
 A growing loop runs fast. The ideal 7:8 pair sits at 1016 kHz against 994.7 kHz for the settled formula, which is why every figure of the oscillator is taken only on a settled envelope.
@@ -170,6 +170,6 @@ Worked example
    * - published, simulated
      - 300 kHz (printed only)
 
-These figures come from ``python -m dholp.osc.worked_example`` at commit f43aafe. The behavioural model has no corner or temperature.
+These figures come from ``python -m dholp.osc.worked_example`` at commit f52c774. The behavioural model has no corner or temperature.
 
 The small-signal root lies 1.3% above 318.3 kHz, because R5 > R4 makes the loop grow (σ/ω is 1.5%) and the OTRA model adds Rin, Cp and its pole. The settled frequency depends on how the clamps limit the two integrators, which the model does not claim to match, so it is reported and not judged. Our recomputed 318.3 kHz is the reference. The published 318.47 kHz and 300 kHz are printed beside it and never asserted.

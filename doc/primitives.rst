@@ -254,7 +254,7 @@ The figures come from ``signoff run signoff/primitives.toml`` at commit 40b8565,
 Rows that miss
 --------------
 
-The mirror and pair rows are set by the smallest nmos cells. The kit gives the hv nmos a threshold coefficient of 7 mV µm against 4.5 mV µm for the hv pmos, and at 10 µA a 2 / 1 nmos unit runs at a gm/Id of 6.4 V⁻¹ against 3.4 V⁻¹ for the pmos (operating points that tests/test_matching_benches.py simulates at tt), so the threshold term dominates the nmos cells. σ falls as the root of the unit area at a fixed gm/Id, so a unit must grow by about (σ / goal σ)² to meet its row. For the mirror that is about 130 times for nmirror_1to4_w2l1 and 5 times for the best cell, pmirror_1to1to2_w5l2. Of the pairs, ppair_w5l1 alone would meet 5 mV (3σ of 4.8 mV), and npair_w4l1 misses at 5.5 mV. We keep the reference cells at these sizes and leave both rows printed as missed. A block that needs better matching takes a larger unit from the same primitive, and its own bench judges it.
+The mirror and pair rows are set by the smallest nmos cells. The kit gives the hv nmos a threshold coefficient of 7 mV µm against 4.5 mV µm for the hv pmos, and at 10 µA a 2 / 1 nmos unit runs at a gm/Id of 6.4 V⁻¹ against 3.4 V⁻¹ for the pmos (operating points that ``gm_over_id`` in tests/test_matching_benches.py simulates at tt, commit 40b8565), so the threshold term dominates the nmos cells. σ falls as the root of the unit area at a fixed gm/Id, so a unit must grow by about (σ / goal σ)² to meet its row. For the mirror that is about 130 times for nmirror_1to4_w2l1 and 5 times for the best cell, pmirror_1to1to2_w5l2. Of the pairs, ppair_w5l1 alone would meet 5 mV (3σ of 4.8 mV), and npair_w4l1 misses at 5.5 mV. We keep the reference cells at these sizes and leave both rows printed as missed. A block that needs better matching takes a larger unit from the same primitive, and its own bench judges it.
 
 The rppd row is met with little margin. Its lower end is -0.299 % at 30 samples, and 200 samples of the same bench give -0.280 % to 0.282 % (``signoff sim signoff/primitives.toml resarray_mc --samples 200``, tt, commit 40b8565). Doubling the unit width would halve the mismatch but quadruple the body capacitance of each resistor, now about 29 fF a unit by the kit's area and perimeter coefficients, which adds phase lag in the oscillator.
 
