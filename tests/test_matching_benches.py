@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +10,7 @@ from kit_sim import (BENCHES, NUMBER, block, header, instances, model_file, para
 SEEDS = range(1, 41)
 MIRRORS = ["nmirror_1to4_w2l1", "nmirror_1to4_w4l2", "pmirror_1to1to2_w2l1", "pmirror_1to1to2_w5l2"]
 PAIRS = ["npair_w2l1", "npair_w4l1", "ppair_w2l1", "ppair_w5l1"]
-RATIOS = {"r5_r4_pct": ("R5", "R4"), "r1_r3_pct": ("R1", "R3"), "r1_r6_pct": ("R1", "R6")}
+RATIOS = {"r4_r5_pct": ("R4", "R5"), "r1_r6_pct": ("R1", "R6"), "r3_r6_pct": ("R3", "R6")}
 
 
 def bench_current():
@@ -72,18 +73,25 @@ def test_mirror_error_is_zero_for_identical_units(tmp_path):
     assert max(found["ratio_error_pct"]) < 1e-6
 
 
-def test_mirror_sigma_against_pelgrom(tmp_path):
-    samples = run_samples(tmp_path, "mirror_mc.sp", MIRRORS, SEEDS)
+def mirror_sigmas(folder):
+    """{output: sigma in %} of every mirror output against its input, by hand."""
     current = bench_current()
+    found = {}
     for cell in MIRRORS:
         kind, w, l, counts = unit(cell)
-        gm_id = gm_over_id(tmp_path / cell, kind, w, l, current)
+        gm_id = gm_over_id(Path(folder) / cell, kind, w, l, current)
         unit_sigma = unit_current_sigma(kind, w, l, gm_id)
         for output in sorted(counts)[1:]:
-            name = "%s_%s" % (cell, output.lower())
-            expected = 100 * unit_sigma * math.sqrt(1 / counts[output] + 1 / counts["D0"])
-            measured = sigma([sample[name][0] for sample in samples])
-            assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)
+            ratio = math.sqrt(1 / counts[output] + 1 / counts["D0"])
+            found["%s_%s" % (cell, output.lower())] = 100 * unit_sigma * ratio
+    return found
+
+
+def test_mirror_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "mirror_mc.sp", MIRRORS, SEEDS)
+    for name, expected in mirror_sigmas(tmp_path).items():
+        measured = sigma([sample[name][0] for sample in samples])
+        assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)
 
 
 def test_mirror_figure_is_worst_output(tmp_path):
@@ -95,21 +103,28 @@ def test_mirror_figure_is_worst_output(tmp_path):
 
 # PAIRS
 
-def test_pair_offset_sigma_against_pelgrom(tmp_path):
-    samples = run_samples(tmp_path, "pair_mc.sp", PAIRS, SEEDS)
+def pair_sigmas(folder):
+    """{pair: sigma in mV} of every pair's input offset, by hand."""
     current = bench_current()
+    found = {}
     for cell in PAIRS:
         kind, w, l, counts = unit(cell)
         fingers = counts["D1"]
         assert counts["D2"] == fingers
         kit = mos_mismatch(kind)
-        gm_id = gm_over_id(tmp_path / cell, kind, w, l, current)
+        gm_id = gm_over_id(Path(folder) / cell, kind, w, l, current)
         area = w * l * 1e12
         beta = math.sqrt(kit["factuo"] ** 2 / area + (kit["dw"] / w) ** 2 + (kit["dl"] / l) ** 2)
         threshold = kit["delvto"] / math.sqrt(area)
-        expected = 1e3 * math.sqrt(2 / fingers) * math.hypot(threshold, beta / gm_id)
-        measured = sigma([sample[cell + "_mv"][0] for sample in samples])
-        assert 0.7 < measured / expected < 1.4, "%s: %.3g mV simulated, %.3g mV by hand" % (cell, measured, expected)
+        found[cell + "_mv"] = 1e3 * math.sqrt(2 / fingers) * math.hypot(threshold, beta / gm_id)
+    return found
+
+
+def test_pair_offset_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "pair_mc.sp", PAIRS, SEEDS)
+    for name, expected in pair_sigmas(tmp_path).items():
+        measured = sigma([sample[name][0] for sample in samples])
+        assert 0.7 < measured / expected < 1.4, "%s: %.3g mV simulated, %.3g mV by hand" % (name, measured, expected)
 
 
 # RESISTOR ARRAYS
@@ -159,18 +174,23 @@ def test_resistor_unit_against_sheet_and_head(tmp_path, cell):
         assert measured == pytest.approx(expected, rel=2e-3), "%s %s: %.1f ohm a unit" % (cell, resistor, measured)
 
 
-@pytest.mark.parametrize("cell", RESISTOR_CELLS_LIST)
-def test_resistor_ratio_sigma_against_pelgrom(tmp_path, cell):
+def resistor_sigmas(cell):
+    """{ratio: sigma in %} of every ratio of a resistor array, by hand."""
     model, _, ratios = RESISTOR_CELLS[cell]
-    samples = run_samples(tmp_path, "resarray_mc.sp", RESISTOR_CELLS_LIST, SEEDS)
     card, widening = resistor_card(model)
     w, l, counts = resistor_units(cell, model)
     width, length = (w + widening) * 1e6, l * 1e6
     unit_sigma = math.sqrt((parameter(card, "smm_rsh") / 100) ** 2 / (width * length)
                            + (parameter(card, "smm_w") / math.sqrt(length) / width) ** 2
                            + (parameter(card, "smm_l") / math.sqrt(width) / length) ** 2)
-    for name, (upper, lower) in ratios.items():
-        expected = 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
+    return {name: 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
+            for name, (upper, lower) in ratios.items()}
+
+
+@pytest.mark.parametrize("cell", RESISTOR_CELLS_LIST)
+def test_resistor_ratio_sigma_against_pelgrom(tmp_path, cell):
+    samples = run_samples(tmp_path, "resarray_mc.sp", RESISTOR_CELLS_LIST, SEEDS)
+    for name, expected in resistor_sigmas(cell).items():
         measured = sigma([sample[name][0] for sample in samples])
         assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)
 
@@ -207,13 +227,20 @@ def test_cmim_unit_against_area_and_perimeter(tmp_path):
             assert measured == pytest.approx(expected, rel=2e-3), "%s %s: %.4g F a unit" % (cell, capacitor, measured)
 
 
-def test_cmim_ratio_sigma_against_pelgrom(tmp_path):
-    samples = run_samples(tmp_path, "caparray_mc.sp", CAPACITORS, SEEDS)
+def capacitor_sigmas():
+    """{ratio: sigma in %} of every ratio of the capacitor arrays, by hand."""
     card = block(model_file("capacitors_mod_mismatch.lib"), ".subckt cap_cmim", ".ends cap_cmim")
     coefficient = float(re.search(r"cap_carea_mm='agauss\(1,\s*(%s)" % NUMBER, card)[1])
+    found = {}
     for name, (cell, upper, lower) in CAPACITOR_RATIOS.items():
         w, l, counts = capacitor_units(cell)
         unit_sigma = coefficient / math.sqrt(w * l * 1e12)
-        expected = 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
+        found[name] = 100 * unit_sigma * math.sqrt(1 / counts[upper] + 1 / counts[lower])
+    return found
+
+
+def test_cmim_ratio_sigma_against_pelgrom(tmp_path):
+    samples = run_samples(tmp_path, "caparray_mc.sp", CAPACITORS, SEEDS)
+    for name, expected in capacitor_sigmas().items():
         measured = sigma([sample[name][0] for sample in samples])
         assert 0.7 < measured / expected < 1.4, "%s: %.3g %% simulated, %.3g %% by hand" % (name, measured, expected)

@@ -32,6 +32,7 @@ def test_picks_largest_magnitude_with_its_sign(tmp_path, parts, worst):
     found = values(log)
     assert found["offset_mv"] == [pytest.approx(worst, abs=1e-12)]
     assert [found["part%d" % index][0] for index in range(len(parts))] == [float(part) for part in parts]
+    assert ("parts of offset_mv: %s" % " ".join("part%d" % index for index in range(len(parts)))) in log.splitlines()
 
 
 @pytest.mark.parametrize("parts", [["0.2", NAN], [NAN, "0.2"], ["1e308 * 10", "0.2"]])

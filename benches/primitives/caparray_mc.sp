@@ -42,8 +42,9 @@ let c2_c3_pct = 100 * (cap_array_3x2p_c2 / cap_array_3x2p_c3 - 1)
 let c2_c1_pct = 100 * (cap_ratio_1to4_c2 / cap_ratio_1to4_c1 / 4 - 1)
 .endc
 
-* One value a sample: the signed error of the ratio that is furthest off. It keeps its sign,
-* because the 3-sigma statistic is taken about the mean of the samples.
+* One value a sample: the signed error of the ratio that is furthest off in that sample. The
+* 3-sigma row is the spread of these worst values, not of any one ratio. The sign is kept,
+* because the statistic is taken about the mean of the samples.
 .control
 set parts = ( c1_c2_pct c2_c3_pct c2_c1_pct )
 set figure = ratio_error_pct

@@ -54,8 +54,9 @@ let ppair_w2l1_mv = 1000 * ppair_w2l1_balance
 let ppair_w5l1_mv = 1000 * ppair_w5l1_balance
 .endc
 
-* One value a sample: the signed offset of the pair that is furthest off. It keeps its sign,
-* because the 3-sigma statistic is taken about the mean of the samples.
+* One value a sample: the signed offset of the pair that is furthest off in that sample. The
+* 3-sigma row is the spread of these worst values, not of any one pair. The sign is kept,
+* because the statistic is taken about the mean of the samples.
 .control
 set parts = ( npair_w2l1_mv npair_w4l1_mv ppair_w2l1_mv ppair_w5l1_mv )
 set figure = offset_mv

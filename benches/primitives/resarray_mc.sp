@@ -37,19 +37,22 @@ let r4 = across / i(vr4b)
 let r5 = across / i(vr5b)
 let r6 = across / i(vr6b)
 print r1 r3 r4 r5 r6
-let r5_r4_pct = 100 * ((r5 / r4) / (10 / 7) - 1)
-let r1_r3_pct = 100 * (r1 / r3 - 1)
+* The ratios that matter in the oscillator: R4:R5 sets the margin of g4 = g5, and R1 and R3 are
+* held to R6.
+let r4_r5_pct = 100 * ((r4 / r5) / (7 / 10) - 1)
 let r1_r6_pct = 100 * (r1 / r6 - 1)
+let r3_r6_pct = 100 * (r3 / r6 - 1)
 let rhigh_r1 = across / i(vh1b)
 let rhigh_r2 = across / i(vh2b)
 let rhigh_r2_r1_pct = 100 * ((rhigh_r2 / rhigh_r1) / 2 - 1)
 print rhigh_r1 rhigh_r2 rhigh_r2_r1_pct
 .endc
 
-* One value a sample: the signed error of the ratio that is furthest off. It keeps its sign,
-* because the 3-sigma statistic is taken about the mean of the samples.
+* One value a sample: the signed error of the ratio that is furthest off in that sample. The
+* 3-sigma row is the spread of these worst values, not of any one ratio. The sign is kept,
+* because the statistic is taken about the mean of the samples.
 .control
-set parts = ( r5_r4_pct r1_r3_pct r1_r6_pct )
+set parts = ( r4_r5_pct r1_r6_pct r3_r6_pct )
 set figure = ratio_error_pct
 .endc
 .include signed_worst.inc

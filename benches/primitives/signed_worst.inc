@@ -1,5 +1,7 @@
 * Prints each vector named in $parts, then the one of largest magnitude, with its sign, as $figure
 .control
+* part_stats.py finds the parts of a run by this line
+echo parts of $figure: $parts
 let worst = 0
 let total = 0
 foreach part $parts
