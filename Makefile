@@ -25,10 +25,13 @@ check-rules:
 	$(PYTHON) -m dholp.checks.latchup build/gds/*.gds
 	$(PYTHON) -m dholp.checks.wide_metal build/gds/*.gds
 
+# the part statistics read the logs of the primitives run, so they come last
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) benches/primitives/part_stats.py signoff/primitives.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
