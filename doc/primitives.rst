@@ -174,88 +174,173 @@ Matching
 
 The benches in ``benches/primitives`` run on the extracted netlists with wire resistance (``parasitics = "rc"``). Mirrors and pairs carry 10 µA in every unit finger. The mirror bench holds each output at the voltage of its input with a controlled source, and the pair bench holds both drains at one voltage and finds the input at which the drain currents are equal. Resistors see 100 mV about mid-supply, and each capacitor is read alone by an AC drive on its top plate and the current out of its bottom plate.
 
-A mismatch bench prints one value a sample, the signed error of the output, pair or ratio that is furthest off in that sample. signoff takes the mean plus and minus three standard deviations of 30 samples at tt. The table gives both ends, because the figure that signoff prints is the upper end.
+The mirror bench prints the systematic error of every output. Its row, mirror_ratio (at most 0.5 %), is met at 0.0091 %, the largest error being that of nmirror_1to4_w4l2 at fast.
+
+Mismatch rows
+-------------
+
+A mismatch bench runs one sample in each ngspice run. It prints every part (an output, a pair or a ratio) and then the signed error of the part that is furthest off in that sample. signoff takes the mean plus and minus three standard deviations of these 30 worst values at tt. A row's 3σ figure is therefore the spread of the worst part of each sample, and it is not the 3σ of any one ratio. signoff judges the upper end alone, so the table gives both ends.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - goal
-     - measured
+     - parts
+     - lower end
+     - upper end (judged)
      - result
-   * - mirror_ratio
-     - at most 0.5 %
-     - 0.0091 % (fast, nmirror_1to4_w4l2)
-     - met
-   * - mirror_mismatch
-     - at most 1 %
-     - -11.67 % to 12.34 %
-     - missed
-   * - pair_offset
-     - at most 5 mV
-     - -16.86 mV to 16.01 mV
-     - missed
    * - resistor_ratio
      - at most 0.3 %
-     - -0.299 % to 0.234 %
+     - osc_rarray R4:R5, R1:R6, R3:R6
+     - -0.270 %
+     - 0.272 %
      - met
    * - capacitor_ratio
      - at most 0.3 %
-     - -0.181 % to 0.222 %
+     - cap_array_3x2p C1:C2, C2:C3, cap_ratio_1to4 C2:C1
+     - -0.181 %
+     - 0.222 %
      - met
+   * - mirror_mismatch
+     - at most 1 % (stretch)
+     - every output of the four mirrors
+     - -11.67 %
+     - 12.34 %
+     - missed
+   * - pair_offset
+     - at most 5 mV (stretch)
+     - the four pairs
+     - -16.86 mV
+     - 16.01 mV
+     - missed
 
-The figures come from ``signoff run signoff/primitives.toml`` at commit 40b8565, with the mirror row at tt, slow and fast and the others at tt. The standard deviations of each part below come from ``signoff sim signoff/primitives.toml mirror_mc pair_mc resarray_mc caparray_mc --samples 30`` at tt on the same commit, which repeats the sign-off's seeds.
+These figures and the mirror_ratio figure come from ``signoff run signoff/primitives.toml`` at commit a9f61cc, with mirror_ratio at tt, slow and fast and the mismatch rows at tt.
+
+The parts of osc_rarray are the ratios that matter in the oscillator. R4:R5 sets the margin of g4 = g5 and is read as (R4/R5)/(7/10) - 1, and R1 and R3 are each held to R6. Up to commit b768236 the bench took R5:R4, R1:R3 and R1:R6, and the row then read -0.299 % to 0.234 % (``signoff run signoff/primitives.toml``, tt, commit b768236). The rhigh array is read in the same runs, and its ratio is printed as ``rhigh_r2_r1_pct`` but kept out of the figure, because no row judges it.
+
+Statistics of each part
+-----------------------
+
+Since each run holds one sample, the mean and σ of a single part come from the run logs. Every mismatch bench names its parts in the log (``parts of ratio_error_pct: ...``), and ``benches/primitives/part_stats.py`` reads them from ``build/signoff/primitives/spec/<bench>/tt_sample_<n>/run.log`` after a sign-off and prints one line a part. ``make signoff`` runs it after the sign-off runs, and a failure of the script fails the target. The script fails on a missing folder or run log, a sample that lacks a part that another sample has, a value that is not a finite number, a part printed twice, and a sample count other than the 30 that the specification's rows ask for.
+
+The table gives what it printed for the run above (``python3 benches/primitives/part_stats.py signoff/primitives.toml``, tt, commit a9f61cc), beside the σ that the hand calculations of ``tests/test_matching_benches.py`` give at the same commit.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - figure
+     - part
+     - mean
      - σ, 30 samples
+     - σ by hand
+     - ratio
+   * - osc_rarray
+     - r4_r5_pct
+     - +0.0048 %
+     - 0.0502 %
+     - 0.0520 %
+     - 0.97
+   * - osc_rarray
+     - r1_r6_pct
+     - -0.0043 %
+     - 0.0627 %
+     - 0.0667 %
+     - 0.94
+   * - osc_rarray
+     - r3_r6_pct
+     - +0.0135 %
+     - 0.0680 %
+     - 0.0667 %
+     - 1.02
+   * - cap_array_3x2p
+     - c1_c2_pct
+     - +0.0145 %
+     - 0.0345 %
+     - 0.0389 %
+     - 0.89
+   * - cap_array_3x2p
+     - c2_c3_pct
+     - +0.0026 %
+     - 0.0392 %
+     - 0.0389 %
+     - 1.01
+   * - cap_ratio_1to4
+     - c2_c1_pct
+     - +0.0182 %
+     - 0.0577 %
+     - 0.0659 %
+     - 0.88
    * - nmirror_1to4_w2l1
      - D1 against 4 × D0
-     - 3.85 %
+     - +0.7287 %
+     - 3.8502 %
+     - 3.5859 %
+     - 1.07
    * - nmirror_1to4_w4l2
      - D1 against 4 × D0
-     - 1.63 %
+     - -0.1151 %
+     - 1.6295 %
+     - 1.6706 %
+     - 0.98
    * - pmirror_1to1to2_w2l1
-     - D1, D2
-     - 0.87 %, 0.86 %
+     - D1
+     - +0.0761 %
+     - 0.8684 %
+     - 1.1732 %
+     - 0.74
+   * - pmirror_1to1to2_w2l1
+     - D2
+     - +0.1868 %
+     - 0.8612 %
+     - 1.0160 %
+     - 0.85
    * - pmirror_1to1to2_w5l2
-     - D1, D2
-     - 0.72 %, 0.67 %
+     - D1
+     - -0.1425 %
+     - 0.7189 %
+     - 0.7911 %
+     - 0.91
+   * - pmirror_1to1to2_w5l2
+     - D2
+     - -0.0155 %
+     - 0.6710 %
+     - 0.6851 %
+     - 0.98
    * - npair_w2l1
      - input offset
-     - 4.93 mV
+     - -1.0599 mV
+     - 4.9293 mV
+     - 5.0079 mV
+     - 0.98
    * - npair_w4l1
      - input offset
-     - 1.82 mV
+     - -0.4324 mV
+     - 1.8209 mV
+     - 2.4977 mV
+     - 0.73
    * - ppair_w2l1
      - input offset
-     - 2.80 mV
+     - +0.1946 mV
+     - 2.8017 mV
+     - 3.4310 mV
+     - 0.82
    * - ppair_w5l1
      - input offset
-     - 1.60 mV
-   * - osc_rarray
-     - R5:R4, R1:R3, R1:R6
-     - 0.050 %, 0.077 %, 0.063 %
-   * - rhigh_ratio
-     - R2:R1 (printed, judged by no row)
-     - 0.98 %
-   * - cap_array_3x2p
-     - C1:C2, C2:C3
-     - 0.035 %, 0.039 %
-   * - cap_ratio_1to4
-     - C2:C1
-     - 0.058 %
+     - +0.2196 mV
+     - 1.5968 mV
+     - 1.5014 mV
+     - 1.06
 
-``tests/test_matching_benches.py`` runs the same decks on the committed schematics with 40 seeds of its own and holds every standard deviation above within 0.7 to 1.4 times a hand calculation from the kit's mismatch parameters. For a MOS unit it is Pelgrom's law with the threshold term times gm/Id (read from two operating points of one unit), the current-factor term and the width and length terms. For resistors it is the sheet term over the body area with the width and length terms, and for cap_cmim the area coefficient over the root of the unit area. Each ratio of an a-unit part to a b-unit part takes the unit's σ times the root of 1/a + 1/b. The same file holds each rppd and rhigh unit within 0.2 % of the sheet resistance over the widened body plus two heads, and each cap_cmim unit within 0.2 % of its area and perimeter capacitance.
+Every σ lies within 0.7 to 1.4 times its hand figure, the band that the tests use. The lowest are npair_w4l1 (0.73) and D1 of pmirror_1to1to2_w2l1 (0.74), both close to the lower edge. The tests themselves run the same decks on the committed schematics with 40 seeds of their own, and this comparison was made once, on the extracted netlists and the 30 seeds of the sign-off.
+
+For a MOS unit the hand calculation is Pelgrom's law with the threshold term times gm/Id (read from two operating points of one unit), the current-factor term and the width and length terms. For resistors it is the sheet term over the body area with the width and length terms, and for cap_cmim the area coefficient over the root of the unit area. Each ratio of an a-unit part to a b-unit part takes the unit's σ times the root of 1/a + 1/b. ``tests/test_matching_benches.py`` also holds each rppd and rhigh unit within 0.2 % of the sheet resistance over the widened body plus two heads, and each cap_cmim unit within 0.2 % of its area and perimeter capacitance.
 
 Rows that miss
 --------------
 
-The mirror and pair rows are set by the smallest nmos cells. The kit gives the hv nmos a threshold coefficient of 7 mV µm against 4.5 mV µm for the hv pmos, and at 10 µA a 2 / 1 nmos unit runs at a gm/Id of 6.4 V⁻¹ against 3.4 V⁻¹ for the pmos (operating points that ``gm_over_id`` in tests/test_matching_benches.py simulates at tt, commit 40b8565), so the threshold term dominates the nmos cells. σ falls as the root of the unit area at a fixed gm/Id, so a unit must grow by about (σ / goal σ)² to meet its row. For the mirror that is about 130 times for nmirror_1to4_w2l1 and 5 times for the best cell, pmirror_1to1to2_w5l2. Of the pairs, ppair_w5l1 alone would meet 5 mV (3σ of 4.8 mV), and npair_w4l1 misses at 5.5 mV. We keep the reference cells at these sizes and leave both rows printed as missed. A block that needs better matching takes a larger unit from the same primitive, and its own bench judges it.
+The mirror and pair rows are set by the smallest nmos cells. The kit gives the hv nmos a threshold coefficient of 7 mV µm against 4.5 mV µm for the hv pmos, and at 10 µA a 2 / 1 nmos unit runs at a gm/Id of 6.4 V⁻¹ against 3.4 V⁻¹ for the pmos (operating points that ``gm_over_id`` in tests/test_matching_benches.py simulates at tt, commit a9f61cc), so the threshold term dominates the nmos cells. σ falls as the root of the unit area at a fixed gm/Id, so a unit must grow by about (σ / goal σ)² to meet its row. For the mirror that is about 130 times for nmirror_1to4_w2l1 and 5 times for the best cell, pmirror_1to1to2_w5l2. Of the pairs, ppair_w5l1 alone would meet 5 mV (3σ of 4.8 mV), and npair_w4l1 misses at 5.5 mV. These multiples and 3σ figures are taken from the σ of each part in the table above. We keep the reference cells at these sizes and leave both rows printed as missed. A block that needs better matching takes a larger unit from the same primitive, and its own bench judges it.
 
-The rppd row is met with little margin. Its lower end is -0.299 % at 30 samples, and 200 samples of the same bench give -0.280 % to 0.282 % (``signoff sim signoff/primitives.toml resarray_mc --samples 200``, tt, commit 40b8565). Doubling the unit width would halve the mismatch but quadruple the body capacitance of each resistor, now about 29 fF a unit by the kit's area and perimeter coefficients, which adds phase lag in the oscillator.
+The rppd row is met with little margin. At 30 samples it reads -0.270 % to 0.272 %, and 200 samples of the same bench give -0.255 % to 0.278 % (``signoff sim signoff/primitives.toml resarray_mc --samples 200``, tt, commit a9f61cc). Doubling the unit width would halve the mismatch but quadruple the body capacitance of each resistor, now about 29 fF a unit by the kit's area and perimeter coefficients, which adds phase lag in the oscillator.
 
 The mirror's systematic error is zero on the schematic, because the units are identical and see equal voltages. After extraction it comes only from wire resistance in the source and drain buses.
