@@ -1,14 +1,18 @@
 PYTHON ?= python3
 DESIGNS = designs/primitives/cells.py
 CONFIGS = $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS)) examples/signoff.toml
 
-.PHONY: all cells views test check-rings check-rules signoff clean
+.PHONY: all cells example views test check-rings check-rules signoff clean
 
-all: cells
+all: cells example
 
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
+
+# the user's example builds apart, so that its cells stay out of the library's views and checks
+example:
+	$(PYTHON) -m dholp.build examples/cells.py --build build/example
 
 # committed netlists, rewritten from the templates
 views:
@@ -17,13 +21,13 @@ views:
 test:
 	$(PYTHON) -m pytest -q
 
-# own layout checks on every built GDS; an empty build/gds leaves the pattern, which fails
+# own layout checks on every built GDS, the example's too; an empty folder leaves the pattern, which fails
 check-rings:
-	$(PYTHON) -m dholp.checks.rings build/gds/*.gds
+	$(PYTHON) -m dholp.checks.rings build/gds/*.gds build/example/gds/*.gds
 
 check-rules:
-	$(PYTHON) -m dholp.checks.latchup build/gds/*.gds
-	$(PYTHON) -m dholp.checks.wide_metal build/gds/*.gds
+	$(PYTHON) -m dholp.checks.latchup build/gds/*.gds build/example/gds/*.gds
+	$(PYTHON) -m dholp.checks.wide_metal build/gds/*.gds build/example/gds/*.gds
 
 # the part statistics read the logs of the primitives run, so they come last
 signoff:
