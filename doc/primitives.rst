@@ -233,7 +233,7 @@ The table gives what it printed for the run above (``python3 benches/primitives/
      - part
      - mean
      - σ, 30 samples
-     - σ by hand
+     - σ, hand calculation
      - ratio
    * - osc_rarray
      - r4_r5_pct

@@ -10,6 +10,7 @@
 | `test_layout.py` | built GDS: finger geometry and resistor heads against Magic's own devices, port labels, resistor marker layers, the GDS fix-up |
 | `test_arrays.py` | array netlists, series strings and tracks, the point-symmetric capacitor grid, rejection of garbled array parameters |
 | `test_matching_benches.py`, `test_signed_worst.py` | the matching benches against hand calculations from the kit's mismatch parameters |
+| `test_part_stats.py` | `benches/primitives/part_stats.py` on `cases/part_stats_cases.py` and on the logs of every mismatch bench |
 | `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell |
 | `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell |
 | `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates |
@@ -18,7 +19,7 @@
 
 ## Cases
 
-`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/` are written by hand.
+`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/` have no generator and are committed as they stand. `cases/part_stats_cases.py` writes synthetic run-log folders for the part statistics, with its listing `part_stats_cases.txt`.
 
 ## Faults
 
