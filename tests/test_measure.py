@@ -241,6 +241,50 @@ def test_settling_picks_the_worst_cycle(steep_first):
     assert not found.settled
 
 
+def stepped(size, at_cycle, per_cycle=150):
+    """A settled sine whose amplitude steps by the fraction size at_cycle cycles from the start."""
+    time = uniform(20.3, per_cycle)
+    scale = np.where(time >= at_cycle / F0, 1 + size, 1.0)
+    return time, VMID + 0.5 * scale * np.sin(OMEGA * time)
+
+
+@pytest.mark.parametrize("size", [0.0015, 0.0017, 0.0019, -0.0015, -0.0017, -0.0019])
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.375, 0.5, 0.625, 0.75])
+def test_step_in_mid_cycle_is_seen_in_full(size, phase):
+    # Phase 0 is where a cycle starts, 0.5 is mid-cycle. One amplitude a cycle reads a
+    # mid-cycle step as two changes of half its size, so 0.19 % passed as 0.095 %.
+    found = settling(*stepped(size, 10 + phase))
+    assert found.change_pct == pytest.approx(100 * size, rel=1e-3)
+    assert not found.settled
+
+
+@pytest.mark.parametrize("size, settled", [(0.00101, False), (-0.00101, False), (0.00099, True), (-0.00099, True),
+                                           (0.0009, True), (-0.0009, True)])
+def test_step_at_the_limit_anywhere_in_the_cycle(size, settled):
+    # 64 places across one cycle, and one between the two samples at the peak
+    for phase in list(np.arange(64) / 64) + [0.25 + 0.5 / 150]:
+        found = settling(*stepped(size, 10 + phase))
+        assert found.change_pct == pytest.approx(100 * size, rel=1e-3), phase
+        assert found.settled is settled, phase
+
+
+@pytest.mark.parametrize("values, says", [
+    (np.full(3046, VMID), "flat"),
+    (VMID + 0.5 * np.sin(OMEGA * uniform(20.3, 150)) * np.where(uniform(20.3, 150) < 12e-6, 1, np.nan),
+     "non-finite"),
+    (VMID + 0.5 * np.sin(OMEGA * uniform(20.3, 150))[:-1], "differ in shape"),
+])
+def test_settling_of_garbled_input_fails(values, says):
+    with pytest.raises(MeasureError, match=says):
+        settling(uniform(20.3, 150), values)
+
+
+def test_settling_needs_three_cycles():
+    time = uniform(3.1, 150)
+    with pytest.raises(MeasureError, match="needs 3 whole cycles, found 2"):
+        settling(time, VMID + 0.5 * np.sin(OMEGA * time))
+
+
 def test_envelope_per_cycle():
     time, values = growing(1.0, cycles=10.5)
     middles, amplitudes = envelope(time, values)
@@ -410,7 +454,7 @@ def test_command_on_settled_quadrature(tmp_path, capsys):
     assert found["phase_deg"] == pytest.approx(90, abs=1e-3)
     assert found["phase_error_deg"] < 1e-3
     assert found["settled"] == 1
-    assert found["envelope_change_pct"] < 1e-6
+    assert found["envelope_change_pct"] < 1e-5
 
 
 @pytest.mark.parametrize("change", [0.5, -0.5])

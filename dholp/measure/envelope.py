@@ -1,8 +1,10 @@
+import math
 from collections import namedtuple
 
 import numpy as np
 
-from dholp.measure.waveform import MeasureError, checked, rising_crossings, whole_cycles
+from dholp.measure.waveform import (MeasureError, checked, crossing_level, level_crossings, rising_crossings, time_mean,
+                                    whole_cycles)
 
 SETTLED_CHANGE_PCT = 0.1  # largest envelope change per cycle that counts as settled
 
@@ -55,12 +57,49 @@ def envelope(time, values):
     return np.array(middles), np.array(amplitudes)
 
 
+def half_cycle_amplitudes(time, values):
+    """Amplitude of every half cycle between successive crossings of the mean, in time order.
+
+    Each is the mean of |v - mean| over its half cycle times pi/2, which is the peak of a
+    sine. The mean is taken over whole cycles only, because the part cycle at the end of a
+    record offsets it, and an offset of 1 % of the amplitude misreads a step by 1 % of its size.
+    """
+    time, values = checked(time, values)
+    level, hysteresis = crossing_level(time, values)
+    rises = level_crossings(time, values, level, hysteresis)
+    whole_cycles(rises, "an envelope")
+    kept = (time >= rises[0]) & (time <= rises[-1])
+    level = time_mean(time[kept], values[kept])
+
+    rises = level_crossings(time, values, level, hysteresis)
+    falls = level_crossings(time, -values, -level, hysteresis)
+    crossings = np.sort(np.concatenate([rises, falls]))
+    bounds = np.searchsorted(time, crossings)
+    amplitudes = []
+    for start, stop, first, last in zip(crossings[:-1], crossings[1:], bounds[:-1], bounds[1:]):
+        moments = np.concatenate([[start], time[first:last], [stop]])
+        excursion = np.abs(np.concatenate([[0.0], values[first:last] - level, [0.0]]))
+        area = np.sum((excursion[1:] + excursion[:-1]) * np.diff(moments)) / 2
+        amplitudes.append(math.pi / 2 * area / (stop - start))
+    return np.array(amplitudes)
+
+
 def settling(time, values):
-    """Largest change of the envelope from one cycle to the next, in percent, and the verdict."""
+    """Largest change of the amplitude over one cycle, in percent, and the verdict.
+
+    Every half-cycle amplitude is compared with the one a cycle later. A step in amplitude
+    lies inside one half cycle at most, so the half cycles before and after it show it in
+    full wherever in the cycle it lies. One amplitude a cycle would split a step in mid-cycle
+    into two changes of half its size. A step needs a whole half cycle on each side, so one
+    within the first or last half cycle of the record shows only in part.
+    """
     _, amplitudes = envelope(time, values)
     if np.any(amplitudes <= 0):
         raise MeasureError("a cycle has no amplitude")
-    changes = 100 * (amplitudes[1:] / amplitudes[:-1] - 1)
+    halves = half_cycle_amplitudes(time, values)
+    if np.any(halves <= 0):
+        raise MeasureError("a half cycle has no amplitude")
+    changes = 100 * (halves[2:] / halves[:-2] - 1)
     worst = float(changes[np.argmax(np.abs(changes))])
     return Settling(abs(worst) < SETTLED_CHANGE_PCT, worst, len(amplitudes), float(amplitudes.mean()))
 

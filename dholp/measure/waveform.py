@@ -60,14 +60,19 @@ def level_crossings(time, values, level, hysteresis=0.0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def rising_crossings(time, values):
-    """Rising crossings about the mean, with hysteresis against noise."""
-    time, values = checked(time, values)
+def crossing_level(time, values):
+    """Mean of the signal, and the hysteresis about it."""
     level = time_mean(time, values)
     swing = (values.max() - values.min()) / 2
     if swing <= 0:
         raise MeasureError("the signal is flat")
-    return level_crossings(time, values, level, HYSTERESIS * swing)
+    return level, HYSTERESIS * swing
+
+
+def rising_crossings(time, values):
+    """Rising crossings about the mean, with hysteresis against noise."""
+    time, values = checked(time, values)
+    return level_crossings(time, values, *crossing_level(time, values))
 
 
 def whole_cycles(crossings, what):
