@@ -5,6 +5,7 @@ import pytest
 import sympy as sp
 
 from dholp.osc import analysis as an
+from dholp.osc import bench, growth_check
 from dholp.osc.analysis import C, C1, C2, C3, Cp, Elements, Otra, R2, R6, g, g1, g2, g3, g4, g5, g6, s
 
 ON_AXIS = [
@@ -121,6 +122,62 @@ def test_target_otra_at_7_to_10(code, low, high):
     sigma, _ = sigma_at(Elements(r2=an.ladder_r2(code), r5=160e3), Otra(r0=30e6, rin=1e3))
 
     assert low <= sigma <= high
+
+
+# GROWTH RATE IN NGSPICE
+
+@pytest.fixture(scope="module")
+def growth_runs(tmp_path_factory):
+    return dict(growth_check.figures(tmp_path_factory.mktemp("growth_check")))
+
+
+@pytest.mark.parametrize("case, cycles", [("7to8", 2000), ("7to10", 25)])
+def test_ngspice_growth_rate_matches_the_analysis(growth_runs, case, cycles):
+    assert abs(growth_runs[case + "_sigma_error_pct"]) <= growth_check.TOLERANCE_PCT
+    assert growth_runs[case + "_ngspice_cycles"] >= cycles
+    assert growth_runs[case + "_ngspice_peak_v"] < 25e-3
+    assert not growth_check.verdict(list(growth_runs.items()))
+
+
+@pytest.mark.parametrize("case, elements, otra", [
+    ("7to8", Elements(r5=128e3), Otra(r0=10e6, rin=2e3)),
+    ("7to10", Elements(r2=an.ladder_r2(8), r5=160e3), Otra(r0=30e6, rin=1e3)),
+])
+def test_growth_decks_hold_the_analysis_model(case, elements, otra):
+    parameters = bench.deck_parameters(bench.BENCH / growth_check.CASES[case])
+    assert growth_check.model(parameters) == (elements, otra)
+
+
+def test_linear_otra_has_no_capacitor_pole_or_limit():
+    lines = (bench.BENCH / "otra_linear.inc").read_text().splitlines()
+    elements = [line.split()[0] for line in lines if line and line[0] not in "*." and line.strip()]
+    assert sorted(name[0].upper() for name in elements) == ["E", "F", "F", "R", "R", "R", "V", "V"]
+
+
+@pytest.mark.parametrize("error, problems", [(14.9, 0), (-14.9, 0), (15.1, 1), (-15.1, 1), (math.nan, 1)])
+@pytest.mark.parametrize("case", ["7to8", "7to10"])
+def test_growth_check_tolerance(case, error, problems):
+    found = [("7to8_sigma_error_pct", 0.0), ("7to10_sigma_error_pct", 0.0)]
+    found = [(name, error if name.startswith(case + "_") else value) for name, value in found]
+    assert len(growth_check.verdict(found)) == problems
+
+
+def test_growth_deck_without_otra_values_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.param r0=10meg\n.param c=2p r1=80k r2=80k r3=80k r4=112k r5=128k r6=80k\n")
+    with pytest.raises(bench.BenchError, match="rin"):
+        growth_check.model(bench.deck_parameters(deck))
+
+
+def test_growth_check_fails_when_ngspice_fails(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = (bench.BENCH / "growth_7to10.sp").read_text()
+    (benches / "growth_7to10.sp").write_text(deck.replace("X3 p3 n3 v03 0", "X3 p3 n3 v03"))
+    (benches / "otra_linear.inc").write_text((bench.BENCH / "otra_linear.inc").read_text())
+    monkeypatch.setattr(bench, "BENCH", benches)
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        growth_check.case_figures(tmp_path / "run", "7to10")
 
 
 def test_integrator_loss_from_r0():

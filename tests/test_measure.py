@@ -11,7 +11,8 @@ from dholp.kit import tool
 from dholp.measure import (AMPLITUDE_FLOOR, HARMONICS, SETTLED_CHANGE_PCT, STARTUP_LIMIT, MeasureError,
                            UnsettledError, envelope, frequency_crossings, frequency_fft, phase, read_wrdata,
                            require_settled, settling, startup_time, supply_sensitivity, thd, wrap_degrees)
-from dholp.measure import osc, startup, supply
+from dholp.measure import growth, osc, startup, supply
+from dholp.measure.growth import GROWTH_MIN_CYCLES, NotExponentialError, growth_rate
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 F0 = 1.0e6
@@ -291,6 +292,112 @@ def test_envelope_per_cycle():
     assert len(middles) == len(amplitudes) == 9
     assert np.allclose(amplitudes[1:] / amplitudes[:-1], 1.01, rtol=1e-6)
     assert np.allclose(np.diff(middles), 1 / F0, rtol=1e-2)
+
+
+# GROWTH RATE
+
+def exponential(sigma, cycles, amplitude=1e-3, per_cycle=100, centre=0.0, factor=None):
+    """A sine from amplitude at t = 0 whose envelope is exp(sigma t), times factor(t) if given."""
+    time = uniform(cycles, per_cycle)
+    envelope = amplitude * np.exp(sigma * time) * (1.0 if factor is None else factor(time))
+    return time, centre + envelope * np.sin(OMEGA * time + 0.2)
+
+
+@pytest.mark.parametrize("sigma, cycles, amplitude, centre", [
+    (1.5e3, 400.5, 1e-3, 0.0),  # the loop at 7:8 with R0 = 10 MOhm and Rin = 2 kOhm
+    (2.4e5, 30.5, 1e-5, 0.0),  # the loop at 7:10 with R0 = 30 MOhm and Rin = 1 kOhm
+    (-2.4e5, 30.5, 1.0, 0.0),
+    (-3e4, 60.5, 0.5, VMID),
+])
+def test_growth_rate_of_growing_and_decaying_sines(sigma, cycles, amplitude, centre):
+    found = growth_rate(*exponential(sigma, cycles, amplitude, 50, centre), centre)
+    assert found.sigma == pytest.approx(sigma, rel=1e-4)
+    assert found.frequency == pytest.approx(F0, rel=1e-6)
+    assert found.residual_pct < 1e-3
+
+
+@pytest.mark.parametrize("cycles, found", [(21.5, 20), (20.5, 19)])
+def test_growth_rate_needs_twenty_cycles(cycles, found):
+    time, values = exponential(5e4, cycles)
+    if found < GROWTH_MIN_CYCLES:
+        with pytest.raises(MeasureError, match="needs 20 whole cycles about 0, found 19"):
+            growth_rate(time, values, 0.0)
+    else:
+        assert growth_rate(time, values, 0.0).cycles == found
+
+
+@pytest.mark.parametrize("change, readable", [(0.51, True), (0.49, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_growth_rate_needs_a_clear_change(change, readable, sign):
+    # 30.5 cycles hold 29 whole cycles, whose middles span 28 us.
+    sigma = sign * change / 28e-6
+    time, values = exponential(sigma, 30.5, 1e-3 if sign > 0 else 1.0)
+    if readable:
+        assert growth_rate(time, values, 0.0).sigma == pytest.approx(sigma, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="changes by a factor of only 1.63"):
+            growth_rate(time, values, 0.0)
+
+
+def alternate(depth):
+    """A factor of 1 + depth and 1 - depth on alternate cycles between rising crossings."""
+    return lambda time: 1 + depth * np.where(np.floor(time * F0 - 1 + 0.1 / math.pi) % 2 == 0, 1, -1)
+
+
+@pytest.mark.parametrize("depth, exponential_enough", [(0.018, True), (0.019, False)])
+def test_growth_rate_residual_limit(depth, exponential_enough):
+    # 40 cycles of 5 % growth each, so 1 % of the change is 0.02 of ln(amplitude).
+    time, values = exponential(5e4, 41.5, factor=alternate(depth))
+    if exponential_enough:
+        assert growth_rate(time, values, 0.0).residual_pct == pytest.approx(0.99, abs=0.01)
+    else:
+        with pytest.raises(NotExponentialError, match="1.04 % of its change"):
+            growth_rate(time, values, 0.0)
+
+
+@pytest.mark.parametrize("factor", [
+    lambda time: 1 / (1 + np.exp(5e4 * (time - 40e-6))),  # saturates
+    lambda time: np.exp(-5e4 * time) * (1 + time / 5e-6),  # grows linearly
+    lambda time: np.where(time < 30e-6, 1.0, 1.1),  # steps by 10 % in mid-record
+])
+def test_envelope_that_is_no_exponential_fails(factor):
+    with pytest.raises(NotExponentialError):
+        growth_rate(*exponential(5e4, 60.5, factor=factor), 0.0)
+
+
+def glitch(time, values):
+    values = values.copy()
+    values[2025:2028] *= -1  # about the peak of cycle 20
+    return time, values
+
+
+@pytest.mark.parametrize("time, values, centre, says", [
+    (np.empty(0), np.empty(0), 0.0, "0 samples"),
+    (*exponential(5e4, 30.5)[:1], exponential(5e4, 30.5)[1][:-1], 0.0, "differ in shape"),
+    (*exponential(5e4, 30.5, factor=lambda time: np.where(time < 20e-6, 1.0, np.nan)), 0.0, "non-finite"),
+    (*exponential(5e4, 30.5, factor=lambda time: np.where(time < 28.5e-6, 1.0, 0.0)), 0.0, "flat"),
+    (*exponential(5e4, 30.5), None, "centre None"),
+    (*exponential(5e4, 30.5), math.nan, "centre nan"),
+    (*glitch(*exponential(5e4, 30.5)), 0.0, "missing or extra"),
+])
+def test_growth_rate_of_garbled_input_fails(time, values, centre, says):
+    with pytest.raises(MeasureError, match=says):
+        growth_rate(time, values, centre)
+
+
+def test_growth_command(tmp_path, capsys):
+    time, values = exponential(2.4e5, 40.5, 1e-5)
+    path = tmp_path / "growth.data"
+    path.write_text(" time v(v02)\n" + "".join(" %.12e %.12e\n" % row for row in zip(time, values)))
+    assert growth.main([str(path), "--signal", "v02", "--centre", "0", "--start", "5e-6"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["sigma_per_s"] == pytest.approx(2.4e5, rel=1e-4)
+    assert found["cycles"] == 34
+
+    assert growth.main([str(path), "--signal", "v02", "--centre", "0", "--start", "25e-6"]) == 2
+    assert "needs 20 whole cycles about 0, found 14" in capsys.readouterr().err
+    assert growth.main([str(CASES / "truncated.data"), "--signal", "v02", "--centre", "0"]) == 2
+    assert "truncated.data, line 4" in capsys.readouterr().err
 
 
 # START-UP

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from dholp.osc import worked_example as example
+from dholp.osc.bench import BenchError, spice_number
 
 
 def growing_sine(sigma, frequency, start=1e-3, cycles=60, points=400):
@@ -52,19 +53,19 @@ def test_fit_recovers_growth_and_frequency(sigma):
 
 def test_decaying_signal_never_enters_the_band():
     time, values = growing_sine(-3e4, 322e3, start=5e-3)
-    with pytest.raises(example.WorkedExampleError, match="never reaches"):
+    with pytest.raises(BenchError, match="never reaches"):
         example.small_signal(time, values)
 
 
 def test_signal_that_stays_small_fails():
     time, values = growing_sine(1e3, 322e3, start=20e-3)
-    with pytest.raises(example.WorkedExampleError, match="never grows past"):
+    with pytest.raises(BenchError, match="never grows past"):
         example.small_signal(time, values)
 
 
 def test_too_few_cycles_in_the_band_fail():
     time, values = growing_sine(3e5, 322e3, start=5e-3, cycles=40)
-    with pytest.raises(example.WorkedExampleError, match="whole cycles"):
+    with pytest.raises(BenchError, match="whole cycles"):
         example.small_signal(time, values)
 
 
@@ -92,13 +93,13 @@ def test_verdict_limits(f_error, sigma_error, settled, problems):
 @pytest.mark.parametrize("word, value", [("10meg", 1e7), ("0.1p", 1e-13), ("5k", 5e3), ("0.1n", 1e-10),
                                          ("100MEG", 1e8), ("2.2", 2.2), ("1e3", 1e3)])
 def test_spice_numbers(word, value):
-    assert example.spice_number(word) == pytest.approx(value)
+    assert spice_number(word) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("word", ["5kk", "abc", "", "1.2.3"])
 def test_garbled_spice_numbers_fail(word):
-    with pytest.raises(example.WorkedExampleError):
-        example.spice_number(word)
+    with pytest.raises(BenchError):
+        spice_number(word)
 
 
 def test_deck_parameters_are_those_of_section_3_5():
@@ -110,7 +111,7 @@ def test_deck_parameters_are_those_of_section_3_5():
 def test_missing_parameter_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* deck\n.param r0=10meg cp=0.1p rin=50 fp=100meg\n.param c=0.1n r1=5k r2=5k r3=5k r4=7k r5=8k\n")
-    with pytest.raises(example.WorkedExampleError, match="r6"):
+    with pytest.raises(BenchError, match="r6"):
         example.model(example.deck_parameters(deck))
 
 

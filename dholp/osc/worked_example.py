@@ -2,25 +2,22 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from dholp.kit import KitError, tool
-from dholp.measure.envelope import envelope, settling
+from dholp.kit import KitError
+from dholp.measure.envelope import settling
+from dholp.measure.growth import growth_rate
 from dholp.measure.osc import measure
-from dholp.measure.waveform import MeasureError, level_crossings
+from dholp.measure.waveform import MeasureError
 from dholp.measure.wrdata import read_wrdata
+from dholp.osc import bench
 from dholp.osc.analysis import Elements, Otra, loop_poles, oscillation
+from dholp.osc.bench import BenchError
 
-BENCH = Path(__file__).resolve().parents[2] / "benches" / "osc"
 DECK = "worked_example.sp"
-FILES = (DECK, "otra_behavioural.inc")
+INCLUDES = ("otra_behavioural.inc",)
 DATA = "worked_example.data"
 
 RECOMPUTED_HZ = 318.3e3  # equation 3.6 with the stated values, the reference
@@ -32,30 +29,11 @@ SETTLED_FROM = 0.4e-3  # s
 FREQUENCY_TOLERANCE_PCT = 0.5
 GROWTH_TOLERANCE_PCT = 3.0
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class WorkedExampleError(Exception):
-    pass
-
 
 # DECK PARAMETERS
 
-def spice_number(word):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.lower())
-    if not found:
-        raise WorkedExampleError("not a SPICE number: %r" % word)
-    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
-
-
-def deck_parameters(deck=BENCH / DECK):
-    """Every name=value of the deck's top-level .param lines."""
-    parameters = {}
-    for line in Path(deck).read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-                parameters[name.lower()] = spice_number(value)
-    return parameters
+def deck_parameters(deck=bench.BENCH / DECK):
+    return bench.deck_parameters(deck)
 
 
 def model(parameters):
@@ -66,30 +44,14 @@ def model(parameters):
                             c1=parameters["c"], c2=parameters["c"], c3=parameters["c"])
         otra = Otra(r0=parameters["r0"], cp=parameters["cp"], rin=parameters["rin"], pole_hz=parameters["fp"])
     except KeyError as missing:
-        raise WorkedExampleError("the deck gives no .param %s" % missing)
+        raise BenchError("the deck gives no .param %s" % missing)
     return elements, otra
 
 
 # SIMULATION
 
 def simulate(folder):
-    """Runs the deck in its own folder on one thread and returns the wrdata file."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in FILES:
-        shutil.copy(BENCH / name, folder / name)
-    data = folder / DATA
-    if data.exists():
-        data.unlink()
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([tool("ngspice"), "-b", DECK], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "worked_example.out").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if done.returncode or errors or not data.exists():
-        raise WorkedExampleError("ngspice failed in %s: %s" % (folder, "; ".join(errors) or "no %s" % DATA))
-    return data
+    return bench.simulate(folder, DECK, INCLUDES, DATA)
 
 
 # SMALL-SIGNAL PHASE
@@ -100,27 +62,20 @@ def small_signal(time, values, band=SMALL_SIGNAL_V):
     amplitude = np.abs(values)
     inside = np.nonzero(amplitude >= low)[0]
     if inside.size == 0:
-        raise WorkedExampleError("the signal never reaches %g V" % low)
+        raise BenchError("the signal never reaches %g V" % low)
     first = inside[0]
     beyond = np.nonzero(amplitude[first:] > high)[0]
     if beyond.size == 0:
-        raise WorkedExampleError("the signal never grows past %g V" % high)
+        raise BenchError("the signal never grows past %g V" % high)
     stop = first + beyond[0]
     time, values = time[first:stop], values[first:stop]
 
-    # The loop is centred on 0 V, and a growing sine has a non-zero mean, so the crossings are
-    # taken at 0 V and not about the mean as in a settled record.
+    # The loop is centred on 0 V.
     try:
-        crossings = level_crossings(time, values, 0.0, low / 10)
-        middles, amplitudes = envelope(time, values)
+        found = growth_rate(time, values, 0.0)
     except MeasureError as error:
-        raise WorkedExampleError("small-signal phase: %s" % error)
-    if amplitudes.size < 5:
-        raise WorkedExampleError("only %d whole cycles between %g V and %g V" % (amplitudes.size, low, high))
-
-    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
-    growth = np.polyfit(middles, np.log(amplitudes), 1)[0]
-    return float(growth), float(frequency), int(amplitudes.size)
+        raise BenchError("small-signal phase between %g V and %g V: %s" % (low, high, error))
+    return found.sigma, found.frequency, found.cycles
 
 
 # REPORT
@@ -177,7 +132,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         found = figures(simulate(arguments.folder), deck_parameters())
-    except (WorkedExampleError, MeasureError, KitError, ValueError) as error:
+    except (BenchError, MeasureError, KitError, ValueError) as error:
         print("worked example: %s" % error, file=sys.stderr)
         return 2
     for name, value in found:
