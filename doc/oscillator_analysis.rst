@@ -135,12 +135,72 @@ Some of the plan's estimates differ from the exact roots:
 
 A growing loop runs fast. The ideal 7:8 pair sits at 1016 kHz against 994.7 kHz for the settled formula, which is why every figure of the oscillator is taken only on a settled envelope.
 
+Growth rate in ngspice
+======================
+
+We check the growth rate of the analysis in ngspice at two points of the 2 pF loop at code 8 (R2 = 80 kΩ): R4:R5 = 7:8 with R0 = 10 MΩ and Rin = 2 kΩ, where the loop barely starts, and R4:R5 = 7:10 with the OTRA targets R0 = 30 MΩ and Rin = 1 kΩ. The decks ``benches/osc/growth_7to8.sp`` and ``benches/osc/growth_7to10.sp`` use the linear OTRA of ``benches/osc/otra_linear.inc``. It holds each input at Rin above ground, drives R0 with the difference of the input currents and buffers the result to the output with an ideal source. This is exactly the model of ``loop_poles`` with Cp = 0 and no pole, and the tests hold the element list of the include and the parameters of both decks to it.
+
+Each run starts from a small charge on C2 (1 mV at 7:8, 10 µV at 7:10) and takes 100 time steps a cycle. V02 stays under 20 mV, so no limit is involved. The first 5 cycles are left out, which puts the real pole (−6.6 × 10⁶ s⁻¹ at 7:8, −6.9 × 10⁶ s⁻¹ at 7:10) more than 30 time constants behind. ``dholp.measure.growth`` then fits a line to the logarithm of the amplitude of every remaining whole cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step of the growth measurement
+     - rule
+   * - cycles
+     - rising crossings of the operating point (0 V here), with a hysteresis of a tenth of the least half swing over 20 equal parts of the record
+   * - amplitude
+     - half the peak-to-peak of each whole cycle, with the peaks refined by a parabola
+   * - enough record
+     - at least 20 whole cycles, over which ln(amplitude) changes by at least 0.5
+   * - fails
+     - a cycle more than 10% from the median length (a missed or extra crossing), or ln(amplitude) more than 1% of its change away from the line
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 7:8, R0 = 10 MΩ, Rin = 2 kΩ
+     - 7:10, R0 = 30 MΩ, Rin = 1 kΩ
+   * - analysis root, σ
+     - 1.4865 × 10³ s⁻¹
+     - 2.4026 × 10⁵ s⁻¹
+   * - ngspice, σ
+     - 1.4850 × 10³ s⁻¹ (−0.10%)
+     - 2.4000 × 10⁵ s⁻¹ (−0.11%)
+   * - analysis root, f
+     - 997.30 kHz
+     - 1037.17 kHz
+   * - ngspice, f
+     - 996.97 kHz (−0.03%)
+     - 1036.80 kHz (−0.04%)
+   * - whole cycles in the fit
+     - 2008
+     - 25
+   * - peak of V02
+     - 19.7 mV
+     - 12.5 mV
+   * - ngspice run time, one thread
+     - 1.2 s
+     - 0.1 s
+
+These figures come from ``python -m dholp.osc.growth_check`` at commit de05a17 with ngspice-45. The linear model has no corner or temperature. The command exits non-zero if either growth rate is more than 15% from the root, and ``tests/test_analysis.py`` asserts the same.
+
+Both differences come from the trapezoidal rule. At 100 steps a cycle it maps the pole pair to a growth rate low by (ωh/2)² = 0.10% and a frequency low by (ωh)²/12 = 0.03%.
+
+Settled envelope
+================
+
+``dholp.measure`` calls an envelope settled when its amplitude changes by less than 0.1% per cycle. The amplitude is taken for every half cycle between crossings of the mean, as π/2 times the mean of |v − mean| over it, and each is compared with the one a cycle later. A step in amplitude lies inside one half cycle at most, so the half cycles on either side of it show the whole step wherever in the cycle it falls. One amplitude a cycle would split a step in mid-cycle into two changes of half its size, so a step of 0.19% would pass as 0.095%.
+
+The mean is taken over whole cycles only, because the part cycle at the end of a record offsets it, and an offset of 1% of the amplitude misreads a step by 1% of its size. A step within the first or last half cycle of the record shows only in part.
+
 Worked example
 ==============
 
 ``benches/osc/worked_example.sp`` is the example of Section 3.5 with behavioural OTRAs (``benches/osc/otra_behavioural.inc``): C1 = C2 = C3 = 0.1 nF, R1 = R2 = R3 = R6 = 5 kΩ, R4 = 7 kΩ and R5 = 8 kΩ. The OTRA model is the one of the analysis, with R0 = 10 MΩ, Cp = 0.1 pF, Rin = 50 Ω and a pole at 100 MHz, and exponential clamps hold each gain node near ±2.2 V, so the outputs limit near the ±2.5 V supplies of the example. The run starts from 1 mV on V02, grows through the small-signal range and settles on the clamps.
 
-``python -m dholp.osc.worked_example`` runs the deck and compares the small-signal phase with the analysis root of the same elements and OTRA model. The frequency comes from the zero crossings of V02 and the growth rate from a fit of the logarithm of its envelope, over every whole cycle whose envelope lies between 10 mV and 100 mV. The settled figures come from ``dholp.measure`` over the record after 0.4 ms. The command exits non-zero if the small-signal frequency is more than 0.5% or the growth rate more than 3% from the root, or if the envelope has not settled, and ``tests/test_worked_example.py`` asserts the same.
+``python -m dholp.osc.worked_example`` runs the deck and compares the small-signal phase with the analysis root of the same elements and OTRA model. The frequency and the growth rate come from ``dholp.measure.growth`` over the whole cycles of V02 whose envelope lies between 10 mV and 100 mV. The settled figures come from ``dholp.measure`` over the record after 0.4 ms. The command exits non-zero if the small-signal frequency is more than 0.5% or the growth rate more than 3% from the root, or if the envelope has not settled, and ``tests/test_worked_example.py`` asserts the same.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +214,7 @@ Worked example
    * - small-signal phase, f (23 cycles)
      - 322.493 kHz (−0.001%)
    * - small-signal phase, σ
-     - 3.0999 × 10⁴ s⁻¹ (+0.005%)
+     - 3.0997 × 10⁴ s⁻¹ (−0.003%)
    * - settled f, by FFT and by zero crossings
      - 321.816 kHz
    * - settled f against the recomputed 318.3 kHz
@@ -170,6 +230,6 @@ Worked example
    * - published, simulated
      - 300 kHz (printed only)
 
-These figures come from ``python -m dholp.osc.worked_example`` at commit f52c774. The behavioural model has no corner or temperature.
+These figures come from ``python -m dholp.osc.worked_example`` at commit de05a17. The behavioural model has no corner or temperature.
 
 The small-signal root lies 1.3% above 318.3 kHz, because R5 > R4 makes the loop grow (σ/ω is 1.5%) and the OTRA model adds Rin, Cp and its pole. The settled frequency depends on how the clamps limit the two integrators, which the model does not claim to match, so it is reported and not judged. Our recomputed 318.3 kHz is the reference. The published 318.47 kHz and 300 kHz are printed beside it and never asserted.

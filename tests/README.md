@@ -12,8 +12,8 @@
 | `test_matching_benches.py`, `test_signed_worst.py` | the matching benches against hand calculations from the kit's mismatch parameters |
 | `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell |
 | `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell |
-| `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates |
-| `test_measure.py` | the measurement library on synthetic and ngspice waveforms, and on the bad files in `cases/measure/` |
+| `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates, and its growth rate against the linear loop in ngspice at 7:8 and 7:10 |
+| `test_measure.py` | the measurement library on synthetic and ngspice waveforms, and on the bad files in `cases/measure/`, with amplitude steps across the cycle for the settled-envelope test and growing, decaying and non-exponential sines for the growth rate |
 | `test_worked_example.py` | the behavioural worked example against the analysis root |
 
 ## Cases
