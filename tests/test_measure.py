@@ -253,7 +253,7 @@ def stepped(size, at_cycle, per_cycle=150):
 @pytest.mark.parametrize("phase", [0.0, 0.25, 0.375, 0.5, 0.625, 0.75])
 def test_step_in_mid_cycle_is_seen_in_full(size, phase):
     # Phase 0 is where a cycle starts, 0.5 is mid-cycle. One amplitude a cycle reads a
-    # mid-cycle step as two changes of half its size, so 0.19 % passed as 0.095 %.
+    # mid-cycle step as two changes of half its size, so 0.19 % would pass as 0.095 %.
     found = settling(*stepped(size, 10 + phase))
     assert found.change_pct == pytest.approx(100 * size, rel=1e-3)
     assert not found.settled

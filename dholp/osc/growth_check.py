@@ -1,5 +1,3 @@
-"""Growth rate of the 2 pF loop with linear OTRAs in ngspice, against the loop analysis."""
-
 import argparse
 import sys
 from pathlib import Path
