@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tests" / "cases" / "rule_cases.py"
 DESIGNS = ROOT / "designs" / "primitives" / "cells.py"
 LINE = re.compile(r"^(PASS|FAIL|WORST|ERROR) (\S+) (\S+?):? (.*)$")
+NOTHING = re.compile(r": no shapes on .*, nothing to check")
+METALS = "Metal1 (8/0), Metal2 (10/0), Metal3 (30/0), Metal4 (50/0), Metal5 (67/0) or TopMetal2 (134/0)"
 
 
 def load_script():
@@ -46,6 +48,8 @@ def latchup_verdict(lines):
     kinds = [line.split()[0] for line in lines]
     if "ERROR" in kinds:
         return "ERROR"
+    if kinds == ["FAIL"] and NOTHING.search(lines[0]):
+        return "FAIL no-Activ"
     if "WORST" in kinds:
         worst = lines[kinds.index("WORST")]
         if worst.endswith("no substrate tie"):
@@ -62,6 +66,8 @@ def wide_verdict(lines):
     kinds = [line.split()[0] for line in lines]
     if "ERROR" in kinds:
         return "ERROR"
+    if kinds == ["FAIL"] and NOTHING.search(lines[0]):
+        return "FAIL no-metal"
     if "WORST" in kinds:
         worst = [LINE.match(line).groups() for line in lines if line.startswith("WORST")]
         return "FAIL " + " ".join("%s %s" % (rule, text.split()[0]) for _, rule, _, text in worst)
@@ -71,23 +77,9 @@ def wide_verdict(lines):
 
 
 # CASES
-# Compared once with the kit's own deck, KLayout 0.30.8 in batch mode, one case at a time:
-#   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=CASE.gds
-#     -rd report=CASE.lyrdb -rd tables=TABLE -rd threads=1 -rd run_mode=flat
-#     -rd no_feol=true -rd no_beol=true -rd no_offgrid=true -rd no_angle=true
-# with TABLE latchup, metal1, metaln or topmetal2. The deck agrees with us on every *_under,
-# *_at, *_narrow and *_short case (one M1.e, M2.e, M5.e, M1.f, M3.f or TM2.bR marker on each
-# *_under case and none elsewhere), and on m1e_two_worst_* (two M1.e markers), so neither a
-# factor of 2 in width or run nor a wrong sense shows. It gives no marker on m1e_both_wide and
-# m1e_notch, where both facing edges bound a wide part: its separation check of the metal
-# against its own wide part is shielded by the coincident edges. For LU.b it flags only N+
-# that lies wholly out of reach (lub_beyond, lub_no_tie, lub_tie_in_nwell) and counts p+ Activ
-# without a contact as a tie, so it passes lub_over, lub_corner_over, lub_ring_over,
-# lub_two_worst_* and lub_tie_no_contact, which fail here because every part of the N+ must
-# be within reach of a contacted tie.
 MISSES = {
     ("wide", "m1e_jogged.gds"): "the run is measured per facing edge, so a neighbour that jogs by "
-                                "5 nm splits a 1.2 um run into two of 0.6 um (the kit's deck misses it too)",
+                                "5 nm splits a 1.2 um run into two of 0.6 um",
 }
 
 
@@ -131,12 +123,25 @@ def test_every_violation_is_listed_worst_first(cases, capsys, check, name):
         assert figures[0] < figures[1]
 
 
-@pytest.mark.parametrize("module", ["dholp.checks.latchup", "dholp.checks.wide_metal"])
-def test_command_line_fails_on_any_bad_file(cases, module):
-    clean = subprocess.run([sys.executable, "-m", module, str(cases / "lub_no_nplus.gds")],
-                           cwd=ROOT, capture_output=True, text=True)
-    assert clean.returncode == 0 and clean.stdout.startswith("PASS")
-    mixed = subprocess.run([sys.executable, "-m", module, str(cases / "lub_no_nplus.gds"), str(cases / "missing.gds")],
+@pytest.mark.parametrize("check, name, expected", [
+    (latchup, "m1e_at", "FAIL LU.b m1e_at: no shapes on Activ (1/0), nothing to check"),
+    (latchup, "lub_activ_pin",
+     "FAIL LU.b lub_activ_pin: no shapes on Activ (1/0), nothing to check (shapes on 1/2 only)"),
+    (wide_metal, "lub_at", "FAIL wide-metal lub_at: no shapes on %s, nothing to check" % METALS),
+    (wide_metal, "m1e_pin_only",
+     "FAIL wide-metal m1e_pin_only: no shapes on %s, nothing to check (shapes on 8/2 only)" % METALS),
+])
+def test_nothing_to_check_names_the_layers(cases, capsys, check, name, expected):
+    assert run(check, cases / (name + ".gds"), capsys) == (1, [expected])
+
+
+@pytest.mark.parametrize("module, clean", [("dholp.checks.latchup", "lub_no_nplus.gds"),
+                                           ("dholp.checks.wide_metal", "m1e_at.gds")])
+def test_command_line_fails_on_any_bad_file(cases, module, clean):
+    clean = cases / clean
+    passed = subprocess.run([sys.executable, "-m", module, str(clean)], cwd=ROOT, capture_output=True, text=True)
+    assert passed.returncode == 0 and passed.stdout.startswith("PASS")
+    mixed = subprocess.run([sys.executable, "-m", module, str(clean), str(cases / "missing.gds")],
                            cwd=ROOT, capture_output=True, text=True)
     assert mixed.returncode != 0
     assert [line.split()[0] for line in mixed.stdout.splitlines()] == ["PASS", "ERROR"]

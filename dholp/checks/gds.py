@@ -15,6 +15,7 @@ PSD = (14, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
+THICKGATEOX = (44, 0)
 POLYRES = (128, 0)  # resistor body marker
 METAL4 = (50, 0)
 METAL5 = (67, 0)
@@ -61,6 +62,27 @@ class Gds:
         region = db.Region(self.top.begin_shapes_rec(index))
         region.merge()
         return region
+
+    def nothing_on(self, named):
+        """A finding for a cell with no shapes on any of the named layers [(name, layer)], else None."""
+        if any(not self.region(layer).is_empty() for _, layer in named):
+            return None
+        names = ["%s (%d/%d)" % (name, layer[0], layer[1]) for name, layer in named]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " or " + names[-1]
+        stray = self.stray_datatypes([layer for _, layer in named])
+        found = " (shapes on %s only)" % ", ".join(stray) if stray else ""
+        return "no shapes on %s, nothing to check%s" % (listed, found)
+
+    def stray_datatypes(self, layers):
+        """Each "layer/datatype" with shapes on the GDS layer number of one of layers but another datatype."""
+        found = []
+        numbers = set(layer[0] for layer in layers)
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if info.layer in numbers and (info.layer, info.datatype) not in layers and info.datatype != TEXT_DATATYPE:
+                if not db.Region(self.top.begin_shapes_rec(index)).is_empty():
+                    found.append((info.layer, info.datatype))
+        return ["%d/%d" % pair for pair in sorted(found)]
 
     def labels(self, layer):
         """(text, x, y) of every label on a drawing layer in the top cell, in microns."""

@@ -97,8 +97,11 @@ def farthest(area, ties, cache):
 def check(path):
     """Report lines and verdict for one GDS; a GDS that can't be read raises GdsError."""
     gds = Gds(path)
-    nplus, ties = nplus_and_ties(gds)
     cell = gds.name
+    missing = gds.nothing_on([("Activ", ACTIV)])
+    if missing:
+        return ["FAIL %s %s: %s" % (RULE, cell, missing)], False
+    nplus, ties = nplus_and_ties(gds)
     if nplus.is_empty():
         return ["PASS %s %s: no N+ outside NWell" % (RULE, cell)], True
 

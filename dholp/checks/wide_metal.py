@@ -16,6 +16,8 @@ TM2_SPACE, TM2_WIDTH, TM2_RUN = 5.0, 5.0, 50.0  # TM2.bR
 MARGIN = 2.0  # a clean cell reports its tightest pair within this many times the space
 
 NAME = "wide-metal"
+LAYERS = [("Metal1", METAL1), ("Metal2", METAL2), ("Metal3", METAL3), ("Metal4", METAL4), ("Metal5", METAL5),
+          ("TopMetal2", TOPMETAL2)]
 Rule = namedtuple("Rule", "name layer space width run")
 
 RULES = [Rule("M1.e", METAL1, M1_SPACE, M1_WIDTH, LINE_RUN)]
@@ -83,6 +85,9 @@ def check(path):
     """Report lines and verdict for one GDS; a GDS that can't be read raises GdsError."""
     gds = Gds(path)
     cell = gds.name
+    missing = gds.nothing_on(LAYERS)
+    if missing:
+        return ["FAIL %s %s: %s" % (NAME, cell, missing)], False
 
     def place(point):
         return "(%.3f, %.3f)" % (gds.um(point.x), gds.um(point.y))

@@ -8,12 +8,13 @@ HERE = Path(__file__).resolve().parent
 LISTING = HERE / "rule_cases.txt"
 
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
+ACTIV_PIN, METAL1_PIN, TOPMETAL1 = (1, 2), (8, 2), (126, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 NEIGHBOUR = {"Metal1": 0.2, "Metal2": 0.2, "Metal3": 0.2, "Metal5": 0.2, "TopMetal2": 2.0}  # narrow line width
 
 # Expected verdicts, in the form the tests reduce each check's report to:
-# latchup "PASS 19.950", "FAIL 20.050", "FAIL no-tie", "PASS no-N+", "ERROR";
-# wide_metal "FAIL M1.e 0.215", "PASS M1.e 0.220", "PASS none", "ERROR".
+# latchup "PASS 19.950", "FAIL 20.050", "FAIL no-tie", "PASS no-N+", "FAIL no-Activ", "ERROR";
+# wide_metal "FAIL M1.e 0.215", "PASS M1.e 0.220", "PASS none", "FAIL no-metal", "ERROR".
 Case = namedtuple("Case", "file latchup wide plants draw")
 
 
@@ -27,8 +28,8 @@ def polygon(cell, layer, points):
 
 # LATCH-UP
 
-def tie(cell, left, bottom, right, top, contact=True):
-    box(cell, ACTIV, left, bottom, right, top)
+def tie(cell, left, bottom, right, top, contact=True, activ=ACTIV):
+    box(cell, activ, left, bottom, right, top)
     box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
     if contact:
         x, y = (left + right) / 2, (bottom + top) / 2
@@ -64,6 +65,11 @@ def tie_in_nwell(cell):
     tie(cell, 0, 0, 1, 10)
     box(cell, NWELL, -1, -1, 2, 11)
     box(cell, ACTIV, 4, 4, 6, 6)
+
+
+def activ_on_pin(cell):
+    tie(cell, 0, 0, 1, 10, activ=ACTIV_PIN)
+    box(cell, ACTIV_PIN, 2, 4, 4, 6)
 
 
 def ntap_only(cell):
@@ -125,6 +131,16 @@ def notch(cell):
     polygon(cell, METALS["Metal1"], points)
 
 
+def metal1_on_pin(cell):
+    box(cell, METAL1_PIN, 0, 0, 0.305, 5.005)
+    box(cell, METAL1_PIN, 0.52, 2, 0.72, 3.005)
+
+
+def topmetal1_only(cell):
+    box(cell, TOPMETAL1, 0, 0, 20, 60)
+    box(cell, TOPMETAL1, 24, 5, 26, 55)
+
+
 def two_spaces(worst_first):
     """One wide Metal1 line with narrow neighbours at 0.21 um and 0.215 um on either side."""
     def draw(cell):
@@ -148,42 +164,42 @@ def spacing_cases(prefix, metal, rule, space, width, run, step=0.005):
         ("narrow", width - step, run + step, space - step, "PASS none"),
         ("short", width + step, run - step, space - step, "PASS none"),
     ]
-    return [Case("%s_%s.gds" % (prefix, name), "PASS no-N+", verdict,
+    return [Case("%s_%s.gds" % (prefix, name), "FAIL no-Activ", verdict,
                  "%s line %.3f um wide, neighbour %.3f um away over %.3f um" % (metal, line, gap, length),
                  line_pair(metal, line, length, gap))
             for name, line, length, gap, verdict in planted]
 
 
 CASES = [
-    Case("lub_over.gds", "FAIL 20.050", "PASS none",
+    Case("lub_over.gds", "FAIL 20.050", "FAIL no-metal",
          "N+ block whose far edge is 20.050 um from a tie bar", tie_and_nplus(20.05)),
-    Case("lub_at.gds", "PASS 20.000", "PASS none",
+    Case("lub_at.gds", "PASS 20.000", "FAIL no-metal",
          "N+ block whose far edge is exactly 20 um from a tie bar", tie_and_nplus(20.0)),
-    Case("lub_under.gds", "PASS 19.950", "PASS none",
+    Case("lub_under.gds", "PASS 19.950", "FAIL no-metal",
          "N+ block whose far edge is 19.950 um from a tie bar", tie_and_nplus(19.95)),
-    Case("lub_corner_over.gds", "FAIL 20.050", "PASS none",
+    Case("lub_corner_over.gds", "FAIL 20.050", "FAIL no-metal",
          "N+ corner 12.03 um and 16.04 um off a tie corner (20.050 um)", corner_nplus(12.03, 16.04)),
-    Case("lub_corner_under.gds", "PASS 19.950", "PASS none",
+    Case("lub_corner_under.gds", "PASS 19.950", "FAIL no-metal",
          "N+ corner 11.97 um and 15.96 um off a tie corner (19.950 um)", corner_nplus(11.97, 15.96)),
-    Case("lub_beyond.gds", "FAIL 22.050", "PASS none",
+    Case("lub_beyond.gds", "FAIL 22.050", "FAIL no-metal",
          "N+ block wholly beyond reach, 20.050 um to 22.050 um from a tie bar",
          tie_and_nplus(22.05, near=20.05)),
-    Case("lub_ring_over.gds", "FAIL 20.050", "PASS none",
+    Case("lub_ring_over.gds", "FAIL 20.050", "FAIL no-metal",
          "N+ square in a tie ring whose inside edges are 20.050 um from its centre",
          ring_around_nplus(20.05)),
-    Case("lub_ring_under.gds", "PASS 19.950", "PASS none",
+    Case("lub_ring_under.gds", "PASS 19.950", "FAIL no-metal",
          "N+ square in a tie ring whose inside edges are 19.950 um from its centre",
          ring_around_nplus(19.95)),
-    Case("lub_no_tie.gds", "FAIL no-tie", "PASS none", "N+ and nothing else", nplus_alone),
-    Case("lub_tie_no_contact.gds", "FAIL no-tie", "PASS none",
+    Case("lub_no_tie.gds", "FAIL no-tie", "FAIL no-metal", "N+ and nothing else", nplus_alone),
+    Case("lub_tie_no_contact.gds", "FAIL no-tie", "FAIL no-metal",
          "N+ 1 um from p+ Activ that carries no contact", tie_without_contact),
-    Case("lub_tie_in_nwell.gds", "FAIL no-tie", "PASS none",
+    Case("lub_tie_in_nwell.gds", "FAIL no-tie", "FAIL no-metal",
          "N+ 3 um from a contacted p+ Activ inside NWell", tie_in_nwell),
-    Case("lub_no_nplus.gds", "PASS no-N+", "PASS none",
+    Case("lub_no_nplus.gds", "PASS no-N+", "FAIL no-metal",
          "a tie and an N+ tap inside NWell, no N+ outside NWell", ntap_only),
-    Case("lub_two_worst_first.gds", "FAIL 21.000", "PASS none",
+    Case("lub_two_worst_first.gds", "FAIL 21.000", "FAIL no-metal",
          "N+ at 21.000 um drawn before N+ at 20.500 um", two_nplus(True)),
-    Case("lub_two_worst_second.gds", "FAIL 21.000", "PASS none",
+    Case("lub_two_worst_second.gds", "FAIL 21.000", "FAIL no-metal",
          "N+ at 20.500 um drawn before N+ at 21.000 um", two_nplus(False)),
 ]
 CASES += spacing_cases("m1e", "Metal1", "M1.e", 0.22, 0.3, 1.0)
@@ -193,16 +209,22 @@ CASES += spacing_cases("m1f", "Metal1", "M1.f", 0.6, 10.0, 10.0)
 CASES += spacing_cases("m3f", "Metal3", "M3.f", 0.6, 10.0, 10.0)
 CASES += spacing_cases("tm2", "TopMetal2", "TM2.bR", 5.0, 5.0, 50.0)
 CASES += [
-    Case("m1e_both_wide.gds", "PASS no-N+", "FAIL M1.e 0.215",
+    Case("m1e_both_wide.gds", "FAIL no-Activ", "FAIL M1.e 0.215",
          "two Metal1 lines 0.305 um wide, 0.215 um apart over 1.005 um", both_wide),
-    Case("m1e_notch.gds", "PASS no-N+", "FAIL M1.e 0.215",
+    Case("m1e_notch.gds", "FAIL no-Activ", "FAIL M1.e 0.215",
          "Metal1 U with 0.305 um arms and a 0.215 um notch 1.005 um deep", notch),
-    Case("m1e_jogged.gds", "PASS no-N+", "FAIL M1.e 0.210",
+    Case("m1e_jogged.gds", "FAIL no-Activ", "FAIL M1.e 0.210",
          "Metal1 neighbour 0.210 um then 0.215 um from a 0.305 um line, 0.6 um each", jogged_neighbour),
-    Case("m1e_two_worst_first.gds", "PASS no-N+", "FAIL M1.e 0.210",
+    Case("m1e_two_worst_first.gds", "FAIL no-Activ", "FAIL M1.e 0.210",
          "Metal1 neighbours at 0.210 um, drawn first, and 0.215 um", two_spaces(True)),
-    Case("m1e_two_worst_second.gds", "PASS no-N+", "FAIL M1.e 0.210",
+    Case("m1e_two_worst_second.gds", "FAIL no-Activ", "FAIL M1.e 0.210",
          "Metal1 neighbours at 0.215 um, drawn first, and 0.210 um", two_spaces(False)),
+    Case("lub_activ_pin.gds", "FAIL no-Activ", "FAIL no-metal",
+         "tie and N+ drawn on the Activ pin datatype 1/2 only", activ_on_pin),
+    Case("m1e_pin_only.gds", "FAIL no-Activ", "FAIL no-metal",
+         "the m1e_under lines drawn on the Metal1 pin datatype 8/2 only", metal1_on_pin),
+    Case("tm1_only.gds", "FAIL no-Activ", "FAIL no-metal",
+         "wide TopMetal1 with a neighbour 4 um away, a layer neither check reads", topmetal1_only),
     Case("missing.gds", "ERROR", "ERROR", "no file at all", None),
     Case("empty.gds", "ERROR", "ERROR", "a file of zero bytes", None),
     Case("garbled.gds", "ERROR", "ERROR", "a text file named .gds", None),
