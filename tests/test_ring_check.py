@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from dholp.build import load_cells
-from dholp.checks import rings
+from dholp.checks import latchup, rings
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tests" / "cases" / "ring_cases.py"
@@ -71,6 +71,11 @@ def test_case_verdict_and_lines(case_folder, case):
 def test_every_case_file_is_written(case_folder):
     for case in CASES:
         assert (case_folder / case.file).is_file() == (case.content != "missing"), case.file
+
+
+def test_lub_passes_the_wrong_ring_kind(case_folder):
+    lines, clean = latchup.check(case_folder / "n_ring_nmos.gds")
+    assert clean, lines
 
 
 def test_one_failing_file_fails_the_run(case_folder):

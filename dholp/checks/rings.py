@@ -1,20 +1,34 @@
 import argparse
+import math
 import sys
 
 import klayout.db as db
 
-from dholp.checks.gds import ACTIV, CONT, GATPOLY, METAL1, MIM, NWELL, POLYRES, PSD, Gds, GdsError
+from dholp.checks.gds import ACTIV, CONT, GATPOLY, METAL1, MIM, NWELL, POLYRES, PSD, THICKGATEOX, Gds, GdsError
 
 CONTACT_ROWS = 2
 CONTACT_PITCH = 0.34         # centre to centre along a row, and from either end of a side
 ROW_TOLERANCE = 0.08         # contact centres this close across a side share a row
 SUPPLY = {"p": "VSS", "n": "VDD"}
 
+# A row through a corner may end at most one pitch, half a contact and the 0.07 um Activ
+# enclosure of Cont (Cnt.c) from the outer edge. Beyond that, one more contact would fit.
+CORNER_REACH = CONTACT_PITCH + 0.08 + 0.07
+
+# NWell enclosure of the n+ taps of an n ring, inside and outside ThickGateOx
+WELL_RULES = (("NW.e1", 0.62, True), ("NW.e", 0.24, False))
+
 # Closing an open band with growing steps finds the gap that keeps it from being a loop.
 CLOSING_STEPS = (0.25, 0.5, 1.0, 2.0, 4.0)
 
 SIDES = ("bottom", "top", "left", "right")
-DEVICES = (("gate", "gates"), ("resistor body", "resistor bodies"), ("MIM capacitor", "MIM capacitors"))
+CORNERS = (("bottom-left", "bottom", "left"), ("bottom-right", "bottom", "right"),
+           ("top-left", "top", "left"), ("top-right", "top", "right"))
+
+# device, plural, ring kind it needs
+DEVICES = (("nmos gate", "nmos gates", "p"), ("pmos gate", "pmos gates", "n"),
+           ("resistor body", "resistor bodies", "p"), ("MIM capacitor", "MIM capacitors", "p"))
+ARTICLE = {"p": "a p", "n": "an n"}
 
 
 class Ring:
@@ -55,6 +69,22 @@ class Ring:
         if side == "left":
             return db.Box(o.left, i.bottom, i.left, i.top), False
         return db.Box(i.right, i.bottom, o.right, i.top), False
+
+    def corner(self, name):
+        """The corner square, and the outer end of the run of each side that meets there."""
+        o, i = self.outer, self.inner
+        vertical, horizontal = name.split("-")
+        bottom, left = vertical == "bottom", horizontal == "left"
+        square = db.Box(o.left if left else i.right, o.bottom if bottom else i.top,
+                        i.left if left else o.right, i.bottom if bottom else o.top)
+        return square, {vertical: o.left if left else o.right, horizontal: o.bottom if bottom else o.top}
+
+    def nearest_side(self, point):
+        def gap(box):
+            return math.hypot(max(box.left - point.x, 0, point.x - box.right),
+                              max(box.bottom - point.y, 0, point.y - box.top))
+        bands = self.bands()
+        return min(SIDES, key=lambda side: gap(bands[side]))
 
     def side_of(self, box):
         centre, inner = box.center(), self.inner
@@ -149,9 +179,49 @@ def rows_of(centres, along, tolerance):
     return [sorted(point[0 if along else 1] for point in row) for row in rows]
 
 
+def corner_rows(gds, ring, side, square, end, centres):
+    """(rows, worst step, farthest first contact) of a side's rows that run from its straight part into a corner."""
+    box, along = ring.straight(side)
+    extended = box + square
+    depth = square.width() if along else square.height()
+    inside = [point for point in centres if extended.contains(db.Point(*point))]
+    through, worst, reach = 0, 0, 0
+    for row in rows_of(inside, along, gds.units(ROW_TOLERANCE)):
+        distances = sorted(abs(position - end) for position in row)
+        if distances[0] >= depth or distances[-1] < depth:
+            continue
+        through += 1
+        reach = max(reach, distances[0])
+        worst = max([worst] + [second - first for first, second in zip(distances, distances[1:]) if first < depth])
+    return through, worst, reach
+
+
+def check_corners(gds, ring, centres, report):
+    """Corner findings, and the worst step each side takes into the corners it carries."""
+    steps = {}
+    for name, *sides in CORNERS:
+        square, ends = ring.corner(name)
+        found = [(side,) + corner_rows(gds, ring, side, square, ends[side], centres) for side in sides]
+        carried = [item for item in found if item[1]]
+        if not carried:
+            report.ring(ring.kind, name + " corner", "0 contact rows, needs %d" % CONTACT_ROWS)
+            continue
+        # The corner belongs to the side whose rows continue into it at the smaller step.
+        side, through, worst, reach = min(carried, key=lambda item: item[2])
+        steps[side] = max(steps.get(side, 0), worst)
+        if through < CONTACT_ROWS:
+            report.ring(ring.kind, name + " corner", "%d contact row%s, needs %d"
+                        % (through, "" if through == 1 else "s", CONTACT_ROWS))
+        if reach > gds.units(CORNER_REACH):
+            report.ring(ring.kind, name + " corner", "contact rows end %s um from the outer edge, needs at most %.3f um"
+                        % (um(gds, reach), CORNER_REACH))
+    return steps
+
+
 def check_contacts(gds, ring, contacts, report):
     pitch = gds.units(CONTACT_PITCH)
     centres = [(box.center().x, box.center().y) for box in (shape.bbox() for shape in contacts.each())]
+    corner_steps = check_corners(gds, ring, centres, report)
     for side in SIDES:
         box, along = ring.straight(side)
         start, stop = (box.left, box.right) if along else (box.bottom, box.top)
@@ -164,6 +234,7 @@ def check_contacts(gds, ring, contacts, report):
                 continue
             full += 1
             worst = max([worst] + [second - first for first, second in zip(row, row[1:])])
+        worst = max(worst, corner_steps.get(side, 0))
         if full < CONTACT_ROWS:
             report.ring(ring.kind, side + " side", "%d contact row%s, needs %d"
                         % (full, "" if full == 1 else "s", CONTACT_ROWS))
@@ -179,14 +250,30 @@ def check_metal(gds, ring, metal, contacts, report):
         along = side in ("bottom", "top")
         pieces = uncovered & db.Region(band)
         if not pieces.is_empty():
-            longest = max((piece.bbox().width() if along else piece.bbox().height()) for piece in pieces.each())
-            report.ring(ring.kind, side + " side", "Metal1 missing over %s um of the band" % um(gds, longest))
+            boxes = [piece.bbox() for piece in pieces.each()]
+            largest = max(boxes, key=lambda box: (box.area(), -box.left, -box.bottom))
+            length, depth = (largest.width(), largest.height()) if along else (largest.height(), largest.width())
+            report.ring(ring.kind, side + " side", "%s um by %s um of the band without Metal1"
+                        % (um(gds, length), um(gds, depth)))
         count = sum(1 for shape in bare.each() if band.contains(shape.bbox().center()))
         if count:
             report.ring(ring.kind, side + " side", "%d contact%s without Metal1" % (count, "" if count == 1 else "s"))
     pieces = metal.interacting(ring.band).count()
     if pieces > 1:
         report.ring(ring.kind, "loop", "Metal1 in %d pieces, needs 1" % pieces)
+
+
+def check_well(gds, ring, nwell, thick, report):
+    for rule, limit, in_thick in WELL_RULES:
+        part = ring.band & thick if in_thick else ring.band - thick
+        least = {}
+        for pair in nwell.enclosing_check(part, gds.units(limit)).each():
+            side = ring.nearest_side(pair.bbox().center())
+            least[side] = min(least.get(side, math.inf), pair.distance())
+        for side in SIDES:
+            if side in least:
+                report.ring(ring.kind, side + " side", "NWell enclosure %s um, needs at least %.3f um (%s)"
+                            % (um(gds, least[side]), limit, rule))
 
 
 def check_label(gds, ring, metal, report):
@@ -206,8 +293,16 @@ def check_label(gds, ring, metal, report):
 
 # DEVICES
 def devices(gds):
-    activ = gds.region(ACTIV)
-    return list(zip(DEVICES, (gds.region(GATPOLY) & activ, gds.region(POLYRES), gds.region(MIM))))
+    gates = gds.region(GATPOLY) & gds.region(ACTIV)
+    nwell = gds.region(NWELL)
+    return list(zip(DEVICES, (gates - nwell, gates & nwell, gds.region(POLYRES), gds.region(MIM))))
+
+
+def innermost(rings, polygon):
+    """The ring with the smallest hole around a polygon, or None."""
+    shape = db.Region(polygon)
+    around = [ring for ring in rings if not shape.inside(ring.hole).is_empty()]
+    return min(around, key=lambda ring: ring.hole.area()) if around else None
 
 
 def check_devices(gds, rings, report):
@@ -222,15 +317,22 @@ def check_devices(gds, rings, report):
     holes = db.Region()
     for ring in rings:
         holes += ring.hole
-    for (single, plural), region in found:
+    for (single, plural, kind), region in found:
         outside = region.not_inside(holes)
-        if outside.is_empty():
-            continue
-        first = min((shape.bbox() for shape in outside.each()), key=lambda box: (box.left, box.bottom))
-        nearest = min(rings, key=lambda ring: ring.outer.center().distance(first.center()))
-        count = outside.count()
-        report.ring(nearest.kind, "hole", "%d %s outside, first at (%s, %s) um"
-                    % (count, single if count == 1 else plural, um(gds, first.left), um(gds, first.bottom)))
+        if not outside.is_empty():
+            first = min((shape.bbox() for shape in outside.each()), key=lambda box: (box.left, box.bottom))
+            nearest = min(rings, key=lambda ring: ring.outer.center().distance(first.center()))
+            count = outside.count()
+            report.ring(nearest.kind, "hole", "%d %s outside, first at (%s, %s) um"
+                        % (count, single if count == 1 else plural, um(gds, first.left), um(gds, first.bottom)))
+
+        wrong = [shape for shape in region.inside(holes).each() if innermost(rings, shape).kind != kind]
+        if wrong:
+            first = min(wrong, key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+            count = len(wrong)
+            report.ring(innermost(rings, first).kind, "hole", "%d %s inside, needs %s ring, first at (%s, %s) um"
+                        % (count, single if count == 1 else plural, ARTICLE[kind],
+                           um(gds, first.bbox().left), um(gds, first.bbox().bottom)))
 
 
 # ONE FILE
@@ -240,6 +342,7 @@ def check(path):
     report = Report(gds.name)
     rings = find_rings(gds, report)
     metal, contacts = gds.region(METAL1), gds.region(CONT)
+    nwell, thick = gds.region(NWELL), gds.region(THICKGATEOX)
     for ring in rings:
         if not ring.is_loop:
             check_gaps(gds, ring, report)
@@ -250,6 +353,8 @@ def check(path):
         own = contacts.interacting(ring.band)
         check_contacts(gds, ring, own, report)
         check_metal(gds, ring, metal, own, report)
+        if ring.kind == "n":
+            check_well(gds, ring, nwell, thick, report)
         check_label(gds, ring, metal, report)
     check_devices(gds, rings, report)
     return gds.name, [ring.kind for ring in rings], report.lines
