@@ -10,8 +10,8 @@
 | `test_layout.py` | built GDS: finger geometry and resistor heads against Magic's own devices, port labels, resistor marker layers, the GDS fix-up |
 | `test_arrays.py` | array netlists, series strings and tracks, the point-symmetric capacitor grid, rejection of garbled array parameters |
 | `test_matching_benches.py`, `test_signed_worst.py` | the matching benches against hand calculations from the kit's mismatch parameters |
-| `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell |
-| `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell |
+| `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell, and LU.b on the case of an n ring around nmos gates, which it must pass |
+| `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell, and the line that names the layers of a file with nothing to check |
 | `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates |
 | `test_measure.py` | the measurement library on synthetic and ngspice waveforms, and on the bad files in `cases/measure/` |
 | `test_worked_example.py` | the behavioural worked example against the analysis root |
