@@ -1,5 +1,6 @@
 """Magic Tcl writer and batch runner."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -123,3 +124,42 @@ def run(tcl_path, workdir, kit=None, timeout=600):
     if result.returncode != 0:
         raise KitError("magic failed on %s (exit %d):\n%s" % (tcl_path, result.returncode, log[-3000:]))
     return log
+
+
+# EXTRACTION
+CAPACITOR = re.compile(r"[Cc]\S*\s+(\S+)\s+(\S+)\s+(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([afpn]?)(?:\s+\*\*FLOATING)?\s*$")
+FEMTO = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "": 1e15}
+
+
+def extract(gds, cell, workdir, kit=None):
+    """Flat SPICE of one GDS cell from Magic's extraction, with every wiring capacitance kept."""
+    gds, workdir = Path(gds).resolve(), Path(workdir).resolve()
+    if not gds.is_file():
+        raise KitError("no GDS to extract: %s" % gds)
+    workdir.mkdir(parents=True, exist_ok=True)
+    flat = cell + "_flat"
+    netlist = workdir / (flat + ".spice")
+    tcl = workdir / "extract.tcl"
+    tcl.write_text("\n".join([
+        "drc off", "crashbackups stop", "gds read %s" % gds, "load %s" % cell, "select top cell",
+        "flatten %s" % flat, "load %s" % flat, "select top cell", "extract all",
+        "ext2spice cthresh 0", "ext2spice -o %s" % netlist, "quit -noprompt"]) + "\n")
+    log = run(tcl, workdir, kit)
+    if not netlist.is_file():
+        raise KitError("magic wrote no netlist for %s:\n%s" % (cell, log[-3000:]))
+    return netlist.read_text()
+
+
+def net_capacitance(netlist):
+    """Total capacitance of every net in fF, to ground and to other nets, from the C lines of a netlist."""
+    totals = {}
+    for number, line in enumerate(netlist.splitlines(), start=1):
+        if not line.startswith(("C", "c")):
+            continue
+        found = CAPACITOR.match(line)
+        if not found:
+            raise ValueError("line %d is no capacitor that can be read: %r" % (number, line))
+        first, second, value, unit = found.groups()
+        for net in {first, second}:
+            totals[net] = totals.get(net, 0.0) + float(value) * FEMTO[unit]
+    return totals

@@ -28,9 +28,14 @@ class Unit:
 
 
 class Row:
-    """Common layout of the mirror and the pair: subclasses give units, gate nets and bus order."""
+    """Common layout of the mirror and the pair: subclasses give units, tracks and labelled nets.
+
+    w and l are the unit finger's width and length in µm (at least 1.0 and 0.5, on the 5 nm grid),
+    and dummies is the whole number of dummy fingers at each end, at least 1.
+    """
 
     template = None
+    uniform = False          # every stub crosses every track of its side, and the signal tracks of a side are equal
 
     def __init__(self, name, kind, w, l, dummies=1):
         if not isinstance(name, str) or not name.isidentifier():
@@ -50,9 +55,11 @@ class Row:
         raise NotImplementedError
 
     def gate_nets(self):
+        """Nets of the Metal2 tracks below the row, nearest first; a net may have several."""
         raise NotImplementedError
 
     def bus_nets(self):
+        """Nets of the Metal2 tracks above the row, nearest first; a net may have several."""
         raise NotImplementedError
 
     def labelled_nets(self):
@@ -61,6 +68,13 @@ class Row:
     @property
     def ports(self):
         raise NotImplementedError
+
+    def terminals(self, index, unit, left, right, centre):
+        """Nets of the left and right Metal1 columns of the index-th active finger."""
+        # source outboard, drain toward the centre
+        if (left.cx + right.cx) / 2 < centre:
+            return (left, unit.source), (right, unit.drain)
+        return (left, unit.drain), (right, unit.source)
 
     # netlist
     def units(self):
@@ -102,6 +116,10 @@ class Row:
         return GuardRing(self.name, self.ring_kind, self.contents().grow(RING_CLEARANCE), RING_WIDTH,
                          net=self.supply)
 
+    @staticmethod
+    def tracks_of(nets, net):
+        return [index for index, name in enumerate(nets) if name == net]
+
     def layout(self):
         layout = Layout(self.name)
         finger = self.finger
@@ -114,6 +132,7 @@ class Row:
 
         # FINGERS
         centre = (finger.activ(*self.activ_origin(0)).x1 + finger.activ(*self.activ_origin(len(units) - 1)).x2) / 2
+        active = 0
         for slot, unit in enumerate(units):
             ax, ay = self.activ_origin(slot)
             layout.device(finger.model, "%s_%s" % (self.name, unit.name), finger.parameters(),
@@ -130,38 +149,39 @@ class Row:
                 layout.paint("metal1", Rect(x1, strap_y - 0.2, x2, strap_y + 0.2))
                 continue
 
-            # source outboard, drain toward the centre
-            if (left.cx + right.cx) / 2 < centre:
-                columns = ((left, unit.source), (right, unit.drain))
-            else:
-                columns = ((left, unit.drain), (right, unit.source))
-            for column, net in columns:
-                y = self.drain_bus_y(buses.index(net))
-                layout.paint("metal1", Rect(column.x1, column.y1, column.x2, y + 0.2))
-                layout.via("metal1", "metal2", column.cx, y)
+            for column, net in self.terminals(active, unit, left, right, centre):
+                tracks = self.tracks_of(buses, net)
+                top = self.drain_bus_y(len(buses) - 1 if self.uniform else tracks[-1])
+                layout.paint("metal1", Rect(column.x1, column.y1, column.x2, top + 0.2))
+                for index in tracks:
+                    layout.via("metal1", "metal2", column.cx, self.drain_bus_y(index))
                 bus_taps[net].append(column.cx)
 
-            y = self.gate_bus_y(gates.index(unit.gate))
-            layout.paint("metal1", Rect(pad.cx - STUB_WIDTH / 2, y - 0.2, pad.cx + STUB_WIDTH / 2, pad.y2))
-            layout.via("metal1", "metal2", pad.cx, y)
+            tracks = self.tracks_of(gates, unit.gate)
+            bottom = self.gate_bus_y(len(gates) - 1 if self.uniform else tracks[-1])
+            layout.paint("metal1", Rect(pad.cx - STUB_WIDTH / 2, bottom - 0.2, pad.cx + STUB_WIDTH / 2, pad.y2))
+            for index in tracks:
+                layout.via("metal1", "metal2", pad.cx, self.gate_bus_y(index))
             gate_taps[unit.gate].append(pad.cx)
+            active += 1
 
         # BUSES
         for net, taps in self.connect(layout, centre).items():
             for found in (gate_taps, bus_taps):
                 if net in found:
                     found[net].extend(taps)
-        for net, taps in gate_taps.items():
-            y = self.gate_bus_y(gates.index(net))
-            layout.paint("metal2", Rect(min(taps) - 0.2, y - BUS_WIDTH / 2, max(taps) + 0.2, y + BUS_WIDTH / 2))
-        for net, taps in bus_taps.items():
-            y = self.drain_bus_y(buses.index(net))
-            if net == self.supply:
-                # the source bus lands on the ring at both ends
-                taps = taps + [ring.sides()[2].cx, ring.sides()[3].cx]
-                for x in taps[-2:]:
-                    layout.via("metal1", "metal2", x, y)
-            layout.paint("metal2", Rect(min(taps) - 0.2, y - BUS_WIDTH / 2, max(taps) + 0.2, y + BUS_WIDTH / 2))
+        for nets, found, level in ((gates, gate_taps, self.gate_bus_y), (buses, bus_taps, self.drain_bus_y)):
+            every = [x for taps in found.values() for x in taps]
+            for index, net in enumerate(nets):
+                y = level(index)
+                taps = every if self.uniform else found[net]
+                if net == self.supply:
+                    # a supply track lands on the ring at both ends
+                    ends = [ring.sides()[2].cx, ring.sides()[3].cx]
+                    taps = found[net] + ends
+                    for x in ends:
+                        layout.via("metal1", "metal2", x, y)
+                layout.paint("metal2", Rect(min(taps) - 0.2, y - BUS_WIDTH / 2, max(taps) + 0.2, y + BUS_WIDTH / 2))
 
         # LABELS
         for port, net in enumerate(self.labelled_nets(), start=2):
@@ -174,7 +194,7 @@ class Row:
         return layout
 
     def connect(self, layout, centre):
-        """Extra wiring between buses, such as a mirror's diode connection, as more taps for each net."""
+        """Extra wiring between tracks, such as a mirror's diode connection, as more taps for each net."""
         return {}
 
     def magic_tcl(self, gds_path):
