@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
+from dholp.magic import VIA_PAD, snap
 from dholp.primitives import CapArray, ResistorArray
+from dholp.primitives import cap_array
 
 OSC = [("R1", 5), ("R3", 5), ("R4", 7), ("R5", 10), ("R6", 5)]
 
@@ -119,3 +123,68 @@ def test_capacitor_array_rejects(arguments, message):
 def test_one_odd_count_takes_the_centre():
     array = CapArray("c", 10, [("CA", 1), ("CB", 8)], rows=3)
     assert array.grid[1][1] == 0
+
+
+# CAPACITOR ARRAY WIDTHS
+WIDTHS = Path(__file__).parent / "cases" / "widths"
+LEAST = {"metal6": 1.64, "metal5": 0.2}      # TM1.a and M5.a of the kit
+DRAWN = {"metal6": {cap_array.TOP_TAB}, "via5": {cap_array.TOPVIA_REGION},
+         "metal5": {VIA_PAD, cap_array.ISLAND, cap_array.TAB_WIDTH, 2 * cap_array.TAB_WIDTH}}
+# every side up to 30 um at a stride of 485 nm, and sides whose quarter or half is off the grid
+SIDES = sorted({snap(6 + step * 0.485) for step in range(50)} | {6.0, 6.005, 6.05, 7.29, 11.45, 11.455, 13.335,
+                                                                  18.2, 29.995, 30.0})
+
+
+def painted(tcl):
+    """Layer and corners of every paint in a Tcl file, in the order drawn."""
+    box, found = None, []
+    for number, line in enumerate(tcl.splitlines(), start=1):
+        words = line.split()
+        if words[:2] == ["box", "values"]:
+            try:
+                if len(words) != 6 or not all(word.endswith("um") for word in words[2:]):
+                    raise ValueError
+                box = tuple(float(word[:-2]) for word in words[2:])
+            except ValueError:
+                raise ValueError("line %d is no box that can be read: %r" % (number, line)) from None
+        elif words[:1] == ["paint"]:
+            if box is None or len(words) != 2:
+                raise ValueError("line %d paints with no box before it: %r" % (number, line))
+            found.append((words[1], box))
+    return found
+
+
+def width_faults(tcl):
+    """Rectangles under their layer's least width, or off every width the array draws on that layer."""
+    faults = []
+    for layer, (x1, y1, x2, y2) in painted(tcl):
+        if layer not in DRAWN:
+            continue
+        width = round(min(x2 - x1, y2 - y1), 4)
+        if width < LEAST.get(layer, 0.0):
+            faults.append("%s %g under %g" % (layer, width, LEAST[layer]))
+        elif not any(abs(width - drawn) < 1e-6 for drawn in DRAWN[layer]):
+            faults.append("%s %g not drawn" % (layer, width))
+    return faults
+
+
+@pytest.mark.parametrize("capacitors, rows", [([("C1", 6), ("C2", 8)], 2), ([("C1", 1), ("C2", 8)], 3)])
+def test_top_metal_and_metal5_widths_over_sides(capacitors, rows):
+    faults = {}
+    for side in SIDES:
+        found = width_faults(CapArray("c", side, capacitors, rows).magic_tcl("c.gds"))
+        if found:
+            faults[side] = found
+    assert faults == {}
+
+
+def test_width_check_finds_the_narrow_tab():
+    assert width_faults((WIDTHS / "narrow_tab.tcl").read_text()) == ["metal6 1.635 under 1.64",
+                                                                     "metal5 0.995 not drawn"]
+
+
+@pytest.mark.parametrize("case, message", [("no_box.tcl", "no box before it"),
+                                           ("garbled_box.tcl", "no box that can be read")])
+def test_width_check_refuses_garbled_tcl(case, message):
+    with pytest.raises(ValueError, match=message):
+        width_faults((WIDTHS / case).read_text())

@@ -29,7 +29,13 @@ SUPPLY = "VSS"
 
 
 class CapArray:
-    """Capacitor k is counts[k] units in parallel; its ports are NAMET (top plate) and NAMEB."""
+    """Capacitor k is counts[k] units in parallel, with NAMET on the top plate and NAMEB on the bottom plate.
+
+    side is the MIM side of one square unit in µm, 6 to 30 on the 5 nm grid. capacitors is a list of
+    (name, count) pairs with whole counts of 1 or more, and rows, a whole number of 1 or more, must
+    divide the total count. The subcircuit's ports are NAMET NAMEB of each capacitor in list order,
+    then VSS.
+    """
 
     template = "cap_array.spice.j2"
 
@@ -133,6 +139,12 @@ class CapArray:
     def centre(self, row, column):
         return snap(column * self.pitch_x), snap(row * self.pitch_y)
 
+    def line_y(self, channel, offset):
+        # Every tab, line and landing is centred on the grid, so that a fixed width stays exact when
+        # Rect snaps both edges. A quarter or half of the side is often off the grid, and a 1.64 µm
+        # TopMetal1 tab around it came out 1.635 µm wide (TM1.a).
+        return snap(self.centre(channel, 0)[1] + self.plate / 2 + offset)
+
     def nets(self):
         return [label + end for label, _ in self.capacitors for end in "TB"]
 
@@ -167,22 +179,22 @@ class CapArray:
                 continue
 
             # bottom plate down into the channel below
-            line = y - self.pitch_y + self.plate / 2 + channels[row - 1][bottom]
-            tab = x + half / 2
+            line = self.line_y(row - 1, channels[row - 1][bottom])
+            tab = snap(x + half / 2)
             layout.paint("metal5", Rect(tab - TAB_WIDTH / 2, line - 0.2, tab + TAB_WIDTH / 2, y - half))
             layout.via("metal4", "metal5", tab, line)
             spans.setdefault((row - 1, bottom), []).append(tab)
 
             # top plate up into the channel above, through TopVia1 and Metal5 down to Metal4
-            line = y + self.plate / 2 + channels[row][top]
-            tab = x - half / 2
+            line = self.line_y(row, channels[row][top])
+            tab = snap(x - half / 2)
             landing = self.top_landing(layout, tab, y + half - TOP_INSET - TOP_TAB, line)
             spans.setdefault((row, top), []).append(landing)
 
         # LINES AND STRAPS
         reach = {}
         for (channel, net), xs in spans.items():
-            line = self.centre(channel, 0)[1] + self.plate / 2 + channels[channel][net]
+            line = self.line_y(channel, channels[channel][net])
             strap = self.strap_x(net)
             layout.paint("metal4", Rect(strap - STRAP_WIDTH / 2, line - LINE_WIDTH / 2,
                                         max(xs) + 0.2, line + LINE_WIDTH / 2))
