@@ -46,7 +46,76 @@ Fingers are single-finger devices on separate Activ islands, 0.6 apart. Sources 
 Differential pair
 =================
 
-``DiffPair(name, kind, w, l, fingers=2, dummies=1)`` places the fingers of sides 1 and 2 as ABBA, repeated ``fingers / 2`` times, so ``fingers`` must be even. Its ports are G1, G2, D1, D2, the common source S and the ring's supply, which is also the body.
+``DiffPair(name, kind, w, l, fingers=2, dummies=1)``
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - kind
+     - ``nmos`` (sg13_hv_nmos, p+ ring to VSS) or ``pmos`` (sg13_hv_pmos, n-well ring to VDD)
+   * - w, l
+     - size of one unit finger, at least 1.0 by 0.5
+   * - fingers
+     - fingers on each side, even and at least 2
+   * - dummies
+     - dummy fingers at each end, at least 1, every terminal on the ring's supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - G1, G2
+     - gates of sides 1 and 2
+   * - D1, D2
+     - drains of sides 1 and 2
+   * - S
+     - common source
+   * - VSS or VDD
+     - bodies, dummies and ring
+
+The ports come in this order in the subcircuit. The fingers of sides 1 and 2 stand as ABBA, repeated ``fingers / 2`` times. They alternate source-drain and drain-source from the left, so each drain column has its own source on one side and the other side's drain across the gap, and the sources of two neighbours share a gap.
+
+The two sides are wired alike, so that D1 and D2 see the same wiring capacitance, and so do G1 and G2:
+
+- Above the row four Metal2 tracks carry S, D1, D2 and S again, and below it four carry the supply, G1, G2 and the supply. Each drain and each gate track therefore has the other side's track on one side and S or the supply on the other.
+- Every Metal1 stub runs through all tracks of its side and has a via on its own net's tracks, and the signal tracks of a side span the same length. D1 crosses every D2 stub as D2 crosses every D1 stub, and the same holds for the gates.
+- A Metal1 fence on the supply stands in every gap between fingers, from the gate pads down through the gate tracks. ABBA puts two gates of one side next to each other, and without the fences the outer G1 stubs, which face a dummy, pick up about 0.1 fF more than the G2 stubs.
+
+``tests/test_pair_wiring.py`` extracts every reference pair and one odd pair (pmos 3.35 / 0.75, six fingers a side, two dummies) with Magic's ``extract all`` and ``ext2spice cthresh 0``, and holds D1 against D2 and G1 against G2 within 2 % of each net's total capacitance. The same test catches a D2 track drawn longer and the pair as it was drawn before commit bf5afda, whose D1 carried 2.30 fF against 1.02 fF on D2 in npair_w2l1. The figures below come from ``dholp.magic.extract`` and ``net_capacitance`` on the GDS that ``make cells`` builds at commit bf5afda, with Magic 8.3 and the kit's nominal coefficients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - D1 (fF)
+     - D2 (fF)
+     - G1 (fF)
+     - G2 (fF)
+   * - npair_w2l1
+     - 4.26
+     - 4.26
+     - 4.47
+     - 4.46
+   * - npair_w4l1
+     - 9.60
+     - 9.61
+     - 10.71
+     - 10.71
+   * - ppair_w2l1
+     - 4.26
+     - 4.26
+     - 4.49
+     - 4.48
+   * - ppair_w5l1
+     - 10.07
+     - 10.08
+     - 11.37
+     - 11.37
+
+The balance costs wire. The extra tracks, the stubs across them and the fences raise the total wiring capacitance of npair_w2l1 from 7.2 fF to 15.7 fF, as the pex check of ``signoff run signoff/primitives.toml`` prints it (commits b768236 and bf5afda).
 
 Resistor ratio array
 ====================
@@ -82,18 +151,32 @@ Capacitor array
    * - parameter
      - meaning
    * - side
-     - MIM side of one square unit, 6 to 30
+     - MIM side of one square unit, 6 to 30 on the 5 nm grid
    * - capacitors
-     - ``(name, count)`` pairs, each capacitor being ``count`` units in parallel
+     - ``(name, count)`` pairs, each capacitor being ``count`` units in parallel, ``count`` at least 1
    * - rows
-     - rows of active units, which must divide the total count
+     - rows of active units, at least 1, which must divide the total count
 
-Each capacitor has the ports NAMET (top plate, TopMetal1) and NAMEB (bottom plate, Metal5), and the top plate comes first in the netlist. The active units fill a grid that is point-symmetric about its centre, so every capacitor has its centroid there, and one ring of dummy units surrounds them with both plates on VSS. Bottom plates reach down and top plates up into the channel between two rows, through TopVia1 and Metal5 for the top plates, to Metal4 lines that end on Metal3 straps at the left edge. The top plate is the one with less parasitic capacitance to the substrate, so it should face the node that must stay quiet (a virtual ground in the oscillator).
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - NAMET
+     - top plate (TopMetal1) of capacitor NAME
+   * - NAMEB
+     - bottom plate (Metal5) of capacitor NAME
+   * - VSS
+     - dummy units and ring
+
+The subcircuit lists NAMET and NAMEB of each capacitor in the order given, then VSS, and the top plate comes first in each unit's line. The active units fill a grid that is point-symmetric about its centre, so every capacitor has its centroid there, and one ring of dummy units surrounds them with both plates on VSS. Bottom plates reach down and top plates up into the channel between two rows, through TopVia1 and Metal5 for the top plates, to Metal4 lines that end on Metal3 straps at the left edge. The top plate is the one with less parasitic capacitance to the substrate, so it should face the node that must stay quiet (a virtual ground in the oscillator).
+
+Every tab, line and TopVia1 landing is centred on the 5 nm grid before its edges are drawn. The tabs sit a quarter of the side from the unit's centre, which is off the grid for most sides, and a 1.64 µm TopMetal1 tab centred there came out 1.635 µm wide once both edges were snapped (TM1.a at side 11.45 before commit d78fef3). ``tests/test_arrays.py`` reads the Tcl of 59 sides from 6 to 30 and holds every TopMetal1, Metal5 and TopVia1 rectangle at a width the array draws, and no narrower than 1.64 for TopMetal1 or 0.2 for Metal5.
 
 Guard ring
 ==========
 
-``GuardRing(name, kind, inner, width=1.0, rows=2, net=None)`` is a closed band of diffusion under Metal1 around the box ``inner``, with ``rows`` rows of contacts at 0.34 pitch along every side. Kind ``p`` is p+ in the substrate, tied to VSS, and kind ``n`` is n+ in an NWell that reaches 0.62 beyond the band, tied to VDD.
+``GuardRing(name, kind, inner, width=1.0, rows=2, net=None)`` is a closed band of diffusion under Metal1 around the box ``inner``, with ``rows`` rows of contacts at 0.34 pitch along every side. Kind ``p`` is p+ in the substrate, tied to VSS, and kind ``n`` is n+ in an NWell that reaches 0.62 beyond the band, tied to VDD. ``net`` names another supply. ``rows`` is at least 1, and ``width`` must hold the contact rows with 0.1 to spare on each side, which is 0.7 for two rows. The ring's subcircuit has the one port ``net`` and no devices.
 
 Reference cells
 ===============

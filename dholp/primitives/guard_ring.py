@@ -16,6 +16,12 @@ KINDS = {
 
 
 class GuardRing:
+    """Band of width µm around the box inner (a Rect in µm), with rows whole rows of contacts on every side.
+
+    rows is 1 or more, and width at least the contact strip plus 0.2 µm (0.7 µm for two rows). net
+    defaults to VSS for kind p and VDD for kind n, and it is the subcircuit's only port.
+    """
+
     template = "guard_ring.spice.j2"
 
     def __init__(self, name, kind, inner, width=1.0, rows=2, net=None):
