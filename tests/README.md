@@ -8,8 +8,9 @@
 | `test_templates.py`, `test_parameters.py`, `test_arrangement.py` | netlist lines of the templates, rejection of garbled parameters, finger and segment orders |
 | `test_tcl_case.py` | the Tcl of one guard ring against `cases/guard_ring_p.tcl` |
 | `test_layout.py` | built GDS: finger geometry and resistor heads against Magic's own devices, port labels, resistor marker layers, the GDS fix-up |
-| `test_arrays.py` | array netlists, series strings and tracks, the point-symmetric capacitor grid, rejection of garbled array parameters |
+| `test_arrays.py` | array netlists, series strings and tracks, the point-symmetric capacitor grid, rejection of garbled array parameters, and the drawn widths of the capacitor array's Tcl over a spread of unit sides, with the bad Tcl of `cases/widths/` |
 | `test_matching_benches.py`, `test_signed_worst.py` | the matching benches against hand calculations from the kit's mismatch parameters |
+| `test_pair_wiring.py` | extracted wiring capacitance of D1 against D2 and G1 against G2 of every pair, with the unequal pairs and bad netlists of `cases/wiring/` |
 | `test_part_stats.py` | `benches/primitives/part_stats.py` on `cases/part_stats_cases.py` and on the logs of every mismatch bench |
 | `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell, and LU.b on the case of an n ring around nmos gates, which it must pass |
 | `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell, and the line that names the layers of a file with nothing to check |
