@@ -2,7 +2,7 @@
 Design review
 =============
 
-The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
+The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 on come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
 The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library and the behavioural worked example. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
 
@@ -19,7 +19,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - OTRA losses eat the start-up margin. At R4:R5 = 7:8 the ideal loop grows at σ = 1.34 × 10⁵ s⁻¹, but R0 = 10 MΩ and Rin = 2 kΩ leave about 1.5 × 10³ s⁻¹ at tt, code 8. Each lossless integrator loses 1/(2R0C) = 2.5 × 10⁴ s⁻¹, and nothing is left for the corners.
      - high
      - R4:R5 = 7:10, R0 ≥ 30 MΩ at every corner and Rin ≤ 1 kΩ, which gives 2.4 × 10⁵ s⁻¹ at code 8. The start-up budget is σ ≥ 1.0 × 10⁵ s⁻¹ at every code, corner and crossing.
-     - σ at codes 0 and 8 with the OTRA model in tests/test_analysis.py, and the budget table of doc/oscillator_analysis.rst. Growth run and spec:startup at the slow corner, with the oscillator (not built yet).
+     - σ at codes 0 and 8 with the OTRA model in tests/test_analysis.py, and the budget table of doc/oscillator_analysis.rst. The growth rate of the linear loop in ngspice at 7:8 and 7:10 against the analysis, within 15%, in tests/test_analysis.py. spec:startup at the slow corner, with the oscillator (not built yet).
    * - 2
      - An OTRA can oscillate by itself as an integrator. Above a few MHz the local loop through the 2 pF feedback capacitor has a gain of C/Cp (100 at Cp = 20 fF), and Rin with the OTRA's own poles can move it into the right half plane at hundreds of MHz.
      - high
@@ -44,7 +44,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - A short run from a guessed initial condition measures a frequency that still moves. The growing ideal 7:8 loop has its poles at 1016 kHz against 994.7 kHz settled (2.2%), and a decaying loop, as with R4 and R5 swapped, still gives clean figures over twenty cycles.
      - medium
      - Figures are taken only where the envelope changes by less than 0.1% per cycle, and every run starts from the saved settled state of its corner. A figure fails on an unsettled or decaying envelope.
-     - Growing and decaying sines in tests/test_measure.py. The r4_r5_swap fault, with the oscillator layout (not built yet).
+     - Growing and decaying sines, and amplitude steps of 0.09% to 0.19% across the cycle, in tests/test_measure.py. The r4_r5_swap fault, with the oscillator layout (not built yet).
    * - 7
      - Start-up to 90% of the final amplitude passes a loop that hardly runs. A weak loop at ff and 125 °C settles near zero and reaches 90% of that at once.
      - medium
@@ -95,3 +95,43 @@ The primitives are built, with their matching benches and layout checks, and so 
      - medium
      - The frequency is also measured at 3.3 V, and the larger magnitude of the 3.0 to 3.3 V and 3.3 to 3.6 V slopes is printed.
      - Supply sensitivity cases in tests/test_measure.py, with the steep half in both orders and a peak at 3.3 V. spec:supply_sensitivity, with the oscillator (not built yet).
+   * - 17
+     - The oscillator's configuration listed the ring fault of the primitives, so its faults check passed on nothing of its own.
+     - low
+     - The entry is removed. Each fault is listed with the part that it tests, and the oscillator's four faults stay on signoff/pending until their parts exist.
+     - ``signoff run signoff/otra_quad_osc.toml`` reports no fault, and the dholp:fault rows of signoff/pending.
+   * - 18
+     - The LU.b and wide-line checks passed a GDS that held none of the layers they read, such as Metal1 alone.
+     - medium
+     - Each check fails such a file and names the missing layers with their GDS numbers, and any shapes it found on other datatypes.
+     - Cases ``m1e_pin_only``, ``lub_activ_pin``, ``tm1_only`` and every case of the other check in tests/test_rule_checks.py.
+   * - 19
+     - The ring check passed an n ring around nmos gates, an n ring whose NWell did not enclose its taps, and a corner without contacts, and gave only a length for a band short of Metal1.
+     - medium
+     - The innermost ring around each device must suit it, the NWell must enclose an n ring by NW.e or NW.e1, each corner must carry the rows of one side, and a bare piece of band is given as length by width.
+     - The cases ``n_ring_nmos`` to ``corner_bottom_rows`` in tests/test_ring_check.py.
+   * - 20
+     - A matching figure read as the 3σ of one ratio, while each sample gives the signed worst of several parts.
+     - low
+     - The benches and doc/primitives.rst say what the figure is, and ``benches/primitives/part_stats.py`` prints every part's own mean and σ after the sign-off run.
+     - tests/test_part_stats.py, and ``make signoff``.
+   * - 21
+     - σ = 1.5 × 10³ s⁻¹ at 7:8 was held only to the analysis's own output.
+     - medium
+     - The linear loop runs in ngspice, and its growth rate is read from the envelope.
+     - tests/test_analysis.py at 7:8 and 7:10, within 15% of the analysis (0.1% apart in the run that doc/oscillator_analysis.rst names).
+   * - 22
+     - The settled-envelope test compared one amplitude a cycle, so a step of 0.15% to 0.19% placed mid-cycle read as two half steps and passed the 0.1% rule.
+     - medium
+     - Amplitudes are taken every half cycle and compared with the one a cycle later, so a step shows in full wherever it lies. A step within the first or last half cycle of a record shows only in part.
+     - Steps of 0.09% to 0.19%, up and down, across the cycle in tests/test_measure.py.
+   * - 23
+     - The differential pair's D1 and D2 buses differed in length and crossings. Extraction gave D1 2.30 fF against D2 1.02 fF on npair_w2l1.
+     - medium
+     - Tracks S, D1, D2, S above the row and supply, G1, G2, supply below it, every stub crossing every track of its side, and supply fences between the fingers. Each net now carries about twice the wiring capacitance.
+     - tests/test_pair_wiring.py holds D1 to D2 and G1 to G2 within 2% on every reference pair and one odd size, and catches two unequal pairs.
+   * - 24
+     - ``CapArray(side=11.45, capacitors=[("C1", 6), ("C2", 8)], rows=2)`` failed TM1.a at two places, because a tab centred on an off-grid quarter of the side was snapped on both edges to 1.635 µm.
+     - medium
+     - Tab centres and line positions are snapped before the edges are drawn.
+     - The width test of tests/test_arrays.py over 59 sides, and the size list of designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.
