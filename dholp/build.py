@@ -4,28 +4,53 @@ import argparse
 import importlib.util
 import os
 import sys
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dholp import gdsfix, magic
-from dholp.kit import Kit, KitError
+from dholp.kit import Kit, KitError, tool
+
+
+class DesignError(ValueError):
+    """A design list that can't be read, or one of its cells refused by its primitive."""
 
 
 def load_cells(path):
+    """The CELLS of one design list, a Python file, with every cell name used once."""
     path = Path(path)
     if not path.is_file():
-        raise KitError("design list not found: %s" % path)
+        raise DesignError("design list not found: %s" % path)
     spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    # nothing beside the design list, such as its __pycache__, is written
+    writes = sys.dont_write_bytecode
+    sys.dont_write_bytecode = True
+    try:
+        spec.loader.exec_module(module)
+    except ValueError as error:
+        lines = [frame.lineno for frame in traceback.extract_tb(error.__traceback__)
+                 if Path(frame.filename).resolve() == path.resolve()]
+        where = "%s line %d" % (path, lines[-1]) if lines else str(path)
+        raise DesignError("%s: %s" % (where, error)) from None
+    finally:
+        sys.dont_write_bytecode = writes
     cells = getattr(module, "CELLS", None)
     if not cells:
-        raise ValueError("%s defines no CELLS" % path)
-    names = [cell.name for cell in cells]
-    repeated = sorted({name for name in names if names.count(name) > 1})
+        raise DesignError("%s defines no CELLS" % path)
+    repeated = repeats([cell.name for cell in cells])
     if repeated:
-        raise ValueError("cell names used twice in %s: %s" % (path, ", ".join(repeated)))
+        raise DesignError("cell names used twice in %s: %s" % (path, ", ".join(repeated)))
     return cells
+
+
+def repeats(names):
+    return sorted({name for name in names if names.count(name) > 1})
+
+
+def one_line(error):
+    lines = str(error).strip().splitlines()
+    return lines[0].rstrip(":") if lines else type(error).__name__
 
 
 def build_cell(cell, build, kit):
@@ -39,12 +64,34 @@ def build_cell(cell, build, kit):
     for stale in list(workdir.glob("*.mag")) + [gds]:
         if stale.exists():
             stale.unlink()
-    log = magic.run(tcl, workdir, kit)
-    (workdir / "magic.log").write_text(log)
+    log = workdir / "magic.log"
+    try:
+        log.write_text(magic.run(tcl, workdir, kit))
+    except Exception as error:
+        # the error carries Magic's output, which goes to the log to keep the report to one line
+        log.write_text(str(error))
+        raise KitError("%s; see %s" % (one_line(error), log)) from None
     if not gds.is_file() or gds.stat().st_size == 0:
-        raise KitError("magic wrote no GDS for %s; see %s" % (cell.name, workdir / "magic.log"))
+        raise KitError("magic wrote no GDS; see %s" % log)
     gdsfix.fix(gds)
     return cell.name
+
+
+def prepare(arguments):
+    """Kit, tools and cells, all found before anything is written."""
+    kit = Kit()
+    kit.magicrc                  # a KitError where the kit has no Magic setup
+    tool("magic")
+    cells = [cell for path in arguments.designs for cell in load_cells(path)]
+    repeated = repeats([cell.name for cell in cells])
+    if repeated:
+        raise DesignError("cell names used in more than one design list: %s" % ", ".join(repeated))
+    if arguments.only:
+        unknown = set(arguments.only) - {cell.name for cell in cells}
+        if unknown:
+            raise DesignError("no such cells: %s" % ", ".join(sorted(unknown)))
+        cells = [cell for cell in cells if cell.name in arguments.only]
+    return kit, cells
 
 
 def main(argv=None):
@@ -56,17 +103,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
 
-    kit = Kit()
+    try:
+        kit, cells = prepare(arguments)
+    except (KitError, DesignError) as error:
+        print("dholp.build: %s" % error, file=sys.stderr)
+        return 2
+
     build = Path(arguments.build)
     for folder in ("netlists", "tcl", "gds", "magic"):
         (build / folder).mkdir(parents=True, exist_ok=True)
-    cells = [cell for path in arguments.designs for cell in load_cells(path)]
-    if arguments.only:
-        unknown = set(arguments.only) - {cell.name for cell in cells}
-        if unknown:
-            raise ValueError("no such cells: %s" % ", ".join(sorted(unknown)))
-        cells = [cell for cell in cells if cell.name in arguments.only]
-
     failed = []
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         futures = {cell.name: pool.submit(build_cell, cell, build, kit) for cell in cells}
@@ -76,16 +121,13 @@ def main(argv=None):
                 print("built %s" % name)
             except Exception as error:
                 failed.append(name)
-                print("FAILED %s: %s" % (name, error), file=sys.stderr)
+                print("FAILED %s: %s" % (name, one_line(error)), file=sys.stderr)
     if arguments.views:
         views = Path(arguments.views)
         views.mkdir(parents=True, exist_ok=True)
         for cell in cells:
             (views / (cell.name + ".spice")).write_text(cell.spice())
-    if failed:
-        print("%d of %d cells failed: %s" % (len(failed), len(cells), " ".join(failed)), file=sys.stderr)
-        return 1
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
