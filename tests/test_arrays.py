@@ -10,6 +10,7 @@ def test_small_resistor_array_netlist():
     assert array.spice().splitlines() == [
         "* res_case: written by dholp.primitives.resistor_array; do not edit",
         "* rppd ratio array, segment w=2u l=10u, RA of 1, RB of 2",
+        "* centroid offsets in pitches: RA 0.00 RB 0.00",
         ".subckt res_case RAA RAB RBA RBB VSS",
         "XDL0 VSS VSS VSS rppd w=2u l=10u b=0",
         "XRB_0 RBA RB_n1 VSS rppd w=2u l=10u b=0",
@@ -18,6 +19,30 @@ def test_small_resistor_array_netlist():
         "XDR0 VSS VSS VSS rppd w=2u l=10u b=0",
         ".ends res_case",
     ]
+
+
+def test_oscillator_array_keeps_its_order_and_prints_its_offsets():
+    array = ResistorArray("osc", "rppd", 2, 123.545, OSC)
+    names = [segment.name for segment in array.segments()]
+    assert names[:6] == ["DL0", "R5_0", "R4_0", "R1_0", "R3_0", "R6_0"]
+    assert array.spice().splitlines()[2] == "* centroid offsets in pitches: R1 -0.10 R3 0.10 R4 0.21 R5 0.00 R6 -0.30"
+
+
+@pytest.mark.parametrize("resistors, found, counts", [
+    ([("RA", 1), ("RB", 1)], "RA -0.50, RB 0.50", "RA 2, RB 2"),
+    ([("RA", 3), ("RB", 1)], "RA 0.17, RB -0.50", "RA 6, RB 2"),
+    ([("RA", 1), ("RB", 3)], "RA -0.50, RB 0.17", "RA 2, RB 6"),
+])
+def test_off_centre_resistors_are_refused(resistors, found, counts):
+    with pytest.raises(ValueError, match="less than 0.5 pitch") as refusal:
+        ResistorArray("r", "rppd", 2, 10, resistors)
+    assert found in str(refusal.value)
+    assert "counts %s (each doubled)" % counts in str(refusal.value)
+
+
+def test_resistors_within_half_a_pitch_are_taken():
+    array = ResistorArray("r", "rppd", 2, 10, [("RA", 3), ("RB", 5)])
+    assert array.spice().splitlines()[2] == "* centroid offsets in pitches: RA -0.17 RB 0.10"
 
 
 def test_small_capacitor_array_netlist():

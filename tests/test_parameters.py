@@ -37,9 +37,24 @@ def test_mirror_negative_width():
         Mirror("m", "nmos", -1, 1, [1, 4])
 
 
-def test_mirror_two_odd_counts_in_common_centroid():
-    with pytest.raises(ValueError, match="odd"):
+def test_mirror_off_centre_names_the_units_that_work():
+    with pytest.raises(ValueError, match="D0 -0.50, D1 0.50, D2 0.00 pitch; units=2 would put every centroid"):
         Mirror("m", "pmos", 2, 1, [1, 1, 2])
+    with pytest.raises(ValueError, match="D2 -1.50, D3 1.50 pitch; units=2 would put every centroid"):
+        Mirror("m", "pmos", 2, 1, [1, 1, 1, 1])
+    with pytest.raises(ValueError, match="units=4 would put every centroid"):
+        Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], units=3)
+
+
+def test_mirror_takes_odd_units_within_half_a_pitch():
+    assert Mirror("m", "nmos", 2, 1, [1, 1, 1], units=5).centroids == [("D0", "0.00"), ("D1", "-0.20"), ("D2", "0.20")]
+
+
+def test_four_equal_outputs_in_common_centroid():
+    mirror = Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], units=2)
+    assert mirror.order == [0, 1, 2, 3, 3, 2, 1, 0]
+    assert [offset for _, offset in mirror.centroids] == ["0.00"] * 4
+    assert Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], arrangement="interdigitated").order == [0, 1, 2, 3]
 
 
 def test_mirror_other_arguments():

@@ -1,3 +1,5 @@
+import pytest
+
 from dholp.primitives import DiffPair, GuardRing, Mirror
 from dholp.magic import Rect
 from dholp.spice import um
@@ -8,6 +10,7 @@ def test_small_mirror_netlist():
     assert mirror.spice().splitlines() == [
         "* mirror_case: written by dholp.primitives.mirror; do not edit",
         "* nmos mirror 1:2, interdigitated, unit w=1.5u l=0.5u",
+        "* centroid offsets in pitches: D0 0.00 D1 0.00",
         ".subckt mirror_case D0 D1 VSS",
         "XDL0 VSS VSS VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1",
         "XM1_0 D1 D0 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1",
@@ -16,6 +19,19 @@ def test_small_mirror_netlist():
         "XDR0 VSS VSS VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1",
         ".ends mirror_case",
     ]
+
+
+@pytest.mark.parametrize("arguments, line", [
+    (dict(ratios=[1, 1, 2], arrangement="interdigitated"), "D0 -0.50 D1 0.50 D2 0.00"),
+    (dict(ratios=[2, 1, 1], arrangement="interdigitated"), "D0 0.00 D1 -0.50 D2 0.50"),
+    (dict(ratios=[1, 3], arrangement="interdigitated"), "D0 -0.50 D1 0.17"),
+    (dict(ratios=[1, 1, 1, 1], units=2), "D0 0.00 D1 0.00 D2 0.00 D3 0.00"),
+    (dict(ratios=[1, 1, 1], units=5), "D0 0.00 D1 -0.20 D2 0.20"),
+])
+def test_mirror_header_gives_centroid_offsets(arguments, line):
+    lines = Mirror("m", "pmos", 2, 1, **arguments).spice().splitlines()
+    assert lines[2] == "* centroid offsets in pitches: " + line
+    assert lines[3].startswith(".subckt m D0 D1")
 
 
 def test_pmos_pair_netlist():

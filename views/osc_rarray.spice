@@ -1,5 +1,6 @@
 * osc_rarray: written by dholp.primitives.resistor_array; do not edit
 * rppd ratio array, segment w=2u l=123.545u, R1 of 5, R3 of 5, R4 of 7, R5 of 10, R6 of 5
+* centroid offsets in pitches: R1 -0.10 R3 0.10 R4 0.21 R5 0.00 R6 -0.30
 .subckt osc_rarray R1A R1B R3A R3B R4A R4B R5A R5B R6A R6B VSS
 XDL0 VSS VSS VSS rppd w=2u l=123.545u b=0
 XR5_0 R5A R5_n1 VSS rppd w=2u l=123.545u b=0

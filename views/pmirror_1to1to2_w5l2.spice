@@ -1,5 +1,6 @@
 * pmirror_1to1to2_w5l2: written by dholp.primitives.mirror; do not edit
 * pmos mirror 1:1:2, interdigitated, unit w=5u l=2u
+* centroid offsets in pitches: D0 -0.50 D1 0.50 D2 0.00
 .subckt pmirror_1to1to2_w5l2 D0 D1 D2 VDD
 XDL0 VDD VDD VDD VDD sg13_hv_pmos w=5u l=2u ng=1
 XM2_0 D2 D0 VDD VDD sg13_hv_pmos w=5u l=2u ng=1

@@ -1,5 +1,6 @@
 * rhigh_ratio: written by dholp.primitives.resistor_array; do not edit
 * rhigh ratio array, segment w=1u l=13.42u, R1 of 4, R2 of 8
+* centroid offsets in pitches: R1 0.00 R2 0.00
 .subckt rhigh_ratio R1A R1B R2A R2B VSS
 XDL0 VSS VSS VSS rhigh w=1u l=13.42u b=0
 XR2_0 R2A R2_n1 VSS rhigh w=1u l=13.42u b=0

@@ -1,5 +1,9 @@
 """Orders of unit devices along a row, as lists of device indices."""
 
+# Centroid offset from the row centre, in pitches, at which common_centroid refuses counts. The
+# limit itself is refused, because a lone unit beside the centre (AB) sits exactly there.
+OFFSET_LIMIT = 0.5
+
 
 def whole(value, least, what):
     if not isinstance(value, int) or isinstance(value, bool) or value < least:
@@ -40,17 +44,7 @@ def halves(counts):
     return spread(half) if any(half) else []
 
 
-def common_centroid(counts):
-    """A row symmetric about its centre, so that every device has its centroid there."""
-    odd = [device for device, count in enumerate(counts) if count % 2]
-    if len(odd) > 1:
-        raise ValueError("common centroid in one row takes at most one odd unit count, not %s"
-                         % ", ".join(str(counts[device]) for device in odd))
-    half = halves(counts)
-    return half + odd + half[::-1]
-
-
-def interleave(counts):
+def symmetric(counts):
     """Symmetric pairs about the centre, with the odd units of every device in the middle.
 
     The middle unit of the device with the fewest units sits nearest the centre, because its
@@ -66,6 +60,44 @@ def interleave(counts):
             middle.insert(0, device)
     half = halves(counts)
     return half + middle + half[::-1]
+
+
+def offsets(order):
+    """Centroid of every device less the centre of the row, in pitches, by device index."""
+    centre = (len(order) - 1) / 2
+    slots = {}
+    for slot, device in enumerate(order):
+        slots.setdefault(device, []).append(slot)
+    return [sum(slots[device]) / len(slots[device]) - centre for device in sorted(slots)]
+
+
+def pitches(value):
+    """An offset as the netlist header prints it, without a negative zero."""
+    return "%.2f" % (round(value, 2) + 0.0)
+
+
+def centred(counts):
+    return max(abs(value) for value in offsets(symmetric(counts))) < OFFSET_LIMIT - 1e-9
+
+
+def common_centroid(counts, names, remedy=None):
+    """The symmetric order, refused where a centroid lies OFFSET_LIMIT or more from the centre.
+
+    remedy is the text that says what would work, by default the doubled counts.
+    """
+    if not isinstance(names, (list, tuple)) or not counts or len(names) != len(counts):
+        raise ValueError("common centroid needs one name for each of the counts %r, not %r" % (counts, names))
+    for count in counts:
+        whole(count, 1, "a unit count")
+    order = symmetric(counts)
+    if centred(counts):
+        return order
+    found = ", ".join("%s %s" % (name, pitches(value)) for name, value in zip(names, offsets(order)))
+    if remedy is None:
+        doubled = ", ".join("%s %d" % (name, 2 * count) for name, count in zip(names, counts))
+        remedy = "counts %s (each doubled) would put every centroid on the centre" % doubled
+    raise ValueError("common centroid needs every centroid less than %g pitch from the row centre, "
+                     "and these counts give %s pitch; %s" % (OFFSET_LIMIT, found, remedy))
 
 
 def abba(fingers):

@@ -1,14 +1,21 @@
 """Matched current mirror of unit fingers with a ratio list."""
 
 from dholp.magic import Rect
-from dholp.primitives.arrange import common_centroid, spread
+from dholp.primitives.arrange import common_centroid, offsets, pitches, spread, whole
 from dholp.primitives.row import Row, Unit
 
-ARRANGEMENTS = {"common_centroid": common_centroid, "interdigitated": spread}
+ARRANGEMENTS = ("common_centroid", "interdigitated")
 
 
 class Mirror(Row):
-    """Output k carries ratios[k] times the unit current; output 0 is the diode-connected input."""
+    """Output k carries ratios[k] times the current of output 0, the diode-connected input.
+
+    w and l are the size of one unit finger in um, at least 0.3 by 0.45 (nmos) or 0.4 (pmos).
+    ratios holds two or more whole numbers, units the fingers for each step of a ratio and dummies
+    the dummy fingers at each end, each a whole number of 1 or more. A common centroid row must keep
+    every output's centroid less than half a pitch from the centre, else the least units that do
+    are named. The subcircuit's ports are D0 D1 ... VSS (nmos) or D0 D1 ... VDD (pmos).
+    """
 
     template = "mirror.spice.j2"
 
@@ -19,13 +26,17 @@ class Mirror(Row):
         for ratio in ratios:
             if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
                 raise ValueError("mirror ratios must be whole numbers of 1 or more, not %r" % (ratio,))
-        if not isinstance(units, int) or isinstance(units, bool) or units < 1:
-            raise ValueError("units per ratio step must be a whole number of 1 or more, not %r" % (units,))
+        whole(units, 1, "units per ratio step")
         if arrangement not in ARRANGEMENTS:
             raise ValueError("arrangement must be one of %s, not %r" % (", ".join(ARRANGEMENTS), arrangement))
         self.ratios, self.units_per_step, self.arrangement = list(ratios), units, arrangement
         self.counts = [ratio * units for ratio in ratios]
-        self.order = ARRANGEMENTS[arrangement](self.counts)
+        if arrangement == "interdigitated":
+            self.order = spread(self.counts)
+        else:
+            # Only an odd units can be refused, so one more makes every count even.
+            self.order = common_centroid(self.counts, self.outputs,
+                                         "units=%d would put every centroid on the centre" % (units + 1))
 
     @property
     def outputs(self):
@@ -34,6 +45,11 @@ class Mirror(Row):
     @property
     def ports(self):
         return self.outputs + [self.supply]
+
+    @property
+    def centroids(self):
+        """(output, centroid offset from the row centre in pitches, as printed) for the netlist header."""
+        return [(output, pitches(value)) for output, value in zip(self.outputs, offsets(self.order))]
 
     def active_units(self):
         seen = [0] * len(self.ratios)

@@ -2,10 +2,11 @@
 
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
-from dholp.primitives.arrange import interleave, named_counts, whole
+from dholp.primitives.arrange import common_centroid, named_counts, offsets, pitches, whole
 from dholp.primitives.guard_ring import GuardRing
 
-KINDS = {"rppd": 0.5, "rhigh": 0.5}    # least width
+KINDS = {"rppd": 0.5, "rhigh": 0.5}    # least width (Rppd.a, Rhi.a)
+LEAST_LENGTH = 0.5                   # Rppd.e, Rhi.f
 
 # Generator geometry of a straight segment with 'bar 0', measured from Magic 8.3 and held by
 # tests/test_layout.py. Lengths are from the centre of the body.
@@ -35,7 +36,13 @@ class Segment:
 
 
 class ResistorArray:
-    """Resistor k is counts[k] segments in series; names give the ports NAMEA and NAMEB."""
+    """Ratio array of resistors, each a string of equal segments in series.
+
+    w and l are the body of one segment in um, each at least 0.5. resistors holds (name, count)
+    pairs with whole counts of 1 or more, and dummies the dummy segments at each end. Every
+    resistor's centroid must lie less than half a pitch from the row centre, else doubled counts
+    are named. The subcircuit's ports are NAMEA NAMEB for each resistor in the given order, then VSS.
+    """
 
     template = "resistor_array.spice.j2"
 
@@ -44,7 +51,7 @@ class ResistorArray:
             raise ValueError("cell name must be an identifier, not %r" % (name,))
         if kind not in KINDS:
             raise ValueError("resistor kind must be rppd or rhigh, not %r" % (kind,))
-        for label, value, least in (("w", w, KINDS[kind]), ("l", l, 0.5)):
+        for label, value, least in (("w", w, KINDS[kind]), ("l", l, LEAST_LENGTH)):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or value < least:
                 raise ValueError("segment %s must be at least %g um, not %r" % (label, least, value))
             if abs(snap(value) - value) > 1e-9:
@@ -53,11 +60,16 @@ class ResistorArray:
         self.name, self.kind, self.w, self.l = name, kind, float(w), float(l)
         self.resistors = [(label, count) for label, count in resistors]
         self.dummies = whole(dummies, 1, "dummy segments at each end")
-        self.order = interleave([count for _, count in self.resistors])
+        self.order = common_centroid([count for _, count in self.resistors], [label for label, _ in self.resistors])
 
     @property
     def ports(self):
         return [label + end for label, _ in self.resistors for end in "AB"] + [SUPPLY]
+
+    @property
+    def centroids(self):
+        """(resistor, centroid offset from the row centre in pitches, as printed) for the netlist header."""
+        return [(label, pitches(value)) for (label, _), value in zip(self.resistors, offsets(self.order))]
 
     # NETLIST
     def segments(self):
