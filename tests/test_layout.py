@@ -33,19 +33,23 @@ def read(gds):
     return layout, tops[0]
 
 
-@pytest.mark.parametrize("kind, w, l", [("nmos", 2, 1), ("pmos", 5, 2), ("nmos", 1, 0.5)])
-def test_finger_geometry_matches_magic(tmp_path, kind, w, l):
-    finger = Finger(kind, w, l)
-    ax, ay = 3.0, 4.0
-    cell = "finger_%s" % kind
+def draw_finger(tmp_path, finger, ax, ay):
+    cell = "finger_%s" % finger.kind
     layout = Layout(cell)
     layout.device(finger.model, cell + "_m", finger.parameters(), *finger.origin(ax, ay))
     gds = tmp_path / (cell + ".gds")
     tcl = tmp_path / (cell + ".tcl")
     tcl.write_text(layout.tcl(str(gds)))
     magic.run(tcl, tmp_path, Kit())
+    return read(gds)
 
-    found, top = read(gds)
+
+@pytest.mark.parametrize("kind, w, l", [("nmos", 2, 1), ("pmos", 5, 2), ("nmos", 1, 0.5), ("nmos", 0.3, 0.45),
+                                        ("pmos", 0.3, 0.4)])
+def test_finger_geometry_matches_magic(tmp_path, kind, w, l):
+    finger = Finger(kind, w, l)
+    ax, ay = 3.0, 4.0
+    found, top = draw_finger(tmp_path, finger, ax, ay)
     assert microns(flat_region(found, top, ACTIV).bbox()) == tuple(finger.activ(ax, ay))
     metal = flat_region(found, top, METAL1)
     for rect in list(finger.columns(ax, ay)) + [finger.gate_pad(ax, ay)]:
@@ -56,6 +60,14 @@ def test_finger_geometry_matches_magic(tmp_path, kind, w, l):
     if kind == "pmos":
         well = microns(flat_region(found, top, NWELL).bbox())
         assert well[:2] == pytest.approx(finger.origin(ax, ay))
+
+
+def test_generator_widens_narrower_activ(tmp_path):
+    # If this starts failing, the kit's generator keeps narrow Activ straight and MIN_W can go lower.
+    finger = Finger("nmos", 0.3, 0.45)
+    finger.w = 0.295
+    found, top = draw_finger(tmp_path, finger, 3.0, 4.0)
+    assert microns(flat_region(found, top, ACTIV).bbox()) != tuple(finger.activ(3.0, 4.0))
 
 
 @pytest.mark.parametrize("cell", [

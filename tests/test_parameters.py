@@ -5,20 +5,26 @@ from dholp.primitives import DiffPair, GuardRing, Mirror
 from dholp.primitives.device import Finger
 
 
-@pytest.mark.parametrize("w, l, message", [
-    (-2, 1, "w = -2"),
-    (0.995, 1, "w = 0.995"),
-    (2, 0.495, "l = 0.495"),
-    (2.001, 1, "off the 5 nm grid"),
-    ("2", 1, "number"),
+@pytest.mark.parametrize("kind, w, l, message", [
+    ("nmos", -2, 1, "w = -2"),
+    ("nmos", 0.295, 1, "w = 0.295 um is below 0.3 um, under which the kit's generator widens Activ"),
+    ("pmos", 0.295, 1, "w = 0.295"),
+    ("nmos", 2, 0.445, r"l = 0.445 um is below 0.45 um, .* 3.3 V nmos \(Gat.a3\)"),
+    ("nmos", 2, 0.4, "l = 0.4 um is below 0.45"),
+    ("pmos", 2, 0.395, r"l = 0.395 um is below 0.4 um, .* 3.3 V pmos \(Gat.a4\)"),
+    ("nmos", 2.001, 1, "off the 5 nm grid"),
+    ("nmos", 2, 0.4525, "off the 5 nm grid"),
+    ("nmos", "2", 1, "number"),
+    ("pmos", 2, None, "number"),
 ])
-def test_finger_sizes(w, l, message):
+def test_finger_sizes(kind, w, l, message):
     with pytest.raises(ValueError, match=message):
-        Finger("nmos", w, l)
+        Finger(kind, w, l)
 
 
-def test_least_finger_is_accepted():
-    assert Finger("pmos", 1.0, 0.5).activ_width == pytest.approx(1.18)
+@pytest.mark.parametrize("kind, l", [("nmos", 0.45), ("pmos", 0.4)])
+def test_least_finger_is_accepted(kind, l):
+    assert Finger(kind, 0.3, l).activ_width == pytest.approx(l + 0.68)
 
 
 def test_unknown_device_kind():

@@ -5,7 +5,7 @@ from dholp.magic import Rect
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # Generator geometry for nf=1, gate contact at the bottom only and no vias, measured from
-# Magic 8.3 with the kit's generator and held by tests/test_device_geometry.py
+# Magic 8.3 with the kit's generator and held by tests/test_layout.py
 CONTACT_COLUMN = 0.34        # Activ edge to gate edge
 COLUMN_INSET = 0.02          # Activ edge to Metal1 column
 COLUMN_WIDTH = 0.26
@@ -17,26 +17,38 @@ PAD_TOP = 0.14
 PAD_INSET = 0.02
 WELL_MARGIN = 0.62           # NWell around a pmos finger
 
-MIN_W = 1.0
-MIN_L = 0.5
+# Below 0.3 um the generator widens Activ around the contacts (Cnt.a plus twice Cnt.c), a shape
+# that the rectangles above don't describe.
+MIN_W = 0.3
+MIN_L = {"nmos": 0.45, "pmos": 0.4}
+LENGTH_RULES = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
 
 
-def check_size(w, l):
-    for name, value, least in (("w", w, MIN_W), ("l", l, MIN_L)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError("%s must be a number of microns, not %r" % (name, value))
-        if value < least:
-            raise ValueError("%s = %g um is below the least %s of %g um that the unit finger supports"
-                             % (name, value, name, least))
-        if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
-            raise ValueError("%s = %g um is off the 5 nm grid" % (name, value))
+def number(name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError("%s must be a number of microns, not %r" % (name, value))
+    if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
+        raise ValueError("%s = %g um is off the 5 nm grid" % (name, value))
+
+
+def check_size(kind, w, l):
+    number("w", w)
+    number("l", l)
+    if w < MIN_W:
+        raise ValueError("w = %g um is below %g um, under which the kit's generator widens Activ around "
+                         "the contacts, a shape the unit finger doesn't model" % (w, MIN_W))
+    if l < MIN_L[kind]:
+        raise ValueError("l = %g um is below %g um, the kit's least channel length of a 3.3 V %s (%s)"
+                         % (l, MIN_L[kind], kind, LENGTH_RULES[kind]))
 
 
 class Finger:
+    """A single-finger device of w by l um, at least 0.3 by 0.45 (nmos) or 0.4 (pmos), on the 5 nm grid."""
+
     def __init__(self, kind, w, l):
         if kind not in MODELS:
             raise ValueError("device kind must be nmos or pmos, not %r" % (kind,))
-        check_size(w, l)
+        check_size(kind, w, l)
         self.kind, self.w, self.l = kind, float(w), float(l)
 
     @property
