@@ -144,3 +144,20 @@ def test_capacitor_array_rejects(arguments, message):
 def test_one_odd_count_takes_the_centre():
     array = CapArray("c", 10, [("CA", 1), ("CB", 8)], rows=3)
     assert array.grid[1][1] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's generator draws rppd and rhigh bodies in 10 nm steps, so the "
+                                       "5 nm length of osc_rarray is drawn 5 nm longer than its netlist says")
+def test_drawn_body_is_the_netlist_length(tmp_path):
+    from dholp import magic
+    from dholp.kit import Kit
+    from test_layout import bodies, microns, read
+
+    cell = ResistorArray("grid_case", "rppd", 2, 123.545, [("RA", 1)])
+    gds = tmp_path / "grid_case.gds"
+    tcl = tmp_path / "grid_case.tcl"
+    tcl.write_text(cell.magic_tcl(str(gds)))
+    magic.run(tcl, tmp_path, Kit())
+    found, top = read(gds)
+    _, bottom, _, top_edge = microns(bodies(found, top).bbox())
+    assert round(top_edge - bottom, 3) == cell.l

@@ -70,6 +70,16 @@ def test_generator_widens_narrower_activ(tmp_path):
     assert microns(flat_region(found, top, ACTIV).bbox()) != tuple(finger.activ(3.0, 4.0))
 
 
+def test_generator_rounds_sizes_up_to_10_nm(tmp_path):
+    # If this starts failing, the kit's generator draws 5 nm sizes and SIZE_STEP can go down to 5 nm.
+    finger = Finger("pmos", 0.3, 2.6)
+    finger.w, finger.l = 0.305, 2.615
+    found, top = draw_finger(tmp_path, finger, 3.0, 4.0)
+    gate = flat_region(found, top, ACTIV) & flat_region(found, top, GATPOLY)
+    left, bottom, right, top_edge = microns(gate.bbox())
+    assert (round(top_edge - bottom, 3), round(right - left, 3)) == (0.31, 2.62)
+
+
 @pytest.mark.parametrize("cell", [
     Mirror("mirror_built", "nmos", 2, 1, [1, 2], arrangement="interdigitated"),
     DiffPair("pair_built", "pmos", 2, 1, fingers=2),

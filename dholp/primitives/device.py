@@ -20,30 +20,31 @@ WELL_MARGIN = 0.62           # NWell around a pmos finger
 # Below 0.3 um the generator widens Activ around the contacts (Cnt.a plus twice Cnt.c), a shape
 # that the rectangles above don't describe.
 MIN_W = 0.3
+# The generator rounds w and l up to this step, so a size between steps would be drawn larger
+# than its netlist says.
+SIZE_STEP = 0.01
 MIN_L = {"nmos": 0.45, "pmos": 0.4}
 LENGTH_RULES = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
 
 
-def number(name, value):
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise ValueError("%s must be a number of microns, not %r" % (name, value))
-    if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
-        raise ValueError("%s = %g um is off the 5 nm grid" % (name, value))
-
-
 def check_size(kind, w, l):
-    number("w", w)
-    number("l", l)
+    for name, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ValueError("%s must be a number of microns, not %r" % (name, value))
     if w < MIN_W:
         raise ValueError("w = %g um is below %g um, under which the kit's generator widens Activ around "
                          "the contacts, a shape the unit finger doesn't model" % (w, MIN_W))
     if l < MIN_L[kind]:
         raise ValueError("l = %g um is below %g um, the kit's least channel length of a 3.3 V %s (%s)"
                          % (l, MIN_L[kind], kind, LENGTH_RULES[kind]))
+    for name, value in (("w", w), ("l", l)):
+        if abs(round(value / SIZE_STEP) * SIZE_STEP - value) > 1e-9:
+            raise ValueError("%s = %g um is off the 10 nm step on which the kit's generator draws device sizes"
+                             % (name, value))
 
 
 class Finger:
-    """A single-finger device of w by l um, at least 0.3 by 0.45 (nmos) or 0.4 (pmos), on the 5 nm grid."""
+    """A single-finger device of w by l um, at least 0.3 by 0.45 (nmos) or 0.4 (pmos), in steps of 10 nm."""
 
     def __init__(self, kind, w, l):
         if kind not in MODELS:
