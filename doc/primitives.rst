@@ -19,15 +19,17 @@ Matched mirror
    * - kind
      - ``nmos`` (sg13_hv_nmos, p+ ring to VSS) or ``pmos`` (sg13_hv_pmos, n-well ring to VDD)
    * - w, l
-     - size of one unit finger, at least 1.0 by 0.5
+     - size of one unit finger in µm, at least 0.3 by 0.45 (nmos) or 0.3 by 0.4 (pmos), in steps of 0.01
    * - ratios
      - whole numbers, two or more, the first being the diode-connected input
    * - units
-     - unit fingers for each step of the ratio
+     - unit fingers for each step of the ratio, 1 or more
    * - arrangement
-     - ``common_centroid`` (symmetric about the centre, at most one odd unit count) or ``interdigitated``
+     - ``common_centroid`` (symmetric about the centre, described below) or ``interdigitated`` (units of every output spread evenly)
    * - dummies
-     - dummy fingers at each end, every terminal on the ring's supply
+     - dummy fingers at each end, 1 or more, every terminal on the ring's supply
+
+The ports of the subcircuit come in this order:
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +44,24 @@ Matched mirror
      - sources, bodies, dummies and ring
 
 Fingers are single-finger devices on separate Activ islands, 0.6 apart. Sources face outward and drains toward the centre. Gates are bused in Metal2 below the row and drains and sources in Metal2 above it, and the source bus lands on the ring at both ends. A Metal3 jumper over the gap nearest the centre ties the gate bus to D0.
+
+In ``common_centroid`` the units of every output are placed in symmetric pairs about the centre of the row, and the odd units of all outputs stand in the middle, the one of the output with fewest units nearest the centre. An output with an odd count then has its centroid off the centre when another output has an odd count too. The offset of every output's centroid from the centre is computed in finger pitches, and counts that put any centroid half a pitch or more from the centre are refused. The limit itself is refused because a lone unit beside the centre (AB) sits exactly half a pitch off, which is no common centroid. The resistor array uses the same rule. Only an odd ``units`` can be refused, so the refusal names ``units + 1``, which makes every count even. The netlist header gives the offset of every output, in interdigitated rows too::
+
+   * centroid offsets in pitches: D0 -0.50 D1 0.50 D2 0.00
+
+A 1:1:1:1 mirror with ``units=1`` would stand as ABCD with offsets up to 1.5 pitch, and is refused with::
+
+   common centroid needs every centroid less than 0.5 pitch from the row centre, and these counts
+   give D0 -0.50, D1 0.50, D2 -1.50, D3 1.50 pitch; units=2 would put every centroid on the centre
+
+With ``units=2`` it is placed as ABCDDCBA with every centroid on the centre. ``Mirror("pquad", "pmos", w=2, l=1, ratios=[1, 1, 1, 1], units=2)`` and its nmos twin passed drc, lvs and pex in a ``signoff run --only drc,lvs,pex`` at commit b6b900b.
+
+Unit finger
+-----------
+
+The least l is the kit's least channel length of a 3.3 V device, 0.45 µm for the nmos and 0.40 µm for the pmos (rules Gat.a3 and Gat.a4 of the SG13G2 layout rules, Section 5.8). The least w is 0.3 µm, the contact width (Cnt.a, 0.16 µm) plus its Activ enclosure on both sides (Cnt.c, 0.07 µm). The kit allows Activ down to 0.15 µm, but below 0.3 µm the generator widens Activ around the contacts, a shape that the finger's geometry does not describe. The generator also rounds w and l up to the next 10 nm, so a 0.305 by 2.615 pmos finger is drawn 0.31 by 2.62 and fails lvs. Sizes must therefore be multiples of 0.01 µm. ``tests/test_layout.py`` holds both habits of the generator, so that a kit update that changes them shows.
+
+Mirrors (nmos 1:4, pmos 1:1:2) and pairs of both kinds at 2 / 0.45, at 0.3 / 0.45 for the nmos and at 0.3 / 0.4 for the pmos passed drc, lvs and pex in the same run, together with 38 mirrors, pairs and resistor arrays of random size.
 
 Differential pair
 =================
@@ -61,13 +81,51 @@ Resistor ratio array
    * - kind
      - ``rppd`` or ``rhigh``, drawn straight with ``bar 0``
    * - w, l
-     - body of one segment
+     - body of one segment in µm, each at least 0.5 (Rppd.a and Rppd.e, Rhi.a and Rhi.f)
    * - resistors
-     - ``(name, count)`` pairs, each resistor being ``count`` segments in series
+     - ``(name, count)`` pairs, each resistor being ``count`` segments in series, 1 or more
    * - dummies
-     - dummy segments at each end, both heads on VSS
+     - dummy segments at each end, 1 or more, both heads on VSS
 
-Each resistor has the ports NAMEA and NAMEB, and VSS is the substrate and the p+ ring. The segments stand in one row. Their order is symmetric about the centre, with the odd segment of each resistor in the middle and the one of the resistor with fewest segments nearest the centre. Each resistor runs left to right and turns at alternate ends, so every link joins two heads on the same side. Metal1 stubs rise from the heads to Metal2 tracks above and below the row, and nets whose spans keep a space between them share a track.
+The ports of the subcircuit are NAMEA and NAMEB of every resistor, in the order of ``resistors``, and then VSS, which is the substrate and the p+ ring. The segments stand in one row, in the mirror's common centroid order, with the odd segments in the middle. Counts that put a centroid half a pitch or more from the centre are refused, and the refusal names the doubled counts, which keep every ratio at half the segment length. A 3:5 array is taken (BABABBAB, offsets -0.17 and 0.10 pitch), and a 1:1 array is refused with::
+
+   common centroid needs every centroid less than 0.5 pitch from the row centre, and these counts
+   give RA -0.50, RB 0.50 pitch; counts RA 2, RB 2 (each doubled) would put every centroid on the centre
+
+Each resistor runs left to right and turns at alternate ends, so every link joins two heads on the same side. Metal1 stubs rise from the heads to Metal2 tracks above and below the row, and nets whose spans keep a space between them share a track. The netlist header gives the centroid offset of every resistor.
+
+The generator draws rppd and rhigh bodies in 10 nm steps, like the MOS fingers. A length of 123.545 µm, that of osc_rarray, is drawn 123.55 µm long. LVS does not compare resistor bodies, and every segment grows alike, so the ratios are kept, but the netlist is 0.004 % short of the layout. This is a listed miss in ``tests/test_arrays.py``.
+
+Gradients
+---------
+
+A linear gradient g of sheet resistance along the row, in percent per pitch, changes every segment by g times its offset from the centre, and so a resistor by g times its centroid offset. A ratio of two resistors then shifts by about g times the difference of their centroid offsets. osc_rarray has a pitch of 3.2 µm (the 2 µm body, 0.2 µm of cell outline on each side and a 0.8 µm gap), and its netlist header gives these offsets in pitches: R1 -0.10, R3 0.10, R4 0.21 (3/14), R5 0.00 and R6 -0.30 (``make views`` at commit 7455b1e). The table gives the gradient at which each ratio shifts by 0.3 %, the limit of the resistor_ratio row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - centroid difference (pitch)
+     - gradient for 0.3 % (% per pitch)
+     - gradient for 0.3 % (% per µm)
+   * - R4:R5
+     - 0.21
+     - 1.40
+     - 0.44
+   * - R1:R6
+     - 0.20
+     - 1.50
+     - 0.47
+   * - R3:R6
+     - 0.40
+     - 0.75
+     - 0.23
+   * - R1:R3
+     - 0.20
+     - 1.50
+     - 0.47
+
+R3:R6 is the worst ratio of the oscillator, and reaches the limit at 0.75 % per pitch, or 0.23 % per µm. Of the ratios that the resistor_ratio bench judges (R5:R4, R1:R3 and R1:R6), R5:R4 is the worst, at 0.44 % per µm. The row is judged on mismatch alone, and its samples hold no gradient, so a gradient's shift adds to the -0.299 % that the row measured at its lower end at commit 40b8565 (Matching, below). The kit's process specification (SG13G2 Process Specification, Rev. 1.2, appendix A.ac) gives resistor matching as a coefficient of random mismatch over area, and neither it nor the layout rules give a gradient, so we quote no share of the limit at a particular gradient.
 
 Magic writes the segment cells without EXTBlock (111/0), and the rhigh cells also without nSD (7/0), which leaves LVS with no resistor at all. ``dholp.gdsfix`` therefore copies each segment cell's pSD outline to EXTBlock, and to nSD for rhigh, after Magic has written the GDS. The layer test in ``tests/test_layout.py`` reads both layers back over every body of every resistor cell, and a second test holds that Magic alone still leaves them out.
 

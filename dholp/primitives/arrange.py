@@ -76,10 +76,6 @@ def pitches(value):
     return "%.2f" % (round(value, 2) + 0.0)
 
 
-def centred(counts):
-    return max(abs(value) for value in offsets(symmetric(counts))) < OFFSET_LIMIT - 1e-9
-
-
 def common_centroid(counts, names, remedy=None):
     """The symmetric order, refused where a centroid lies OFFSET_LIMIT or more from the centre.
 
@@ -90,14 +86,15 @@ def common_centroid(counts, names, remedy=None):
     for count in counts:
         whole(count, 1, "a unit count")
     order = symmetric(counts)
-    if centred(counts):
+    found = offsets(order)
+    if max(abs(value) for value in found) < OFFSET_LIMIT - 1e-9:
         return order
-    found = ", ".join("%s %s" % (name, pitches(value)) for name, value in zip(names, offsets(order)))
+    listed = ", ".join("%s %s" % (name, pitches(value)) for name, value in zip(names, found))
     if remedy is None:
         doubled = ", ".join("%s %d" % (name, 2 * count) for name, count in zip(names, counts))
         remedy = "counts %s (each doubled) would put every centroid on the centre" % doubled
     raise ValueError("common centroid needs every centroid less than %g pitch from the row centre, "
-                     "and these counts give %s pitch; %s" % (OFFSET_LIMIT, found, remedy))
+                     "and these counts give %s pitch; %s" % (OFFSET_LIMIT, listed, remedy))
 
 
 def abba(fingers):

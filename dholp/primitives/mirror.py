@@ -10,11 +10,9 @@ ARRANGEMENTS = ("common_centroid", "interdigitated")
 class Mirror(Row):
     """Output k carries ratios[k] times the current of output 0, the diode-connected input.
 
-    w and l are the size of one unit finger in um, at least 0.3 by 0.45 (nmos) or 0.4 (pmos).
-    ratios holds two or more whole numbers, units the fingers for each step of a ratio and dummies
-    the dummy fingers at each end, each a whole number of 1 or more. A common centroid row must keep
-    every output's centroid less than half a pitch from the centre, else the least units that do
-    are named. The subcircuit's ports are D0 D1 ... VSS (nmos) or D0 D1 ... VDD (pmos).
+    w and l are in um, at least 0.3 by 0.45 (nmos) or 0.4 (pmos), in 10 nm steps. ratios, units and
+    dummies are whole counts of 1 or more. Common centroid rows keep every centroid less than half a
+    pitch off the centre. Ports: D0 D1 ... then VSS (nmos) or VDD (pmos).
     """
 
     template = "mirror.spice.j2"

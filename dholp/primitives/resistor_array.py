@@ -36,12 +36,11 @@ class Segment:
 
 
 class ResistorArray:
-    """Ratio array of resistors, each a string of equal segments in series.
+    """Every (name, count) of resistors is count equal segments in series.
 
-    w and l are the body of one segment in um, each at least 0.5. resistors holds (name, count)
-    pairs with whole counts of 1 or more, and dummies the dummy segments at each end. Every
-    resistor's centroid must lie less than half a pitch from the row centre, else doubled counts
-    are named. The subcircuit's ports are NAMEA NAMEB for each resistor in the given order, then VSS.
+    w and l are the segment body in um, each at least 0.5. Counts and dummies are whole numbers of
+    1 or more, and every centroid must lie less than half a pitch off the centre. Ports: NAMEA
+    NAMEB for each resistor in the given order, then VSS.
     """
 
     template = "resistor_array.spice.j2"
