@@ -5,20 +5,30 @@ from dholp.primitives import DiffPair, GuardRing, Mirror
 from dholp.primitives.device import Finger
 
 
-@pytest.mark.parametrize("w, l, message", [
-    (-2, 1, "w = -2"),
-    (0.995, 1, "w = 0.995"),
-    (2, 0.495, "l = 0.495"),
-    (2.001, 1, "off the 5 nm grid"),
-    ("2", 1, "number"),
+@pytest.mark.parametrize("kind, w, l, message", [
+    ("nmos", -2, 1, "w = -2"),
+    ("nmos", 0.295, 1, "w = 0.295 um is below 0.3 um, under which the kit's generator widens Activ"),
+    ("pmos", 0.29, 1, "w = 0.29 um is below 0.3"),
+    ("nmos", 2, 0.445, r"l = 0.445 um is below 0.45 um, .* 3.3 V nmos \(Gat.a3\)"),
+    ("nmos", 2, 0.4, "l = 0.4 um is below 0.45"),
+    ("pmos", 2, 0.395, r"l = 0.395 um is below 0.4 um, .* 3.3 V pmos \(Gat.a4\)"),
+    ("pmos", 2, 0.39, "l = 0.39 um is below 0.4"),
+    ("nmos", 2, 0.44, "l = 0.44 um is below 0.45"),
+    ("nmos", 2.001, 1, "off the 10 nm step"),
+    ("nmos", 2.005, 1, "w = 2.005 um is off the 10 nm step"),
+    ("pmos", 2, 0.405, "l = 0.405 um is off the 10 nm step"),
+    ("nmos", 2, 0.4525, "off the 10 nm step"),
+    ("nmos", "2", 1, "number"),
+    ("pmos", 2, None, "number"),
 ])
-def test_finger_sizes(w, l, message):
+def test_finger_sizes(kind, w, l, message):
     with pytest.raises(ValueError, match=message):
-        Finger("nmos", w, l)
+        Finger(kind, w, l)
 
 
-def test_least_finger_is_accepted():
-    assert Finger("pmos", 1.0, 0.5).activ_width == pytest.approx(1.18)
+@pytest.mark.parametrize("kind, l", [("nmos", 0.45), ("pmos", 0.4)])
+def test_least_finger_is_accepted(kind, l):
+    assert Finger(kind, 0.3, l).activ_width == pytest.approx(l + 0.68)
 
 
 def test_unknown_device_kind():
@@ -37,9 +47,24 @@ def test_mirror_negative_width():
         Mirror("m", "nmos", -1, 1, [1, 4])
 
 
-def test_mirror_two_odd_counts_in_common_centroid():
-    with pytest.raises(ValueError, match="odd"):
+def test_mirror_off_centre_names_the_units_that_work():
+    with pytest.raises(ValueError, match="D0 -0.50, D1 0.50, D2 0.00 pitch; units=2 would put every centroid"):
         Mirror("m", "pmos", 2, 1, [1, 1, 2])
+    with pytest.raises(ValueError, match="D2 -1.50, D3 1.50 pitch; units=2 would put every centroid"):
+        Mirror("m", "pmos", 2, 1, [1, 1, 1, 1])
+    with pytest.raises(ValueError, match="units=4 would put every centroid"):
+        Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], units=3)
+
+
+def test_mirror_takes_odd_units_within_half_a_pitch():
+    assert Mirror("m", "nmos", 2, 1, [1, 1, 1], units=5).centroids == [("D0", "0.00"), ("D1", "-0.20"), ("D2", "0.20")]
+
+
+def test_four_equal_outputs_in_common_centroid():
+    mirror = Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], units=2)
+    assert mirror.order == [0, 1, 2, 3, 3, 2, 1, 0]
+    assert [offset for _, offset in mirror.centroids] == ["0.00"] * 4
+    assert Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], arrangement="interdigitated").order == [0, 1, 2, 3]
 
 
 def test_mirror_other_arguments():
