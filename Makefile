@@ -1,5 +1,5 @@
 PYTHON ?= python3
-DESIGNS = designs/primitives/cells.py
+DESIGNS = designs/primitives/cells.py designs/primitives/sizes.py
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS)) examples/signoff.toml
 

@@ -134,4 +134,4 @@ The primitives are built, with their matching benches and layout checks, and so 
      - ``CapArray(side=11.45, capacitors=[("C1", 6), ("C2", 8)], rows=2)`` failed TM1.a at two places, because a tab centred on an off-grid quarter of the side was snapped on both edges to 1.635 µm.
      - medium
      - Tab centres and line positions are snapped before the edges are drawn.
-     - The width test of tests/test_arrays.py over 59 sides, and the size list of designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.
+     - The width test of tests/test_arrays.py over 58 sides, and the size list of designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.

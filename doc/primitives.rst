@@ -4,7 +4,7 @@ Primitives
 
 Every primitive is a Python class in ``dholp.primitives`` that renders a SPICE subcircuit from its Jinja2 template and writes the Magic Tcl that draws the same circuit. Unit devices come from the kit's Magic generators, one device to a generated cell, and the primitive places, wires, rings and labels them. The reference cells are listed in ``designs/primitives/cells.py`` and signed off by ``signoff run signoff/primitives.toml``.
 
-All lengths are in microns on the 5 nm grid. Every port is labelled on metal in the top cell.
+All lengths are in microns. Device sizes (finger w and l, segment w and l, MIM side) are whole multiples of 10 nm, the step on which the kit's generators draw them, and everything else lies on the 5 nm grid. Every port is labelled on metal in the top cell.
 
 Matched mirror
 ==============
@@ -163,7 +163,7 @@ The ports of the subcircuit are NAMEA and NAMEB of every resistor, in the order 
 
 Each resistor runs left to right and turns at alternate ends, so every link joins two heads on the same side. Metal1 stubs rise from the heads to Metal2 tracks above and below the row, and nets whose spans keep a space between them share a track. The netlist header gives the centroid offset of every resistor.
 
-The generator draws rppd and rhigh bodies in 10 nm steps, like the MOS fingers. A length of 123.545 µm, that of osc_rarray, is drawn 123.55 µm long. LVS does not compare resistor bodies, and every segment grows alike, so the ratios are kept, but the netlist is 0.004 % short of the layout. This is a listed miss in ``tests/test_arrays.py``.
+The generator draws rppd and rhigh bodies in 10 nm steps, like the MOS fingers, so segment w and l must be multiples of 10 nm. A length between steps would be drawn longer than the netlist says, and LVS does not compare resistor bodies, so it would pass unseen. ``tests/test_arrays.py`` holds the drawn body of a 123.55 µm segment to its netlist length.
 
 Gradients
 ---------
@@ -209,7 +209,7 @@ Capacitor array
    * - parameter
      - meaning
    * - side
-     - MIM side of one square unit, 6 to 30 on the 5 nm grid
+     - MIM side of one square unit, 6 to 30 in steps of 10 nm
    * - capacitors
      - ``(name, count)`` pairs, each capacitor being ``count`` units in parallel, ``count`` at least 1
    * - rows
@@ -229,7 +229,7 @@ Capacitor array
 
 The subcircuit lists NAMET and NAMEB of each capacitor in the order given, then VSS, and the top plate comes first in each unit's line. The active units fill a grid that is point-symmetric about its centre, so every capacitor has its centroid there, and one ring of dummy units surrounds them with both plates on VSS. Bottom plates reach down and top plates up into the channel between two rows, through TopVia1 and Metal5 for the top plates, to Metal4 lines that end on Metal3 straps at the left edge. The top plate is the one with less parasitic capacitance to the substrate, so it should face the node that must stay quiet (a virtual ground in the oscillator).
 
-Every tab, line and TopVia1 landing is centred on the 5 nm grid before its edges are drawn. The tabs sit a quarter of the side from the unit's centre, which is off the grid for most sides, and a 1.64 µm TopMetal1 tab centred there came out 1.635 µm wide once both edges were snapped (TM1.a at side 11.45 before commit d78fef3). ``tests/test_arrays.py`` reads the Tcl of 59 sides from 6 to 30 and holds every TopMetal1, Metal5 and TopVia1 rectangle at a width the array draws, and no narrower than 1.64 for TopMetal1 or 0.2 for Metal5.
+Every tab, line and TopVia1 landing is centred on the 5 nm grid before its edges are drawn. The tabs sit a quarter of the side from the unit's centre, which is off the grid for most sides, and a 1.64 µm TopMetal1 tab centred there came out 1.635 µm wide once both edges were snapped (TM1.a at side 11.45 before commit d78fef3). ``tests/test_arrays.py`` reads the Tcl of 58 sides from 6 to 30 and holds every TopMetal1, Metal5 and TopVia1 rectangle at a width the array draws, and no narrower than 1.64 for TopMetal1 or 0.2 for Metal5.
 
 Guard ring
 ==========
@@ -291,7 +291,7 @@ Each primitive is signed off on two sizes at least. The areas are those that ``s
      - 405.5
    * - osc_rarray
      - resistor array
-     - rppd 2 / 123.545, 16.0 kΩ
+     - rppd 2 / 123.55, 16.0 kΩ
      - R1, R3, R6 5, R4 7, R5 10
      - 15395
    * - rhigh_ratio

@@ -26,7 +26,7 @@ def test_small_resistor_array_netlist():
 
 
 def test_oscillator_array_keeps_its_order_and_prints_its_offsets():
-    array = ResistorArray("osc", "rppd", 2, 123.545, OSC)
+    array = ResistorArray("osc", "rppd", 2, 123.55, OSC)
     names = [segment.name for segment in array.segments()]
     assert names[:6] == ["DL0", "R5_0", "R4_0", "R1_0", "R3_0", "R6_0"]
     assert array.spice().splitlines()[2] == "* centroid offsets in pitches: R1 -0.10 R3 0.10 R4 0.21 R5 0.00 R6 -0.30"
@@ -66,7 +66,7 @@ def test_small_capacitor_array_netlist():
 
 
 def test_series_strings_are_chains():
-    array = ResistorArray("osc", "rppd", 2, 123.545, OSC)
+    array = ResistorArray("osc", "rppd", 2, 123.55, OSC)
     segments = [segment for segment in array.segments() if not segment.dummy]
     for label, count in OSC:
         mine = [segment for segment in segments if segment.resistor == label]
@@ -79,7 +79,7 @@ def test_series_strings_are_chains():
 
 
 def test_links_of_a_string_turn_at_the_same_end():
-    array = ResistorArray("osc", "rppd", 2, 123.545, OSC)
+    array = ResistorArray("osc", "rppd", 2, 123.55, OSC)
     heads = {}
     for segment in array.segments():
         if not segment.dummy:
@@ -115,7 +115,9 @@ def test_capacitor_grid_is_point_symmetric(counts):
 @pytest.mark.parametrize("arguments, message", [
     (("r", "rppd", -2, 10, OSC), "w must be at least"),
     (("r", "rppd", 2, 0.4, OSC), "l must be at least"),
-    (("r", "rppd", 2, 10.001, OSC), "5 nm grid"),
+    (("r", "rppd", 2, 10.001, OSC), "10 nm step"),
+    (("r", "rppd", 2, 123.545, OSC), "10 nm step"),
+    (("r", "rhigh", 0.505, 10, OSC), "10 nm step"),
     (("r", "rsil", 2, 10, OSC), "rppd or rhigh"),
     (("r", "rppd", 2, 10, []), "list of"),
     (("r", "rppd", 2, 10, [("R1", 0)]), "segment count of R1"),
@@ -132,6 +134,7 @@ def test_resistor_array_rejects(arguments, message):
 @pytest.mark.parametrize("arguments, message", [
     (("c", 5.995, [("CA", 2)], 1), "unit side"),
     (("c", 30.005, [("CA", 2)], 1), "unit side"),
+    (("c", 12.005, [("CA", 2)], 1), "10 nm step"),
     (("c", -10, [("CA", 2)], 1), "unit side"),
     (("c", 10, [], 1), "list of"),
     (("c", 10, [("CA", 3)], 2), "don't fill"),
@@ -155,9 +158,9 @@ WIDTHS = Path(__file__).parent / "cases" / "widths"
 LEAST = {"metal6": 1.64, "metal5": 0.2}      # TM1.a and M5.a of the kit
 DRAWN = {"metal6": {cap_array.TOP_TAB}, "via5": {cap_array.TOPVIA_REGION},
          "metal5": {VIA_PAD, cap_array.ISLAND, cap_array.TAB_WIDTH, 2 * cap_array.TAB_WIDTH}}
-# every side up to 30 um at a stride of 485 nm, and sides whose quarter or half is off the grid
-SIDES = sorted({snap(6 + step * 0.485) for step in range(50)} | {6.0, 6.005, 6.05, 7.29, 11.45, 11.455, 13.335,
-                                                                  18.2, 29.995, 30.0})
+# every side up to 30 um at a stride of 490 nm, and sides whose quarter or half is off the grid
+SIDES = sorted({round(6 + step * 0.49, 2) for step in range(49)} | {6.0, 6.01, 6.05, 7.29, 11.45, 11.47, 13.33,
+                                                                     18.2, 29.99, 30.0})
 
 
 def painted(tcl):
@@ -215,14 +218,12 @@ def test_width_check_refuses_garbled_tcl(case, message):
         width_faults((WIDTHS / case).read_text())
 
 
-@pytest.mark.xfail(strict=True, reason="the kit's generator draws rppd and rhigh bodies in 10 nm steps, so the "
-                                       "5 nm length of osc_rarray is drawn 5 nm longer than its netlist says")
 def test_drawn_body_is_the_netlist_length(tmp_path):
     from dholp import magic
     from dholp.kit import Kit
     from test_layout import bodies, microns, read
 
-    cell = ResistorArray("grid_case", "rppd", 2, 123.545, [("RA", 1)])
+    cell = ResistorArray("grid_case", "rppd", 2, 123.55, [("RA", 1)])
     gds = tmp_path / "grid_case.gds"
     tcl = tmp_path / "grid_case.tcl"
     tcl.write_text(cell.magic_tcl(str(gds)))

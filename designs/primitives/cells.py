@@ -15,7 +15,7 @@ CELLS = [
 
     # RESISTOR ARRAYS
     # 16 kOhm rppd segments for the oscillator: R1, R3, R6 = 80k, R4 = 112k, R5 = 160k
-    ResistorArray("osc_rarray", "rppd", w=2, l=123.545,
+    ResistorArray("osc_rarray", "rppd", w=2, l=123.55,
                   resistors=[("R1", 5), ("R3", 5), ("R4", 7), ("R5", 10), ("R6", 5)]),
     ResistorArray("rhigh_ratio", "rhigh", w=1, l=13.42, resistors=[("R1", 4), ("R2", 8)]),
 

@@ -3,6 +3,7 @@
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
 from dholp.primitives.arrange import named_counts, spread, whole
+from dholp.primitives.device import SIZE_STEP
 from dholp.primitives.guard_ring import GuardRing
 
 MIN_SIDE = 6.0
@@ -31,7 +32,7 @@ SUPPLY = "VSS"
 class CapArray:
     """Capacitor k is counts[k] units in parallel, with NAMET on the top plate and NAMEB on the bottom plate.
 
-    side is the MIM side of one square unit in µm, 6 to 30 on the 5 nm grid. capacitors is a list of
+    side is the MIM side of one square unit in µm, 6 to 30 in steps of 10 nm. capacitors is a list of
     (name, count) pairs with whole counts of 1 or more, and rows, a whole number of 1 or more, must
     divide the total count. The subcircuit's ports are NAMET NAMEB of each capacitor in list order,
     then VSS.
@@ -44,8 +45,9 @@ class CapArray:
             raise ValueError("cell name must be an identifier, not %r" % (name,))
         if not isinstance(side, (int, float)) or isinstance(side, bool) or not MIN_SIDE <= side <= MAX_SIDE:
             raise ValueError("unit side must be %g um to %g um, not %r" % (MIN_SIDE, MAX_SIDE, side))
-        if abs(snap(side) - side) > 1e-9:
-            raise ValueError("unit side %g um is off the 5 nm grid" % side)
+        if abs(round(side / SIZE_STEP) * SIZE_STEP - side) > 1e-9:
+            raise ValueError("unit side %g um is off the 10 nm step on which the kit's generator draws cap_cmim"
+                             % side)
         capacitors = named_counts(capacitors, "capacitor", "unit", SUPPLY)
         total = sum(count for _, count in capacitors)
         whole(rows, 1, "rows")

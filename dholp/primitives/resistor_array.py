@@ -3,6 +3,7 @@
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
 from dholp.primitives.arrange import common_centroid, named_counts, offsets, pitches, whole
+from dholp.primitives.device import SIZE_STEP
 from dholp.primitives.guard_ring import GuardRing
 
 KINDS = {"rppd": 0.5, "rhigh": 0.5}    # least width (Rppd.a, Rhi.a)
@@ -53,8 +54,9 @@ class ResistorArray:
         for label, value, least in (("w", w, KINDS[kind]), ("l", l, LEAST_LENGTH)):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or value < least:
                 raise ValueError("segment %s must be at least %g um, not %r" % (label, least, value))
-            if abs(snap(value) - value) > 1e-9:
-                raise ValueError("segment %s = %g um is off the 5 nm grid" % (label, value))
+            if abs(round(value / SIZE_STEP) * SIZE_STEP - value) > 1e-9:
+                raise ValueError("segment %s = %g um is off the 10 nm step on which the kit's generator draws "
+                                 "resistor bodies" % (label, value))
         resistors = named_counts(resistors, "resistor", "segment", SUPPLY)
         self.name, self.kind, self.w, self.l = name, kind, float(w), float(l)
         self.resistors = [(label, count) for label, count in resistors]
