@@ -135,3 +135,23 @@ The primitives are built, with their matching benches and layout checks, and so 
      - medium
      - Tab centres and line positions are snapped before the edges are drawn.
      - The width test of tests/test_arrays.py over 58 sides, and the size list of designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.
+   * - 25
+     - The resistor_ratio row is met by 0.0001 %. With the oscillator's parts (R4:R5, R1:R6, R3:R6) the 30-sample figure reads 0.29989 % against 0.3 %, and 200 samples give 0.279 %. A relayout of osc_rarray reorders the extracted segments and redraws every sample.
+     - medium
+     - None in the layout. The unit area is set against the body capacitance, about 29 fF a unit, which lags the currents into the OTRA inputs, and halving σ would quadruple it. The oscillator's benches will decide whether the capacitance or the ratio needs the margin.
+     - resistor_ratio under ``signoff run signoff/primitives.toml``, and the 200-sample run that doc/primitives.rst names.
+   * - 26
+     - ``ResistorArray`` took counts whose centroids can't coincide (3:5 leaves them 0.27 pitch apart) without a word, while ``Mirror`` refused any second odd count, and a common 1:1:1:1 mirror was refused with no way out.
+     - low
+     - One rule for both: every centroid must lie less than half a pitch from the row centre, a refusal names the offsets and the units or counts that would pass (``units=2`` gives ABCDDCBA), and the netlist header gives every offset. osc_rarray keeps its order, with offsets up to 0.30 pitch.
+     - tests/test_arrangement.py and tests/test_templates.py, and size_rhigh_3to5 and size_pmirror_quad in designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.
+   * - 27
+     - The unit finger refused L = 0.45 µm without a reason, and sizes between the 10 nm steps of the kit's generators were drawn larger than their netlists. ``Mirror("rm10", "pmos", w=0.305, l=2.615, ratios=[2, 2], arrangement="interdigitated", dummies=2)`` failed LVS, and osc_rarray's 123.545 µm segments were drawn 123.55 µm long.
+     - medium
+     - Least L is the kit's (0.45 µm nmos, 0.4 µm pmos), least w is 0.3 µm, and every device size, segment and MIM side goes in 10 nm steps. osc_rarray is drawn at 123.55 µm. Each refusal gives its reason.
+     - tests/test_parameters.py, tests/test_layout.py and tests/test_arrays.py, and the least sizes in designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.
+   * - 28
+     - ``python -m dholp.build`` showed a traceback for a refused size or a failed cell, and wrote its build folder before it knew that Magic was missing.
+     - low
+     - It looks for the kit and Magic first, and prints one line for each refused design or failed cell, with a non-zero exit.
+     - tests/test_build.py.

@@ -334,8 +334,8 @@ A mismatch bench runs one sample in each ngspice run. It prints every part (an o
    * - resistor_ratio
      - at most 0.3 %
      - osc_rarray R4:R5, R1:R6, R3:R6
-     - -0.270 %
-     - 0.272 %
+     - -0.296 %
+     - 0.29989 %
      - met
    * - capacitor_ratio
      - at most 0.3 %
@@ -356,7 +356,7 @@ A mismatch bench runs one sample in each ngspice run. It prints every part (an o
      - 16.01 mV
      - missed
 
-These figures and the mirror_ratio figure come from ``signoff run signoff/primitives.toml`` at commit a9f61cc, with mirror_ratio at tt, slow and fast and the mismatch rows at tt.
+These figures and the mirror_ratio figure come from ``make signoff`` at commit d3d2588, with mirror_ratio at tt, slow and fast and the mismatch rows at tt.
 
 The parts of osc_rarray are the ratios that matter in the oscillator. R4:R5 sets the margin of g4 = g5 and is read as (R4/R5)/(7/10) - 1, and R1 and R3 are each held to R6. Up to commit b768236 the bench took R5:R4, R1:R3 and R1:R6, and the row then read -0.299 % to 0.234 % (``signoff run signoff/primitives.toml``, tt, commit b768236). The rhigh array is read in the same runs, and its ratio is printed as ``rhigh_r2_r1_pct`` but kept out of the figure, because no row judges it.
 
@@ -365,7 +365,7 @@ Statistics of each part
 
 Since each run holds one sample, the mean and σ of a single part come from the run logs. Every mismatch bench names its parts in the log (``parts of ratio_error_pct: ...``), and ``benches/primitives/part_stats.py`` reads them from ``build/signoff/primitives/spec/<bench>/tt_sample_<n>/run.log`` after a sign-off and prints one line a part. ``make signoff`` runs it after the sign-off runs, and a failure of the script fails the target. The script fails on a missing folder or run log, a sample that lacks a part that another sample has, a value that is not a finite number, a part printed twice, and a sample count other than the 30 that the specification's rows ask for.
 
-The table gives what it printed for the run above (``python3 benches/primitives/part_stats.py signoff/primitives.toml``, tt, commit a9f61cc), beside the σ that the hand calculations of ``tests/test_matching_benches.py`` give at the same commit.
+The table gives what it printed for the run above (``python3 benches/primitives/part_stats.py signoff/primitives.toml`` within ``make signoff``, tt, commit d3d2588), beside the σ that the hand calculations of ``tests/test_matching_benches.py`` give at commit a9f61cc, whose netlists differ only by 5 nm in the rppd segment length.
 
 .. list-table::
    :header-rows: 1
@@ -378,22 +378,22 @@ The table gives what it printed for the run above (``python3 benches/primitives/
      - ratio
    * - osc_rarray
      - r4_r5_pct
-     - +0.0048 %
-     - 0.0502 %
+     - -0.0067 %
+     - 0.0407 %
      - 0.0520 %
-     - 0.97
+     - 0.78
    * - osc_rarray
      - r1_r6_pct
-     - -0.0043 %
-     - 0.0627 %
+     - +0.0087 %
+     - 0.0785 %
      - 0.0667 %
-     - 0.94
+     - 1.18
    * - osc_rarray
      - r3_r6_pct
-     - +0.0135 %
-     - 0.0680 %
+     - +0.0006 %
+     - 0.0764 %
      - 0.0667 %
-     - 1.02
+     - 1.15
    * - cap_array_3x2p
      - c1_c2_pct
      - +0.0145 %
@@ -450,25 +450,25 @@ The table gives what it printed for the run above (``python3 benches/primitives/
      - 0.98
    * - npair_w2l1
      - input offset
-     - -1.0599 mV
+     - -1.0609 mV
      - 4.9293 mV
      - 5.0079 mV
      - 0.98
    * - npair_w4l1
      - input offset
-     - -0.4324 mV
+     - -0.4313 mV
      - 1.8209 mV
      - 2.4977 mV
      - 0.73
    * - ppair_w2l1
      - input offset
-     - +0.1946 mV
+     - +0.1958 mV
      - 2.8017 mV
      - 3.4310 mV
      - 0.82
    * - ppair_w5l1
      - input offset
-     - +0.2196 mV
+     - +0.2184 mV
      - 1.5968 mV
      - 1.5014 mV
      - 1.06
@@ -482,6 +482,6 @@ Rows that miss
 
 The mirror and pair rows are set by the smallest nmos cells. The kit gives the hv nmos a threshold coefficient of 7 mV µm against 4.5 mV µm for the hv pmos, and at 10 µA a 2 / 1 nmos unit runs at a gm/Id of 6.4 V⁻¹ against 3.4 V⁻¹ for the pmos (operating points that ``gm_over_id`` in tests/test_matching_benches.py simulates at tt, commit a9f61cc), so the threshold term dominates the nmos cells. σ falls as the root of the unit area at a fixed gm/Id, so a unit must grow by about (σ / goal σ)² to meet its row. For the mirror that is about 130 times for nmirror_1to4_w2l1 and 5 times for the best cell, pmirror_1to1to2_w5l2. Of the pairs, ppair_w5l1 alone would meet 5 mV (3σ of 4.8 mV), and npair_w4l1 misses at 5.5 mV. These multiples and 3σ figures are taken from the σ of each part in the table above. We keep the reference cells at these sizes and leave both rows printed as missed. A block that needs better matching takes a larger unit from the same primitive, and its own bench judges it.
 
-The rppd row is met with little margin. At 30 samples it reads -0.270 % to 0.272 %, and 200 samples of the same bench give -0.255 % to 0.278 % (``signoff sim signoff/primitives.toml resarray_mc --samples 200``, tt, commit a9f61cc). Doubling the unit width would halve the mismatch but quadruple the body capacitance of each resistor, now about 29 fF a unit by the kit's area and perimeter coefficients, which adds phase lag in the oscillator.
+The rppd row is met with almost no margin. At 30 samples it reads -0.296 % to 0.29989 % at commit d3d2588, against -0.270 % to 0.272 % at commit a9f61cc, and 200 samples of the same bench give -0.268 % to 0.279 % (``signoff sim signoff/primitives.toml resarray_mc --samples 200``, tt, commit d3d2588). The two 30-sample figures come from one distribution. Moving the segment length from 123.545 µm to 123.55 µm shifted the tracks by 2.5 nm, Magic then extracted the segments in another order, and each seed fell on another segment. Any change to the layout of osc_rarray can therefore move the 30-sample figure by a few hundredths of a percent either way, and past the limit. Doubling the unit width would halve the mismatch but quadruple the body capacitance of each resistor, now about 29 fF a unit by the kit's area and perimeter coefficients, which adds phase lag in the oscillator.
 
 The mirror's systematic error is zero on the schematic, because the units are identical and see equal voltages. After extraction it comes only from wire resistance in the source and drain buses.
