@@ -2,9 +2,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
-from dholp.kit import tool
+from dholp.kit import KitError, tool
+from dholp.measure.waveform import MeasureError
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "osc"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -53,3 +55,20 @@ def simulate(folder, deck, includes, data):
     if done.returncode or errors or not data.exists():
         raise BenchError("ngspice failed in %s: %s" % (folder, "; ".join(errors) or "no %s" % data.name))
     return data
+
+
+# REPORT
+
+def report(label, compute, verdict):
+    """Prints each figure that compute() returns and each problem that verdict() finds; the exit status."""
+    try:
+        found = compute()
+    except (BenchError, MeasureError, KitError, ValueError) as error:
+        print("%s: %s" % (label, error), file=sys.stderr)
+        return 2
+    for name, value in found:
+        print("%s = %.7g" % (name, value))
+    problems = verdict(found)
+    for problem in problems:
+        print("%s: %s" % (label, problem), file=sys.stderr)
+    return 1 if problems else 0

@@ -4,9 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dholp.kit import KitError
 from dholp.measure.growth import growth_rate
-from dholp.measure.waveform import MeasureError
 from dholp.measure.wrdata import read_wrdata
 from dholp.osc import bench
 from dholp.osc.analysis import Elements, Otra, loop_poles, oscillation
@@ -75,17 +73,7 @@ def main(argv=None):
                                                  "the loop analysis.")
     parser.add_argument("--folder", default="build/growth_check")
     arguments = parser.parse_args(argv)
-    try:
-        found = figures(arguments.folder)
-    except (BenchError, MeasureError, KitError, ValueError) as error:
-        print("growth check: %s" % error, file=sys.stderr)
-        return 2
-    for name, value in found:
-        print("%s = %.7g" % (name, value))
-    problems = verdict(found)
-    for problem in problems:
-        print("growth check: %s" % problem, file=sys.stderr)
-    return 1 if problems else 0
+    return bench.report("growth check", lambda: figures(arguments.folder), verdict)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ import sys
 
 import numpy as np
 
-from dholp.kit import KitError
 from dholp.measure.envelope import settling
 from dholp.measure.growth import growth_rate
 from dholp.measure.osc import measure
@@ -130,17 +129,7 @@ def main(argv=None):
                                      description="Runs the worked example and compares it with the loop analysis.")
     parser.add_argument("--folder", default="build/worked_example")
     arguments = parser.parse_args(argv)
-    try:
-        found = figures(simulate(arguments.folder), deck_parameters())
-    except (BenchError, MeasureError, KitError, ValueError) as error:
-        print("worked example: %s" % error, file=sys.stderr)
-        return 2
-    for name, value in found:
-        print("%s = %.7g" % (name, value))
-    problems = verdict(found)
-    for problem in problems:
-        print("worked example: %s" % problem, file=sys.stderr)
-    return 1 if problems else 0
+    return bench.report("worked example", lambda: figures(simulate(arguments.folder), deck_parameters()), verdict)
 
 
 if __name__ == "__main__":
