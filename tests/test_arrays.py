@@ -219,15 +219,9 @@ def test_width_check_refuses_garbled_tcl(case, message):
 
 
 def test_drawn_body_is_the_netlist_length(tmp_path):
-    from dholp import magic
-    from dholp.kit import Kit
-    from test_layout import bodies, microns, read
+    from test_layout import bodies, drawn, microns
 
     cell = ResistorArray("grid_case", "rppd", 2, 123.55, [("RA", 1)])
-    gds = tmp_path / "grid_case.gds"
-    tcl = tmp_path / "grid_case.tcl"
-    tcl.write_text(cell.magic_tcl(str(gds)))
-    magic.run(tcl, tmp_path, Kit())
-    found, top = read(gds)
+    found, top = drawn(cell, tmp_path)
     _, bottom, _, top_edge = microns(bodies(found, top).bbox())
     assert round(top_edge - bottom, 3) == cell.l

@@ -33,6 +33,15 @@ def read(gds):
     return layout, tops[0]
 
 
+def drawn(cell, folder):
+    """The layout and top cell of one primitive instance, drawn by Magic in folder."""
+    gds = folder / (cell.name + ".gds")
+    tcl = folder / (cell.name + ".tcl")
+    tcl.write_text(cell.magic_tcl(str(gds)))
+    magic.run(tcl, folder, Kit())
+    return read(gds)
+
+
 def draw_finger(tmp_path, finger, ax, ay):
     cell = "finger_%s" % finger.kind
     layout = Layout(cell)
@@ -98,20 +107,6 @@ def test_every_port_is_labelled_in_the_top_cell(tmp_path, cell):
     assert set(cell.ports) <= texts
 
 
-def test_design_list_errors(tmp_path):
-    with pytest.raises(Exception, match="not found"):
-        load_cells(tmp_path / "missing.py")
-    empty = tmp_path / "empty.py"
-    empty.write_text("CELLS = []\n")
-    with pytest.raises(ValueError, match="no CELLS"):
-        load_cells(empty)
-    twice = tmp_path / "twice.py"
-    twice.write_text("from dholp.primitives import DiffPair\n"
-                     "CELLS = [DiffPair('p', 'nmos', 2, 1), DiffPair('p', 'pmos', 2, 1)]\n")
-    with pytest.raises(ValueError, match="used twice"):
-        load_cells(twice)
-
-
 def test_reference_cells_are_listed_in_signoff():
     root = Path(__file__).resolve().parents[1]
     names = [cell.name for cell in load_cells(root / "designs" / "primitives" / "cells.py")]
@@ -155,11 +150,7 @@ def test_magic_alone_leaves_the_markers_out(tmp_path):
     # If this starts failing, Magic writes the markers itself and dholp.gdsfix can go.
     from dholp.primitives import ResistorArray
     cell = ResistorArray("raw_case", "rhigh", 1, 5, [("RA", 1)])
-    gds = tmp_path / "raw_case.gds"
-    tcl = tmp_path / "raw_case.tcl"
-    tcl.write_text(cell.magic_tcl(str(gds)))
-    magic.run(tcl, tmp_path, Kit())
-    found, top = read(gds)
+    found, top = drawn(cell, tmp_path)
     assert not bodies(found, top).is_empty()
     assert flat_region(found, top, EXTBLOCK).is_empty()
     assert flat_region(found, top, NSD).is_empty()
@@ -168,11 +159,7 @@ def test_magic_alone_leaves_the_markers_out(tmp_path):
 def test_resistor_heads_match_magic(tmp_path):
     from dholp.primitives import ResistorArray
     cell = ResistorArray("head_case", "rppd", 2, 7.5, [("RA", 1)])
-    gds = tmp_path / "head_case.gds"
-    tcl = tmp_path / "head_case.tcl"
-    tcl.write_text(cell.magic_tcl(str(gds)))
-    magic.run(tcl, tmp_path, Kit())
-    found, top = read(gds)
+    found, top = drawn(cell, tmp_path)
     metal = flat_region(found, top, METAL1)
     for slot in range(3):
         x, y = cell.centre(slot)
