@@ -126,7 +126,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - Amplitudes are taken every half cycle and compared with the one a cycle later, so a step shows in full wherever it lies. A step within the first or last half cycle of a record shows only in part.
      - Steps of 0.09% to 0.19%, up and down, across the cycle in tests/test_measure.py.
    * - 23
-     - The differential pair's D1 and D2 buses differed in length and crossings. Extraction gave D1 2.30 fF against D2 1.02 fF on npair_w2l1.
+     - The differential pair's D1 and D2 buses differed in length and crossings. Magic's extraction gave D1 2.30 fF against D2 1.02 fF on npair_w2l1 at commit b768236 (doc/primitives.rst, Differential pair).
      - medium
      - Tracks S, D1, D2, S above the row and supply, G1, G2, supply below it, every stub crossing every track of its side, and supply fences between the fingers. Each net now carries about twice the wiring capacitance.
      - tests/test_pair_wiring.py holds D1 to D2 and G1 to G2 within 2% on every reference pair and one odd size, and catches two unequal pairs.
@@ -136,7 +136,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - Tab centres and line positions are snapped before the edges are drawn.
      - The width test of tests/test_arrays.py over 58 sides, and the size list of designs/primitives/sizes.py under ``signoff run signoff/primitives.toml``.
    * - 25
-     - The resistor_ratio row is met by 0.0001 %. With the oscillator's parts (R4:R5, R1:R6, R3:R6) the 30-sample figure reads 0.29989 % against 0.3 %, and 200 samples give 0.279 %. A relayout of osc_rarray reorders the extracted segments and redraws every sample.
+     - The resistor_ratio row is met by 0.0001 %. With the oscillator's parts (R4:R5, R1:R6, R3:R6) the 30-sample figure reads 0.29989 % against 0.3 % (``make signoff``, tt, commit d3d2588), and 200 samples give 0.279 % (``signoff sim signoff/primitives.toml resarray_mc --samples 200``, same commit). A relayout of osc_rarray reorders the extracted segments and redraws every sample.
      - medium
      - None in the layout. The unit area is set against the body capacitance, about 29 fF a unit, which lags the currents into the OTRA inputs, and halving σ would quadruple it. The oscillator's benches will decide whether the capacitance or the ratio needs the margin.
      - resistor_ratio under ``signoff run signoff/primitives.toml``, and the 200-sample run that doc/primitives.rst names.

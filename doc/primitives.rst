@@ -194,7 +194,7 @@ A linear gradient g of sheet resistance along the row, in percent per pitch, cha
      - 1.50
      - 0.47
 
-R3:R6 is the worst ratio of the oscillator, and reaches the limit at 0.75 % per pitch, or 0.23 % per µm. Of the ratios that the resistor_ratio bench judges (R5:R4, R1:R3 and R1:R6), R5:R4 is the worst, at 0.44 % per µm. The row is judged on mismatch alone, and its samples hold no gradient, so a gradient's shift adds to the -0.299 % that the row measured at its lower end at commit 40b8565 (Matching, below). The kit's process specification (SG13G2 Process Specification, Rev. 1.2, appendix A.ac) gives resistor matching as a coefficient of random mismatch over area, and neither it nor the layout rules give a gradient, so we quote no share of the limit at a particular gradient.
+R3:R6 is the worst ratio of the oscillator, and reaches the limit at 0.75 % per pitch, or 0.23 % per µm. The resistor_ratio bench judges these same three ratios. The row is judged on mismatch alone, and its samples hold no gradient, so a gradient's shift adds to the -0.296 % to 0.29989 % that the row measured at commit d3d2588 (Matching, below), which leaves no room for one. The kit's process specification (SG13G2 Process Specification, Rev. 1.2, appendix A.ac) gives resistor matching as a coefficient of random mismatch over area, and neither it nor the layout rules give a gradient, so we quote no share of the limit at a particular gradient.
 
 Magic writes the segment cells without EXTBlock (111/0), and the rhigh cells also without nSD (7/0), which leaves LVS with no resistor at all. ``dholp.gdsfix`` therefore copies each segment cell's pSD outline to EXTBlock, and to nSD for rhigh, after Magic has written the GDS. The layer test in ``tests/test_layout.py`` reads both layers back over every body of every resistor cell, and a second test holds that Magic alone still leaves them out.
 
@@ -239,7 +239,7 @@ Guard ring
 Reference cells
 ===============
 
-Each primitive is signed off on two sizes at least. The areas are those that ``signoff run signoff/primitives.toml`` printed at commit 40b8565, ring included.
+Each primitive is signed off on two sizes at least. The areas are those that ``make signoff`` printed at commit d3d2588, ring included.
 
 .. list-table::
    :header-rows: 1
@@ -273,27 +273,27 @@ Each primitive is signed off on two sizes at least. The areas are those that ``s
      - differential pair
      - hv nmos 2 / 1
      - 2 a side
-     - 184.0
+     - 221.0
    * - npair_w4l1
      - differential pair
      - hv nmos 4 / 1
      - 4 a side
-     - 332.7
+     - 388.8
    * - ppair_w2l1
      - differential pair
      - hv pmos 2 / 1
      - 2 a side
-     - 217.9
+     - 259.0
    * - ppair_w5l1
      - differential pair
      - hv pmos 5 / 1
      - 4 a side
-     - 405.5
+     - 465.8
    * - osc_rarray
      - resistor array
      - rppd 2 / 123.55, 16.0 kΩ
      - R1, R3, R6 5, R4 7, R5 10
-     - 15395
+     - 15397
    * - rhigh_ratio
      - resistor array
      - rhigh 1 / 13.42, 20.0 kΩ

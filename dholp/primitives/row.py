@@ -30,8 +30,8 @@ class Unit:
 class Row:
     """Common layout of the mirror and the pair: subclasses give units, tracks and labelled nets.
 
-    w and l are the unit finger's width and length in µm (at least 0.3 and 0.45 for nmos or 0.4 for pmos, in 10 nm steps),
-    and dummies is the whole number of dummy fingers at each end, at least 1.
+    w and l are the unit finger's width and length in µm (at least 0.3 and 0.45 for nmos or 0.4
+    for pmos, in 10 nm steps), and dummies is the whole number of dummy fingers at each end, at least 1.
     """
 
     template = None
