@@ -8,8 +8,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dholp.osc.bench import deck_parameters
-
 from dholp.kit import tool
 from dholp.measure import otra
 from dholp.measure.ac import read_ac
@@ -21,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "otra"
 CASES = ROOT / "tests" / "cases" / "otra"
 MODEL = CASES / "otra_behavioural.spice"
+BIAS = CASES / "bias_behavioural.spice"  # ideal bias outputs and VMID
 
 # integrator and load of the benches
 R, C, L, CLOAD = 80e3, 2e-12, 1e9, 0.5e-12
@@ -51,7 +50,8 @@ def run_deck(folder, deck, model, vdd=3.3):
     """The deck on one thread in folder, with the model as the OTRA, as signoff runs it on a schematic."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    lines = ["* %s" % Path(deck).stem, ".param vdd=%g" % vdd, '.include "%s"' % model, '.include "%s"' % deck, ".end"]
+    lines = ["* %s" % Path(deck).stem, ".param vdd=%g" % vdd, '.include "%s"' % model, '.include "%s"' % BIAS,
+             '.include "%s"' % deck, ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run([tool("ngspice"), "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -151,8 +151,8 @@ def test_dc_reads_r0_offsets_and_supply(tmp_path):
     assert found["ios_na"] == pytest.approx(1e9 * offset, rel=1e-4)
     assert found["vin_mv"] == pytest.approx(1e3 * abs(p["vosn"] + p["rinn"] * offset), rel=1e-6)
     assert found["vinp_mv_otra3"] == pytest.approx(1e3 * p["vosp"], rel=1e-6)
-    bias = deck_parameters(ROOT / "benches" / "otra" / "bias.inc")
-    assert found["idd_ua"] == pytest.approx(1e6 * (p["iq"] + bias["ibias_n"] + bias["ibias_p"]), rel=1e-6)
+    ibias = scaled(re.search(r"^\.subckt bias .* ibias=(\S+)", BIAS.read_text(), re.M)[1])
+    assert found["idd_ua"] == pytest.approx(1e6 * (p["iq"] + 2 * ibias), rel=1e-6)
 
 
 def test_zin_reads_the_input_resistances(tmp_path):

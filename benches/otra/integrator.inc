@@ -1,17 +1,12 @@
-* OTRA as an integrator, with its own bias sources, a DC servo and a loop break at OUT
+* OTRA as an integrator, with a DC servo and a loop break at OUT
 
-.subckt otra_integrator src vmid vdd rload=33k
+.subckt otra_integrator src vmid next ibn ibp vdd rload=33k
 
 * SUPPLY
-* The ammeter carries the DUT's own supply and the IBN source, because the bias generator
-* will draw that current from VDD as well.
+* The ammeters carry the DUT's own supply and the current that the bias generator sources into IBN.
 Vsupply vdd supply 0
-Xdut inp inn out vmid ibn ibp supply 0 otra
-
-* BIAS
-* ideal sources, replaced by the bias generator
-Ibn supply ibn {ibias_n}
-Ibp ibp 0 {ibias_p}
+Vibn ibn ibn_dut 0
+Xdut inp inn out vmid ibn_dut ibp supply 0 otra
 
 * INTEGRATOR
 * The 0 V sources read the current into INP and the current through the 2 pF into INN.
@@ -24,10 +19,10 @@ Vcap cap_sense inn 0
 * Both sources are zero, so every bench shares the operating point. otra_loop drives them
 * one at a time.
 Vinj load out 0 ac 0
-Iinj vmid out 0 ac 0
+Iinj next out 0 ac 0
 
 * LOAD
-Rload load vmid {rload}
+Rload load next {rload}
 Cload load 0 0.5p
 
 * DC SERVO

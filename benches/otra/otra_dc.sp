@@ -4,16 +4,15 @@
 .include positions.inc
 .include servo.inc
 
-* SUPPLY AND VMID
-* VMID is an ideal source until the mid-rail buffer replaces it.
+* SUPPLY
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
 
 * POSITIONS
-Xotra1_code0 vmid vdd otra_servo rload={rload_otra1_code0}
-Xotra1_code15 vmid vdd otra_servo rload={rload_otra1_code15}
-Xotra2 vmid vdd otra_servo rload={rload_otra2}
-Xotra3 vmid vdd otra_servo rload={rload_otra3}
+* The bias generator has three OTRA outputs, so the fourth position takes the limiter's.
+Xotra1_code0 vmid next ibn1 ibp1 vdd otra_servo rload={rload_otra1_code0}
+Xotra1_code15 vmid next ibn2 ibp2 vdd otra_servo rload={rload_otra1_code15}
+Xotra2 vmid next ibn3 ibp3 vdd otra_servo rload={rload_otra2}
+Xotra3 vmid next ibnl ibpl vdd otra_servo rload={rload_otra3}
 
 .control
 set numdgt=10
@@ -25,7 +24,7 @@ op
 foreach position $positions
   let vinp_mv_{$position} = 1000 * (v(x{$position}.inp) - v(vmid))
   let vinn_mv_{$position} = 1000 * (v(x{$position}.inn) - v(vmid))
-  let idd_ua_{$position} = 1e6 * i(v.x{$position}.vsupply)
+  let idd_ua_{$position} = 1e6 * (i(v.x{$position}.vsupply) + i(v.x{$position}.vibn))
   let ios_na_{$position} = 1e9 * i(v.x{$position}.vservo)
   set figures = ( $figures vinp_mv_{$position} vinn_mv_{$position} idd_ua_{$position} ios_na_{$position} )
 end

@@ -4,17 +4,16 @@
 .include positions.inc
 .include integrator.inc
 
-* SUPPLY, VMID AND SOURCE
-* VMID is an ideal source until the mid-rail buffer replaces it.
+* SUPPLY AND SOURCE
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Vsource src 0 {vdd/2}
+Vsource src next 0
 
 * POSITIONS
-Xotra1_code0 src vmid vdd otra_integrator rload={rload_otra1_code0}
-Xotra1_code15 src vmid vdd otra_integrator rload={rload_otra1_code15}
-Xotra2 src vmid vdd otra_integrator rload={rload_otra2}
-Xotra3 src vmid vdd otra_integrator rload={rload_otra3}
+* The bias generator has three OTRA outputs, so the fourth position takes the limiter's.
+Xotra1_code0 src vmid next ibn1 ibp1 vdd otra_integrator rload={rload_otra1_code0}
+Xotra1_code15 src vmid next ibn2 ibp2 vdd otra_integrator rload={rload_otra1_code15}
+Xotra2 src vmid next ibn3 ibp3 vdd otra_integrator rload={rload_otra2}
+Xotra3 src vmid next ibnl ibpl vdd otra_integrator rload={rload_otra3}
 
 .control
 set positions = ( otra1_code0 otra1_code15 otra2 otra3 )

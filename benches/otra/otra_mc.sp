@@ -4,14 +4,12 @@
 .include positions.inc
 .include servo.inc
 
-* SUPPLY AND VMID
-* VMID is an ideal source until the mid-rail buffer replaces it.
+* SUPPLY
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
 
 * POSITION
 * One instance only, so each run is one sample of one OTRA; OTRA2 drives the heaviest load.
-Xotra2 vmid vdd otra_servo rload={rload_otra2}
+Xotra2 vmid next ibn1 ibp1 vdd otra_servo rload={rload_otra2}
 
 * Both figures keep their sign, because the sigma rows take the spread about the mean.
 .control

@@ -8,10 +8,8 @@
 .include positions.inc
 .include integrator.inc
 
-* SUPPLY AND VMID
-* VMID is an ideal source until the mid-rail buffer replaces it.
+* SUPPLY
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
 
 * DRIVES
 * Each drive rises linearly over exactly five cycles, which leaves the integrator output with
@@ -19,15 +17,15 @@ Vmid vmid 0 {vdd/2}
 * sets the peak, and the control block sets it from the AC gain so OUT reaches 0.75 V.
 .param ramp=5u
 Vamp_otra1_code0 amp_otra1_code0 0 0.75
-Bdrive_otra1_code0 drive_otra1_code0 vmid V = v(amp_otra1_code0) * min(time / {ramp}, 1) * sin(6.283185307179586e6 * time)
+Bdrive_otra1_code0 drive_otra1_code0 next V = v(amp_otra1_code0) * min(time / {ramp}, 1) * sin(6.283185307179586e6 * time)
 Vac_otra1_code0 src_otra1_code0 drive_otra1_code0 dc 0 ac 1
 Vamp_otra2 amp_otra2 0 0.75
-Bdrive_otra2 drive_otra2 vmid V = v(amp_otra2) * min(time / {ramp}, 1) * sin(6.283185307179586e6 * time)
+Bdrive_otra2 drive_otra2 next V = v(amp_otra2) * min(time / {ramp}, 1) * sin(6.283185307179586e6 * time)
 Vac_otra2 src_otra2 drive_otra2 dc 0 ac 1
 
 * POSITIONS
-Xotra1_code0 src_otra1_code0 vmid vdd otra_integrator rload={rload_otra1_code0}
-Xotra2 src_otra2 vmid vdd otra_integrator rload={rload_otra2}
+Xotra1_code0 src_otra1_code0 vmid next ibn1 ibp1 vdd otra_integrator rload={rload_otra1_code0}
+Xotra2 src_otra2 vmid next ibn2 ibp2 vdd otra_integrator rload={rload_otra2}
 
 .control
 set wr_singlescale

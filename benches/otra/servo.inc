@@ -1,21 +1,16 @@
-* OTRA with its own bias sources, a DC servo and an AC current source into each input
+* OTRA with a DC servo and an AC current source into each input
 
-.subckt otra_servo vmid vdd rload=33k
+.subckt otra_servo vmid next ibn ibp vdd rload=33k
 
 * SUPPLY
-* The ammeter carries the DUT's own supply and the IBN source, because the bias generator
-* will draw that current from VDD as well.
+* The ammeters carry the DUT's own supply and the current that the bias generator sources into IBN.
 Vsupply vdd supply 0
-Xdut inp inn out vmid ibn ibp supply 0 otra
-
-* BIAS
-* ideal sources, replaced by the bias generator
-Ibn supply ibn {ibias_n}
-Ibp ibp 0 {ibias_p}
+Vibn ibn ibn_dut 0
+Xdut inp inn out vmid ibn_dut ibp supply 0 otra
 
 * DRIVES
-Ip vmid inp dc 0 ac 0
-In vmid inn dc 0 ac 0
+Ip next inp dc 0 ac 0
+In next inn dc 0 ac 0
 
 * DC SERVO
 * An ideal 1 GH inductor holds OUT to INN at DC and is open above 1 Hz. The 0 V source reads
@@ -24,7 +19,7 @@ Lservo out servo 1G
 Vservo servo inn 0
 
 * LOAD
-Rload out vmid {rload}
+Rload out next {rload}
 Cload out 0 0.5p
 
 .ends otra_servo

@@ -77,10 +77,10 @@ def entry_time(time, current, settled):
 
 def settling_time(time, current, settled, ready):
     """Settling after the supply is ready at time ready (s); 0 for a current settled before then."""
+    entered = entry_time(time, current, settled)
     if not time[0] <= ready < time[-1]:
         raise MeasureError("the supply settles at %.4g us, outside the %.4g to %.4g us record"
                            % (ready * 1e6, time[0] * 1e6, time[-1] * 1e6))
-    entered = entry_time(time, current, settled)
     if entered is None:
         return Settling(time[-1] - ready, False)
     return Settling(max(0.0, entered - ready), True)
