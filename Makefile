@@ -10,9 +10,10 @@ all: cells otra example
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
 
-# the OTRA netlist from its hand sizing; no layout yet
+# the OTRA and bias netlists from their hand sizing; no layout yet
 otra:
 	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice
+	$(PYTHON) -m dholp.osc.bias --out build/netlists/bias.spice
 
 # the user's example builds apart, so that its cells stay out of the library's views and checks
 example:
@@ -22,6 +23,7 @@ example:
 views:
 	$(PYTHON) -m dholp.build $(DESIGNS) --views views
 	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice --views views
+	$(PYTHON) -m dholp.osc.bias --out build/netlists/bias.spice --views views
 
 test:
 	$(PYTHON) -m pytest -q
