@@ -128,7 +128,7 @@ Figures
 
 .. include:: otra_figures.rst
 
-``doc/otra_figures.rst`` is written by ``python3 doc/otra_figures.py --commit COMMIT`` from the values of that run.
+``doc/otra_figures.rst`` is written by ``python3 doc/figures.py otra --commit COMMIT`` from the values of that run.
 
 The rows met on the schematic are R0, \|Zin\|, the greatest lead, the p to n gain, the three stability rows, THD, the inputs against VMID and the supply current. The integrator error and the least lead are missed at every corner, and signoff/pending carries them with these figures and the attempts above.
 

@@ -5,13 +5,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "otra" / "values.csv"
-spec = importlib.util.spec_from_file_location("otra_figures", ROOT / "doc" / "otra_figures.py")
+spec = importlib.util.spec_from_file_location("figures", ROOT / "doc" / "figures.py")
 figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(figures)
+OTRA = figures.BLOCKS["otra"].prefixes
 
 
 def test_table_places_each_value_at_its_row_and_corner():
-    values = figures.read_values(CASE)
+    values = figures.read_values(CASE, OTRA)
     text = figures.table(values, "abc1234", figures.limits(ROOT / "signoff" / "otra_quad_osc.toml"))
     assert "commit abc1234" in text
     block = text.split("``otra_zin``")[1].split("* -")[0]
@@ -22,24 +23,24 @@ def test_table_places_each_value_at_its_row_and_corner():
 
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(figures.FiguresError, match="no values file"):
-        figures.read_values(tmp_path / "values.csv")
+        figures.read_values(tmp_path / "values.csv", OTRA)
 
 
 def test_garbled_values_fail(tmp_path):
     bad = tmp_path / "values.csv"
     bad.write_text(CASE.read_text().replace("1.5,MOhm", "many,MOhm", 1))
     with pytest.raises(figures.FiguresError, match="has no number"):
-        figures.read_values(bad)
+        figures.read_values(bad, OTRA)
     bad.write_text("a,b\n1,2\n")
     with pytest.raises(figures.FiguresError, match="not a signoff values file"):
-        figures.read_values(bad)
+        figures.read_values(bad, OTRA)
 
 
 def test_a_missing_corner_fails(tmp_path):
     short = tmp_path / "values.csv"
     short.write_text("".join(line for line in CASE.read_text().splitlines(True) if not line.startswith("otra_gm,fast")))
     with pytest.raises(figures.FiguresError, match="no figure of otra_gm at fast"):
-        figures.table(figures.read_values(short), "abc1234", figures.limits(ROOT / "signoff" / "otra_quad_osc.toml"))
+        figures.table(figures.read_values(short, OTRA), "abc1234", figures.limits(ROOT / "signoff" / "otra_quad_osc.toml"))
 
 
 def test_limits_come_from_the_configuration(tmp_path):
@@ -48,7 +49,7 @@ def test_limits_come_from_the_configuration(tmp_path):
     assert bounds["otra_int_error_tt"] == "<= 2 at tt"
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "otra_pm"\nmin = 61\n')
-    values = figures.read_values(CASE)
+    values = figures.read_values(CASE, OTRA)
     with pytest.raises(figures.FiguresError, match="no row otra_r0"):
         figures.table(values, "abc1234", figures.limits(config))
     config.write_text("[[spec]\n")

@@ -21,7 +21,7 @@
 | `test_otra_benches.py` | every OTRA bench run on the behavioural OTRA of `cases/otra/otra_behavioural.spice` against its hand figures, the loop bench on the known loops of `cases/otra/pole_loops.sp`, the positions against `ladder_r2`, and the post scripts on missing and short files |
 | `test_otra_measure.py` | the AC reader, double injection, margins, pickers and integrator and THD figures of `dholp.measure` on synthetic responses, and on the bad files in `cases/otra/garbled/` |
 | `test_otra_cell.py` | the OTRA netlist against its committed view, its ports, subcells, grid and least sizes, no multiplier on our own subcircuits and no ideal element in the cell, each size's equation, the current limits of the sizing just past each end, a missing table, an unknown corner, and the resistor and MIM fits against ngspice |
-| `test_otra_figures.py` | the figure table of `doc/otra_figures.py` on `cases/otra/values.csv`, with missing, garbled and short values files |
+| `test_figures.py` | the figure tables of `doc/figures.py` on `cases/otra/values.csv` and `cases/bias/values.csv`, with missing, garbled and short values files |
 | `test_otra_crossings.py` | the crossing configuration: its four crossings beside the specification's typical corner, its rows, benches and cell equal to the specification's, and its place outside `signoff/` |
 | `test_otra_bode.py` | the Bode generator's reading of the loop data against `dholp.measure.loop` on the known loops, its gain-margin marks, missing and garbled data, and its picture (skipped without matplotlib) |
 
