@@ -47,23 +47,24 @@ signoff:
 clean:
 	rm -rf build
 
-# OTRA CROSSINGS AND BODE PLOT
+# CROSSINGS AND BODE PLOT
 # Neither runs in CI. signoff sim exits with 1 when a row misses, which the report shows; 2 is an error.
-.PHONY: otra-crossings otra-bode
-CROSSINGS = benches/otra/crossings.toml
+.PHONY: crossings otra-bode
+CROSSINGS = benches/crossings.toml
 CROSSING_CORNERS = ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold
+CROSSING_BENCHES = otra_int otra_loop bias
 
-otra-crossings:
-	rm -rf build/otra_crossings
-	mkdir -p build/otra_crossings
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
 	# signoff sim's own row lines are the report; its exit 1 is a missed row, 2 a run that can't be read
-	for bench in otra_int otra_loop; do \
+	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --schematic --corner $(CROSSING_CORNERS) -j 2 \
-	    --out build/otra_crossings/$$bench > build/otra_crossings/$$bench.txt; status=$$?; \
-	  cat build/otra_crossings/$$bench.txt >> build/otra_crossings/report.txt; \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt; status=$$?; \
+	  cat build/crossings/$$bench.txt >> build/crossings/report.txt; \
 	  test $$status -le 1 || exit $$status; \
 	done
-	grep '^row ' build/otra_crossings/report.txt
+	grep '^row ' build/crossings/report.txt
 
 otra-bode:
 	rm -rf build/otra_bode

@@ -2,7 +2,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "benches" / "otra" / "crossings.toml"
+CONFIG = ROOT / "benches" / "crossings.toml"
+BENCHES = ["otra_int", "otra_loop", "bias"]
+CELLS = ["otra", "bias"]
 SPECIFICATION = ROOT / "signoff" / "otra_quad_osc.toml"
 LIMITS = ROOT / "signoff" / "otra_quad_osc.limits.toml"
 
@@ -32,12 +34,12 @@ def test_crossing_rows_benches_and_cell_are_the_specification_ones():
     rows = {row["name"]: row for row in specification["spec"]}
     assert crossings["spec"] and all(row == rows[row["name"]] for row in crossings["spec"])
     benches = {bench["name"]: bench for bench in specification["bench"]}
-    assert [bench["name"] for bench in crossings["bench"]] == ["otra_int", "otra_loop"]
+    assert [bench["name"] for bench in crossings["bench"]] == BENCHES
     assert all(bench == benches[bench["name"]] for bench in crossings["bench"])
     cells = {cell["name"]: cell for cell in specification["cell"]}
-    assert crossings["cell"] == [cells["otra"]]
+    assert crossings["cell"] == [cells[name] for name in CELLS]
     every_corner = {row["name"] for row in specification["spec"]
-                    if row["figure"].split(".")[0] in ("otra_int", "otra_loop") and "corners" not in row}
+                    if row["figure"].split(".")[0] in BENCHES and "corners" not in row}
     assert {row["name"] for row in crossings["spec"]} == every_corner
 
 
