@@ -39,7 +39,8 @@ foreach output $outputs
   set figures = ( $figures {$output}_ua )
 end
 let idd_ua = 1e6 * i(v.xdc.vcells)
-print idd_ua $figures
+let drain_v = v(xdc.xbias.drain)
+print idd_ua drain_v $figures
 print $figures > bias_op.txt
 
 * SUPPLY
