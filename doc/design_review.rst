@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 on come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example and the OTRA at schematic level with its benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example and the OTRA at schematic level with its benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 36 come from the design of the bias generator. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +180,18 @@ The primitives are built, with their matching benches and layout checks, and so 
      - low
      - The budget takes the integrator's phase from the measured lead row instead of a formula. The OTRA built here crosses at 7.9 MHz to 14.6 MHz.
      - otra_lead_low and otra_lead_high; the Bode plot of doc/otra.rst. spec:phase_error, with the oscillator (not built yet).
+   * - 34
+     - A constant-gm reference with rppd, which the plan names, runs hot. Its current is 1/(µCox R²) and rppd hardly moves, so the current follows the mobility: in our exploratory runs of such a core at tt it drew 30% more at 125 °C and 19% less at −40 °C than at 27 °C, and 44% more at fast, 125 °C. The OTRA draws 38.2 µA for each µA of bias, so a 2.5 µA design reaches 138 µA there.
+     - high
+     - The bias generator is a threshold-referenced source, I = VGS/R, with its reference device at the density where VGS moves with temperature as rppd does. Its outputs move by 0.5% or less from −40 °C to 125 °C within a corner. This replaces the plan's constant-gm or beta-multiplier reference (doc/bias.rst, Design).
+     - bias_least and bias_most at three temperatures within each corner, otra_idd at nine points on the real bias.
+   * - 35
+     - The OTRA leaves the bias a narrow window. Above 2.62 µA an OTRA draws over 100 µA, and its inputs carry a 0.75 V swing only with more than 1.9 µA. rppd spreads by ±10% over the corners, and VGS follows it only in part, so the threshold-referenced source still gives +7.9% at fast and −6% at slow.
+     - medium
+     - The bias is centred at 2.37 µA, with the fast corner's spread and 5% to spare under 2.62 µA. The slow corner then gives 2.21 µA, which lowers the OTRA's margins there.
+     - bias_least and bias_most; the OTRA rows on the real bias (doc/otra.rst, Figures).
+   * - 36
+     - The first start-up switch pulled the pmos gate line to VSS. That also pulls the follower's drain below its source, so the loop could not lift the top of R. At slow, −40 °C after a 1 µs ramp the source outputs sat at 25 µA and the sinks at zero for 14 µs.
+     - medium
+     - The switch runs from the pmos gate line into the top of R, beside the follower, so it lifts R and the loop together and its own pull-down turns it off.
+     - bias_startup at every corner and at the three temperatures of bias_idd, and make crossings.

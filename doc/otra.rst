@@ -2,7 +2,7 @@
 OTRA
 ====
 
-The OTRA holds both inputs at VMID and drives OUT with Rm (Ip − In). Each of the oscillator's three integrators is one OTRA with a resistor into INP and 2 pF from OUT to INN. The cell is ``otra`` in ``views/otra.spice``, written by ``python -m dholp.osc.otra`` from the sizes that ``python -m dholp.osc.sizing otra`` prints with the equation behind each one. It is drawn at schematic level only. Its bias currents come from ideal sources in the benches until the bias generator exists.
+The OTRA holds both inputs at VMID and drives OUT with Rm (Ip − In). Each of the oscillator's three integrators is one OTRA with a resistor into INP and 2 pF from OUT to INN. The cell is ``otra`` in ``views/otra.spice``, written by ``python -m dholp.osc.otra`` from the sizes that ``python -m dholp.osc.sizing otra`` prints with the equation behind each one. It is drawn at schematic level only. Its benches bias it from the bias generator and the VMID buffer (doc/bias.rst).
 
 .. list-table::
    :header-rows: 1
@@ -16,9 +16,9 @@ The OTRA holds both inputs at VMID and drives OUT with Rm (Ip − In). Each of t
    * - VMID
      - mid-rail reference, gates only
    * - IBN
-     - 2.5 µA into the pin, into an nmos diode
+     - bias current into the pin, into an nmos diode; sized for 2.5 µA, given 2.37 µA
    * - IBP
-     - 2.5 µA out of the pin, from a pmos diode
+     - bias current out of the pin, from a pmos diode; sized for 2.5 µA, given 2.37 µA
    * - VDD, VSS
      - supply, 3.0 V to 3.6 V
 
@@ -140,7 +140,7 @@ The p to n gain difference has a σ of 7.7% and the input offset current one of 
 Ideal elements in the benches
 -----------------------------
 
-The benches feed IBN and IBP from ideal current sources of 2.5 µA (``benches/otra/bias.inc``), VMID from an ideal source at VDD/2, and hold the DC point with a 1 GH inductor from OUT to INN. The bias generator, the mid-rail buffer and the oscillator's own DC paths replace them. The cell itself holds no ideal element.
+The benches take IBN, IBP and VMID from the bias generator and the VMID buffer (``benches/otra/bias.inc``), so no ideal source stands for one of our cells. Two ideal elements remain, and each stands for a part of the oscillator that is not a cell. The 1 GH inductor from OUT to INN holds the DC point as the oscillator's own DC paths do. The node ``next`` copies VMID through a unity voltage source and stands for the inputs of the neighbouring OTRAs, which hold themselves at VMID without loading the buffer; the loads, the drives and the integrator's 80 kΩ return to it. The cells themselves hold no ideal element.
 
 Device data
 ===========
@@ -451,19 +451,19 @@ Every OTRA row is judged in the circuit the OTRA works in. Each bench instances 
    * - INP, INN
      - current inputs, held at VMID by the OTRA
    * - OUT
-     - load resistor to VMID and 0.5 pF to VSS
+     - load resistor to ``next`` and 0.5 pF to VSS
    * - VMID
-     - ideal source at VDD/2
+     - the deck's VMID buffer
    * - IBN
-     - ideal source of ``ibias_n`` from VDD into the pin
+     - a source output of the deck's bias generator, through an ammeter
    * - IBP
-     - ideal source of ``ibias_p`` from the pin to VSS
+     - a sink output of the same bias generator
    * - VDD
-     - the corner's supply, through an ammeter that also carries the IBN source
+     - the corner's supply, through an ammeter
    * - VSS
      - node 0
 
-The bias values are in ``benches/otra/bias.inc`` (2.5 µA each), and every instance has its own pair of sources. These sources, the VMID source and the 1 GH servo inductors are ideal elements that the bias generator, the mid-rail buffer and the oscillator's own DC paths replace, and each deck names them.
+Each deck has one bias generator and one VMID buffer, as the oscillator has (``benches/otra/bias.inc``). The four positions take the three OTRA outputs and the limiter's, and an output that no position takes is left open. The supply current of a position is its VDD ammeter and its IBN ammeter together, because the bias generator draws the IBN current from VDD for it.
 
 .. list-table::
    :header-rows: 1

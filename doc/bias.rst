@@ -1,0 +1,141 @@
+==============
+Bias generator
+==============
+
+The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so the current holds still from −40 °C to 125 °C. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.osc.bias`` from the sizes that ``python -m dholp.osc.bias sizes`` prints with the equation behind each one. It is drawn at schematic level only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - IBN1, IBN2, IBN3
+     - 2.37 µA out of the pin into the IBN input of OTRA1, OTRA2 and OTRA3 (a pmos source)
+   * - IBP1, IBP2, IBP3
+     - 2.37 µA into the pin from the IBP input of each OTRA (a cascoded nmos sink)
+   * - IBNL, IBPL
+     - the same pair for the limiter
+   * - IBNV
+     - 2.37 µA into the IBN input of the VMID buffer
+   * - VDD, VSS
+     - supply, 3.0 V to 3.6 V
+
+Design
+======
+
+Loop
+----
+
+The reference device Mref (nmos, L = 4 µm) has its gate on the top of R and its drain fed by the pmos mirror. A follower Mf, whose gate is Mref's drain, drives R from the top. If the drain rises, Mf lifts the top of R, Mref takes more current and pulls the drain back, so the pair holds the top of R at VGS(Mref) and R carries VGS/R. Mf's current comes from the diode of the pmos mirror, which copies it back into Mref's drain and out to every source output and to the nmos line. The loop settles without overshoot in the start-up runs (at most 0.11% over the settled current at any corner).
+
+R is eight rppd segments of 122.6 µm at w = 0.5 µm (499 kΩ) in one ratio array. The pmos mirror holds the loop's diode, Mref's drain, the nmos line and the five source outputs, two units each at L = 2 µm. The sinks are a cascoded nmos mirror: the line's diode stack (a cascode diode on the mirror diode) biases every output cascode, so each sink's mirror device sees the same VDS as the diode and the sinks copy the sources to 0.3%. The pmos gate line and the nmos line each have 0.5 pF to their rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcell
+     - primitive
+     - use
+   * - ``bias_pmirror``
+     - pmos mirror 1:1:1:1:1:1:1:1, two units a step, L = 2 µm
+     - loop diode, Mref's drain, nmos line, five source outputs
+   * - ``bias_nmirror``
+     - nmos mirror 1:1:1:1:1, two units a step, L = 2 µm
+     - line diode, four sink outputs
+   * - ``bias_r``
+     - rppd ratio array of one resistor in eight segments
+     - R
+
+Temperature
+-----------
+
+A constant-gm or beta-multiplier reference, which the plan first named, sets gm = 1/R and so I ∝ 1/(µCox R²). rppd moves by only 170 ppm/K, so such a current follows the mobility. Our exploratory runs of a constant-gm core with rppd at tt drew 30% more at 125 °C and 19% less at −40 °C than at 27 °C, and 44% more at fast, 125 °C. With the OTRA's 38.2 µA for each µA of bias, that is 138 µA for an OTRA at the hot fast point. These runs used a scratch deck that is not committed, and their figures stand only as the reason for the change (doc/design_review.rst, row 34).
+
+VGS at a fixed current falls with temperature at low density, where the threshold dominates, and rises at high density, where the mobility does. Between them lies the density where VGS moves by exactly the ratio of R. The sizing finds it in ``dholp/osc/bias_table.csv``, which ``python -m dholp.osc.bias table`` writes from ngspice sweeps of a 1 µm wide, 4 µm long hv nmos at VDS = 2 V, at tt at −40 °C, 27 °C and 125 °C and at the slow and fast process at 27 °C. It is the density J where VGS(J, 125 °C)/VGS(J, −40 °C) = R(125 °C)/R(−40 °C) = 1.0304, from the rppd model card's body coefficients. That gives J = 4.03 µA/µm and VGS = 1.183 V.
+
+Corners
+-------
+
+R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. By hand, (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because the first netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA, against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
+
+Start-up
+--------
+
+With no current the loop rests with Mref's drain low. A weak pmos pull-up (0.3 µm by 10 µm), gated by that drain, then holds the node ``kick`` high, and the start-up switch, an nmos from the pmos gate line into the top of R, draws current through the pmos diode into R. That turns the mirror on and lifts R together with the loop. Once the top of R passes a threshold, the pull-down on ``kick`` turns the switch off. Running, the drain sits near 2.1 V, the pull-up leaks a few nA, and the switch's gate is 1.18 V below its source.
+
+A first version took the switch to VSS. It pulled the follower's drain below its source as well, so the loop could not lift R, and at slow, −40 °C after a 1 µs ramp the outputs sat at 25 µA and zero for 14 µs until leakage released the switch (doc/design_review.rst, row 36).
+
+Benches
+=======
+
+``benches/bias/bias.sp`` holds the bias generator and the VMID buffer behind their own supply ammeter, with every output behind an ammeter into a replica of an OTRA's bias inputs: the two units of its nmos and pmos bias diodes and their 0.2 pF, held to ``views/otra.spice`` by a test. The limiter's pair feeds one more replica until the limiter exists. Four copies run in one deck:
+
+- ``dc`` at the corner's supply holds the settled state,
+- ``ramp_1us`` and ``ramp_1ms`` start from 0 V with no initial condition,
+- ``dip`` falls from the settled state to 0 V in 1 µs at 50 µs, stays there for 20 µs and comes back in 1 µs.
+
+The transient runs to 1.25 ms. An output has settled when it stays within 1% of the ``dc`` copy's current to the end of the record, and each case takes its slowest output. ``started`` is 1 only when every case settles. The deck then runs the operating point at 3.0 V, 3.3 V and 3.6 V, and ``dholp.measure.bias`` gives each output's larger half-range slope in percent of its 3.3 V current per volt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - ``bias_least``, ``bias_most``
+     - least and greatest output current, at −40 °C, 27 °C and 125 °C within each corner
+     - 2.1 µA to 2.6 µA
+   * - ``bias_supply``
+     - steepest half-range slope from 3.0 V to 3.6 V
+     - ≤ 2 %/V
+   * - ``bias_startup``
+     - 1 when every case settles
+     - 1
+   * - ``bias_idd``
+     - supply current of the bias generator and the VMID buffer at 3.3 V, with the currents they source, at three temperatures within each corner
+     - ≤ 40 µA
+
+The OTRA rows count the current that each OTRA takes from its IBN source, so ``bias_idd`` and ``otra_idd`` both hold those 7.1 µA.
+
+Figures
+=======
+
+.. include:: bias_figures.rst
+
+``doc/bias_figures.rst`` is written by ``python3 doc/figures.py bias --commit COMMIT`` from the values of that run.
+
+Hand figures
+============
+
+``tests/test_bias_bench.py`` runs the bench at tt and holds its figures to the hand analysis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - hand
+     - model
+   * - output current
+     - 2.352 µA to 2.358 µA
+     - 2.369 µA
+     - VGS_ztc / R
+   * - slope of a source output
+     - 0.47 %/V
+     - 0.36 %/V
+     - 1/VA of its pmos, VA = gm·ro / (gm/Id) from the device table
+   * - supply at which the 1 ms ramp has settled
+     - 2.463 V
+     - 2.523 V
+     - Mref's drain (2.123 V) and 2 / (gm/Id) = 0.4 V for its pmos
+   * - settling after the 1 µs ramp
+     - 0.579 µs
+     - 0.513 µs
+     - ln 100 × (52 ns + 59 ns), each gate line's capacitance over its diode's gm
+
+The test allows 40% on the slope, 5% on the supply and a factor of 1.5 on the time, each tight enough to catch a factor of 2. The steepest output is a sink at 0.71 %/V. Its line is fed by a pmos whose drain sits a diode stack higher than a source output's, so that pmos runs closer to the edge of saturation.
+
+Crossings
+=========
+
+``make crossings`` runs the bias bench, with the OTRA's integrator and loop benches, at the four crossings of ``benches/crossings.toml``.
