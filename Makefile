@@ -10,9 +10,10 @@ all: cells otra example
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
 
-# the OTRA netlist from its hand sizing; no layout yet
+# the OTRA and mid-rail buffer netlists from their hand sizing; no layout yet
 otra:
 	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice
+	$(PYTHON) -m dholp.osc.vmid --out build/netlists/vmid_buffer.spice
 
 # the user's example builds apart, so that its cells stay out of the library's views and checks
 example:
@@ -22,6 +23,7 @@ example:
 views:
 	$(PYTHON) -m dholp.build $(DESIGNS) --views views
 	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice --views views
+	$(PYTHON) -m dholp.osc.vmid --out build/netlists/vmid_buffer.spice --views views
 
 test:
 	$(PYTHON) -m pytest -q
