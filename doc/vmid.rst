@@ -1,0 +1,201 @@
+===============
+Mid-rail buffer
+===============
+
+The buffer sets VMID to VDD/2 for the three OTRAs and the limiter reference. An rppd divider halves the supply, and a unity-gain amplifier copies the half onto VMID, whose loads are gates only. The cell is ``vmid_buffer`` in ``views/vmid_buffer.spice``, written by ``python -m dholp.osc.vmid`` from the sizes that ``python -m dholp.osc.sizing vmid`` prints with the equation behind each one. It is drawn at schematic level only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VMID
+     - VDD/2, drives gates only
+   * - IBN
+     - 2.5 µA into the pin, into an nmos diode; the rows hold from 2.2 µA to 2.8 µA
+   * - VDD, VSS
+     - supply, 3.0 V to 3.6 V
+
+Circuit
+=======
+
+The divider is two rppd resistors of 1 MΩ, each 16 segments of w = 0.5 µm and l = 122.8 µm in one common-centroid row with a dummy at each end. It draws 1.65 µA at 3.3 V.
+
+The amplifier ``vmid_amp`` is an nmos pair with a cascoded pmos mirror load. Its tail is a 1:1 copy of IBN. The mirror's diode side is a stack of two diodes, the mirror device and a cascode, so the pair's drain on that side sits two VSG below VDD, close to VDD/2. The other drain is VMID itself, so at tt both drains of the pair sit within about 0.25 V of each other and the pair adds little systematic offset. Each cascode has its body on its own source, in its own well. With the body at VDD its VSG rises by about 0.37 V at tt, and the stack falls 0.43 V below VMID (an operating point of the same netlist with the bodies at VDD, not committed). A 2 pF cap_cmim from OUT to VSS sets the output-dominant pole. ``vmid_buffer`` connects INN to OUT, and the bench breaks the loop there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcell
+     - primitive
+     - use
+   * - ``vmid_divider``
+     - rppd ratio array, RT and RB of 16 segments each
+     - the divider
+   * - ``vmid_nbias``
+     - nmos mirror 1:1, two units a step, L = 2 µm
+     - IBN diode and tail
+   * - ``vmid_pair``
+     - nmos pair, two fingers a side, L = 2 µm
+     - input pair
+   * - ``vmid_load``
+     - pmos mirror 1:1, two units a step, L = 2 µm
+     - mirror load
+
+The two cascodes (w = 1.52 µm, L = 1 µm) and the output capacitor are single kit devices. Neither subcircuit holds an ideal element.
+
+Hand analysis
+=============
+
+Current
+-------
+
+The supply carries IBN, the tail and the divider. At 2.8 µA of IBN and the least rppd resistance (the bcs sheet at −40 °C, 0.89 of typical) that is 7.45 µA at 3.3 V, inside the 10 µA that the buffer may take of the 40 µA shared with the bias generator.
+
+VMID error
+----------
+
+The divider's halves are equal, so it gives VDD/2 and leaves the error to the amplifier. With the mirror's currents equal, the pair balances where gm ΔVGS = −gds ΔVDS, so the offset is
+
+    VMID − v(INP) = −(VMID − v(stack)) / (gm/gds),
+
+where v(stack) = VDD − VSG(load) − VSG(cascode). The device table gives VSG of 0.861 V and 0.849 V at tt, so the drains are at most 0.21 V apart between 3.0 V and 3.6 V. With gm/gds = 241 for the pair this is 0.87 mV, and the sizing refuses any design above 5 mV, half of the specification's 10 mV.
+
+The kit run of ``tests/test_vmid.py`` (tt, commit a686645) checks the estimate at its largest point, 3.0 V and 2.8 µA. The pair's drains are 0.2425 V apart and its gm/gds is 179, so the estimate is −1.357 mV, and VMID reads −1.492 mV against VDD/2. The divider's midpoint is 3.6 µV from VDD/2. The table's gm/gds is taken at VDS = VDD/2, while the pair runs near 0.5 V.
+
+Loop
+----
+
+The loop is one gain stage. Its crossover lies at fc = gm / (2π C), where gm is that of one side of the pair and C is the output capacitor with its load. The load is six error-amplifier gates and 10 fF, which we estimate at 0.1 pF. The mirror adds a pole at fm = fT/2 of the load device, because the diode and the mirror gate share its node, and a zero at 2 fm. The two-pole model leaves the zero out, so its phase margin is
+
+    PM = 90° − atan(fc / fm),
+
+which errs low by atan(fc / 2 fm). At tt, gm = 18.8 µS at 1.25 µA and C = 2.1 pF give fc = 1.42 MHz, and fm = 37.6 MHz gives 87.8°. The sizing refuses a design below 60°.
+
+The kit run of ``tests/test_vmid.py`` (tt, commit a686645) reads the operating-point gm at 2.5 µA of IBN, 18.3 µS, which gives fc = 1.389 MHz and 87.9°. The double injection reads 1.384 MHz and 86.6°. The mirror's zero would add about 1° to the hand figure, so the poles that the model leaves out take about 2.3°.
+
+Bench
+=====
+
+The bench ``vmid`` (``benches/vmid/vmid.sp`` with ``buffer.inc``) holds four copies of the buffer, each with its real load: three OTRAs whose VMID pins hang on its output and 10 fF for the limiter reference. Two copies are ``vmid_buffer`` at 2.2 µA and 2.8 µA of IBN on a supply of their own, which the deck steps to 3.0 V, 3.3 V and 3.6 V at the corner's process and temperature. The other two are ``vmid_buffer`` rebuilt from its divider and ``vmid_amp`` at the same two currents on the corner's VDD, with the loop broken between OUT and INN by the double injection of ``benches/otra/loop_runs.inc`` (doc/otra.rst, Local loop). A test holds the rebuilt copy equal to ``vmid_buffer``.
+
+Each OTRA has the ideal 2.5 µA bias sources of ``benches/otra/servo.inc``, the 1 GH servo from OUT to INN and 0.5 pF at OUT, and no load resistor. In the oscillator the OTRAs' load resistors end on other OTRAs' inputs and not on VMID, and a resistor from an OTRA's OUT to VMID closes a loop through its transresistance that the oscillator does not have. With that resistor the operating point did not converge. The IBN sources of the buffers, the OTRAs' bias sources and the servo inductors are ideal until the bias generator and the oscillator's own DC paths replace them, and the deck names them.
+
+``python3 -m dholp.measure.vmid`` reads the deck's three files and prints each end's figures and then the worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - row and limit
+   * - ``error_mv``
+     - the largest \|VMID − VDD/2\| over the three supplies and both currents
+     - ``vmid_error`` ≤ 10 mV
+   * - ``pm_deg``
+     - the least phase margin of both currents, at the corner's VDD
+     - ``vmid_pm`` ≥ 60°
+   * - ``crossover_hz``
+     - the greatest unity crossover of both currents
+     -
+   * - ``gm_db``
+     - the least gain margin of both currents
+     -
+   * - ``idd_ua``
+     - the greatest supply current at the corner's VDD, divider, amplifier and IBN together
+     - part of ``bias_idd`` ≤ 40 µA
+
+The post script fails the run when a supply reads more than 1 mV from its step, when a supply current is not positive, and on a missing or garbled file.
+
+Figures
+=======
+
+The table comes from ``signoff sim signoff/otra_quad_osc.toml vmid --schematic --corner tt,slow,fast -j 2`` at commit a686645 (ngspice-45). Both rows are met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``error_mv``
+     - ``pm_deg``
+     - crossover (MHz)
+     - ``gm_db``
+     - ``idd_ua``
+   * - tt, 3.3 V, 27 °C
+     - 1.49
+     - 86.4
+     - 1.48
+     - 56.9
+     - 7.22
+   * - slow, 3.0 V, 125 °C
+     - 1.14
+     - 87.0
+     - 1.09
+     - 58.3
+     - 6.88
+   * - fast, 3.6 V, −40 °C
+     - 1.37
+     - 85.9
+     - 1.91
+     - 55.4
+     - 7.64
+
+The error is largest at 3.0 V and 2.8 µA at every corner, where the stack sits furthest below VMID. The crossover and the least margin come from 2.8 µA.
+
+The supply current row of the bias generator (``bias_idd``) is judged at 3.3 V and at −40 °C, 27 °C and 125 °C within each corner. We ran the buffer's bench the same way, with ``--at vdd=3.3 --at temp=-40,27,125`` added to the command above, at the same commit. The error sweep steps its own supply, so ``error_mv`` still covers 3.0 V to 3.6 V at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - ``idd_ua``
+     - ``error_mv``
+     - ``pm_deg``
+   * - tt
+     - −40 °C
+     - 7.23
+     - 2.13
+     - 86.3
+   * - tt
+     - 27 °C
+     - 7.22
+     - 1.49
+     - 86.4
+   * - tt
+     - 125 °C
+     - 7.21
+     - 1.40
+     - 86.7
+   * - slow
+     - −40 °C
+     - 7.05
+     - 2.95
+     - 86.5
+   * - slow
+     - 27 °C
+     - 7.05
+     - 2.23
+     - 86.7
+   * - slow
+     - 125 °C
+     - 7.04
+     - 1.14
+     - 87.0
+   * - fast
+     - −40 °C
+     - 7.44
+     - 1.37
+     - 86.0
+   * - fast
+     - 27 °C
+     - 7.43
+     - 1.14
+     - 86.1
+   * - fast
+     - 125 °C
+     - 7.40
+     - 1.94
+     - 86.4
+
+The buffer draws at most 7.44 µA at 3.3 V, which leaves the bias generator 32.5 µA of the 40 µA. The error grows towards the cold end of the slow process, to −2.95 mV at −40 °C, 3.0 V and 2.8 µA. Its sign is that of a stack below VMID, which the larger pmos VSG of a slow and cold process gives.

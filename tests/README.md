@@ -21,13 +21,14 @@
 | `test_otra_benches.py` | every OTRA bench run on the behavioural OTRA of `cases/otra/otra_behavioural.spice` against its hand figures, the loop bench on the known loops of `cases/otra/pole_loops.sp`, the positions against `ladder_r2`, and the post scripts on missing and short files |
 | `test_otra_measure.py` | the AC reader, double injection, margins, pickers and integrator and THD figures of `dholp.measure` on synthetic responses, and on the bad files in `cases/otra/garbled/` |
 | `test_otra_cell.py` | the OTRA netlist against its committed view, its ports, subcells, grid and least sizes, no multiplier on our own subcircuits and no ideal element in the cell, each size's equation, the current limits of the sizing just past each end, a missing table, an unknown corner, and the resistor and MIM fits against ngspice |
+| `test_vmid.py` | the mid-rail buffer's netlist against its committed view, its ports, the follower connection, the divider's two equal resistors, no ideal element and no multiplier, each size's equation, the budget, offset and phase-margin limits of the sizing just past each end, the narrow rppd fit against ngspice, the bench's loop copy against `vmid_buffer`, the post script on the tt files and the bad files of `cases/vmid/` with its picks in both orders, and, in one kit run at tt, the crossover and phase margin against the two-pole hand figure and the VMID error against the pair's drain offset |
 | `test_otra_figures.py` | the figure table of `doc/otra_figures.py` on `cases/otra/values.csv`, with missing, garbled and short values files |
 | `test_otra_crossings.py` | the crossing configuration: its four crossings beside the specification's typical corner, its rows, benches and cell equal to the specification's, and its place outside `signoff/` |
 | `test_otra_bode.py` | the Bode generator's reading of the loop data against `dholp.measure.loop` on the known loops, its gain-margin marks, missing and garbled data, and its picture (skipped without matplotlib) |
 
 ## Cases
 
-`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/`, `cases/sizing/` and `cases/otra/` have no generator and are committed as they stand. Each file in `cases/sizing/` is a copy of the generated device table with one fault edited in; it keeps the table's first line so that the reader gets past it to the fault. `cases/part_stats_cases.py` writes synthetic run-log folders for the part statistics, with its listing `part_stats_cases.txt`.
+`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/`, `cases/sizing/`, `cases/otra/` and `cases/vmid/` have no generator and are committed as they stand. `cases/vmid/dc_good.txt` and `idd_good.txt` are the files of a tt run of the vmid bench, the other files there are copies of them with one fault each, and `dc_empty.txt` is empty. Each file in `cases/sizing/` is a copy of the generated device table with one fault edited in; it keeps the table's first line so that the reader gets past it to the fault. `cases/part_stats_cases.py` writes synthetic run-log folders for the part statistics, with its listing `part_stats_cases.txt`.
 
 ## Faults
 
