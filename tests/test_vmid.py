@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dholp.measure import MeasureError, vmid as post
+from dholp.measure import vmid as post
 from dholp.measure.ac import read_ac
 from dholp.measure.loop import double_injection, margins
 from dholp.osc import otra, vmid
@@ -345,8 +345,11 @@ def test_supply_current_must_be_positive(good, current, fails):
     ("no_such.txt", "idd", "no such file"),
 ])
 def test_post_refuses_missing_and_garbled_files(good, name, which, message):
-    source = CASES / name
-    (good / (which + ".txt")).write_text(source.read_text()) if source.exists() else (good / (which + ".txt")).unlink()
+    source, target = CASES / name, good / (which + ".txt")
+    if source.exists():
+        target.write_text(source.read_text())
+    else:
+        target.unlink()
     code, found, _, error = run_post(good)
     assert code == 2 and message in error and not found, error
 
