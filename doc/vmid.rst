@@ -77,7 +77,7 @@ The kit run of ``tests/test_vmid.py`` (tt, commit a686645) reads the operating-p
 Bench
 =====
 
-The bench ``vmid`` (``benches/vmid/vmid.sp`` with ``buffer.inc``) holds four copies of the buffer, each with its real load: three OTRAs whose VMID pins hang on its output and 10 fF for the limiter reference. Two copies are ``vmid_buffer`` at 2.2 µA and 2.8 µA of IBN on a supply of their own, which the deck steps to 3.0 V, 3.3 V and 3.6 V at the corner's process and temperature. The other two are ``vmid_buffer`` rebuilt from its divider and ``vmid_amp`` at the same two currents on the corner's VDD, with the loop broken between OUT and INN by the double injection of ``benches/otra/loop_runs.inc`` (doc/otra.rst, Local loop). A test holds the rebuilt copy equal to ``vmid_buffer``.
+The bench ``vmid`` (``benches/vmid/vmid.sp`` with ``buffer.inc``) holds four copies of the buffer, each with its real load: three OTRAs whose VMID pins hang on its output and 10 fF for the limiter reference. Two copies are ``vmid_buffer`` at 2.2 µA and 2.8 µA of IBN on a supply of their own, which the deck steps to 3.0 V, 3.3 V and 3.6 V at the corner's process and temperature. The other two are ``vmid_buffer`` rebuilt from its divider and ``vmid_amp`` at the same two currents on the corner's VDD, with the loop broken between OUT and INN by the double injection of ``benches/otra/loop_runs.inc`` (OTRA, Local loop). A test holds the rebuilt copy equal to ``vmid_buffer``.
 
 Each OTRA has the ideal 2.5 µA bias sources of ``benches/otra/servo.inc``, the 1 GH servo from OUT to INN and 0.5 pF at OUT, and no load resistor. In the oscillator the OTRAs' load resistors end on other OTRAs' inputs and not on VMID, and a resistor from an OTRA's OUT to VMID closes a loop through its transresistance that the oscillator does not have. With that resistor the operating point did not converge. The IBN sources of the buffers, the OTRAs' bias sources and the servo inductors are ideal until the bias generator and the oscillator's own DC paths replace them, and the deck names them.
 
