@@ -10,10 +10,11 @@ all: cells otra example
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
 
-# the OTRA and bias netlists from their hand sizing; no layout yet
+# the OTRA, bias and mid-rail buffer netlists from their hand sizing; no layout yet
 otra:
 	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice
 	$(PYTHON) -m dholp.osc.bias --out build/netlists/bias.spice
+	$(PYTHON) -m dholp.osc.vmid --out build/netlists/vmid_buffer.spice
 
 # the user's example builds apart, so that its cells stay out of the library's views and checks
 example:
@@ -24,6 +25,7 @@ views:
 	$(PYTHON) -m dholp.build $(DESIGNS) --views views
 	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice --views views
 	$(PYTHON) -m dholp.osc.bias --out build/netlists/bias.spice --views views
+	$(PYTHON) -m dholp.osc.vmid --out build/netlists/vmid_buffer.spice --views views
 
 test:
 	$(PYTHON) -m pytest -q
