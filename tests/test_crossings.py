@@ -3,8 +3,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "crossings.toml"
-BENCHES = ["otra_int", "otra_loop", "bias"]
-CELLS = ["otra", "bias"]
+BENCHES = ["otra_int", "otra_loop", "bias", "vmid"]
+CELLS = ["otra", "bias", "vmid_buffer"]
 SPECIFICATION = ROOT / "signoff" / "otra_quad_osc.toml"
 LIMITS = ROOT / "signoff" / "otra_quad_osc.limits.toml"
 

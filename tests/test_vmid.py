@@ -210,12 +210,14 @@ def test_bench_steps_what_the_post_reads():
     assert re.search(r"^foreach supply %s$" % " ".join("%d" % supply for supply in post.SUPPLIES_MV), deck, re.M)
     assert re.search(r"^set ends = \( %s \)$" % " ".join(post.ENDS), deck, re.M)
     assert re.search(r"^set positions = \( %s \)$" % " ".join("loop_" + end for end in post.ENDS), deck, re.M)
-    ends = dict(re.findall(r"^X(low|high) sweep buffer_dc ibias=(\S+)$", deck, re.M))
-    assert ends == {"low": "2.2u", "high": "2.8u"}
-    assert dict(re.findall(r"^Xloop_(low|high) vdd buffer_loop ibias=(\S+)$", deck, re.M)) == ends
+    assert re.findall(r"^X(\w+) sweep buffer_dc$", deck, re.M) == list(post.ENDS)
+    assert re.findall(r"^Xloop_(\w+) vdd buffer_loop$", deck, re.M) == list(post.ENDS)
 
 
 # POST
+# The cases have two copies of the buffer, low and high, so that the post picks a worst.
+ENDS = ("low", "high")
+
 
 def loop_file(path, loops, frequency=np.logspace(2, 10, 801)):
     """A double-injection wrdata file of known loop gains behind an ideal driver and a gate.
@@ -247,7 +249,7 @@ def dc_file(path, errors_mv, supplies=None):
     lines = [""]
     for supply in post.SUPPLIES_MV:
         lines.append("vdd_v_%d = %.10e" % (supply, supplies[supply]))
-        for end in post.ENDS:
+        for end in ENDS:
             lines.append("vmid_v_%s_%d = %.10e" % (end, supply, supplies[supply] / 2
                                                    + errors_mv.get("%s_%d" % (end, supply), 0) / 1000))
     path.write_text("\n".join(lines) + "\n")
@@ -255,7 +257,7 @@ def dc_file(path, errors_mv, supplies=None):
 
 
 def run_post(folder, dc="dc.txt", idd="idd.txt", loop="loop.data"):
-    done = subprocess.run([sys.executable, "-m", "dholp.measure.vmid", dc, idd, loop], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "dholp.measure.vmid", dc, idd, loop, "--ends", *ENDS], cwd=ROOT,
                           capture_output=True, text=True, timeout=60, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     found = {name: numbers[-1] for name, numbers in values(done.stdout).items()}
     picked = dict(re.findall(r"^vmid: (\w+) from (\w+)$", done.stdout, re.M))
@@ -374,12 +376,12 @@ def devices(instance, side):
 
 @pytest.fixture(scope="module")
 def kit_run(tmp_path_factory):
-    """At tt: the loop copy at 2.5 uA of IBN with its real load, and a bare vmid_buffer at 3.0 V and 2.8 uA."""
+    """At tt: the loop copy on the bias generator with its real load, and a bare vmid_buffer at 3.0 V and 2.8 uA."""
     folder = tmp_path_factory.mktemp("vmid_kit")
     lines = header(temp=27, vdd=3.3)
-    lines += ['.include "%s"' % (ROOT / "views" / name) for name in ("otra.spice", "vmid_buffer.spice")]
-    lines += ['.include "%s"' % (ROOT / "benches" / "otra" / "bias.inc"), '.include "%s"' % (BENCH / "buffer.inc")]
-    lines += ["Vdd vdd 0 3.3", "Xloop_mid vdd buffer_loop ibias=2.5u",
+    lines += ['.include "%s"' % (ROOT / "views" / name) for name in ("otra.spice", "bias.spice", "vmid_buffer.spice")]
+    lines += ['.include "%s"' % (BENCH / "buffer.inc")]
+    lines += ["Vdd vdd 0 3.3", "Xloop_mid vdd buffer_loop",
               "Vlow low 0 3.0", "Ibn low ibn 2.8u", "Xbare vmid ibn low 0 vmid_buffer"]
     lines += [".control", "set numdgt=10", "op"]
     lines += ["let bare_out = v(vmid)", "let bare_stack = v(xbare.xamp.stack)", "let bare_half = v(xbare.half)"]

@@ -1,28 +1,25 @@
 * vmid: VMID against VDD/2, loop margins and supply current of the mid-rail buffer
 
-.include ../otra/bias.inc
 .include buffer.inc
 
 * SUPPLIES
-* The corner's supply feeds the loop copies. The DC copies have their own, which the error sweep steps.
+* The corner's supply feeds the loop copy. The DC copy has its own, which the error sweep steps.
 Vdd vdd 0 {vdd}
 Vsweep sweep 0 {vdd}
 
-* BOTH ENDS OF THE BIAS RANGE
-Xlow sweep buffer_dc ibias=2.2u
-Xhigh sweep buffer_dc ibias=2.8u
-Xloop_low vdd buffer_loop ibias=2.2u
-Xloop_high vdd buffer_loop ibias=2.8u
+* BUFFERS
+Xbuffer sweep buffer_dc
+Xloop_buffer vdd buffer_loop
 
 .control
 set numdgt=10
-set ends = ( low high )
+set ends = ( buffer )
 
 * SUPPLY CURRENT AT THE CORNER'S VDD
 op
 set figures = ( )
 foreach end $ends
-  let idd_ua_{$end} = 1e6 * i(v.x{$end}.vsupply)
+  let idd_ua_{$end} = 1e6 * (i(v.x{$end}.vsupply) + i(v.x{$end}.vibn))
   set figures = ( $figures idd_ua_{$end} )
 end
 print $figures > vmid_idd.txt
@@ -42,7 +39,7 @@ foreach supply 3000 3300 3600
   print $figures >> vmid_dc.txt
 end
 
-set positions = ( loop_low loop_high )
+set positions = ( loop_buffer )
 set loop_data = vmid_loop.data
 .endc
 .include ../otra/loop_runs.inc

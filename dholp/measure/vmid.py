@@ -7,7 +7,7 @@ from dholp.measure.otra import greatest, largest_magnitude, least, read_values
 from dholp.measure.waveform import MeasureError
 from dholp.measure.wrdata import figure
 
-ENDS = ("low", "high")  # IBN of 2.2 uA and 2.8 uA
+ENDS = ("buffer",)  # copies of the buffer in the bench, each with its own bias generator
 SUPPLIES_MV = (3000, 3300, 3600)  # the error sweep's VDD
 SUPPLY_TOLERANCE = 1e-3  # V between the stepped supply and the one read back
 
@@ -62,17 +62,18 @@ def loop_margins(path, ends=ENDS):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m dholp.measure.vmid",
-        description="VMID error, loop margins and supply current of the mid-rail buffer's bench, at each end "
-                    "of the IBN range and then the worst. Exits with 2 on an input error.")
+        description="VMID error, loop margins and supply current of the mid-rail buffer's bench, for each "
+                    "copy of the buffer and then the worst. Exits with 2 on an input error.")
     parser.add_argument("dc", help="the error sweep's 'name = number' file")
     parser.add_argument("idd", help="the supply currents' 'name = number' file")
     parser.add_argument("loop", help="wrdata file of the double injection")
+    parser.add_argument("--ends", nargs="+", default=list(ENDS), help="names of the copies in the files")
     arguments = parser.parse_args(argv)
 
     try:
-        error = errors(arguments.dc)
-        current = supply_currents(arguments.idd)
-        found = loop_margins(arguments.loop)
+        error = errors(arguments.dc, arguments.ends)
+        current = supply_currents(arguments.idd, arguments.ends)
+        found = loop_margins(arguments.loop, arguments.ends)
         worst = {
             "error_mv": largest_magnitude(error),
             "idd_ua": greatest(current),
