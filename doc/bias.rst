@@ -2,7 +2,7 @@
 Bias generator
 ==============
 
-The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so the current holds still from −40 °C to 125 °C. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.osc.bias`` from the sizes that ``python -m dholp.osc.bias sizes`` prints with the equation behind each one. It is drawn at schematic level only.
+The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so the current holds still from −40 °C to 125 °C. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.osc.bias`` from the sizes that ``python -m dholp.osc.sizing bias`` prints with the equation behind each one. It is drawn at schematic level only.
 
 .. list-table::
    :header-rows: 1

@@ -132,10 +132,12 @@ Figures
 
 The rows met on the schematic are R0, \|Zin\|, the greatest lead, the p to n gain, the three stability rows, THD, the inputs against VMID and the supply current. The integrator error and the least lead are missed at every corner, and signoff/pending carries them with these figures and the attempts above.
 
+The benches take their bias from the bias generator since commit 2dfc82d. It gives 2.36 µA at tt, 2.21 µA at slow and 2.53 µA at fast where the ideal sources gave 2.5 µA (doc/bias.rst, Corners), so the OTRA's currents scale by the same factors. Against the ideal sources at e8d225f, the slow corner loses most. Its phase margin falls from 62.2° to 61.0°, \|Zin\| rises from 883 Ω to 952 Ω, THD from 0.63% to 0.80% and the integrator error from 4.55% to 4.87%. The supply current now peaks at fast, 125 °C, with 97.2 µA, against 96.2 µA at slow, 125 °C before.
+
 Mismatch
 --------
 
-The p to n gain difference has a σ of 7.7% and the input offset current one of 2.1 µA over 30 samples at tt. Both come mainly from the shunt and copy pairs, 0.7 µm by 0.45 µm a side, which the speed of the input loop keeps small. With L = 1 µm and twice the width the copies would match about twice as well by the area law, but the gain margin then falls to about 0 dB. A gain error of 7.7% is a capacitance error of 7.7% for its integrator, which the trim can absorb only at the cost of reach, and an offset current of 2 µA into 80 kΩ is 0.17 V at an output. The stretch rows stay open, and the next input cell must carry a smaller standing current in larger devices.
+The p to n gain difference has a σ of 8.2% and the input offset current one of 2.0 µA over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (commit 2dfc82d). With ideal bias sources they were 7.7% and 2.1 µA at e8d225f. Both come mainly from the shunt and copy pairs, 0.7 µm by 0.45 µm a side, which the speed of the input loop keeps small. With L = 1 µm and twice the width the copies would match about twice as well by the area law, but the gain margin then falls to about 0 dB. A gain error of 8% is a capacitance error of 8% for its integrator, which the trim can absorb only at the cost of reach, and an offset current of 2 µA into 80 kΩ is 0.17 V at an output. The stretch rows stay open, and the next input cell must carry a smaller standing current in larger devices.
 
 Ideal elements in the benches
 -----------------------------
@@ -573,7 +575,7 @@ Mismatch
 Crossings
 =========
 
-The specification's corners pair the slow process with heat and the fast one with cold. We run the two shortest OTRA benches, ``otra_int`` and ``otra_loop``, once outside CI at the four crossings that the ranges also allow.
+The specification's corners pair the slow process with heat and the fast one with cold. We run the two shortest OTRA benches, ``otra_int`` and ``otra_loop``, once outside CI at the four crossings that the ranges also allow, with the bias generator's and the VMID buffer's benches beside them.
 
 .. list-table::
    :header-rows: 1
@@ -604,9 +606,9 @@ The specification's corners pair the slow process with heat and the fast one wit
      - 3.6 V
      - wcs
 
-The configuration is ``benches/otra/crossings.toml``, outside ``signoff/``, so ``make signoff`` never runs it. It holds the OTRA cell on its schematic, the two benches with their post scripts, and the six rows of these benches that hold at every corner, with the specification's limits. A test holds these rows, benches and cell equal to those of the specification's configuration. signoff needs no limits file for it, because kind, kit and corners may stand in the configuration itself. It does refuse a configuration whose corners lack a typical corner and two different process extremes, so the file declares tt as well, and the make target leaves tt out.
+The configuration is ``benches/crossings.toml``, outside ``signoff/``, so ``make signoff`` never runs it. It holds the OTRA, the bias generator and the VMID buffer on their schematics, the OTRA's integrator and loop benches, the bias and VMID benches, and every row of these benches that holds at every corner, with the specification's limits. A test holds these rows, benches and cells equal to those of the specification's configuration. signoff needs no limits file for it, because kind, kit and corners may stand in the configuration itself. It does refuse a configuration whose corners lack a typical corner and two different process extremes, so the file declares tt as well, and the make target leaves tt out.
 
-``make otra-crossings`` runs ``signoff sim benches/otra/crossings.toml BENCH --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold -j 2`` for each bench and collects its output, each bench's line at every crossing and signoff's verdict on every row, in ``build/otra_crossings/report.txt``. A missed row leaves the target running, and a run that signoff can't read stops it. The table below is from that command on 2026-12-25, with ``views/otra.spice`` at commit e8d225f (ngspice-45). Each figure is the worst over the four loads, and the lead is given from its least to its greatest value.
+``make crossings`` runs ``signoff sim benches/crossings.toml BENCH --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold -j 2`` for each bench and collects its output, each bench's line at every crossing and signoff's verdict on every row, in ``build/crossings/report.txt``. A missed row leaves the target running, and a run that signoff can't read stops it. The table below is from that command on 2026-12-25 at commit 2dfc82d (ngspice-45), with the OTRA on the bias generator. Each figure is the worst over the four loads, and the lead is given from its least to its greatest value. The bias generator's own crossings are in doc/bias.rst (Crossings).
 
 .. list-table::
    :header-rows: 1
@@ -618,35 +620,35 @@ The configuration is ``benches/otra/crossings.toml``, outside ``signoff/``, so `
      - GM (dB)
      - peak
    * - ``ss_wcs_cold``
-     - 3.518
-     - −3.609 to −1.832
-     - 72.85
-     - 11.64
-     - 1.076
+     - 3.760
+     - −3.923 to −1.987
+     - 72.17
+     - 11.99
+     - 1.083
    * - ``ff_bcs_hot``
-     - 4.321
-     - −1.939 to −1.038
-     - 50.19
-     - 10.11
-     - 1.341
+     - 4.312
+     - −1.921 to −1.031
+     - 50.39
+     - 10.13
+     - 1.338
    * - ``ss_bcs_hot``
-     - 3.982
-     - −1.983 to −1.069
-     - 49.96
-     - 9.531
-     - 1.345
+     - 3.684
+     - −1.753 to −0.944
+     - 51.69
+     - 9.912
+     - 1.318
    * - ``ff_wcs_cold``
-     - 3.965
-     - −3.665 to −1.864
-     - 73.05
-     - 12.29
-     - 1.076
+     - 4.494
+     - −4.370 to −2.214
+     - 71.51
+     - 13.03
+     - 1.090
 
 These are the misses at the crossings:
 
 - The integrator error and the least lead miss at every crossing, as they do at tt, slow and fast on the same commit.
 - The two hot crossings with best-case passives miss the phase margin and the peak, and ``ss_bcs_hot`` also the gain margin, all at ``otra1_code0``. The best-case MIM lowers the 0.4 pF and the lag-lead capacitor by 10%, and heat lowers every gm, so the crossover moves closer to the input's resonance. signoff/pending lists these crossings, because no corner of the specification holds them.
-- The 760 MHz resonance that stopped the measurement at ``ff_wcs_cold`` on an earlier netlist is gone since the bias gates were decoupled and the INP damper was added.
+- With ideal 2.5 µA bias sources at commit e8d225f the same crossings read within 1.8° of phase margin, 0.8 dB of gain margin and 0.03 of peak of these figures, with the same misses.
 
 Bode plot
 =========

@@ -12,7 +12,7 @@ The buffer sets VMID to VDD/2 for the three OTRAs and the limiter reference. An 
    * - VMID
      - VDD/2, drives gates only
    * - IBN
-     - 2.5 µA into the pin, into an nmos diode; the rows hold from 2.2 µA to 2.8 µA
+     - bias current into the pin, into an nmos diode; 2.37 µA from the bias generator, and the sizing holds its limits from 2.2 µA to 2.8 µA
    * - VDD, VSS
      - supply, 3.0 V to 3.6 V
 
@@ -72,16 +72,16 @@ The loop is one gain stage. Its crossover lies at fc = gm / (2π C), where gm is
 
 which errs low by atan(fc / 2 fm). At tt, gm = 18.8 µS at 1.25 µA and C = 2.1 pF give fc = 1.42 MHz, and fm = 37.6 MHz gives 87.8°. The sizing refuses a design below 60°.
 
-The kit run of ``tests/test_vmid.py`` (tt, commit a686645) reads the operating-point gm at 2.5 µA of IBN, 18.3 µS, which gives fc = 1.389 MHz and 87.9°. The double injection reads 1.384 MHz and 86.6°. The mirror's zero would add about 1° to the hand figure, so the poles that the model leaves out take about 2.3°.
+The kit run of ``tests/test_vmid.py`` (tt, commit 2dfc82d) feeds the loop copy from the bias generator, 2.36 µA of IBN. It reads the operating-point gm, 17.6 µS, which gives fc = 1.337 MHz and 88.0°. The double injection reads 1.335 MHz and 86.6°. The mirror's zero would add about 1° to the hand figure, so the poles that the model leaves out take about 2.4°.
 
 Bench
 =====
 
-The bench ``vmid`` (``benches/vmid/vmid.sp`` with ``buffer.inc``) holds four copies of the buffer, each with its real load: three OTRAs whose VMID pins hang on its output and 10 fF for the limiter reference. Two copies are ``vmid_buffer`` at 2.2 µA and 2.8 µA of IBN on a supply of their own, which the deck steps to 3.0 V, 3.3 V and 3.6 V at the corner's process and temperature. The other two are ``vmid_buffer`` rebuilt from its divider and ``vmid_amp`` at the same two currents on the corner's VDD, with the loop broken between OUT and INN by the double injection of ``benches/otra/loop_runs.inc`` (OTRA, Local loop). A test holds the rebuilt copy equal to ``vmid_buffer``.
+The bench ``vmid`` (``benches/vmid/vmid.sp`` with ``buffer.inc``) holds two copies of the buffer, each with its real load and its own bias generator (doc/bias.rst). The load is three OTRAs whose VMID pins hang on the buffer's output and 10 fF for the limiter reference, and the bias generator feeds the buffer's IBN and the OTRAs' IBN and IBP, as in the oscillator. One copy is ``vmid_buffer`` on a supply of its own, which the deck steps to 3.0 V, 3.3 V and 3.6 V at the corner's process and temperature. The other is ``vmid_buffer`` rebuilt from its divider and ``vmid_amp`` on the corner's VDD, with the loop broken between OUT and INN by the double injection of ``benches/otra/loop_runs.inc`` (OTRA, Local loop). A test holds the rebuilt copy equal to ``vmid_buffer``.
 
-Each OTRA has the ideal 2.5 µA bias sources of ``benches/otra/servo.inc``, the 1 GH servo from OUT to INN and 0.5 pF at OUT, and no load resistor. In the oscillator the OTRAs' load resistors end on other OTRAs' inputs and not on VMID, and a resistor from an OTRA's OUT to VMID closes a loop through its transresistance that the oscillator does not have. With that resistor the operating point did not converge. The IBN sources of the buffers, the OTRAs' bias sources and the servo inductors are ideal until the bias generator and the oscillator's own DC paths replace them, and the deck names them.
+Each OTRA has the 1 GH servo from OUT to INN and 0.5 pF at OUT, and no load resistor. In the oscillator the OTRAs' load resistors end on other OTRAs' inputs and not on VMID, and a resistor from an OTRA's OUT to VMID closes a loop through its transresistance that the oscillator does not have. With that resistor the operating point did not converge. The servo inductors are the only ideal elements, and they stand for the oscillator's own DC paths.
 
-``python3 -m dholp.measure.vmid`` reads the deck's three files and prints each end's figures and then the worst.
+``python3 -m dholp.measure.vmid`` reads the deck's three files and prints each copy's figures and then the worst.
 
 .. list-table::
    :header-rows: 1
@@ -90,19 +90,19 @@ Each OTRA has the ideal 2.5 µA bias sources of ``benches/otra/servo.inc``, the 
      - meaning
      - row and limit
    * - ``error_mv``
-     - the largest \|VMID − VDD/2\| over the three supplies and both currents
+     - the largest \|VMID − VDD/2\| over the three supplies
      - ``vmid_error`` ≤ 10 mV
    * - ``pm_deg``
-     - the least phase margin of both currents, at the corner's VDD
+     - the phase margin at the corner's VDD
      - ``vmid_pm`` ≥ 60°
    * - ``crossover_hz``
-     - the greatest unity crossover of both currents
+     - the unity crossover
      -
    * - ``gm_db``
-     - the least gain margin of both currents
+     - the gain margin
      -
    * - ``idd_ua``
-     - the greatest supply current at the corner's VDD, divider, amplifier and IBN together
+     - the supply current at the corner's VDD, divider, amplifier and IBN together
      - part of ``bias_idd`` ≤ 40 µA
 
 The post script fails the run when a supply reads more than 1 mV from its step, when a supply current is not positive, and on a missing or garbled file.
@@ -110,7 +110,7 @@ The post script fails the run when a supply reads more than 1 mV from its step, 
 Figures
 =======
 
-The table comes from ``signoff sim signoff/otra_quad_osc.toml vmid --schematic --corner tt,slow,fast -j 2`` at commit a686645 (ngspice-45). Both rows are met at every corner.
+The table comes from ``signoff run signoff/otra_quad_osc.toml`` at commit 2dfc82d (ngspice-45), with the buffer's IBN from the bias generator: 2.36 µA at tt, 2.21 µA at slow and 2.53 µA at fast. Both rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -122,80 +122,26 @@ The table comes from ``signoff sim signoff/otra_quad_osc.toml vmid --schematic -
      - ``gm_db``
      - ``idd_ua``
    * - tt, 3.3 V, 27 °C
-     - 1.49
-     - 86.4
-     - 1.48
-     - 56.9
-     - 7.22
+     - 1.18
+     - 86.6
+     - 1.34
+     - 57.2
+     - 6.35
    * - slow, 3.0 V, 125 °C
-     - 1.14
-     - 87.0
-     - 1.09
-     - 58.3
-     - 6.88
+     - 0.85
+     - 87.3
+     - 0.94
+     - 58.8
+     - 5.73
    * - fast, 3.6 V, −40 °C
-     - 1.37
-     - 85.9
-     - 1.91
-     - 55.4
-     - 7.64
-
-The error is largest at 3.0 V and 2.8 µA at every corner, where the stack sits furthest below VMID. The crossover and the least margin come from 2.8 µA.
-
-The supply current row of the bias generator (``bias_idd``) is judged at 3.3 V and at −40 °C, 27 °C and 125 °C within each corner. We ran the buffer's bench the same way, with ``--at vdd=3.3 --at temp=-40,27,125`` added to the command above, at the same commit. The error sweep steps its own supply, so ``error_mv`` still covers 3.0 V to 3.6 V at each temperature.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - temperature
-     - ``idd_ua``
-     - ``error_mv``
-     - ``pm_deg``
-   * - tt
-     - −40 °C
-     - 7.23
-     - 2.13
-     - 86.3
-   * - tt
-     - 27 °C
-     - 7.22
-     - 1.49
-     - 86.4
-   * - tt
-     - 125 °C
-     - 7.21
-     - 1.40
-     - 86.7
-   * - slow
-     - −40 °C
-     - 7.05
-     - 2.95
-     - 86.5
-   * - slow
-     - 27 °C
-     - 7.05
-     - 2.23
-     - 86.7
-   * - slow
-     - 125 °C
-     - 7.04
-     - 1.14
-     - 87.0
-   * - fast
-     - −40 °C
-     - 7.44
-     - 1.37
+     - 1.19
      - 86.0
-   * - fast
-     - 27 °C
-     - 7.43
-     - 1.14
-     - 86.1
-   * - fast
-     - 125 °C
-     - 7.40
-     - 1.94
-     - 86.4
+     - 1.80
+     - 55.5
+     - 7.07
 
-The buffer draws at most 7.44 µA at 3.3 V, which leaves the bias generator 32.5 µA of the 40 µA. The error grows towards the cold end of the slow process, to −2.95 mV at −40 °C, 3.0 V and 2.8 µA. Its sign is that of a stack below VMID, which the larger pmos VSG of a slow and cold process gives.
+The error is largest at 3.0 V at tt and fast, where the stack sits furthest below VMID, and at 3.6 V at slow.
+
+Before the bias generator existed, the same bench fed the buffer from ideal sources at both ends of the range the bias might give, 2.2 µA and 2.8 µA, with ``--at vdd=3.3 --at temp=-40,27,125`` added to ``signoff sim signoff/otra_quad_osc.toml vmid --schematic --corner tt,slow,fast -j 2`` at commit a686645. That run found the largest error at the cold end of the slow process, −2.95 mV at −40 °C, 3.0 V and 2.8 µA, with a sign that the larger pmos VSG of a slow and cold process gives, and at most 7.44 µA of supply current at 3.3 V. The buffer's current on the real bias at three temperatures is part of ``bias_idd`` (doc/bias.rst, Figures).
+
+Mismatch is judged by no row. An exploratory run of 30 kit-mismatch samples at tt, 3.3 V and 2.5 µA (on commit 1171f06, with a script that is not committed) gave VMID a σ of 3.5 mV, 3.4 mV of it from the amplifier and 0.6 mV from the divider. Three σ is 10.6 mV, just over the 10 mV that the specification allows at its corners. VMID is the common reference of every OTRA input, so its offset moves the whole oscillator's midpoint and costs only headroom.

@@ -26,6 +26,13 @@ def test_every_size_is_printed_with_its_equation():
         assert line.split()[0] == size.name and size.equation in line
 
 
+def test_the_sizing_command_prints_every_size(capsys):
+    from dholp.osc import sizing
+    assert sizing.main(["bias"]) == 0
+    printed = capsys.readouterr().out
+    assert all(size.name in printed for size in bias.design().sizes)
+
+
 def test_the_view_is_the_generated_netlist():
     assert VIEW.read_text() == bias.netlist()
 

@@ -9,6 +9,7 @@ spec = importlib.util.spec_from_file_location("figures", ROOT / "doc" / "figures
 figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(figures)
 OTRA = figures.BLOCKS["otra"].prefixes
+BIAS_CASE = ROOT / "tests" / "cases" / "bias" / "values.csv"
 
 
 def test_table_places_each_value_at_its_row_and_corner():
@@ -55,3 +56,22 @@ def test_limits_come_from_the_configuration(tmp_path):
     config.write_text("[[spec]\n")
     with pytest.raises(figures.FiguresError, match="can't be read"):
         figures.limits(config)
+
+
+def test_bias_table_places_each_value_at_its_temperature():
+    values = figures.read_values(BIAS_CASE, figures.BLOCKS["bias"].prefixes)
+    text = figures.table(values, "abc1234", figures.limits(ROOT / "signoff" / "otra_quad_osc.toml"), "bias")
+    assert "views/bias.spice and views/vmid_buffer.spice" in text
+    block = text.split("Greatest output current")[1].split("   * - slow")[1].split("   * - fast")[0]
+    expected = [values[("bias_most", "slow temp=%s" % temperature)][0] for temperature in figures.TEMPERATURES]
+    assert [float(line.split("- ")[1]) for line in block.splitlines()[1:4]] == pytest.approx(expected, rel=1e-3)
+    assert not any(name.startswith("otra_") for name, _ in values)
+
+
+def test_a_missing_temperature_fails(tmp_path):
+    short = tmp_path / "values.csv"
+    short.write_text("".join(line for line in BIAS_CASE.read_text().splitlines(True)
+                             if not line.startswith("bias_idd,fast temp=125")))
+    values = figures.read_values(short, figures.BLOCKS["bias"].prefixes)
+    with pytest.raises(figures.FiguresError, match="no figure of bias_idd at fast, 125 C"):
+        figures.table(values, "abc1234", figures.limits(ROOT / "signoff" / "otra_quad_osc.toml"), "bias")

@@ -250,9 +250,8 @@ def report(corner="tt", table=sizing.TABLE, bias_table=TABLE):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dholp.osc.bias",
                                      description="Writes the bias generator's netlist from its hand sizing.")
-    parser.add_argument("command", nargs="?", choices=["table", "sizes"],
-                        help="table: rewrite the reference device's table from new sweeps; sizes: print every "
-                             "size with the equation that set it")
+    parser.add_argument("command", nargs="?", choices=["table"],
+                        help="table: rewrite the reference device's table from new sweeps")
     parser.add_argument("--out", default="build/netlists/bias.spice")
     parser.add_argument("--views", help="also write the netlist into this folder")
     arguments = parser.parse_args(argv)
@@ -260,9 +259,6 @@ def main(argv=None):
         if arguments.command == "table":
             write_table()
             print("wrote %s" % TABLE)
-            return 0
-        if arguments.command == "sizes":
-            print(report())
             return 0
         text = netlist()
     except (SizingError, KitError) as error:

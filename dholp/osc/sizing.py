@@ -402,10 +402,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dholp.osc.sizing",
                                      description="Device data of the kit's 3.3 V MOSFETs against gm/Id. Without a "
                                                  "command, prints the gm/Id = 15 row of every slice of the table.")
-    parser.add_argument("command", nargs="?", choices=["table", "fingers", "otra", "vmid"],
+    parser.add_argument("command", nargs="?", choices=["table", "fingers", "otra", "vmid", "bias"],
                         help="table: rewrite the device table from new sweeps; fingers: compare other finger "
-                             "widths and counts with the unit finger; otra, vmid: every size of the OTRA or of "
-                             "the mid-rail buffer with the equation that set it")
+                             "widths and counts with the unit finger; otra, vmid, bias: every size of the OTRA, "
+                             "the mid-rail buffer or the bias generator with the equation that set it")
     parser.add_argument("--table", default=str(TABLE), help="device table to read or write")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the ngspice runs")
     arguments = parser.parse_args(argv)
@@ -420,6 +420,9 @@ def main(argv=None):
             print(report(table=arguments.table))
         elif arguments.command == "vmid":
             from dholp.osc.vmid import report
+            print(report(table=arguments.table))
+        elif arguments.command == "bias":
+            from dholp.osc.bias import report
             print(report(table=arguments.table))
         else:
             print(summary(arguments.table))

@@ -75,13 +75,13 @@ Python 3.11 or newer with Jinja2, NumPy, SymPy and the klayout module runs the l
 
 | target | what it does |
 |---|---|
-| `make` | netlists, Tcl and GDS of every cell under `build/`, the OTRA's netlist, and the example under `build/example/` |
-| `make views` | rewrites the committed netlists under `views/`, the OTRA's too |
+| `make` | netlists, Tcl and GDS of every cell under `build/`, the netlists of the OTRA, the bias generator and the VMID buffer, and the example under `build/example/` |
+| `make views` | rewrites the committed netlists under `views/`, those of the OTRA, the bias generator and the VMID buffer too |
 | `make test` | pytest |
 | `make check-rings` | the guard-ring check on every built GDS, the example's too |
 | `make check-rules` | our own LU.b and wide-line spacing checks on every built GDS |
 | `make signoff` | `signoff run` on every configuration in `signoff/` and on `examples/signoff.toml`, then the mean and σ of every matching part |
-| `make otra-crossings` | the OTRA's integrator and loop benches at the four corner crossings, outside CI; signoff's output goes into `build/otra_crossings/report.txt` |
+| `make crossings` | the OTRA's integrator and loop benches and the bias and VMID benches at the four corner crossings, outside CI; signoff's output goes into `build/crossings/report.txt` |
 | `make otra-bode` | the OTRA's loop bench at tt, slow and fast, and `doc/otra_bode.png` from it (needs `pip install ".[doc]"`, which adds matplotlib) |
 
 ## Oscillator study
@@ -89,6 +89,8 @@ Python 3.11 or newer with Jinja2, NumPy, SymPy and the klayout module runs the l
 `python -m dholp.osc.analysis` prints the growth-rate budget of the linearised loop, and `python -m dholp.osc.worked_example` runs the worked example of the oscillator's source document with behavioural OTRAs and compares it with the analysis. `python -m dholp.osc.growth_check` runs the linear loop in ngspice at R4:R5 = 7:8 and 7:10 and compares its growth rate, read from the envelope, with the analysis. `dholp.measure` holds the measurements that the oscillator benches use (frequency by FFT and by zero crossings, THD, phase, the settled-envelope test, growth rate, start-up time and supply sensitivity), and each of its modules runs as a bench post script. The derivation and the figures are in `doc/oscillator_analysis.rst`.
 
 The OTRA is drawn at schematic level. `python -m dholp.osc.sizing otra` prints every size with the equation that set it, from the device table that `python -m dholp.osc.sizing table` sweeps in ngspice, and `python -m dholp.osc.otra` writes its netlist from the library's mirrors and pairs. Its benches are in `benches/otra/`, and its circuit, analysis, attempts and figures in `doc/otra.rst`. It meets its stability rows and misses the integrator's frequency error and lead, which `signoff/pending` carries.
+
+The bias generator and the VMID buffer are drawn at schematic level too, and the OTRA benches take their bias and VMID from them. `python -m dholp.osc.sizing bias` and `python -m dholp.osc.sizing vmid` print their sizes with the equations that set them, and `python -m dholp.osc.bias` and `python -m dholp.osc.vmid` write their netlists. Their benches are in `benches/bias/` and `benches/vmid/`, and their design and figures in `doc/bias.rst` and `doc/vmid.rst`. Both meet every row of their own on the schematic.
 
 ## Sign-off
 
