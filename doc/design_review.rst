@@ -173,8 +173,8 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 32
      - The current budget was set at tt, but a constant-gm bias runs hot, and none of the three corners pairs ff with 125 °C.
      - medium
-     - Every OTRA current row runs at −40 °C, 27 °C and 125 °C within each corner. With ideal bias currents the OTRA draws 94.4 µA to 96.2 µA, and the bias generator's own temperature slope comes with it.
-     - otra_idd at nine points (doc/otra.rst, Figures). bias_* and osc_idd_temp, with the bias generator and the oscillator (not built yet).
+     - Every OTRA current row runs at −40 °C, 27 °C and 125 °C within each corner. On the bias generator, whose outputs move by at most 1.7% over temperature within a corner (row 34), the OTRA draws 83.9 µA to 97.2 µA over the nine points (signoff run at 2dfc82d).
+     - otra_idd at nine points (doc/otra.rst, Figures). bias_least, bias_most and bias_idd at three temperatures within each corner (doc/bias.rst, Figures). osc_idd_temp, with the oscillator (not built yet).
    * - 33
      - The phase budget's f/fc term contradicted the stability row: 1° needs a crossover near 57 MHz, and stable OTRAs cross at 10 MHz to 30 MHz.
      - low
@@ -183,7 +183,7 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 34
      - A constant-gm reference with rppd, which the plan names, runs hot. Its current is 1/(µCox R²) and rppd hardly moves, so the current follows the mobility: in our exploratory runs of such a core at tt it drew 30% more at 125 °C and 19% less at −40 °C than at 27 °C, and 44% more at fast, 125 °C. The OTRA draws 38.2 µA for each µA of bias, so a 2.5 µA design reaches 138 µA there.
      - high
-     - The bias generator is a threshold-referenced source, I = VGS/R, with its reference device at the density where VGS moves with temperature as rppd does. Its outputs move by 0.5% or less from −40 °C to 125 °C within a corner. This replaces the plan's constant-gm or beta-multiplier reference (doc/bias.rst, Design).
+     - The bias generator is a threshold-referenced source, I = VGS/R, with its reference device at the density where VGS moves with temperature as rppd does. Its outputs move by at most 1.7% from −40 °C to 125 °C within a corner (signoff run at 2dfc82d). This replaces the plan's constant-gm or beta-multiplier reference (doc/bias.rst, Design).
      - bias_least and bias_most at three temperatures within each corner, otra_idd at nine points on the real bias.
    * - 35
      - The OTRA leaves the bias a narrow window. Above 2.62 µA an OTRA draws over 100 µA, and its inputs carry a 0.75 V swing only with more than 1.9 µA. rppd spreads by ±10% over the corners, and VGS follows it only in part, so the threshold-referenced source still gives +7.9% at fast and −6% at slow.

@@ -12,7 +12,7 @@ import numpy as np
 from dholp import spice
 from dholp.kit import Kit, KitError
 from dholp.osc import sizing
-from dholp.osc.otra import Sizing, snap
+from dholp.osc.otra import Sizing, size_table, snap, value, write_netlist
 from dholp.osc.sizing import SizingError
 from dholp.primitives import Mirror, ResistorArray
 
@@ -99,16 +99,8 @@ def read_table(path=TABLE):
 
 @lru_cache(maxsize=8)
 def parse_table(text, path):
-    lines = text.splitlines()
-    if not lines or lines[0] != FIRST_LINE:
-        raise SizingError("%s, line 1: not the generator's first line" % path)
-    if len(lines) < 2 or lines[1] != ",".join(COLUMNS):
-        raise SizingError("%s, line 2: the columns are not %s" % (path, ",".join(COLUMNS)))
     slices = {}
-    for number, line in enumerate(lines[2:], start=3):
-        fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise SizingError("%s, line %d: %d fields, not %d" % (path, number, len(fields), len(COLUMNS)))
+    for number, line, fields in sizing.table_rows(text, path, FIRST_LINE, COLUMNS):
         try:
             temperature, vgs, density = (float(field) for field in fields[1:])
         except ValueError:
@@ -217,13 +209,6 @@ def design(corner="tt", table=sizing.TABLE, bias_table=TABLE):
     return s
 
 
-def value(sizes, name):
-    for size in sizes:
-        if size.name == name:
-            return size.value
-    raise SizingError("no size named %s" % name)
-
-
 def subcells(sizes):
     v = lambda name: value(sizes, name)
     return [
@@ -241,10 +226,7 @@ def netlist(corner="tt", table=sizing.TABLE, bias_table=TABLE):
 
 
 def report(corner="tt", table=sizing.TABLE, bias_table=TABLE):
-    lines = ["%-16s %10s %-5s  %s" % ("size", "value", "", "set by")]
-    for size in design(corner, table, bias_table).sizes:
-        lines.append("%-16s %10.4g %-5s  %s" % (size.name, size.value, size.unit, size.equation))
-    return "\n".join(lines)
+    return size_table(design(corner, table, bias_table).sizes)
 
 
 def main(argv=None):
@@ -264,10 +246,7 @@ def main(argv=None):
     except (SizingError, KitError) as error:
         print("bias: %s" % error, file=sys.stderr)
         return 2
-    for path in [Path(arguments.out)] + ([Path(arguments.views) / (NAME + ".spice")] if arguments.views else []):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print("wrote %s" % path)
+    write_netlist(text, NAME, arguments.out, arguments.views)
     return 0
 
 

@@ -171,11 +171,24 @@ def netlist(corner=DESIGN_CORNER, table=sizing.TABLE):
                         size={size.name: size.value for size in sizes})
 
 
-def report(corner=DESIGN_CORNER, table=sizing.TABLE):
-    lines = ["%-16s %10s %-3s  %s" % ("size", "value", "", "set by")]
-    for size in design(corner, table).sizes:
-        lines.append("%-16s %10.4g %-3s  %s" % (size.name, size.value, size.unit, size.equation))
+def size_table(sizes):
+    """Every size of a cell with its unit and the equation that set it, one a line."""
+    lines = ["%-16s %10s %-5s  %s" % ("size", "value", "", "set by")]
+    for size in sizes:
+        lines.append("%-16s %10.4g %-5s  %s" % (size.name, size.value, size.unit, size.equation))
     return "\n".join(lines)
+
+
+def write_netlist(text, name, out, views=None):
+    """Writes a cell's netlist to out and, with views, into that folder as NAME.spice."""
+    for path in [Path(out)] + ([Path(views) / (name + ".spice")] if views else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print("wrote %s" % path)
+
+
+def report(corner=DESIGN_CORNER, table=sizing.TABLE):
+    return size_table(design(corner, table).sizes)
 
 
 def main(argv=None):
@@ -189,10 +202,7 @@ def main(argv=None):
     except SizingError as error:
         print("otra: %s" % error, file=sys.stderr)
         return 2
-    for path in [Path(arguments.out)] + ([Path(arguments.views) / (NAME + ".spice")] if arguments.views else []):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print("wrote %s" % path)
+    write_netlist(text, NAME, arguments.out, arguments.views)
     return 0
 
 

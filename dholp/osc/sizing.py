@@ -269,21 +269,26 @@ def read_table(path=TABLE):
     return dict(parse_table(text, path))
 
 
+def table_rows(text, path, first_line, columns):
+    """(line number, line, fields) of each row of a generated CSV table below its two header lines."""
+    lines = text.splitlines()
+    if not lines or lines[0] != first_line:
+        raise SizingError("%s, line 1: not the generator's first line" % path)
+    if len(lines) < 2 or lines[1] != ",".join(columns):
+        raise SizingError("%s, line 2: the columns are not %s" % (path, ",".join(columns)))
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise SizingError("%s, line %d: %d fields, not %d" % (path, number, len(fields), len(columns)))
+        yield number, line, fields
+
+
 # kept by text, so an edited file is read afresh
 @lru_cache(maxsize=8)
 def parse_table(text, path):
-    lines = text.splitlines()
-    if not lines or lines[0] != FIRST_LINE:
-        raise SizingError("%s, line 1: not the generator's first line" % path)
-    if len(lines) < 2 or lines[1] != ",".join(COLUMNS):
-        raise SizingError("%s, line 2: the columns are not %s" % (path, ",".join(COLUMNS)))
-
     # ROWS
     slices = {}
-    for number, line in enumerate(lines[2:], start=3):
-        fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise SizingError("%s, line %d: %d fields, not %d" % (path, number, len(fields), len(COLUMNS)))
+    for number, line, fields in table_rows(text, path, FIRST_LINE, COLUMNS):
         try:
             key = (check_kind(fields[0]), check_length(fields[1]), check_corner(fields[2]))
         except SizingError as error:

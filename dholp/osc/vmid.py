@@ -3,11 +3,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 from dholp import spice
 from dholp.osc import sizing
-from dholp.osc.otra import DESIGN_CORNER, UNIT, Sizing, snap, value
+from dholp.osc.otra import DESIGN_CORNER, UNIT, Sizing, size_table, snap, value, write_netlist
 from dholp.osc.sizing import SizingError
 from dholp.primitives import DiffPair, Mirror, ResistorArray
 
@@ -136,10 +135,7 @@ def netlist(corner=DESIGN_CORNER, table=sizing.TABLE):
 
 
 def report(corner=DESIGN_CORNER, table=sizing.TABLE):
-    lines = ["%-16s %10s %-3s  %s" % ("size", "value", "", "set by")]
-    for size in design(corner, table).sizes:
-        lines.append("%-16s %10.4g %-3s  %s" % (size.name, size.value, size.unit, size.equation))
-    return "\n".join(lines)
+    return size_table(design(corner, table).sizes)
 
 
 def main(argv=None):
@@ -153,10 +149,7 @@ def main(argv=None):
     except SizingError as error:
         print("vmid: %s" % error, file=sys.stderr)
         return 2
-    for path in [Path(arguments.out)] + ([Path(arguments.views) / (NAME + ".spice")] if arguments.views else []):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print("wrote %s" % path)
+    write_netlist(text, NAME, arguments.out, arguments.views)
     return 0
 
 
