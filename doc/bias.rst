@@ -2,7 +2,7 @@
 Bias generator
 ==============
 
-The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so the current holds still from −40 °C to 125 °C. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.osc.bias`` from the sizes that ``python -m dholp.osc.sizing bias`` prints with the equation behind each one. It is drawn at schematic level only.
+The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so each output moves by at most 1.7% from −40 °C to 125 °C within a corner. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.osc.bias`` from the sizes that ``python -m dholp.osc.sizing bias`` prints with the equation behind each one. It is drawn at schematic level only.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Design
 Loop
 ----
 
-The reference device Mref (nmos, L = 4 µm) has its gate on the top of R and its drain fed by the pmos mirror. A follower Mf, whose gate is Mref's drain, drives R from the top. If the drain rises, Mf lifts the top of R, Mref takes more current and pulls the drain back, so the pair holds the top of R at VGS(Mref) and R carries VGS/R. Mf's current comes from the diode of the pmos mirror, which copies it back into Mref's drain and out to every source output and to the nmos line. The loop settles without overshoot in the start-up runs (at most 0.11% over the settled current at any corner).
+The reference device Mref (nmos, L = 4 µm) has its gate on the top of R and its drain fed by the pmos mirror. A follower Mf, whose gate is Mref's drain, drives R from the top. If the drain rises, Mf lifts the top of R, Mref takes more current and pulls the drain back, so the pair holds the top of R at VGS(Mref) and R carries VGS/R. Mf's current comes from the diode of the pmos mirror, which copies it back into Mref's drain and out to every source output and to the nmos line. The loop does not ring. In the start-up runs the kick of the start-up switch takes the source outputs up to 7% over their settled current while the supply is still rising, and every output is back within 1% less than 1 µs after the supply has settled (``signoff run`` at commit 2dfc82d, all corners and temperatures).
 
 R is eight rppd segments of 122.6 µm at w = 0.5 µm (499 kΩ) in one ratio array. The pmos mirror holds the loop's diode, Mref's drain, the nmos line and the five source outputs, two units each at L = 2 µm. The sinks are a cascoded nmos mirror: the line's diode stack (a cascode diode on the mirror diode) biases every output cascode, so each sink's mirror device sees the same VDS as the diode and the sinks copy the sources to 0.3%. The pmos gate line and the nmos line each have 0.5 pF to their rail.
 
@@ -107,7 +107,7 @@ Figures
 Hand figures
 ============
 
-``tests/test_bias_bench.py`` runs the bench at tt and holds its figures to the hand analysis:
+``tests/test_bias_bench.py`` runs the bench at tt and holds its figures to the hand analysis. The bench figures below are from that run at commit 2e83e37.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ Hand figures
      - 2.523 V
      - Mref's drain (2.123 V) and 2 / (gm/Id) = 0.4 V for its pmos
    * - settling after the 1 µs ramp
-     - 0.579 µs
+     - 0.577 µs
      - 0.513 µs
      - ln 100 × (52 ns + 59 ns), each gate line's capacitance over its diode's gm
 
@@ -138,4 +138,50 @@ The test allows 40% on the slope, 5% on the supply and a factor of 1.5 on the ti
 Crossings
 =========
 
-``make crossings`` runs the bias bench, with the OTRA's integrator and loop benches, at the four crossings of ``benches/crossings.toml``.
+``make crossings`` runs the bias and VMID benches, with the OTRA's integrator and loop benches, once outside CI at the four crossings of ``benches/crossings.toml`` (doc/otra.rst, Crossings). The rows with three temperatures run at each of them, so every crossing has its own temperature and −40 °C, 27 °C and 125 °C. The table is from that command on 2026-12-25 at commit 2dfc82d (ngspice-45). The currents are the least and greatest output over the three temperatures at the crossing's supply, the slope and the start-up time (the slowest settling after the 1 µs ramp) are the greatest over the same runs, and the supply current is the greatest at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - output current (µA)
+     - slope (%/V)
+     - started
+     - start-up (µs)
+     - supply current (µA)
+     - VMID error (mV)
+     - VMID PM (°)
+   * - ``ss_wcs_cold``, 3.0 V
+     - 2.202 to 2.216
+     - 0.779
+     - 1
+     - 0.962
+     - 21.49
+     - 2.46
+     - 86.8
+   * - ``ff_bcs_hot``, 3.0 V
+     - 2.499 to 2.544
+     - 0.693
+     - 1
+     - 0.448
+     - 24.93
+     - 1.78
+     - 86.6
+   * - ``ss_bcs_hot``, 3.0 V
+     - 2.833 to 2.939
+     - 0.994
+     - 1
+     - 0.538
+     - 28.28
+     - 1.25
+     - 86.6
+   * - ``ff_wcs_cold``, 3.6 V
+     - 1.915 to 1.950
+     - 0.649
+     - 1
+     - 0.791
+     - 19.37
+     - 0.83
+     - 86.6
+
+The bias starts at every crossing and temperature, and its slope, its supply current and both VMID rows hold. The output current does not. The crossings that pair the process against the passives move VGS and R apart, the slow process with best-case rppd to 2.94 µA (+24% on tt) and the fast process with worst-case rppd to 1.92 µA (−18%). At 2.94 µA an OTRA draws about 112 µA, and at 1.92 µA its inputs carry a 0.75 V swing with almost no current to spare. A constant-gm reference spreads further on these crossings, because its current goes as 1/R². A voltage that tracks neither the threshold nor the mobility, from a bandgap or from a weak-inversion ΔVGS mixed with this VGS to cancel the temperature slope, would leave the ±10% of rppd alone, and a trim of the bias would remove that too. signoff/pending lists the two crossings (doc/design_review.rst, row 37).
