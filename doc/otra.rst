@@ -657,7 +657,7 @@ Bode plot
 
 The plot shows T of ``otra_loop`` at tt, slow and fast. Each corner has its own colour, the load with the least phase margin is drawn bold and the other three loads are faint. A dot marks the crossover, the dotted line under it reaches from the phase there to −180°, and a square marks −GM at the frequency where the gain margin is read. ``doc/otra_bode.py`` takes T and its margins from ``double_injection`` and ``margins`` of ``dholp.measure.loop``, so the legend repeats the bench's own figures, and a missing or garbled data file fails it.
 
-``make otra-bode`` runs ``signoff sim signoff/otra_quad_osc.toml otra_loop --schematic --corner tt,slow,fast -j 2 --out build/otra_bode`` and then ``python3 doc/otra_bode.py build/otra_bode/spec/otra_loop --corners tt,slow,fast --output doc/otra_bode.png``. The committed picture is from that command on 2026-12-25, with ``views/otra.spice`` at commit e8d225f (ngspice-45, matplotlib 3.11.2), and it reads as follows.
+``make otra-bode`` runs ``signoff sim signoff/otra_quad_osc.toml otra_loop --schematic --corner tt,slow,fast -j 2 --out build/otra_bode`` and then ``python3 doc/otra_bode.py build/otra_bode/spec/otra_loop --corners tt,slow,fast --output doc/otra_bode.png``. The committed picture is from that command on 2026-12-25 at commit 2e83e37, with the OTRA on the bias generator (ngspice-45, matplotlib 3.11.2), and it reads as follows.
 
 .. list-table::
    :header-rows: 1
@@ -670,21 +670,21 @@ The plot shows T of ``otra_loop`` at tt, slow and fast. Each corner has its own 
      - peak
    * - tt
      - ``otra1_code0``
-     - 11.30 MHz
-     - 64.67
-     - 12.37
-     - 1.154
+     - 10.90 MHz
+     - 64.16
+     - 12.47
+     - 1.160
    * - slow
      - ``otra1_code0``
-     - 8.295 MHz
-     - 62.20
-     - 13.80
-     - 1.179
+     - 7.750 MHz
+     - 60.99
+     - 13.89
+     - 1.191
    * - fast
      - ``otra1_code0``
-     - 14.55 MHz
-     - 63.37
-     - 11.52
+     - 14.58 MHz
+     - 63.43
+     - 11.50
      - 1.166
 
 matplotlib is an optional dependency (``pip install .[doc]``), which CI does not install.
