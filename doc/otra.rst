@@ -670,13 +670,13 @@ The plot shows T of ``otra_loop`` at tt, slow and fast. Each corner has its own 
      - peak
    * - tt
      - ``otra1_code0``
-     - 10.90 MHz
+     - 10.9 MHz
      - 64.16
      - 12.47
      - 1.160
    * - slow
      - ``otra1_code0``
-     - 7.750 MHz
+     - 7.75 MHz
      - 60.99
      - 13.89
      - 1.191
