@@ -56,7 +56,7 @@ VGS at a fixed current falls with temperature at low density, where the threshol
 Corners
 -------
 
-R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. By hand, (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because the first netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA, against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
+R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. The sizing computes (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one from the table. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because the first netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA, against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
 
 Start-up
 --------

@@ -286,7 +286,7 @@ def test_post_reads_the_tt_files(good):
 
 
 def test_post_margin_matches_the_hand_two_pole_loop(tmp_path):
-    # a0 = 1000, poles at 10 kHz and 10 MHz: 51.90 deg at 7.862 MHz by hand
+    # a0 = 1000, poles at 10 kHz and 10 MHz: 51.90 deg at 7.862 MHz from the two-pole formula
     dc_file(tmp_path / "dc.txt", {})
     (tmp_path / "idd.txt").write_text((CASES / "idd_good.txt").read_text())
     loop_file(tmp_path / "loop.data", {"low": two_pole(1000, 10e3, 10e6), "high": two_pole(1000, 10e3, 10e6)})

@@ -11,7 +11,7 @@ from dholp.measure.waveform import MeasureError
 from dholp.measure.wrdata import figure, read_wrdata
 
 OUTPUTS = ("ibn1", "ibn2", "ibn3", "ibnl", "ibnv", "ibp1", "ibp2", "ibp3", "ibpl")
-SUPPLY_LABELS = {"3v0": 3.0, "3v3": 3.3, "3v6": 3.6}
+SUPPLY_LABELS = {("%.1f" % vdd).replace(".", "v"): vdd for vdd in SUPPLIES}  # 3v0, 3v3 and 3v6
 SETTLED = 0.01  # of the settled current
 LEAST_CURRENT = 0.5e-6  # A, below which an output counts as stopped
 
