@@ -184,7 +184,7 @@ def test_narrow_rppd_fit_against_ngspice(tmp_path):
     lines += ["let r%d = 1 / abs(i(v%d))" % (index, index) for index in range(len(lengths))]
     lines += ["print " + " ".join("r%d" % index for index in range(len(lengths))), ".endc"]
     found = values(simulate(tmp_path, lines, "rppd_fit"))
-    head, slope = vmid.RPPD_W05
+    head, slope = otra.RPPD_W05
     for index, length in enumerate(lengths):
         assert found["r%d" % index][-1] == pytest.approx(head + slope * length, rel=1e-3), length
 

@@ -35,9 +35,7 @@ VGS_GRID = tuple(round(0.6 + 0.01 * step, 2) for step in range(91))  # V
 SWEEP_STEP = 0.002  # V
 
 # RPPD
-# Fitted at tt to ngspice runs of the kit's device: R = head + slope * l at w = 0.5 um, and the
-# body's temperature coefficients of the kit's model card.
-RPPD_W05 = (141.0, 507.81)  # Ohm, Ohm/um
+# the body's temperature coefficients of the kit's model card, and its corner sheets
 RPPD_TC = (170e-6, 0.4e-6)  # 1/K, 1/K2 about 27 C
 RPPD_CORNER = {"slow": 286.0 / 260.0, "fast": 234.0 / 260.0}  # sheet resistance against typical
 SEGMENTS = 8
@@ -186,11 +184,7 @@ def design(corner="tt", table=sizing.TABLE, bias_table=TABLE):
     # REFERENCE AND RESISTOR
     s.add("w_reference", max(0.3, snap(current * 1e6 / density)), "um",
           "W = I / J_ztc = %.4g uA / %.4g uA/um at L = %g um" % (current * 1e6, density, REFERENCE_L))
-    head, slope = RPPD_W05
-    resistance = vgs / current
-    s.add("l_segment", snap((resistance / SEGMENTS - head) / slope), "um",
-          "l = (R/%d - %g) / %g Ohm/um for R = VGS_ztc / I = %.4g kOhm of rppd at w = 0.5 um"
-          % (SEGMENTS, head, slope, resistance / 1e3))
+    s.rppd_segments("l_segment", vgs / current, SEGMENTS, "R = VGS_ztc / I")
 
     # LOOP AND MIRRORS
     s.width("w_follower", "nmos", 1.0, 18.0, current, "the follower that drives R, near weak inversion to keep "

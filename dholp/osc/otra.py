@@ -30,6 +30,7 @@ F_OSC = 1e6
 # PASSIVES
 # Fitted at tt to ngspice runs of the kit's devices: R = head + slope * l, C = area * a + perimeter * p.
 RPPD_W2 = (35.0, 129.22)  # Ohm, Ohm/um at w = 2 um
+RPPD_W05 = (139.7, 507.82)  # Ohm, Ohm/um at w = 0.5 um
 RHIGH_W05 = (320.0, 3238.1)  # Ohm, Ohm/um at w = 0.5 um
 CMIM = (1.5e-15, 0.04e-15)  # F/um2, F/um
 
@@ -74,6 +75,12 @@ class Sizing:
         value = snap(max(0.5, (resistance - head) / slope))
         return self.add(name, value, "um", "l = (R - %g) / %g Ohm/um for R = %.4g Ohm of rppd at w = 2 um (%s)"
                         % (head, slope, resistance, reason))
+
+    def rppd_segments(self, name, resistance, segments, reason):
+        head, slope = RPPD_W05
+        value = snap((resistance / segments - head) / slope)
+        return self.add(name, value, "um", "l = (R / %d - %g) / %g Ohm/um for R = %.4g kOhm of rppd at w = 0.5 um (%s)"
+                        % (segments, head, slope, resistance / 1e3, reason))
 
     def cmim(self, name, capacitance, reason):
         area, perimeter = CMIM

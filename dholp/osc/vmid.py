@@ -23,8 +23,6 @@ BUDGET_VDD = 3.3
 SUPPLIES = (3.0, 3.3, 3.6)
 
 # DIVIDER
-# Fitted at tt to ngspice runs of the kit's rppd: R = head + slope * l at w = 0.5 um.
-RPPD_W05 = (139.7, 507.82)  # Ohm, Ohm/um
 DIVIDER_WIDTH = 0.5  # um
 DIVIDER_HALF = 1e6  # Ohm, each of the two resistors
 DIVIDER_SEGMENTS = 16  # each resistor
@@ -43,16 +41,6 @@ L_PAIR, L_SOURCE, L_LOAD, L_CASCODE = 2.0, 2.0, 2.0, 1.0  # um
 GM_ID_PAIR, GM_ID_SOURCE, GM_ID_LOAD, GM_ID_CASCODE = 15.0, 6.0, 8.0, 8.0
 
 
-class BufferSizing(Sizing):
-    """The OTRA's sizing, with the narrow rppd of the divider."""
-
-    def divider(self, name, resistance, segments, reason):
-        head, slope = RPPD_W05
-        value = snap((resistance / segments - head) / slope)
-        return self.add(name, value, "um", "l = (R / %d - %g) / %g Ohm/um for R = %.4g kOhm of rppd at w = 0.5 um (%s)"
-                        % (segments, head, slope, resistance / 1e3, reason))
-
-
 def two_pole_margin(crossover, mirror):
     """Phase margin in deg of an output-dominant pole and the mirror pole. The mirror's zero at twice
     its pole is left out, which errs low by atan(fc / 2 fm).
@@ -62,7 +50,7 @@ def two_pole_margin(crossover, mirror):
 
 def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     """The sizes of every device, each with its equation."""
-    s = BufferSizing(corner, table)
+    s = Sizing(corner, table)
     device = lambda kind, length, gm_id: sizing.device(kind, length, corner, gm_id, table)
 
     # CURRENTS
@@ -79,7 +67,7 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
           % (IBN_RANGE[1] * 1e6, BUDGET * 1e6))
 
     # DIVIDER
-    s.divider("l_divider", DIVIDER_HALF, DIVIDER_SEGMENTS, "%d equal segments a side, %.3g uA at %g V"
+    s.rppd_segments("l_divider", DIVIDER_HALF, DIVIDER_SEGMENTS, "%d equal segments a side, %.3g uA at %g V"
               % (DIVIDER_SEGMENTS, BUDGET_VDD / (2 * DIVIDER_HALF) * 1e6, BUDGET_VDD))
 
     # AMPLIFIER
