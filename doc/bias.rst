@@ -56,14 +56,14 @@ VGS at a fixed current falls with temperature at low density, where the threshol
 Corners
 -------
 
-R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. The sizing computes (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one from the table. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because the first netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA, against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
+R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. The sizing computes (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one from the table. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because a first, uncommitted netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA, against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
 
 Start-up
 --------
 
-With no current the loop rests with Mref's drain low. A weak pmos pull-up (0.3 µm by 10 µm), gated by that drain, then holds the node ``kick`` high, and the start-up switch, an nmos from the pmos gate line into the top of R, draws current through the pmos diode into R. That turns the mirror on and lifts R together with the loop. Once the top of R passes a threshold, the pull-down on ``kick`` turns the switch off. Running, the drain sits near 2.1 V, the pull-up leaks a few nA, and the switch's gate is 1.18 V below its source.
+With no current the loop rests with Mref's drain low. A weak pmos pull-up (0.3 µm by 10 µm), gated by that drain, then holds the node ``kick`` high, and the start-up switch, an nmos from the pmos gate line into the top of R, draws current through the pmos diode into R. That turns the mirror on and lifts R together with the loop. Once the top of R passes a threshold, the pull-down on ``kick`` turns the switch off. Running, the drain sits near 2.1 V and the switch's gate is 1.17 V below its source. The pull-up still conducts, 0.14 µA at tt and 0.41 µA at fast, 125 °C, 3.6 V (operating points of the bias bench's loaded copy at commit 2e83e37), and its pull-down takes that current to VSS.
 
-A first version took the switch to VSS. It pulled the follower's drain below its source as well, so the loop could not lift R, and at slow, −40 °C after a 1 µs ramp the outputs sat at 25 µA and zero for 14 µs until leakage released the switch (doc/design_review.rst, row 36).
+A first version took the switch to VSS. It pulled the follower's drain below its source as well, so the loop could not lift R. In an exploratory run of that netlist at slow, −40 °C after a 1 µs ramp, the outputs sat at 25 µA and zero for 14 µs until leakage released the switch (doc/design_review.rst, row 36).
 
 Benches
 =======
@@ -133,7 +133,7 @@ Hand figures
      - 0.513 µs
      - ln 100 × (52 ns + 59 ns), each gate line's capacitance over its diode's gm
 
-The test allows 40% on the slope, 5% on the supply and a factor of 1.5 on the time, each tight enough to catch a factor of 2. The steepest output is a sink at 0.71 %/V. Its line is fed by a pmos whose drain sits a diode stack higher than a source output's, so that pmos runs closer to the edge of saturation.
+The test allows 40% on the slope, 5% on the supply and a factor of 1.5 on the time, each tight enough to catch a factor of 2. The steepest output is a sink at 0.71 %/V. Its line is fed by a pmos whose drain sits about one diode higher than a source output's, so that pmos runs closer to the edge of saturation.
 
 Crossings
 =========
@@ -184,4 +184,4 @@ Crossings
      - 0.83
      - 86.6
 
-The bias starts at every crossing and temperature, and its slope, its supply current and both VMID rows hold. The output current does not. The crossings that pair the process against the passives move VGS and R apart, the slow process with best-case rppd to 2.94 µA (+24% on tt) and the fast process with worst-case rppd to 1.92 µA (−18%). At 2.94 µA an OTRA draws about 112 µA, and at 1.92 µA its inputs carry a 0.75 V swing with almost no current to spare. A constant-gm reference spreads further on these crossings, because its current goes as 1/R². A voltage that tracks neither the threshold nor the mobility, from a bandgap or from a weak-inversion ΔVGS mixed with this VGS to cancel the temperature slope, would leave the ±10% of rppd alone, and a trim of the bias would remove that too. signoff/pending lists the two crossings (doc/design_review.rst, row 37).
+The bias starts at every crossing and temperature, and its slope, its supply current and both VMID rows hold. The output current does not. The crossings that pair the process against the passives move VGS and R apart, the slow process with best-case rppd to 2.94 µA (+24% on tt) and the fast process with worst-case rppd to 1.92 µA (−18%). At 2.94 µA an OTRA draws about 112 µA, and at 1.92 µA its inputs carry a 0.75 V swing with almost no current to spare. A constant-gm reference would spread further on these crossings, since its current goes as 1/R² (not run). A voltage that tracks neither the threshold nor the mobility, from a bandgap or from a weak-inversion ΔVGS mixed with this VGS to cancel the temperature slope, would leave the ±10% of rppd alone, and a trim of the bias would remove that too. signoff/pending lists the two crossings (doc/design_review.rst, row 37).
