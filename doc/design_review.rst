@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 on come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example and the OTRA at schematic level with its benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
 
 .. list-table::
    :header-rows: 1

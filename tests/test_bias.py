@@ -11,38 +11,11 @@ from dholp.osc import bias
 from dholp.osc.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
-VIEW = ROOT / "views" / "bias.spice"
 LOADS = ROOT / "benches" / "bias" / "loads.inc"
 OTRA = ROOT / "views" / "otra.spice"
 
 
 # SIZING
-
-def test_every_size_is_printed_with_its_equation():
-    sizes = bias.design().sizes
-    report = bias.report().splitlines()
-    assert len(report) == len(sizes) + 1
-    for size, line in zip(sizes, report[1:]):
-        assert line.split()[0] == size.name and size.equation in line
-
-
-def test_the_sizing_command_prints_every_size(capsys):
-    from dholp.osc import sizing
-    assert sizing.main(["bias"]) == 0
-    printed = capsys.readouterr().out
-    assert all(size.name in printed for size in bias.design().sizes)
-
-
-def test_the_view_is_the_generated_netlist():
-    assert VIEW.read_text() == bias.netlist()
-
-
-def test_no_own_subcircuit_carries_m():
-    own = set(re.findall(r"^\.subckt (\S+)", VIEW.read_text(), re.M))
-    for line in VIEW.read_text().splitlines():
-        if line.startswith("X") and line.split()[-1] in own:
-            assert " m=" not in line
-
 
 def test_the_current_keeps_the_fast_corner_under_the_otra_limit():
     sizes = {size.name: size.value for size in bias.design().sizes}

@@ -8,70 +8,8 @@ import pytest
 
 from dholp.osc import otra
 from dholp.osc.sizing import SizingError
-from dholp.primitives.device import SIZE_STEP
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def text():
-    return otra.netlist()
-
-
-def subcircuit(text, name):
-    found = re.search(r"^\.subckt %s (.*?)^\.ends %s" % (name, name), text, re.M | re.S)
-    assert found, "no subcircuit %s" % name
-    return found[0]
-
-
-def test_ports_in_order(text):
-    assert re.search(r"^\.subckt otra INP INN OUT VMID IBN IBP VDD VSS$", text, re.M)
-
-
-def test_committed_view_is_the_generated_netlist(text):
-    assert (ROOT / "views" / "otra.spice").read_text() == text
-
-
-def test_own_subcircuits_carry_no_multiplier(text):
-    own = set(re.findall(r"^\.subckt (\S+)", text, re.M))
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("X") and words[-1] in own:
-            assert not any(word.lower().startswith("m=") for word in words), line
-
-
-def test_every_subcell_is_defined_once_and_used(text):
-    body = subcircuit(text, "otra")
-    for cell in otra.subcells(otra.design().sizes):
-        assert len(re.findall(r"^\.subckt %s " % cell.name, text, re.M)) == 1
-        assert re.search(r"^X\S+ .* %s$" % cell.name, body, re.M), cell.name
-
-
-def test_device_sizes_are_on_the_grid(text):
-    for value in re.findall(r"\b[wl]=([0-9.]+)u", text):
-        assert abs(round(float(value) / SIZE_STEP) * SIZE_STEP - float(value)) < 1e-9, value
-
-
-def test_least_sizes(text):
-    for line in text.splitlines():
-        found = re.search(r"sg13_hv_(n|p)mos w=([0-9.]+)u l=([0-9.]+)u", line)
-        if found:
-            assert float(found[2]) >= 0.3, line
-            assert float(found[3]) >= (0.45 if found[1] == "n" else 0.4), line
-
-
-def test_every_size_names_its_equation():
-    sizes = otra.design().sizes
-    assert len({size.name for size in sizes}) == len(sizes)
-    for size in sizes:
-        assert size.value > 0 and size.equation.strip(), size
-
-
-def test_no_ideal_element_in_the_cell(text):
-    body = subcircuit(text, "otra")
-    for line in body.splitlines()[1:-1]:
-        if line and not line.startswith("*"):
-            assert line[0] == "X", line
 
 
 def test_budget_counts_every_branch():
@@ -138,11 +76,3 @@ def test_command_writes_the_netlist(tmp_path):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "otra.spice").read_text() == otra.netlist()
-
-
-def test_sizing_command_prints_each_size():
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.sizing", "otra"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    for size in otra.design().sizes:
-        assert re.search(r"^%s\s" % size.name, done.stdout, re.M), size.name

@@ -13,23 +13,12 @@ from dholp.measure.ac import read_ac
 from dholp.measure.loop import double_injection, margins
 from dholp.osc import otra, vmid
 from dholp.osc.sizing import SizingError
-from dholp.primitives.device import SIZE_STEP
 from kit_sim import errors, header, simulate, values
+from netlists import elements, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vmid"
 BENCH = ROOT / "benches" / "vmid"
-
-
-def subcircuit(text, name):
-    found = re.search(r"^\.subckt %s (.*?)^\.ends %s" % (name, name), text, re.M | re.S)
-    assert found, "no subcircuit %s" % name
-    return found[0]
-
-
-def body(text):
-    """Element lines of a subcircuit, without its header, comments and blank lines."""
-    return [line for line in text.splitlines()[1:-1] if line.strip() and not line.startswith("*")]
 
 
 @pytest.fixture(scope="module")
@@ -48,41 +37,11 @@ def test_ports_in_order(text):
     assert re.search(r"^\.subckt vmid_amp INP INN OUT IBN VDD VSS$", text, re.M)
 
 
-def test_committed_view_is_the_generated_netlist(text):
-    assert (ROOT / "views" / "vmid_buffer.spice").read_text() == text
-
-
 def test_buffer_is_the_divider_and_the_amplifier_as_a_follower(text):
-    assert body(subcircuit(text, "vmid_buffer")) == [
+    assert elements(subcircuit(text, "vmid_buffer")) == [
         "Xdivider VDD half half VSS VSS vmid_divider",
         "Xamp half VMID VMID IBN VDD VSS vmid_amp",
     ]
-
-
-def test_no_ideal_element_in_either_subcircuit(text):
-    for name in ("vmid_buffer", "vmid_amp"):
-        for line in body(subcircuit(text, name)):
-            assert line[0] == "X", line
-
-
-def test_own_subcircuits_carry_no_multiplier(text):
-    own = set(re.findall(r"^\.subckt (\S+)", text, re.M))
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("X") and words[-1] in own:
-            assert not any(word.lower().startswith("m=") for word in words), line
-
-
-def test_every_subcell_is_defined_once_and_used(text):
-    used = subcircuit(text, "vmid_buffer") + subcircuit(text, "vmid_amp")
-    for cell in vmid.subcells(vmid.design().sizes):
-        assert len(re.findall(r"^\.subckt %s " % cell.name, text, re.M)) == 1
-        assert re.search(r"^X\S+ .* %s$" % cell.name, used, re.M), cell.name
-
-
-def test_device_sizes_are_on_the_grid(text):
-    for value in re.findall(r"\b[wl]=([0-9.]+)u", text):
-        assert abs(round(float(value) / SIZE_STEP) * SIZE_STEP - float(value)) < 1e-9, value
 
 
 def test_divider_is_two_equal_rppd_resistors_about_the_same_centre(text):
@@ -100,21 +59,6 @@ def test_cascodes_sit_in_their_own_wells(text):
 
 
 # SIZING
-
-def test_every_size_names_its_equation():
-    found = vmid.design().sizes
-    assert len({size.name for size in found}) == len(found)
-    for size in found:
-        assert size.value > 0 and size.equation.strip(), size
-
-
-def test_sizing_command_prints_each_size():
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.sizing", "vmid"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    for size in vmid.design().sizes:
-        found = re.search(r"^%s\s+\S+ \S+\s+(.+)$" % size.name, done.stdout, re.M)
-        assert found and found[1] == size.equation, size.name
 
 
 def test_command_writes_the_netlist(tmp_path):
@@ -193,10 +137,10 @@ def test_narrow_rppd_fit_against_ngspice(tmp_path):
 
 def test_loop_copy_is_vmid_buffer_with_the_break(text):
     # vmid_buffer's lines with its nets renamed as buffer_loop names them, INN on the load side
-    copy = body(subcircuit((BENCH / "buffer.inc").read_text(), "buffer_loop"))
+    copy = elements(subcircuit((BENCH / "buffer.inc").read_text(), "buffer_loop"))
     nets = {"VDD": "supply", "VSS": "0", "IBN": "ibn", "half": "half"}
     expected = []
-    for line in body(subcircuit(text, "vmid_buffer")):
+    for line in elements(subcircuit(text, "vmid_buffer")):
         words = line.split()
         if words[-1] == "vmid_amp":
             words[2:4] = ["load", "out"]
