@@ -87,3 +87,19 @@ def test_sizing_command_prints_every_size(command, module):
     for size in module.design().sizes:
         found = re.search(r"^%s\s.*$" % size.name, done.stdout, re.M)
         assert found and size.equation in found[0], size.name
+
+
+@pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias)])
+def test_command_writes_the_netlist_and_its_view(tmp_path, command, module):
+    out = tmp_path / "out.spice"
+    done = subprocess.run([sys.executable, "-m", "dholp.osc." + command, "--out", str(out), "--views", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == module.netlist()
+    assert (tmp_path / (module.NAME + ".spice")).read_text() == module.netlist()
+
+
+def test_a_refused_sizing_fails_the_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bias, "FLOOR", 1.0)
+    assert bias.main(["--out", str(tmp_path / "out.spice")]) == 2
+    assert "bias: " in capsys.readouterr().err and not (tmp_path / "out.spice").exists()

@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -69,10 +68,3 @@ def test_passive_fits_against_ngspice(tmp_path):
     for (kind, width, length, wanted), found in zip(cases, values):
         assert found == pytest.approx(wanted, rel=0.01), (kind, length)
     assert values[-1] == pytest.approx(1.5e-12, rel=0.01)
-
-
-def test_command_writes_the_netlist(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.otra", "--out", str(tmp_path / "otra.spice")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert (tmp_path / "otra.spice").read_text() == otra.netlist()

@@ -61,14 +61,6 @@ def test_cascodes_sit_in_their_own_wells(text):
 # SIZING
 
 
-def test_command_writes_the_netlist(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.vmid", "--out", str(tmp_path / "vmid_buffer.spice"),
-                           "--views", str(tmp_path / "views")], cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert (tmp_path / "vmid_buffer.spice").read_text() == vmid.netlist()
-    assert (tmp_path / "views" / "vmid_buffer.spice").read_text() == vmid.netlist()
-
-
 @pytest.mark.parametrize("share, fails", [(0.99, True), (1.01, False)])
 def test_budget_just_past_its_limit(monkeypatch, share, fails):
     monkeypatch.setattr(vmid, "BUDGET", share * sizes()["I_total"] * 1e-6)

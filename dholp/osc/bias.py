@@ -1,7 +1,6 @@
 """The bias generator: a threshold-referenced current source at its zero-temperature point, with
 hand sizing from ngspice sweeps of its reference device, its primitive subcells and its netlist."""
 
-import argparse
 import math
 import sys
 from functools import lru_cache
@@ -10,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from dholp import spice
-from dholp.kit import Kit, KitError
+from dholp.kit import Kit
 from dholp.osc import sizing
-from dholp.osc.otra import Sizing, size_table, snap, value, write_netlist
+from dholp.osc.otra import Sizing, netlist_main, size_table, snap, value
 from dholp.osc.sizing import SizingError
 from dholp.primitives import Mirror, ResistorArray
 
@@ -86,13 +85,7 @@ def write_table(path=TABLE, runs=RUNS):
 def read_table(path=TABLE):
     """{(corner, temperature): (vgs, density)} of the committed table, density rising."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizingError("bias table %s is missing; write it with `python -m dholp.osc.bias table`" % path) from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SizingError("bias table %s can't be read (%s)" % (path, error)) from None
-    return parse_table(text, path)
+    return parse_table(sizing.table_text(path, "bias table", "python -m dholp.osc.bias table"), path)
 
 
 @lru_cache(maxsize=8)
@@ -223,25 +216,15 @@ def report(corner="tt", table=sizing.TABLE, bias_table=TABLE):
     return size_table(design(corner, table, bias_table).sizes)
 
 
+def write_and_read_table():
+    write_table()
+    print("wrote %s" % TABLE)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dholp.osc.bias",
-                                     description="Writes the bias generator's netlist from its hand sizing.")
-    parser.add_argument("command", nargs="?", choices=["table"],
-                        help="table: rewrite the reference device's table from new sweeps")
-    parser.add_argument("--out", default="build/netlists/bias.spice")
-    parser.add_argument("--views", help="also write the netlist into this folder")
-    arguments = parser.parse_args(argv)
-    try:
-        if arguments.command == "table":
-            write_table()
-            print("wrote %s" % TABLE)
-            return 0
-        text = netlist()
-    except (SizingError, KitError) as error:
-        print("bias: %s" % error, file=sys.stderr)
-        return 2
-    write_netlist(text, NAME, arguments.out, arguments.views)
-    return 0
+    commands = {"table": ("rewrite the reference device's table from new sweeps", write_and_read_table)}
+    return netlist_main(NAME, "bias", "Writes the bias generator's netlist from its hand sizing.", netlist, argv,
+                        commands)
 
 
 if __name__ == "__main__":

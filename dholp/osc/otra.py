@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dholp import spice
+from dholp.kit import KitError
 from dholp.osc import sizing
 from dholp.osc.sizing import SizingError
 from dholp.primitives import DiffPair, Mirror
@@ -198,19 +199,29 @@ def report(corner=DESIGN_CORNER, table=sizing.TABLE):
     return size_table(design(corner, table).sizes)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dholp.osc.otra",
-                                     description="Writes the OTRA netlist from its hand sizing.")
-    parser.add_argument("--out", default="build/netlists/otra.spice")
+def netlist_main(name, label, description, netlist, argv=None, commands=None):
+    """Command line of a cell: writes its netlist, or runs one of commands {name: (help, function)}."""
+    parser = argparse.ArgumentParser(prog="python -m dholp.osc.%s" % label, description=description)
+    if commands:
+        parser.add_argument("command", nargs="?", choices=sorted(commands),
+                            help="; ".join("%s: %s" % (command, text) for command, (text, _) in commands.items()))
+    parser.add_argument("--out", default="build/netlists/%s.spice" % name)
     parser.add_argument("--views", help="also write the netlist into this folder")
     arguments = parser.parse_args(argv)
     try:
+        if commands and arguments.command:
+            commands[arguments.command][1]()
+            return 0
         text = netlist()
-    except SizingError as error:
-        print("otra: %s" % error, file=sys.stderr)
+    except (SizingError, KitError) as error:
+        print("%s: %s" % (label, error), file=sys.stderr)
         return 2
-    write_netlist(text, NAME, arguments.out, arguments.views)
+    write_netlist(text, name, arguments.out, arguments.views)
     return 0
+
+
+def main(argv=None):
+    return netlist_main(NAME, "otra", "Writes the OTRA netlist from its hand sizing.", netlist, argv)
 
 
 if __name__ == "__main__":

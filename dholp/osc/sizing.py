@@ -259,14 +259,18 @@ def write_table(path=TABLE, runs=RUNS):
 def read_table(path=TABLE):
     """{(kind, l, corner): (Device, ...) in rising gm/Id} of the committed table."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizingError("device table %s is missing; write it with `python -m dholp.osc.sizing table`"
-                          % path) from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SizingError("device table %s can't be read (%s)" % (path, error)) from None
+    text = table_text(path, "device table", "python -m dholp.osc.sizing table")
     return dict(parse_table(text, path))
+
+
+def table_text(path, what, command):
+    """The text of a generated table, or a SizingError that names the command that writes it."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise SizingError("%s %s is missing; write it with `%s`" % (what, path, command)) from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError("%s %s can't be read (%s)" % (what, path, error)) from None
 
 
 def table_rows(text, path, first_line, columns):

@@ -1,12 +1,11 @@
 """The mid-rail buffer: an rppd divider and a unity-gain amplifier, hand-sized from the device table."""
 
-import argparse
 import math
 import sys
 
 from dholp import spice
 from dholp.osc import sizing
-from dholp.osc.otra import DESIGN_CORNER, UNIT, Sizing, size_table, snap, value, write_netlist
+from dholp.osc.otra import DESIGN_CORNER, UNIT, Sizing, netlist_main, size_table, snap, value
 from dholp.osc.sizing import SizingError
 from dholp.primitives import DiffPair, Mirror, ResistorArray
 
@@ -127,18 +126,7 @@ def report(corner=DESIGN_CORNER, table=sizing.TABLE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dholp.osc.vmid",
-                                     description="Writes the mid-rail buffer's netlist from its hand sizing.")
-    parser.add_argument("--out", default="build/netlists/%s.spice" % NAME)
-    parser.add_argument("--views", help="also write the netlist into this folder")
-    arguments = parser.parse_args(argv)
-    try:
-        text = netlist()
-    except SizingError as error:
-        print("vmid: %s" % error, file=sys.stderr)
-        return 2
-    write_netlist(text, NAME, arguments.out, arguments.views)
-    return 0
+    return netlist_main(NAME, "vmid", "Writes the mid-rail buffer's netlist from its hand sizing.", netlist, argv)
 
 
 if __name__ == "__main__":

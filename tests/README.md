@@ -20,8 +20,8 @@
 | `test_sizing.py` | the device table of `dholp.osc.sizing` against second computations of gm, fT, Cgg and gm·ro in ngspice, every slice regenerated against the committed table, and the garbled tables of `cases/sizing/` |
 | `test_otra_benches.py` | every OTRA bench run on the behavioural OTRA of `cases/otra/otra_behavioural.spice` against its hand figures, the loop bench on the known loops of `cases/otra/pole_loops.sp`, the positions against `ladder_r2`, and the post scripts on missing and short files |
 | `test_otra_measure.py` | the AC reader, double injection, margins, pickers and integrator and THD figures of `dholp.measure` on synthetic responses, and on the bad files in `cases/otra/garbled/` |
-| `test_cell_netlists.py` | for the OTRA, the VMID buffer and the bias generator: each netlist against its committed view, its ports, every subcell defined once and used, no ideal element and no multiplier on our own subcircuits, sizes on the grid and above the least, each size's equation, and the sizing command's print of them |
-| `test_otra_cell.py` | the OTRA's budget, the current limits of its sizing just past each end, a missing table, an unknown corner, the resistor and MIM fits against ngspice, and its netlist command |
+| `test_cell_netlists.py` | for the OTRA, the VMID buffer and the bias generator: each netlist against its committed view, its ports, every subcell defined once and used, no ideal element and no multiplier on our own subcircuits, sizes on the grid and above the least, each size's equation, the sizing command's print of them, and the netlist command with its views and a refused sizing |
+| `test_otra_cell.py` | the OTRA's budget, the current limits of its sizing just past each end, a missing table, an unknown corner, and the resistor and MIM fits against ngspice |
 | `test_vmid.py` | the mid-rail buffer's ports, the follower connection, the divider's two equal resistors, the budget, offset and phase-margin limits of the sizing just past each end, the narrow rppd fit against ngspice, the bench's loop copy against `vmid_buffer`, the post script on the tt files and the bad files of `cases/vmid/` with its picks in both orders, and, in one kit run at tt, the crossover and phase margin against the two-pole hand figure and the VMID error against the pair's drain offset |
 | `test_bias.py` | the bias generator's sizing (the current against the OTRA limit, the slow floor just past its end, the zero-temperature point of synthetic tables, garbled and missing tables), the bench's replica loads against the OTRA's bias inputs, and `dholp.measure.bias` on synthetic currents, supply files and start-up records, with stopped, missing and garbled inputs and its picks in both orders |
 | `test_bias_bench.py` | one kit run of the bias bench at tt against the hand figures: output current, source slope, supply at which the slow ramp settles, and settling after the fast ramp |
