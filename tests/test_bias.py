@@ -215,9 +215,11 @@ def test_a_current_settled_before_the_supply_reads_zero():
 
 
 @pytest.mark.parametrize("time, current, settled, ready, message", [
-    (TIME[::-1], rising(30e-6)[::-1], 2.4e-6, 1e-6, "rising time"),
-    (TIME, rising(30e-6)[:-1], 2.4e-6, 1e-6, "rising time"),
-    (TIME, np.where(TIME > 50e-6, np.nan, 2.4e-6), 2.4e-6, 1e-6, "finite"),
+    (TIME[::-1], rising(30e-6)[::-1], 2.4e-6, 1e-6, "does not increase"),
+    (TIME, rising(30e-6)[:-1], 2.4e-6, 1e-6, "differ in shape"),
+    (TIME[:2], rising(30e-6)[:2], 2.4e-6, 1e-6, "too few"),
+    (TIME, np.where(TIME > 50e-6, np.nan, 2.4e-6), 2.4e-6, 1e-6, "non-finite"),
+    (TIME, rising(30e-6), math.nan, 1e-6, "not a finite number"),
     (TIME, rising(30e-6), 0.4e-6, 1e-6, "stopped reference"),
     (TIME, rising(30e-6), 2.4e-6, 100e-6, "outside"),
 ])

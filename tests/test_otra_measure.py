@@ -83,8 +83,10 @@ def test_zero_or_unequal_responses_fail():
         unity_crossings([1.0, 2.0, 3.0], [1.0, 0.0, 0.5])
     with pytest.raises(MeasureError, match="differ in shape"):
         unity_crossings([1.0, 2.0, 3.0], [1.0, 0.5])
-    with pytest.raises(MeasureError, match="not positive and increasing"):
+    with pytest.raises(MeasureError, match="does not increase"):
         unity_crossings([1.0, 3.0, 2.0], [2.0, 1.0, 0.5])
+    with pytest.raises(MeasureError, match="not positive"):
+        unity_crossings([0.0, 3.0, 4.0], [2.0, 1.0, 0.5])
 
 
 # DOUBLE INJECTION

@@ -3,7 +3,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from dholp.measure.waveform import MeasureError
+from dholp.measure.waveform import MeasureError, checked_axis
 from dholp.measure.wrdata import Columns, bare, is_number, numbers, read_text
 
 Crossing = namedtuple("Crossing", "frequency index fraction rising")
@@ -63,16 +63,9 @@ def read_ac(path):
 
 
 def checked(frequency, values):
-    frequency = np.asarray(frequency, dtype=float)
-    values = np.asarray(values, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != values.shape:
-        raise MeasureError("frequency and values differ in shape: %s and %s" % (frequency.shape, values.shape))
-    if len(frequency) < 2:
-        raise MeasureError("%d frequencies, too few to measure" % len(frequency))
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
-        raise MeasureError("frequency or values hold a non-finite number")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency is not positive and increasing")
+    frequency, values = checked_axis(frequency, values, "frequency", "frequencies", 2, complex)
+    if frequency[0] <= 0:
+        raise MeasureError("the first frequency is %g Hz, not positive" % frequency[0])
     if np.any(values == 0):
         raise MeasureError("a response is zero at %g Hz" % frequency[np.argmax(values == 0)])
     return frequency, values

@@ -7,7 +7,7 @@ import numpy as np
 
 from dholp.measure.otra import greatest, least, read_values
 from dholp.measure.supply import SUPPLIES, supply_sensitivity
-from dholp.measure.waveform import MeasureError
+from dholp.measure.waveform import MeasureError, checked
 from dholp.measure.wrdata import figure, read_wrdata
 
 OUTPUTS = ("ibn1", "ibn2", "ibn3", "ibnl", "ibnv", "ibp1", "ibp2", "ibp3", "ibpl")
@@ -59,11 +59,9 @@ def supply_slopes(values):
 
 def entry_time(time, current, settled):
     """Time from which current stays within SETTLED of settled, or None if the last sample is outside."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if len(time) < 2 or time.shape != current.shape or not np.all(np.diff(time) > 0):
-        raise MeasureError("the record is not a rising time axis with one current for each time")
-    if not (np.all(np.isfinite(current)) and math.isfinite(settled)):
-        raise MeasureError("the record holds a current that is not a finite number")
+    time, current = checked(time, current)
+    if not math.isfinite(settled):
+        raise MeasureError("settled current %r is not a finite number" % (settled,))
     if abs(settled) < LEAST_CURRENT:
         raise MeasureError("settled current %.4g A is under %.4g A, a stopped reference"
                            % (settled, LEAST_CURRENT))

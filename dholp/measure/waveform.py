@@ -12,18 +12,24 @@ class MeasureError(ValueError):
     """Input that a measurement can't decide on."""
 
 
+def checked_axis(axis, values, name, kind, least, dtype=float):
+    """An axis and its values as arrays: one dimension each of the same length, at least least
+    points, finite, and the axis rising. name and kind label the axis and its points in errors."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values, dtype=dtype)
+    if axis.ndim != 1 or axis.shape != values.shape:
+        raise MeasureError("%s and values differ in shape: %s and %s" % (name, axis.shape, values.shape))
+    if len(axis) < least:
+        raise MeasureError("%d %s, too few to measure" % (len(axis), kind))
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise MeasureError("%s or values hold a non-finite number" % name)
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError("%s does not increase at sample %d" % (name, np.argmax(np.diff(axis) <= 0) + 1))
+    return axis, values
+
+
 def checked(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise MeasureError("time and values differ in shape: %s and %s" % (time.shape, values.shape))
-    if len(time) < 3:
-        raise MeasureError("%d samples, too few to measure" % len(time))
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("time or values hold a non-finite number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase at sample %d" % (np.argmax(np.diff(time) <= 0) + 1))
-    return time, values
+    return checked_axis(time, values, "time", "samples", 3)
 
 
 def time_mean(time, values):
