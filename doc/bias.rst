@@ -51,12 +51,12 @@ Temperature
 
 A constant-gm or beta-multiplier reference, which the plan first named, sets gm = 1/R and so I ∝ 1/(µCox R²). rppd moves by only 170 ppm/K, so such a current follows the mobility. Our exploratory runs of a constant-gm core with rppd at tt drew 30% more at 125 °C and 19% less at −40 °C than at 27 °C, and 44% more at fast, 125 °C. With the OTRA's 38.2 µA for each µA of bias, that is 138 µA for an OTRA at the hot fast point. These runs used a scratch deck that is not committed, and their figures stand only as the reason for the change (doc/design_review.rst, row 34).
 
-VGS at a fixed current falls with temperature at low density, where the threshold dominates, and rises at high density, where the mobility does. Between them lies the density where VGS moves by exactly the ratio of R. The sizing finds it in ``dholp/osc/bias_table.csv``, which ``python -m dholp.osc.bias table`` writes from ngspice sweeps of a 1 µm wide, 4 µm long hv nmos at VDS = 2 V, at tt at −40 °C, 27 °C and 125 °C and at the slow and fast process at 27 °C. It is the density J where VGS(J, 125 °C)/VGS(J, −40 °C) = R(125 °C)/R(−40 °C) = 1.0304, from the rppd model card's body coefficients. That gives J = 4.03 µA/µm and VGS = 1.183 V.
+VGS at a fixed current falls with temperature at low density, where the threshold dominates, and rises at high density, where the mobility does. Between them lies the density where VGS moves by exactly the ratio of R. The sizing finds it in ``dholp/osc/bias_table.csv``, which ``python -m dholp.osc.bias table`` writes from ngspice sweeps of a 1 µm wide, 4 µm long hv nmos at VDS = 2 V, at tt at −40 °C, 27 °C and 125 °C and at the slow and fast process at 27 °C. It is the density J where VGS(J, 125 °C)/VGS(J, −40 °C) = R(125 °C)/R(−40 °C) = 1.0304, from the rppd model card's body coefficients. That gives J = 4.03 µA/µm and VGS = 1.183 V (``python -m dholp.osc.sizing bias``, at commit e4f0aaa as at 2dfc82d).
 
 Corners
 -------
 
-R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. The sizing computes (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one from the table. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because a first, uncommitted netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA, against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
+R moves by ±10% over the corners and VGS only by about ±4%, in the same sense, so the current still spreads. The sizing computes (VGS_ff/VGS_tt)/(R_bcs/R_typ) = 1.052 at the fast corner and 0.955 at the slow one from the table. The OTRA draws 95.5 µA on 2.5 µA of bias at its hottest fast point, 38.2 µA for each µA, so an OTRA stays within 100 µA only up to 2.62 µA. The current is set to 2.62 µA / 1.052 / 1.05 = 2.37 µA. The 5% margin covers what the hand spread leaves out, because a first, uncommitted netlist ran 2.6% above it at fast, 125 °C. The slow corner then gives 2.21 µA (``signoff run`` at commit 2dfc82d), against a floor of 2.1 µA at which five units carry 1.1 times the 9.4 µA that a 0.75 V swing at 1 MHz drives through 2 pF.
 
 Start-up
 --------

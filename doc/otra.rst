@@ -465,7 +465,7 @@ Every OTRA row is judged in the circuit the OTRA works in. Each bench instances 
    * - VSS
      - node 0
 
-Each deck has one bias generator and one VMID buffer, as the oscillator has (``benches/otra/bias.inc``). The four positions take the three OTRA outputs and the limiter's, and an output that no position takes is left open. The supply current of a position is its VDD ammeter and its IBN ammeter together, because the bias generator draws the IBN current from VDD for it.
+Each deck has one bias generator and one VMID buffer, as the oscillator has (``benches/otra/bias.inc``). The four positions take the three OTRA outputs and the limiter's, and an output that no position takes is left open. The supply current of a position is its VDD ammeter and its IBN ammeter together, because the bias generator draws the IBN current from VDD for it. The shared bias generator and VMID buffer couple the positions only slightly. A copy of ``otra_loop`` with ``otra1_code0`` alone, run with ``signoff sim`` at tt, slow and fast at commit e4f0aaa and not committed, read the phase margin within 0.03°, the gain margin within 0.03 dB and the peak within 0.001 of the four-position run.
 
 .. list-table::
    :header-rows: 1
