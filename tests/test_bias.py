@@ -182,9 +182,23 @@ def test_a_missing_supply_fails():
         measure.supply_slopes(values)
 
 
-def test_a_stopped_output_at_low_supply_fails():
-    with pytest.raises(MeasureError, match="stopped"):
-        measure.supply_slopes(supply_values(1e-9, 2.4e-6, 2.4e-6))
+@pytest.mark.parametrize("current, fails", [(0.49e-6, True), (0.51e-6, False)])
+def test_a_stopped_output_at_low_supply_fails(current, fails):
+    if fails:
+        with pytest.raises(MeasureError, match="stopped"):
+            measure.supply_slopes(supply_values(current, 2.4e-6, 2.4e-6))
+    else:
+        measure.supply_slopes(supply_values(current, 2.4e-6, 2.4e-6))
+
+
+@pytest.mark.parametrize("settled, fails", [(0.49e-6, True), (0.51e-6, False)])
+def test_a_stopped_reference_fails(settled, fails):
+    current = rising(30e-6, final=settled)
+    if fails:
+        with pytest.raises(MeasureError, match="stopped reference"):
+            measure.entry_time(TIME, current, settled)
+    else:
+        assert measure.entry_time(TIME, current, settled) == pytest.approx(30e-6)
 
 
 # START-UP
