@@ -12,9 +12,9 @@ cells:
 
 # the OTRA, bias and mid-rail buffer netlists from their hand sizing; no layout yet
 otra:
-	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice
-	$(PYTHON) -m dholp.osc.bias --out build/netlists/bias.spice
-	$(PYTHON) -m dholp.osc.vmid --out build/netlists/vmid_buffer.spice
+	$(PYTHON) -m dholp.cells.otra --out build/netlists/otra.spice
+	$(PYTHON) -m dholp.cells.bias --out build/netlists/bias.spice
+	$(PYTHON) -m dholp.cells.vmid --out build/netlists/vmid_buffer.spice
 
 # the user's example builds apart, so that its cells stay out of the library's views and checks
 example:
@@ -23,9 +23,9 @@ example:
 # committed netlists, rewritten from the templates
 views:
 	$(PYTHON) -m dholp.build $(DESIGNS) --views views
-	$(PYTHON) -m dholp.osc.otra --out build/netlists/otra.spice --views views
-	$(PYTHON) -m dholp.osc.bias --out build/netlists/bias.spice --views views
-	$(PYTHON) -m dholp.osc.vmid --out build/netlists/vmid_buffer.spice --views views
+	$(PYTHON) -m dholp.cells.otra --out build/netlists/otra.spice --views views
+	$(PYTHON) -m dholp.cells.bias --out build/netlists/bias.spice --views views
+	$(PYTHON) -m dholp.cells.vmid --out build/netlists/vmid_buffer.spice --views views
 
 test:
 	$(PYTHON) -m pytest -q

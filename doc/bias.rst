@@ -2,7 +2,7 @@
 Bias generator
 ==============
 
-The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so each output moves by at most 1.7% from −40 °C to 125 °C within a corner. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.osc.bias`` from the sizes that ``python -m dholp.osc.sizing bias`` prints with the equation behind each one. It is drawn at schematic level only.
+The bias generator gives every current that the three OTRAs, the VMID buffer and the limiter draw. It is a threshold-referenced current source, I = VGS/R, whose reference device runs at the density where its VGS moves with temperature exactly as its rppd resistor does, so each output moves by at most 1.7% from −40 °C to 125 °C within a corner. The cell is ``bias`` in ``views/bias.spice``, written by ``python -m dholp.cells.bias`` from the sizes that ``python -m dholp.cells.bias sizes`` prints with the equation behind each one. It is drawn at schematic level only.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Temperature
 
 A constant-gm or beta-multiplier reference, which the plan first named, sets gm = 1/R and so I ∝ 1/(µCox R²). rppd moves by only 170 ppm/K, so such a current follows the mobility. Our exploratory runs of a constant-gm core with rppd at tt drew 30% more at 125 °C and 19% less at −40 °C than at 27 °C, and 44% more at fast, 125 °C. With the OTRA's 38.2 µA for each µA of bias, that is 138 µA for an OTRA at the hot fast point. These runs used a scratch deck that is not committed, and their figures stand only as the reason for the change (doc/design_review.rst, row 34).
 
-VGS at a fixed current falls with temperature at low density, where the threshold dominates, and rises at high density, where the mobility does. Between them lies the density where VGS moves by exactly the ratio of R. The sizing finds it in ``dholp/osc/bias_table.csv``, which ``python -m dholp.osc.bias table`` writes from ngspice sweeps of a 1 µm wide, 4 µm long hv nmos at VDS = 2 V, at tt at −40 °C, 27 °C and 125 °C and at the slow and fast process at 27 °C. It is the density J where VGS(J, 125 °C)/VGS(J, −40 °C) = R(125 °C)/R(−40 °C) = 1.0304, from the rppd model card's body coefficients. That gives J = 4.03 µA/µm and VGS = 1.183 V (``python -m dholp.osc.sizing bias``, at commit e4f0aaa as at 2dfc82d).
+VGS at a fixed current falls with temperature at low density, where the threshold dominates, and rises at high density, where the mobility does. Between them lies the density where VGS moves by exactly the ratio of R. The sizing finds it in ``dholp/cells/bias_table.csv``, which ``python -m dholp.cells.bias table`` writes from ngspice sweeps of a 1 µm wide, 4 µm long hv nmos at VDS = 2 V, at tt at −40 °C, 27 °C and 125 °C and at the slow and fast process at 27 °C. It is the density J where VGS(J, 125 °C)/VGS(J, −40 °C) = R(125 °C)/R(−40 °C) = 1.0304, from the rppd model card's body coefficients. That gives J = 4.03 µA/µm and VGS = 1.183 V (``python -m dholp.osc.sizing bias`` at commit e4f0aaa as at 2dfc82d, now ``python -m dholp.cells.bias sizes``).
 
 Corners
 -------

@@ -2,7 +2,7 @@
 OTRA
 ====
 
-The OTRA holds both inputs at VMID and drives OUT with Rm (Ip − In). Each of the oscillator's three integrators is one OTRA with a resistor into INP and 2 pF from OUT to INN. The cell is ``otra`` in ``views/otra.spice``, written by ``python -m dholp.osc.otra`` from the sizes that ``python -m dholp.osc.sizing otra`` prints with the equation behind each one. It is drawn at schematic level only. Its benches bias it from the bias generator and the VMID buffer (doc/bias.rst).
+The OTRA holds both inputs at VMID and drives OUT with Rm (Ip − In). Each of the oscillator's three integrators is one OTRA with a resistor into INP and 2 pF from OUT to INN. The cell is ``otra`` in ``views/otra.spice``, written by ``python -m dholp.cells.otra`` from the sizes that ``python -m dholp.cells.otra sizes`` prints with the equation behind each one. It is drawn at schematic level only. Its benches bias it from the bias generator and the VMID buffer (doc/bias.rst).
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ The benches take IBN, IBP and VMID from the bias generator and the VMID buffer (
 Device data
 ===========
 
-The OTRA's sizes come from a gm/Id analysis of its devices, the kit's 3.3 V sg13_hv_nmos and sg13_hv_pmos (PSP 103.6 through OSDI). ``dholp.osc.sizing`` sweeps one finger of each in ngspice and keeps the figures in ``dholp/osc/device_table.csv``, which ``python -m dholp.osc.sizing table`` rewrites. Without a command it prints the gm/Id = 15 V⁻¹ row of every slice.
+The OTRA's sizes come from a gm/Id analysis of its devices, the kit's 3.3 V sg13_hv_nmos and sg13_hv_pmos (PSP 103.6 through OSDI). ``dholp.devices.sizing`` sweeps one finger of each in ngspice and keeps the figures in ``dholp/devices/device_table.csv``, which ``python -m dholp.devices.sizing table`` rewrites. Without a command it prints the gm/Id = 15 V⁻¹ row of every slice.
 
 Unit device and bias
 --------------------
@@ -243,7 +243,7 @@ The sizing equations read the table through these functions. L is in µm. Betwee
 Values at gm/Id = 15 V⁻¹
 -------------------------
 
-The table below is what ``python -m dholp.osc.sizing`` printed at commit 47ed458 (ngspice-45).
+The table below is what ``python -m dholp.osc.sizing`` printed at commit 47ed458 (ngspice-45). The command is now ``python -m dholp.devices.sizing``, and the table it reads has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ The gm·ro of the pmos at L = 1 and 2 µm comes from a very small model gds at o
 Finger width
 ------------
 
-The density holds for fingers of exactly 1 µm. A wider finger carries less current per µm, most of all in the nmos at L = 1 µm, so ``width()`` gives the total width of 1 µm fingers. Several fingers of 1 µm keep the unit's density, and the nmos then has the higher fT of a smaller gate capacitance per finger. The figures are from ``python -m dholp.osc.sizing fingers`` at commit 47ed458, tt, gm/Id = 15 V⁻¹, as ratios to one finger of 1 µm.
+The density holds for fingers of exactly 1 µm. A wider finger carries less current per µm, most of all in the nmos at L = 1 µm, so ``width()`` gives the total width of 1 µm fingers. Several fingers of 1 µm keep the unit's density, and the nmos then has the higher fT of a smaller gate capacitance per finger. The figures are from ``python -m dholp.osc.sizing fingers`` (now ``python -m dholp.devices.sizing fingers``) at commit 47ed458, tt, gm/Id = 15 V⁻¹, as ratios to one finger of 1 µm.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +438,7 @@ Checks
 - Cgg against Im(ig)/ω of the same AC run, within 1 %, and for ten 1 µm fingers of the nmos at L = 0.45 µm
 - gm·ro against gm over the gds of a ±25 mV step in \|VDS\|, within 2 %
 
-The same file regenerates every slice and holds it to the committed rows within 0.1 %, and ``python -m dholp.osc.sizing table`` must write the committed file unchanged. The lookup must come within 1 % of the sweep (2 mV in \|VGS\|) at the quarter points between the rows of every slice. The sweep arithmetic is checked on an EKV-style device whose gm/Id is known in closed form.
+The same file regenerates every slice and holds it to the committed rows within 0.1 %, and ``python -m dholp.devices.sizing table`` must write the committed file unchanged. The lookup must come within 1 % of the sweep (2 mV in \|VGS\|) at the quarter points between the rows of every slice. The sweep arithmetic is checked on an EKV-style device whose gm/Id is known in closed form.
 
 Benches
 =======

@@ -2,7 +2,7 @@
 Mid-rail buffer
 ===============
 
-The buffer sets VMID to VDD/2 for the three OTRAs and the limiter reference. An rppd divider halves the supply, and a unity-gain amplifier copies the half onto VMID, whose loads are gates only. The cell is ``vmid_buffer`` in ``views/vmid_buffer.spice``, written by ``python -m dholp.osc.vmid`` from the sizes that ``python -m dholp.osc.sizing vmid`` prints with the equation behind each one. It is drawn at schematic level only.
+The buffer sets VMID to VDD/2 for the three OTRAs and the limiter reference. An rppd divider halves the supply, and a unity-gain amplifier copies the half onto VMID, whose loads are gates only. The cell is ``vmid_buffer`` in ``views/vmid_buffer.spice``, written by ``python -m dholp.cells.vmid`` from the sizes that ``python -m dholp.cells.vmid sizes`` prints with the equation behind each one. It is drawn at schematic level only.
 
 .. list-table::
    :header-rows: 1

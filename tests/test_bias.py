@@ -7,8 +7,8 @@ import pytest
 
 from dholp.measure import bias as measure
 from dholp.measure.waveform import MeasureError
-from dholp.osc import bias
-from dholp.osc.sizing import SizingError
+from dholp.cells import bias
+from dholp.devices.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 LOADS = ROOT / "benches" / "bias" / "loads.inc"

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from dholp.osc import bias, sizing
-from dholp.osc.otra import CMIM
+from dholp.cells import bias
+from dholp.devices import sizing
+from dholp.cells.common import CMIM
 from kit_sim import errors, header, simulate, values
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dholp.osc import bias, otra, vmid
+from dholp.cells import bias, otra, vmid
 from dholp.primitives.device import SIZE_STEP
 from netlists import elements, subcircuit
 
@@ -81,7 +81,7 @@ def test_every_size_names_its_equation(cell):
 
 @pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias)])
 def test_sizing_command_prints_every_size(command, module):
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.sizing", command], cwd=ROOT, capture_output=True,
+    done = subprocess.run([sys.executable, "-m", "dholp.cells." + command, "sizes"], cwd=ROOT, capture_output=True,
                           text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     for size in module.design().sizes:
@@ -92,7 +92,7 @@ def test_sizing_command_prints_every_size(command, module):
 @pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias)])
 def test_command_writes_the_netlist_and_its_view(tmp_path, command, module):
     out = tmp_path / "out.spice"
-    done = subprocess.run([sys.executable, "-m", "dholp.osc." + command, "--out", str(out), "--views", str(tmp_path)],
+    done = subprocess.run([sys.executable, "-m", "dholp.cells." + command, "--out", str(out), "--views", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert out.read_text() == module.netlist()
@@ -103,3 +103,12 @@ def test_a_refused_sizing_fails_the_command(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bias, "FLOOR", 1.0)
     assert bias.main(["--out", str(tmp_path / "out.spice")]) == 2
     assert "bias: " in capsys.readouterr().err and not (tmp_path / "out.spice").exists()
+
+
+def test_imports_run_from_the_cells_to_the_device_table():
+    # the device table and the oscillator study load without any cell generator
+    code = ("import sys, dholp.devices.sizing, dholp.osc.analysis, dholp.osc.bench; "
+            "print(sorted(name for name in sys.modules if name.startswith('dholp.cells')))")
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "[]"

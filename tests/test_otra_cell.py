@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from dholp.osc import otra
-from dholp.osc.sizing import SizingError
+from dholp.cells import common, otra
+from dholp.devices.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 

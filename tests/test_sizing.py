@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from dholp.kit import KitError
-from dholp.osc import sizing
-from dholp.osc.sizing import Geometry, SizingError, Sweep
+from dholp.devices import sizing
+from dholp.devices.sizing import Geometry, SizingError, Sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -331,7 +331,7 @@ def test_garbled_sweep_data(tmp_path):
 # COMMAND
 
 def test_summary_command(table):
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.sizing"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "dholp.devices.sizing"], cwd=ROOT, capture_output=True, text=True,
                           timeout=60)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
@@ -341,7 +341,7 @@ def test_summary_command(table):
 
 
 def test_command_on_missing_table(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.sizing", "--table", str(tmp_path / "none.csv")],
+    done = subprocess.run([sys.executable, "-m", "dholp.devices.sizing", "--table", str(tmp_path / "none.csv")],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 2
     assert "none.csv is missing" in done.stderr
@@ -349,7 +349,7 @@ def test_command_on_missing_table(tmp_path):
 
 def test_table_command(tmp_path, table):
     written = tmp_path / "device_table.csv"
-    done = subprocess.run([sys.executable, "-m", "dholp.osc.sizing", "table", "--table", str(written),
+    done = subprocess.run([sys.executable, "-m", "dholp.devices.sizing", "table", "--table", str(written),
                            "--runs", str(tmp_path / "runs")], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     assert written.read_text() == sizing.TABLE.read_text()

@@ -11,8 +11,8 @@ import pytest
 from dholp.measure import vmid as post
 from dholp.measure.ac import read_ac
 from dholp.measure.loop import double_injection, margins
-from dholp.osc import otra, vmid
-from dholp.osc.sizing import SizingError
+from dholp.cells import common, otra, vmid
+from dholp.devices.sizing import SizingError
 from kit_sim import errors, header, simulate, values
 from netlists import elements, subcircuit
 
@@ -120,7 +120,7 @@ def test_narrow_rppd_fit_against_ngspice(tmp_path):
     lines += ["let r%d = 1 / abs(i(v%d))" % (index, index) for index in range(len(lengths))]
     lines += ["print " + " ".join("r%d" % index for index in range(len(lengths))), ".endc"]
     found = values(simulate(tmp_path, lines, "rppd_fit"))
-    head, slope = otra.RPPD_W05
+    head, slope = common.RPPD_W05
     for index, length in enumerate(lengths):
         assert found["r%d" % index][-1] == pytest.approx(head + slope * length, rel=1e-3), length
 
@@ -342,7 +342,7 @@ def test_phase_margin_against_the_two_pole_hand_figure(kit_run):
     # crossover gm / (2 pi C) with the drawn MIM and the load estimate; the mirror pole is fT/2 of the load
     found, measured = kit_run
     side = sizes()["s_out"]
-    area, perimeter = otra.CMIM
+    area, perimeter = common.CMIM
     capacitance = area * side ** 2 + perimeter * 4 * side + vmid.C_LOAD
     crossover = found["loop_gm"] / (2 * math.pi * capacitance)
     margin = vmid.two_pole_margin(crossover, sizes()["f_mirror"] * 1e6)

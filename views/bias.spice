@@ -1,6 +1,6 @@
-* bias: written by dholp.osc.bias; do not edit
+* bias: written by dholp.cells.bias; do not edit
 * threshold-referenced current source at its zero-temperature point, with start-up, pmos source
-* outputs and cascoded nmos sink outputs; sizes from python -m dholp.osc.sizing bias
+* outputs and cascoded nmos sink outputs; sizes from python -m dholp.cells.bias sizes
 
 * bias_pmirror: written by dholp.primitives.mirror; do not edit
 * pmos mirror 1:1:1:1:1:1:1:1, common_centroid, unit w=1.05u l=2u

@@ -1,6 +1,6 @@
-* otra: written by dholp.osc.otra; do not edit
+* otra: written by dholp.cells.otra; do not edit
 * regulated current inputs, copies differenced at a cascoded gain node, follower, lag-lead network
-* and common-source output; sizes from python -m dholp.osc.sizing otra
+* and common-source output; sizes from python -m dholp.cells.otra sizes
 
 * otra_pbias: written by dholp.primitives.mirror; do not edit
 * pmos mirror 1:1:5:5:1:1:12, common_centroid, unit w=1.11u l=2u

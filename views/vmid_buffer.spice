@@ -1,6 +1,6 @@
-* vmid_buffer: written by dholp.osc.vmid; do not edit
+* vmid_buffer: written by dholp.cells.vmid; do not edit
 * rppd divider and a unity-gain nmos pair with a cascoded pmos mirror load; sizes from
-* python -m dholp.osc.sizing vmid
+* python -m dholp.cells.vmid sizes
 
 * vmid_divider: written by dholp.primitives.resistor_array; do not edit
 * rppd ratio array, segment w=0.5u l=122.8u, RT of 16, RB of 16

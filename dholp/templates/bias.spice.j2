@@ -1,6 +1,6 @@
-* {{ name }}: written by dholp.osc.bias; do not edit
+* {{ name }}: written by dholp.cells.bias; do not edit
 * threshold-referenced current source at its zero-temperature point, with start-up, pmos source
-* outputs and cascoded nmos sink outputs; sizes from python -m dholp.osc.sizing bias
+* outputs and cascoded nmos sink outputs; sizes from python -m dholp.cells.bias sizes
 {% for cell in cells %}
 
 {{ cell.spice() }}

@@ -1,6 +1,6 @@
-* {{ name }}: written by dholp.osc.otra; do not edit
+* {{ name }}: written by dholp.cells.otra; do not edit
 * regulated current inputs, copies differenced at a cascoded gain node, follower, lag-lead network
-* and common-source output; sizes from python -m dholp.osc.sizing otra
+* and common-source output; sizes from python -m dholp.cells.otra sizes
 {% for cell in cells %}
 
 {{ cell.spice() }}

@@ -1,6 +1,6 @@
-* {{ name }}: written by dholp.osc.vmid; do not edit
+* {{ name }}: written by dholp.cells.vmid; do not edit
 * rppd divider and a unity-gain nmos pair with a cascoded pmos mirror load; sizes from
-* python -m dholp.osc.sizing vmid
+* python -m dholp.cells.vmid sizes
 {% for cell in cells %}
 
 {{ cell.spice() }}

@@ -11,13 +11,13 @@ import numpy as np
 from dholp.kit import Kit, KitError
 from dholp.measure.waveform import MeasureError
 from dholp.measure.wrdata import read_wrdata
-from dholp.osc import bench
-from dholp.osc.bench import BenchError
+from dholp import ngspice
+from dholp.ngspice import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = Path(__file__).with_name("device_table.csv")
 RUNS = ROOT / "build" / "sizing"
-FIRST_LINE = "# Written by `python -m dholp.osc.sizing table` from ngspice sweeps of the unit devices; do not edit."
+FIRST_LINE = "# Written by `python -m dholp.devices.sizing table` from ngspice sweeps of the unit devices; do not edit."
 COLUMNS = ("kind", "l_um", "corner", "gm_id", "density_ua_um", "ft_ghz", "gain", "vgs_v")
 
 KINDS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -165,7 +165,7 @@ def simulate(folder, lines, data):
     (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text("\n".join(lines))
     try:
-        return bench.run(folder, "deck.sp", data, timeout=300, env={"PDK": kit.name})
+        return ngspice.run(folder, "deck.sp", data, timeout=300, env={"PDK": kit.name})
     except BenchError as error:
         raise SizingError(str(error)) from None
 
@@ -259,7 +259,7 @@ def write_table(path=TABLE, runs=RUNS):
 def read_table(path=TABLE):
     """{(kind, l, corner): (Device, ...) in rising gm/Id} of the committed table."""
     path = Path(path)
-    text = table_text(path, "device table", "python -m dholp.osc.sizing table")
+    text = table_text(path, "device table", "python -m dholp.devices.sizing table")
     return dict(parse_table(text, path))
 
 
@@ -408,13 +408,12 @@ def finger_effect(runs=RUNS, corner="tt", gm_id=SUMMARY_GM_ID):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dholp.osc.sizing",
+    parser = argparse.ArgumentParser(prog="python -m dholp.devices.sizing",
                                      description="Device data of the kit's 3.3 V MOSFETs against gm/Id. Without a "
                                                  "command, prints the gm/Id = 15 row of every slice of the table.")
-    parser.add_argument("command", nargs="?", choices=["table", "fingers", "otra", "vmid", "bias"],
+    parser.add_argument("command", nargs="?", choices=["table", "fingers"],
                         help="table: rewrite the device table from new sweeps; fingers: compare other finger "
-                             "widths and counts with the unit finger; otra, vmid, bias: every size of the OTRA, "
-                             "the mid-rail buffer or the bias generator with the equation that set it")
+                             "widths and counts with the unit finger")
     parser.add_argument("--table", default=str(TABLE), help="device table to read or write")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the ngspice runs")
     arguments = parser.parse_args(argv)
@@ -424,15 +423,6 @@ def main(argv=None):
             print("wrote %s" % arguments.table)
         elif arguments.command == "fingers":
             print(finger_effect(Path(arguments.runs) / "fingers"))
-        elif arguments.command == "otra":
-            from dholp.osc.otra import report
-            print(report(table=arguments.table))
-        elif arguments.command == "vmid":
-            from dholp.osc.vmid import report
-            print(report(table=arguments.table))
-        elif arguments.command == "bias":
-            from dholp.osc.bias import report
-            print(report(table=arguments.table))
         else:
             print(summary(arguments.table))
     except (SizingError, KitError) as error:

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from dholp import spice
+from dholp.cells.common import Sizing, netlist_main, size_table, snap, value
+from dholp.devices import sizing
+from dholp.devices.sizing import SizingError
 from dholp.kit import Kit
-from dholp.osc import sizing
-from dholp.osc.otra import Sizing, netlist_main, size_table, snap, value
-from dholp.osc.sizing import SizingError
 from dholp.primitives import Mirror, ResistorArray
 
 NAME = "bias"
@@ -23,7 +23,7 @@ PORTS = SOURCES + SINKS + ("VDD", "VSS")
 
 TABLE = Path(__file__).with_name("bias_table.csv")
 RUNS = sizing.ROOT / "build" / "bias_sizing"
-FIRST_LINE = "# Written by `python -m dholp.osc.bias table` from ngspice sweeps of the reference device; do not edit."
+FIRST_LINE = "# Written by `python -m dholp.cells.bias table` from ngspice sweeps of the reference device; do not edit."
 COLUMNS = ("corner", "temp_c", "vgs_v", "density_ua_um")
 
 # REFERENCE DEVICE
@@ -85,7 +85,7 @@ def write_table(path=TABLE, runs=RUNS):
 def read_table(path=TABLE):
     """{(corner, temperature): (vgs, density)} of the committed table, density rising."""
     path = Path(path)
-    return parse_table(sizing.table_text(path, "bias table", "python -m dholp.osc.bias table"), path)
+    return parse_table(sizing.table_text(path, "bias table", "python -m dholp.cells.bias table"), path)
 
 
 @lru_cache(maxsize=8)
@@ -223,7 +223,7 @@ def write_and_read_table():
 
 def main(argv=None):
     commands = {"table": ("rewrite the reference device's table from new sweeps", write_and_read_table)}
-    return netlist_main(NAME, "bias", "Writes the bias generator's netlist from its hand sizing.", netlist, argv,
+    return netlist_main(NAME, "bias", "Writes the bias generator's netlist from its hand sizing.", netlist, report, argv,
                         commands)
 
 

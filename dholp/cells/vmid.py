@@ -4,9 +4,10 @@ import math
 import sys
 
 from dholp import spice
-from dholp.osc import sizing
-from dholp.osc.otra import DESIGN_CORNER, UNIT, Sizing, netlist_main, size_table, snap, value
-from dholp.osc.sizing import SizingError
+from dholp.cells.common import DESIGN_CORNER, Sizing, netlist_main, size_table, snap, value
+from dholp.cells.otra import UNIT
+from dholp.devices import sizing
+from dholp.devices.sizing import SizingError
 from dholp.primitives import DiffPair, Mirror, ResistorArray
 
 NAME = "vmid_buffer"
@@ -126,7 +127,7 @@ def report(corner=DESIGN_CORNER, table=sizing.TABLE):
 
 
 def main(argv=None):
-    return netlist_main(NAME, "vmid", "Writes the mid-rail buffer's netlist from its hand sizing.", netlist, argv)
+    return netlist_main(NAME, "vmid", "Writes the mid-rail buffer's netlist from its hand sizing.", netlist, report, argv)
 
 
 if __name__ == "__main__":

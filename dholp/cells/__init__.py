@@ -1,0 +1,1 @@
+"""Cell generators of the oscillator: hand sizing, primitive subcells and netlists."""

@@ -84,13 +84,25 @@ Python 3.11 or newer with Jinja2, NumPy, SymPy and the klayout module runs the l
 | `make crossings` | the OTRA's integrator and loop benches and the bias and VMID benches at the four corner crossings, outside CI; signoff's output goes into `build/crossings/report.txt` |
 | `make otra-bode` | the OTRA's loop bench at tt, slow and fast, and `doc/otra_bode.png` from it (needs `pip install ".[doc]"`, which adds matplotlib) |
 
+## Packages
+
+Imports run one way, from the cells down to the device data and the library.
+
+| package | contents |
+|---|---|
+| `dholp.primitives`, `dholp.spice`, `dholp.magic`, `dholp.build` | the primitives, their templates and Tcl, and the build of a design list |
+| `dholp.checks`, `dholp.measure` | our own layout checks, and the measurements that the bench post scripts run |
+| `dholp.devices` | the device table of the kit's 3.3 V MOSFETs against gm/Id, swept in ngspice, and its lookup |
+| `dholp.cells` | the generators of the oscillator's cells (OTRA, bias generator, VMID buffer), each with its hand sizing and netlist |
+| `dholp.osc` | the oscillator analysis, the growth-rate check and the behavioural worked example |
+
 ## Oscillator study
 
 `python -m dholp.osc.analysis` prints the growth-rate budget of the linearised loop, and `python -m dholp.osc.worked_example` runs the worked example of the oscillator's source document with behavioural OTRAs and compares it with the analysis. `python -m dholp.osc.growth_check` runs the linear loop in ngspice at R4:R5 = 7:8 and 7:10 and compares its growth rate, read from the envelope, with the analysis. `dholp.measure` holds the measurements that the oscillator benches use (frequency by FFT and by zero crossings, THD, phase, the settled-envelope test, growth rate, start-up time and supply sensitivity), and each of its modules runs as a bench post script. The derivation and the figures are in `doc/oscillator_analysis.rst`.
 
-The OTRA is drawn at schematic level. `python -m dholp.osc.sizing otra` prints every size with the equation that set it, from the device table that `python -m dholp.osc.sizing table` sweeps in ngspice, and `python -m dholp.osc.otra` writes its netlist from the library's mirrors and pairs. Its benches are in `benches/otra/`, and its circuit, analysis, attempts and figures in `doc/otra.rst`. It meets its stability rows and misses the integrator's frequency error and lead, which `signoff/pending` carries.
+The OTRA is drawn at schematic level. `python -m dholp.cells.otra sizes` prints every size with the equation that set it, from the device table that `python -m dholp.devices.sizing table` sweeps in ngspice, and `python -m dholp.cells.otra` writes its netlist from the library's mirrors and pairs. Its benches are in `benches/otra/`, and its circuit, analysis, attempts and figures in `doc/otra.rst`. It meets its stability rows and misses the integrator's frequency error and lead, which `signoff/pending` carries.
 
-The bias generator and the VMID buffer are drawn at schematic level too, and the OTRA benches take their bias and VMID from them. `python -m dholp.osc.sizing bias` and `python -m dholp.osc.sizing vmid` print their sizes with the equations that set them, and `python -m dholp.osc.bias` and `python -m dholp.osc.vmid` write their netlists. Their benches are in `benches/bias/` and `benches/vmid/`, and their design and figures in `doc/bias.rst` and `doc/vmid.rst`. Both meet every row of their own on the schematic.
+The bias generator and the VMID buffer are drawn at schematic level too, and the OTRA benches take their bias and VMID from them. `python -m dholp.cells.bias sizes` and `python -m dholp.cells.vmid sizes` print their sizes with the equations that set them, and `python -m dholp.cells.bias` and `python -m dholp.cells.vmid` write their netlists. Their benches are in `benches/bias/` and `benches/vmid/`, and their design and figures in `doc/bias.rst` and `doc/vmid.rst`. Both meet every row of their own on the schematic.
 
 ## Sign-off
 

@@ -17,7 +17,7 @@
 | `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates, and its growth rate against the linear loop in ngspice at 7:8 and 7:10 |
 | `test_measure.py` | the measurement library on synthetic and ngspice waveforms, and on the bad files in `cases/measure/`, with amplitude steps across the cycle for the settled-envelope test and growing, decaying and non-exponential sines for the growth rate |
 | `test_worked_example.py` | the behavioural worked example against the analysis root |
-| `test_sizing.py` | the device table of `dholp.osc.sizing` against second computations of gm, fT, Cgg and gm·ro in ngspice, every slice regenerated against the committed table, and the garbled tables of `cases/sizing/` |
+| `test_sizing.py` | the device table of `dholp.devices.sizing` against second computations of gm, fT, Cgg and gm·ro in ngspice, every slice regenerated against the committed table, and the garbled tables of `cases/sizing/` |
 | `test_otra_benches.py` | every OTRA bench run on the behavioural OTRA of `cases/otra/otra_behavioural.spice` against its hand figures, the loop bench on the known loops of `cases/otra/pole_loops.sp`, the positions against `ladder_r2`, and the post scripts on missing and short files |
 | `test_otra_measure.py` | the AC reader, double injection, margins, pickers and integrator and THD figures of `dholp.measure` on synthetic responses, and on the bad files in `cases/otra/garbled/` |
 | `test_cell_netlists.py` | for the OTRA, the VMID buffer and the bias generator: each netlist against its committed view, its ports, every subcell defined once and used, no ideal element and no multiplier on our own subcircuits, sizes on the grid and above the least, each size's equation, the sizing command's print of them, and the netlist command with its views and a refused sizing |
