@@ -106,7 +106,6 @@ def test_command_fails_on_missing_data(tmp_path):
 # PICTURE
 
 def test_plot_writes_a_png_that_names_its_generator(pole_loops_data, tmp_path):
-    pytest.importorskip("matplotlib")
     curves = otra_bode.read_runs(runs(tmp_path, pole_loops_data), ["tt", "slow"], LOOPS)
     otra_bode.plot(curves, tmp_path / "bode.png")
     written = (tmp_path / "bode.png").read_bytes()

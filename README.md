@@ -69,7 +69,7 @@ The project takes these from the machine and installs none of them:
 - the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`),
 - `signoff`, the project's sign-off command.
 
-Python 3.11 or newer with Jinja2, NumPy, SymPy and the klayout module runs the library, and the tests also need pytest.
+Python 3.11 or newer with Jinja2, NumPy, SymPy and the klayout module runs the library, and the tests also need pytest and matplotlib (the Bode picture's writer), which `.[test]` installs.
 
 ## Make targets
 

@@ -1,6 +1,6 @@
 # Tests
 
-`make test` runs every file below with pytest from the project's root. The layout tests build the reference cells with Magic into temporary folders, and the bench tests run ngspice with one thread, so the whole suite takes about a minute.
+`make test` runs every file below with pytest from the project's root. The layout tests build the reference cells with Magic into temporary folders, and the bench tests run ngspice with one thread, so the whole suite takes about a minute. No test may skip: `tests/no_skip.py` reports every skip, a missing import among them, as a failure.
 
 | file | what it holds |
 |---|---|
@@ -27,7 +27,8 @@
 | `test_bias_bench.py` | one kit run of the bias bench at tt against the hand figures: output current, source slope, supply at which the slow ramp settles, and settling after the fast ramp |
 | `test_figures.py` | the figure tables of `doc/figures.py` on `cases/otra/values.csv` and `cases/bias/values.csv`, with missing, garbled and short values files |
 | `test_crossings.py` | the crossing configuration: its four crossings beside the specification's typical corner, its rows, benches and cells equal to the specification's, and its place outside `signoff/` |
-| `test_otra_bode.py` | the Bode generator's reading of the loop data against `dholp.measure.loop` on the known loops, its gain-margin marks, missing and garbled data, and its picture (skipped without matplotlib) |
+| `test_otra_bode.py` | the Bode generator's reading of the loop data against `dholp.measure.loop` on the known loops, its gain-margin marks, missing and garbled data, and its picture |
+| `test_no_skip.py` | the `no_skip` plugin that `conftest.py` loads: a skipped test or a missing import fails, and a strict expected failure stays a listed miss |
 
 ## Cases
 
