@@ -191,9 +191,13 @@ Both differences come from the trapezoidal rule. At 100 steps a cycle it maps th
 Settled envelope
 ================
 
-``dholp.measure`` calls an envelope settled when its amplitude changes by less than 0.1% per cycle. The amplitude is taken for every half cycle between crossings of the mean, as π/2 times the mean of |v − mean| over it, and each is compared with the one a cycle later. A step in amplitude lies inside one half cycle at most, so the half cycles on either side of it show the whole step wherever in the cycle it falls. One amplitude a cycle would split a step in mid-cycle into two changes of half its size, so a step of 0.19% would pass as 0.095%.
+``dholp.measure`` calls an envelope settled when its amplitude changes by less than 0.1% per cycle. The amplitude is taken for every half cycle between crossings of the mean and compared with the one a cycle later. A step in amplitude lies inside one half cycle at most, so the half cycles on either side of it show the whole step wherever in the cycle it falls. One amplitude a cycle would split a step in mid-cycle into two changes of half its size, so a step of 0.19% would pass as 0.095%.
 
-The mean is taken over whole cycles only, because the part cycle at the end of a record offsets it, and an offset of 1% of the amplitude misreads a step by 1% of its size. A step within the first or last half cycle of the record shows only in part.
+ngspice writes unevenly spaced time points, so each half cycle's amplitude is the sine at the record's frequency fitted by least squares to the raw samples inside it. A fit of a sine is exact on a sine wherever its points fall. A sum over the points of the piecewise-linear curve through them is not, and linear resampling rebuilds the same curve. Half-cycle areas on a constant 1 MHz sine with steps of T/80 to T/20 changed by 0.19% from one cycle to the next, and by 0.86% on points about T/100 apart with gaps of 8% of a period, so both would have read unsettled.
+
+Before the half cycles are fitted, the offset and harmonics 2 to 9 are fitted over the whole cycles of the record and taken off. Over a half cycle a harmonic projects onto the fundamental by an amount that moves with the placement of the points, and an offset fitted inside a half cycle would let a step there read beyond both of its sides. The whole-record fit also carries a fundamental whose amplitude changes linearly, so that a growing or decaying sine does not leak into the offset. A half cycle needs at least 8 samples.
+
+On the fixed draws of uneven points in ``tests/test_measure.py`` a constant sine reads below 0.001%, a sine growing by 0.15% a cycle reads within 0.002% of it, and a sine with 2% of second and 1.5% of third harmonic reads below 0.01%. Every bench that takes a settled figure caps ngspice's time step at 5 ns (T/200), and a test holds each such deck of the oscillator's configuration to it. A step within the first or last half cycle of the record shows only in part.
 
 Worked example
 ==============

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +13,11 @@ from dholp.measure import (AMPLITUDE_FLOOR, HARMONICS, SETTLED_CHANGE_PCT, START
                            UnsettledError, envelope, frequency_crossings, frequency_fft, phase, read_wrdata,
                            require_settled, settling, startup_time, supply_sensitivity, thd, wrap_degrees)
 from dholp.measure import growth, osc, startup, supply
+from dholp.osc import bench
 from dholp.measure.growth import GROWTH_MIN_CYCLES, NotExponentialError, growth_rate
 
-CASES = Path(__file__).resolve().parent / "cases" / "measure"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
 F0 = 1.0e6
 OMEGA = 2 * math.pi * F0
 VMID = 1.65
@@ -292,6 +295,111 @@ def test_envelope_per_cycle():
     assert len(middles) == len(amplitudes) == 9
     assert np.allclose(amplitudes[1:] / amplitudes[:-1], 1.01, rtol=1e-6)
     assert np.allclose(np.diff(middles), 1 / F0, rtol=1e-2)
+
+
+# SETTLING ON UNEVEN TIME POINTS
+# ngspice writes unevenly spaced points. Every case below runs on fixed draws of such points.
+
+def uneven(cycles, shortest=1 / 80, longest=1 / 20, gaps=0.0, gap=0.08, seed=SEED):
+    """Time points whose steps are drawn between shortest and longest periods, with a fraction
+    gaps of them replaced by a step of gap periods."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(shortest, longest, int(cycles / shortest) + 10)
+    steps[generator.random(len(steps)) < gaps] = gap
+    time = np.concatenate([[0.0], np.cumsum(steps)]) / F0
+    return time[time <= cycles / F0]
+
+
+def growing_on(time, change_pct, amplitude=0.5):
+    rate = math.log(1 + change_pct / 100) * F0
+    return VMID + amplitude * np.exp(rate * time) * np.sin(OMEGA * time + 0.2)
+
+
+SPARSE = dict(shortest=1 / 80, longest=1 / 20)  # steps of T/80 to T/20
+GAPPED = dict(shortest=1 / 300, longest=1 / 60, gaps=0.02)  # about 100 points a cycle, gaps of 8 %
+
+
+@pytest.mark.parametrize("points", [SPARSE, GAPPED], ids=["sparse", "gapped"])
+def test_constant_sine_on_uneven_points_is_settled(points):
+    time = uneven(20.3, **points)
+    assert np.diff(time).max() * F0 <= 0.08 + 1e-9
+    found = require_settled(time, growing_on(time, 0.0))
+    assert abs(found.change_pct) < 1e-3
+    assert found.amplitude == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("points", [SPARSE, GAPPED], ids=["sparse", "gapped"])
+@pytest.mark.parametrize("change", [0.15, -0.15])
+def test_sine_growing_on_uneven_points_fails(points, change):
+    time = uneven(20.3, **points)
+    with pytest.raises(UnsettledError, match="grows" if change > 0 else "decays"):
+        require_settled(time, growing_on(time, change))
+    assert settling(time, growing_on(time, change)).change_pct == pytest.approx(change, abs=2e-3)
+
+
+@pytest.mark.parametrize("change, settled", [(0.101, False), (0.099, True), (-0.101, False), (-0.099, True)])
+def test_settled_limit_on_uneven_points(change, settled):
+    time = uneven(20.3, **SPARSE)
+    assert settling(time, growing_on(time, change)).settled is settled
+
+
+def test_distorted_sine_on_uneven_points_is_settled():
+    # 1.5 % of third and 2 % of second harmonic, more than THD of V02 asks of the oscillator
+    time = uneven(20.3, **SPARSE)
+    angle = OMEGA * time + 0.2
+    values = VMID + 0.5 * np.sin(angle) + 0.0075 * np.sin(3 * angle + 0.7) + 0.01 * np.sin(2 * angle + 1.3)
+    assert abs(settling(time, values).change_pct) < 0.01
+
+
+@pytest.mark.parametrize("size", [0.0015, -0.0019])
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.375, 0.5, 0.875])
+def test_step_on_uneven_points_is_seen_in_full(size, phase):
+    time = uneven(20.3, **SPARSE)
+    scale = np.where(time >= (10 + phase) / F0, 1 + size, 1.0)
+    found = settling(time, VMID + 0.5 * scale * np.sin(OMEGA * time))
+    assert found.change_pct == pytest.approx(100 * size, abs=2e-3)
+    assert not found.settled
+
+
+@pytest.mark.parametrize("size, settled", [(0.00101, False), (-0.00101, False), (0.00099, True), (-0.00099, True)])
+def test_step_at_the_limit_on_uneven_points(size, settled):
+    time = uneven(20.3, **SPARSE)
+    for phase in np.arange(16) / 16:
+        scale = np.where(time >= (10 + phase) / F0, 1 + size, 1.0)
+        assert settling(time, VMID + 0.5 * scale * np.sin(OMEGA * time)).settled is settled, phase
+
+
+def test_half_cycle_with_too_few_points_fails():
+    time = uniform(20.3, 14)
+    with pytest.raises(MeasureError, match="7 samples, too few to fit a sine"):
+        settling(time, VMID + 0.5 * np.sin(OMEGA * time + 0.2))
+
+
+def test_command_on_uneven_quadrature(tmp_path, capsys):
+    time = uneven(20.3, **GAPPED)
+    v01 = VMID + 0.75 * np.cos(OMEGA * time + 0.2)
+    v02 = growing_on(time, 0.0)
+    path = tmp_path / "osc.data"
+    path.write_text(" time v(v01) v(v02)\n" + "".join(" %.8e %.8e %.8e\n" % row for row in zip(time, v01, v02)))
+    assert osc.main([str(path), "--signals", "v01", "v02"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["settled"] == 1 and found["envelope_change_pct"] < 1e-3
+    assert found["frequency_hz"] == pytest.approx(F0, rel=1e-4)
+    assert found["phase_error_deg"] < 0.01
+
+
+def test_settled_benches_cap_the_time_step():
+    # a settled figure needs the time step held to 5 ns, T/200 at 1 MHz
+    config = tomllib.loads((ROOT / "signoff" / "otra_quad_osc.toml").read_text())
+    settled = ("dholp.measure.osc", "dholp.measure.startup", "dholp.measure.supply", "dholp.measure.otra thd")
+    decks = [ROOT / bench["deck"] for bench in config["bench"] if any(name in bench.get("post", "") for name in settled)]
+    decks.append(ROOT / "benches" / "osc" / "worked_example.sp")
+    assert ROOT / "benches" / "otra" / "otra_thd.sp" in decks
+    for deck in decks:
+        lines = [line.split() for line in deck.read_text().splitlines() if re.match(r"\s*\.?tran\s", line, re.I)]
+        assert lines, deck
+        for words in lines:
+            assert len(words) >= 5 and bench.spice_number(words[4]) <= 5e-9, (deck, words)
 
 
 # GROWTH RATE
@@ -630,3 +738,18 @@ def test_frequency_and_phase_of_ngspice_low_pass(tmp_path, capsys):
     assert found["phase_deg"] == pytest.approx(45, abs=0.1)
     assert found["phase_error_deg"] < 0.1
     assert found["settled"] == 1
+
+
+def test_growth_per_cycle_of_an_ngspice_low_pass(tmp_path):
+    # A sine growing by 0.15 % a cycle through a low-pass at 1 MHz, with the time step capped at 5 ns
+    # as in the benches; past the filter's transient it still grows by 0.15 % a cycle.
+    rate = math.log(1.0015) * F0
+    lines = ["B1 in 0 V = 1.65 + 0.5*exp(%.6g*time)*sin(2*pi*1e6*time)" % rate, "R1 in out 1k", "C1 out 0 159.1549p",
+             ".control", "set num_threads=1", "set wr_vecnames", "tran 5n 25.37u 0 5n", "wrdata growing.data v(out)",
+             ".endc"]
+    ngspice(tmp_path, lines)
+    waves = read_wrdata(tmp_path / "growing.data")
+    kept = waves.time >= 5e-6
+    found = settling(waves.time[kept], waves.signal("out")[kept])
+    assert found.change_pct == pytest.approx(0.15, abs=2e-3)
+    assert not found.settled

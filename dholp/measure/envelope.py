@@ -3,10 +3,11 @@ from collections import namedtuple
 
 import numpy as np
 
-from dholp.measure.waveform import (MeasureError, checked, crossing_level, level_crossings, rising_crossings, time_mean,
-                                    whole_cycles)
+from dholp.measure.waveform import (HARMONICS, MeasureError, checked, crossing_level, level_crossings, rising_crossings,
+                                    time_mean, whole_cycles)
 
 SETTLED_CHANGE_PCT = 0.1  # largest envelope change per cycle that counts as settled
+FIT_SAMPLES = 8  # fewest samples of a half cycle for the fit of its sine
 
 Settling = namedtuple("Settling", "settled change_pct cycles amplitude")
 
@@ -57,12 +58,65 @@ def envelope(time, values):
     return np.array(middles), np.array(amplitudes)
 
 
+def periodic_basis(moment, omega, start):
+    """An offset and harmonics 1 to the highest of HARMONICS, cosine and sine, from start."""
+    columns = [np.ones(len(moment))]
+    for order in range(1, max(HARMONICS) + 1):
+        angle = order * omega * (moment - start)
+        columns += [np.cos(angle), np.sin(angle)]
+    return np.column_stack(columns)
+
+
+def periodic_part(time, values, omega, start, stop):
+    """The offset and harmonics 2 and up of a periodic fit at omega over start to stop, at every sample.
+
+    They are fitted by least squares over whole cycles, where they are orthogonal to the
+    fundamental, and taken off before each half cycle is fitted. Over a half cycle a harmonic
+    projects onto the fundamental by an amount that moves with the placement of the samples,
+    and an offset fitted there with the sine would let a step inside it read beyond both of
+    its sides.
+    """
+    kept = (time >= start) & (time <= stop)
+    moment = time[kept]
+    weights = np.sqrt(sample_spans(moment, start, stop))
+    basis = periodic_basis(moment, omega, start)
+    # A fundamental whose amplitude changes linearly keeps a growing or decaying sine out of the offset.
+    ramp = (moment - (start + stop) / 2) / (stop - start)
+    drift = np.column_stack([ramp * basis[:, 1], ramp * basis[:, 2]])
+    fit = np.linalg.lstsq(np.hstack([basis, drift]) * weights[:, None], values[kept] * weights, rcond=None)[0]
+    periodic = fit[:basis.shape[1]]
+    periodic[1:3] = 0  # the fundamental stays in the signal
+    return periodic_basis(time, omega, start) @ periodic
+
+
+def sample_spans(moment, start, stop):
+    """Time that each sample stands for between start and stop."""
+    bounds = np.concatenate([[start], moment, [stop]])
+    return (bounds[2:] - bounds[:-2]) / 2
+
+
+def fitted_amplitude(time, values, start, stop, omega):
+    """Amplitude of the sine at omega fitted by least squares to the samples between start and stop."""
+    inside = slice(np.searchsorted(time, start, side="right"), np.searchsorted(time, stop, side="left"))
+    moment, signal = time[inside], values[inside]
+    if len(moment) < FIT_SAMPLES:
+        raise MeasureError("a half cycle near %.6g s has %d samples, too few to fit a sine" % (start, len(moment)))
+    weights = np.sqrt(sample_spans(moment, start, stop))
+    angle = omega * (moment - start)
+    basis = np.column_stack([np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis * weights[:, None], signal * weights, rcond=None)[0]
+    return math.hypot(fit[0], fit[1])
+
+
 def half_cycle_amplitudes(time, values):
     """Amplitude of every half cycle between successive crossings of the mean, in time order.
 
-    Each is the mean of |v - mean| over its half cycle times pi/2, which is the peak of a
-    sine. The mean is taken over whole cycles only, because the part cycle at the end of a
-    record offsets it, and an offset of 1 % of the amplitude misreads a step by 1 % of its size.
+    Each is the sine at the record's frequency fitted to the raw samples of its half cycle,
+    once the offset and the harmonics of the whole record are taken off.
+    ngspice writes unevenly spaced points, and a sum over them of a piecewise-linear curve (an
+    area or a resampling) is off by a few tenths of a percent that change from cycle to cycle,
+    while a fit of a sine is exact on a sine wherever its points fall. The crossings come from
+    the mean over whole cycles only, because the part cycle at the end of a record offsets it.
     """
     time, values = checked(time, values)
     level, hysteresis = crossing_level(time, values)
@@ -74,14 +128,10 @@ def half_cycle_amplitudes(time, values):
     rises = level_crossings(time, values, level, hysteresis)
     falls = level_crossings(time, -values, -level, hysteresis)
     crossings = np.sort(np.concatenate([rises, falls]))
-    bounds = np.searchsorted(time, crossings)
-    amplitudes = []
-    for start, stop, first, last in zip(crossings[:-1], crossings[1:], bounds[:-1], bounds[1:]):
-        moments = np.concatenate([[start], time[first:last], [stop]])
-        excursion = np.abs(np.concatenate([[0.0], values[first:last] - level, [0.0]]))
-        area = np.sum((excursion[1:] + excursion[:-1]) * np.diff(moments)) / 2
-        amplitudes.append(math.pi / 2 * area / (stop - start))
-    return np.array(amplitudes)
+    omega = 2 * math.pi * whole_cycles(rises, "an envelope") / (rises[-1] - rises[0])
+    fundamental = values - periodic_part(time, values, omega, rises[0], rises[-1])
+    return np.array([fitted_amplitude(time, fundamental, start, stop, omega)
+                     for start, stop in zip(crossings[:-1], crossings[1:])])
 
 
 def settling(time, values):
