@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -250,13 +252,23 @@ class Waves:
         return self.signals[name]
 
 
+def supplies(ready):
+    """The three supplies on TIME: two ramps that reach 3.3 V at their ready times, and a dip to 0 V
+    from 50 us to 71 us."""
+    return {"v(ramp_1us)": np.minimum(TIME / ready["ramp_1us"], 1) * 3.3,
+            "v(ramp_1ms)": np.minimum(TIME / ready["ramp_1ms"], 1) * 3.3,
+            "v(dip)": np.interp(TIME, [0, 50e-6, 51e-6, 71e-6, 72e-6, 100e-6], [3.3, 3.3, 0, 0, 3.3, 3.3])}
+
+
+READY = {"ramp_1us": 1e-6, "ramp_1ms": 40e-6, "dip": 72e-6}
+
+
 def startup_waves(late=None, never=None):
     """Every case settles at 5 us after its supply is ready; late outputs at 20 us, never ones never."""
-    ready = {"ramp_1us": 1e-6, "ramp_1ms": 40e-6, "dip": 72e-6}
-    signals = {"v(ramp_1ms)": np.minimum(TIME / 40e-6, 1) * 3.3}
+    signals = supplies(READY)
     for output in measure.OUTPUTS:
         signals["dc_" + output] = np.full_like(TIME, 2.4e-6)
-        for case, at in ready.items():
+        for case, at in READY.items():
             delay = 20e-6 if (case, output) == late else 5e-6
             signals["%s_%s" % (case, output)] = rising(at + delay) if (case, output) != never else TIME * 0
     return Waves(signals)
@@ -264,18 +276,83 @@ def startup_waves(late=None, never=None):
 
 @pytest.mark.parametrize("output", ["ibn1", "ibpl"])
 def test_the_slowest_output_sets_each_case(monkeypatch, output):
-    monkeypatch.setattr(measure, "CASES", {"ramp_1us": 1e-6, "ramp_1ms": 40e-6, "dip": 72e-6})
-    cases, supply_on = measure.startup(startup_waves(late=("dip", output)))
+    monkeypatch.setattr(measure, "CASES", READY)
+    cases, unpowered, supply_on = measure.startup(startup_waves(late=("dip", output)))
     assert cases["dip"].seconds == pytest.approx(20e-6, abs=0.2e-6)
     assert cases["ramp_1us"].seconds == pytest.approx(5e-6, abs=0.2e-6)
     assert supply_on == pytest.approx(3.3)
+    assert all(entry.current < measure.LEAST_CURRENT for entry in unpowered.values())
 
 
 def test_a_case_that_never_settles_is_not_started(monkeypatch):
-    monkeypatch.setattr(measure, "CASES", {"ramp_1us": 1e-6, "ramp_1ms": 40e-6, "dip": 72e-6})
-    cases, supply_on = measure.startup(startup_waves(never=("ramp_1ms", "ibnv")))
+    monkeypatch.setattr(measure, "CASES", READY)
+    cases, _, supply_on = measure.startup(startup_waves(never=("ramp_1ms", "ibnv")))
     assert not cases["ramp_1ms"].settled and cases["dip"].settled
     assert supply_on is None
+
+
+# OFF AT 0 V
+
+def test_an_output_settled_from_time_zero_is_caught_in_each_case(monkeypatch):
+    monkeypatch.setattr(measure, "CASES", READY)
+    waves = startup_waves()
+    for case in READY:
+        waves.signals[case + "_ibp2"] = waves.signals["dc_ibp2"].copy()
+    _, unpowered, _ = measure.startup(waves)
+    for case in READY:
+        assert unpowered[case].output == "ibp2" and unpowered[case].current == 2.4e-6
+
+
+@pytest.mark.parametrize("greater, lesser", [("ibn1", "ibpl"), ("ibpl", "ibn1")])
+def test_the_greatest_output_names_the_case(monkeypatch, greater, lesser):
+    monkeypatch.setattr(measure, "CASES", READY)
+    waves = startup_waves()
+    off = waves.signals["v(dip)"] < measure.OFF_SUPPLY
+    waves.signals["dip_" + greater][off] = 0.8e-6
+    waves.signals["dip_" + lesser][off] = 0.6e-6
+    _, unpowered, _ = measure.startup(waves)
+    assert unpowered["dip"].output == greater and unpowered["dip"].current == 0.8e-6
+    assert unpowered["ramp_1us"].current == 0
+
+
+def on_at(supply, current):
+    """A record whose supply steps from 0 V to supply at 10 us and to 3.3 V at 20 us, with the output
+    at current from 10 us on."""
+    volts = np.where(TIME < 10e-6, 0.0, np.where(TIME < 20e-6, supply, 3.3))
+    return volts, np.where(TIME < 10e-6, 0.0, current)
+
+
+@pytest.mark.parametrize("supply, judged", [(0.19, 2.4e-6), (0.21, 0.0)])
+def test_near_zero_is_under_the_supply_threshold(supply, judged):
+    volts, current = on_at(supply, 2.4e-6)
+    assert measure.unpowered_current(TIME, volts, current) == (judged, supply if judged else 0.0)
+
+
+@pytest.mark.parametrize("current, started", [(0.49e-6, 1), (0.51e-6, 0)])
+def test_an_output_at_0_v_must_stay_under_the_least_current(tmp_path, capsys, current, started):
+    def early(columns, rows):
+        row = rows[1 + columns.index("ramp_1ms_ibn3")]
+        row[1] = current  # at 0.5 us, 1.65 mV of supply
+    code, found, _ = run_main(capsys, write_files(tmp_path, tran_rows=early))
+    assert code == 0 and found["started"] == started
+    assert found["unpowered_ua_ramp_1ms"] == pytest.approx(current * 1e6)
+
+
+def test_a_reverse_current_at_0_v_is_not_a_running_output():
+    volts, current = on_at(0.0, -0.76e-6)
+    assert measure.unpowered_current(TIME, volts, current) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("volts, current, message", [
+    (np.full_like(TIME, 0.2), np.zeros_like(TIME), "never falls under 0.2 V"),
+    (np.where(TIME > 50e-6, np.nan, 0.0), np.zeros_like(TIME), "non-finite"),
+    (np.zeros_like(TIME)[:-1], np.zeros_like(TIME), "differ in shape"),
+    (np.zeros_like(TIME), np.where(TIME > 50e-6, np.nan, 0.0), "non-finite"),
+])
+def test_a_garbled_supply_fails(volts, current, message):
+    time = TIME if len(volts) == len(TIME) else TIME[:-1]
+    with pytest.raises(MeasureError, match=message):
+        measure.unpowered_current(time, volts, current)
 
 
 # COMMAND
@@ -284,10 +361,11 @@ def write_files(folder, operating=None, tran_rows=None):
     (folder / "op.txt").write_text("".join("%s = %r\n" % item for item in (operating or currents()).items()))
     (folder / "supply.txt").write_text(
         "".join("%s = %r\n" % item for item in supply_values(2.39e-6, 2.4e-6, 2.41e-6).items()))
-    columns = ["v(ramp_1ms)"] + ["%s_%s" % (case, output) for case in ("dc",) + tuple(measure.CASES)
-                                 for output in measure.OUTPUTS]
+    columns = ["v(%s)" % case for case in measure.CASES] + [
+        "%s_%s" % (case, output) for case in ("dc",) + tuple(measure.CASES) for output in measure.OUTPUTS]
     time = np.linspace(0, 1.25e-3, 2501)
-    rows = [time, np.minimum(time / 1e-3, 1) * 3.3]
+    rows = [time, np.minimum(time / 1e-6, 1) * 3.3, np.minimum(time / 1e-3, 1) * 3.3,
+            np.interp(time, [0, 50e-6, 51e-6, 71e-6, 72e-6, 1.25e-3], [3.3, 3.3, 0, 0, 3.3, 3.3])]
     for case in ("dc",) + tuple(measure.CASES):
         for output in measure.OUTPUTS:
             ready = measure.CASES.get(case, 0)
@@ -333,3 +411,38 @@ def test_the_command_fails_on_a_garbled_operating_point(tmp_path, capsys):
     Path(arguments[0]).write_text("ibn1_ua = 2.4\nthis is no value\n")
     code, found, _ = run_main(capsys, arguments)
     assert code == 2 and not found
+
+
+def test_the_command_fails_on_a_missing_supply_column(tmp_path, capsys):
+    def drop(columns, rows):
+        del rows[1 + columns.index("v(dip)")]
+        columns.remove("v(dip)")
+    code, found, message = run_main(capsys, write_files(tmp_path, tran_rows=drop))
+    assert code == 2 and not found and "v(dip)" in message
+
+
+# START-UP CASES
+
+CASES = ROOT / "tests" / "cases" / "bias"
+
+
+def test_the_committed_start_up_cases_are_the_scripts(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "startup_cases.py"), str(tmp_path)], check=True, timeout=60)
+    for name in ("startup_started.data", "startup_never.data"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()
+
+
+def test_a_record_that_started_from_off_passes(tmp_path, capsys):
+    arguments = write_files(tmp_path)[:2] + [str(CASES / "startup_started.data")]
+    code, found, _ = run_main(capsys, arguments)
+    assert code == 0 and found["started"] == 1
+    assert found["unpowered_ua_dip"] == pytest.approx(0.004)
+
+
+def test_a_record_settled_from_time_zero_never_started(tmp_path, capsys):
+    arguments = write_files(tmp_path)[:2] + [str(CASES / "startup_never.data")]
+    code = measure.main(arguments)
+    output = capsys.readouterr().out
+    assert code == 0 and "started = 0" in output
+    for case in measure.CASES:
+        assert "bias: %s: ibn1 carries 2.358 uA at 0 V supply" % case in output

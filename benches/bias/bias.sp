@@ -22,7 +22,7 @@ set outputs = ( ibn1 ibn2 ibn3 ibnl ibnv ibp1 ibp2 ibp3 ibpl )
 
 * START-UP
 tran 0.1u 1.25m 0 0.2u
-set columns = ( v(ramp_1ms) )
+set columns = ( v(ramp_1us) v(ramp_1ms) v(dip) )
 foreach case dc ramp_1us ramp_1ms dip
   foreach output $outputs
     let {$case}_{$output} = i(v.x{$case}.v{$output})

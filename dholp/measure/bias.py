@@ -14,12 +14,14 @@ OUTPUTS = ("ibn1", "ibn2", "ibn3", "ibnl", "ibnv", "ibp1", "ibp2", "ibp3", "ibpl
 SUPPLY_LABELS = {("%.1f" % vdd).replace(".", "v"): vdd for vdd in SUPPLIES}  # 3v0, 3v3 and 3v6
 SETTLED = 0.01  # of the settled current
 LEAST_CURRENT = 0.5e-6  # A, below which an output counts as stopped
+OFF_SUPPLY = 0.2  # V, under which every output must be stopped
 
 # Each case's supply reaches its final value at this time, and the record must run on after it.
 CASES = {"ramp_1us": 1e-6, "ramp_1ms": 1e-3, "dip": 72e-6}
 RAMP = "ramp_1ms"  # the slow ramp, whose supply at settling is printed
 
 Settling = namedtuple("Settling", "seconds settled")
+Unpowered = namedtuple("Unpowered", "output current supply")
 
 
 # CURRENTS
@@ -84,19 +86,38 @@ def settling_time(time, current, settled, ready):
     return Settling(max(0.0, entered - ready), True)
 
 
+def unpowered_current(time, supply, current):
+    """Greatest current (A) while the supply is under OFF_SUPPLY, and the supply (V) at that sample."""
+    time, supply = checked(time, supply)
+    time, current = checked(time, current)
+    off = np.flatnonzero(supply < OFF_SUPPLY)
+    if len(off) == 0:
+        raise MeasureError("the supply never falls under %g V, so the record shows no start from off" % OFF_SUPPLY)
+
+    # The dip's fall ends with a reverse current out of the loads' decoupling that can pass
+    # LEAST_CURRENT, so the greatest is taken with its sign and only current the output's own way counts.
+    worst = off[np.argmax(current[off])]
+    return float(current[worst]), float(supply[worst])
+
+
 def startup(waves):
-    """{case: Settling of its slowest output}, and the supply at which every output of the slow ramp
-    had settled, or None if one never did."""
-    found = {}
+    """{case: Settling of its slowest output}, {case: Unpowered of its greatest output}, and the supply
+    at which every output of the slow ramp had settled, or None if one never did."""
+    found, unpowered = {}, {}
     for case, ready in CASES.items():
-        results = [settling_time(waves.time, waves.signal("%s_%s" % (case, output)),
-                                 waves.signal("dc_" + output)[-1], ready) for output in OUTPUTS]
+        supply = waves.signal("v(%s)" % case)
+        results, currents = [], []
+        for output in OUTPUTS:
+            current = waves.signal("%s_%s" % (case, output))
+            results.append(settling_time(waves.time, current, waves.signal("dc_" + output)[-1], ready))
+            currents.append(Unpowered(output, *unpowered_current(waves.time, supply, current)))
         found[case] = max(results, key=lambda result: (not result.settled, result.seconds))
+        unpowered[case] = max(currents, key=lambda entry: entry.current)
     entries = [entry_time(waves.time, waves.signal("%s_%s" % (RAMP, output)), waves.signal("dc_" + output)[-1])
                for output in OUTPUTS]
     if None in entries:
-        return found, None
-    return found, float(np.interp(max(entries), waves.time, waves.signal("v(%s)" % RAMP)))
+        return found, unpowered, None
+    return found, unpowered, float(np.interp(max(entries), waves.time, waves.signal("v(%s)" % RAMP)))
 
 
 def main(argv=None):
@@ -113,10 +134,10 @@ def main(argv=None):
         least_output, least_current = least(currents)
         most_output, most_current = greatest(currents)
         slopes = supply_slopes(read_values(arguments.supply))
-        columns = ["v(%s)" % RAMP] + ["%s_%s" % (case, output) for case in ("dc",) + tuple(CASES)
-                                      for output in OUTPUTS]
+        columns = ["v(%s)" % case for case in CASES] + ["%s_%s" % (case, output) for case in ("dc",) + tuple(CASES)
+                                                        for output in OUTPUTS]
         waves = read_wrdata(arguments.tran, columns)
-        cases, supply_on = startup(waves)
+        cases, unpowered, supply_on = startup(waves)
         worst_output, worst_slope = greatest(slopes)
     except MeasureError as error:
         print("bias: %s" % error, file=sys.stderr)
@@ -133,9 +154,16 @@ def main(argv=None):
         figure("startup_us_" + case, result.seconds * 1e6)
         if not result.settled:
             print("bias: %s: an output is off its settled current at the end of the record" % case)
+    for case, entry in unpowered.items():
+        figure("unpowered_ua_" + case, entry.current * 1e6)
+        if entry.current >= LEAST_CURRENT:
+            print("bias: %s: %s carries %.4g uA at %.3g V supply, so the case never started from off"
+                  % (case, entry.output, entry.current * 1e6, entry.supply))
     if supply_on is not None:
         figure("supply_on_v", supply_on)
-    figure("started", 1.0 if all(result.settled for result in cases.values()) else 0.0)
+    started = all(result.settled for result in cases.values()) and all(
+        entry.current < LEAST_CURRENT for entry in unpowered.values())
+    figure("started", 1.0 if started else 0.0)
     return 0
 
 
