@@ -44,6 +44,33 @@ def test_off_centre_resistors_are_refused(resistors, found, counts):
     assert "counts %s (each doubled)" % counts in str(refusal.value)
 
 
+@pytest.mark.parametrize("l, remedy", [
+    (10, "counts RA 2, RB 6 (each doubled) at l = 5 um, half of 10 um, would keep each resistor's body length"),
+    (1, "counts RA 2, RB 6 (each doubled) at l = 0.5 um, half of 1 um,"),
+    (123.56, "at l = 61.78 um, half of 123.56 um,"),
+])
+def test_a_refusal_names_the_halved_length_on_the_step(l, remedy):
+    with pytest.raises(ValueError, match="RA -0.50, RB 0.17 pitch") as refusal:
+        ResistorArray("r", "rppd", 2, l, [("RA", 1), ("RB", 3)])
+    assert remedy in str(refusal.value)
+    array = ResistorArray("r", "rppd", 2, l / 2, [("RA", 2), ("RB", 6)])
+    assert [offset for _, offset in array.centroids] == ["0.00", "0.00"]
+
+
+@pytest.mark.parametrize("l, problem", [
+    (123.55, "but l = 61.775 um, the half of 123.55 um that keeps each resistor's body length, is off the 10 nm step"),
+    (10.01, "but l = 5.005 um, the half of 10.01 um that keeps each resistor's body length, is off the 10 nm step"),
+    (0.98, "but l = 0.49 um, the half of 0.98 um that keeps each resistor's body length, is below the least "
+           "segment length of 0.5 um"),
+])
+def test_a_refusal_says_when_the_halved_length_cannot_be_drawn(l, problem):
+    with pytest.raises(ValueError, match="RA -0.50, RB 0.17 pitch") as refusal:
+        ResistorArray("r", "rhigh", 2, l, [("RA", 1), ("RB", 3)])
+    assert "counts RA 2, RB 6 (each doubled) would put every centroid on the centre, " + problem in str(refusal.value)
+    with pytest.raises(ValueError, match="segment l"):
+        ResistorArray("r", "rhigh", 2, l / 2, [("RA", 2), ("RB", 6)])
+
+
 def test_resistors_within_half_a_pitch_are_taken():
     array = ResistorArray("r", "rppd", 2, 10, [("RA", 3), ("RB", 5)])
     assert array.spice().splitlines()[2] == "* centroid offsets in pitches: RA -0.17 RB 0.10"

@@ -56,6 +56,21 @@ def test_mirror_off_centre_names_the_units_that_work():
         Mirror("m", "pmos", 2, 1, [1, 1, 1, 1], units=3)
 
 
+def test_a_one_to_three_mirror_of_one_unit_names_both_ways_out():
+    with pytest.raises(ValueError, match="D0 -0.50, D1 0.17 pitch; units=2 would put every centroid on the centre, "
+                                         'or arrangement="interdigitated" takes units=1 without the centroid limit'):
+        Mirror("m", "nmos", 2, 1, [1, 3], units=1)
+    assert Mirror("m", "nmos", 2, 1, [1, 3], units=2).centroids == [("D0", "0.00"), ("D1", "0.00")]
+
+
+def test_an_interdigitated_one_to_three_mirror_of_one_unit_is_accepted():
+    mirror = Mirror("m", "nmos", 2, 1, [1, 3], units=1, arrangement="interdigitated")
+    assert mirror.order == [1, 0, 1, 1]
+    assert mirror.spice().splitlines()[1] == "* nmos mirror 1:3, interdigitated, unit w=2u l=1u"
+    assert "XM0_0 D0 D0 VSS VSS" in mirror.spice()
+    assert mirror.magic_tcl("m.gds")
+
+
 def test_mirror_takes_odd_units_within_half_a_pitch():
     assert Mirror("m", "nmos", 2, 1, [1, 1, 1], units=5).centroids == [("D0", "0.00"), ("D1", "-0.20"), ("D2", "0.20")]
 

@@ -76,6 +76,11 @@ def pitches(value):
     return "%.2f" % (round(value, 2) + 0.0)
 
 
+def doubled(counts, names):
+    """Every count doubled, as a refusal names them."""
+    return ", ".join("%s %d" % (name, 2 * count) for name, count in zip(names, counts))
+
+
 def common_centroid(counts, names, remedy=None):
     """The symmetric order, refused where a centroid lies OFFSET_LIMIT or more from the centre.
 
@@ -91,8 +96,7 @@ def common_centroid(counts, names, remedy=None):
         return order
     listed = ", ".join("%s %s" % (name, pitches(value)) for name, value in zip(names, found))
     if remedy is None:
-        doubled = ", ".join("%s %d" % (name, 2 * count) for name, count in zip(names, counts))
-        remedy = "counts %s (each doubled) would put every centroid on the centre" % doubled
+        remedy = "counts %s (each doubled) would put every centroid on the centre" % doubled(counts, names)
     raise ValueError("common centroid needs every centroid less than %g pitch from the row centre, "
                      "and these counts give %s pitch; %s" % (OFFSET_LIMIT, listed, remedy))
 

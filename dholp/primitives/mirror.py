@@ -33,8 +33,9 @@ class Mirror(Row):
             self.order = spread(self.counts)
         else:
             # Only an odd units can be refused, so one more makes every count even.
-            self.order = common_centroid(self.counts, self.outputs,
-                                         "units=%d would put every centroid on the centre" % (units + 1))
+            remedy = ('units=%d would put every centroid on the centre, or arrangement="interdigitated" '
+                      'takes units=%d without the centroid limit' % (units + 1, units))
+            self.order = common_centroid(self.counts, self.outputs, remedy)
 
     @property
     def outputs(self):

@@ -2,7 +2,7 @@
 
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
-from dholp.primitives.arrange import common_centroid, named_counts, offsets, pitches, whole
+from dholp.primitives.arrange import common_centroid, doubled, named_counts, offsets, pitches, whole
 from dholp.primitives.device import SIZE_STEP
 from dholp.primitives.guard_ring import GuardRing
 
@@ -26,6 +26,10 @@ STUB_WIDTH = 0.3
 RING_CLEARANCE = 1.0
 RING_WIDTH = 1.0
 SUPPLY = "VSS"
+
+
+def on_step(value):
+    return abs(round(value / SIZE_STEP) * SIZE_STEP - value) <= 1e-9
 
 
 class Segment:
@@ -54,14 +58,30 @@ class ResistorArray:
         for label, value, least in (("w", w, KINDS[kind]), ("l", l, LEAST_LENGTH)):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or value < least:
                 raise ValueError("segment %s must be at least %g um, not %r" % (label, least, value))
-            if abs(round(value / SIZE_STEP) * SIZE_STEP - value) > 1e-9:
+            if not on_step(value):
                 raise ValueError("segment %s = %g um is off the 10 nm step on which the kit's generator draws "
                                  "resistor bodies" % (label, value))
         resistors = named_counts(resistors, "resistor", "segment", SUPPLY)
         self.name, self.kind, self.w, self.l = name, kind, float(w), float(l)
         self.resistors = [(label, count) for label, count in resistors]
         self.dummies = whole(dummies, 1, "dummy segments at each end")
-        self.order = common_centroid([count for _, count in self.resistors], [label for label, _ in self.resistors])
+        self.order = common_centroid([count for _, count in self.resistors], [label for label, _ in self.resistors],
+                                     self.doubling())
+
+    def doubling(self):
+        """The refusal's remedy: doubled counts at half the segment length, where that length can be drawn."""
+        counts = doubled([count for _, count in self.resistors], [label for label, _ in self.resistors])
+        half = self.l / 2
+        if half < LEAST_LENGTH:
+            problem = "is below the least segment length of %g um" % LEAST_LENGTH
+        elif not on_step(half):
+            problem = "is off the 10 nm step"
+        else:
+            # Each resistor gains a pair of heads for every segment it had, so the ratios hold exactly.
+            return ("counts %s (each doubled) at l = %g um, half of %g um, would keep each resistor's body length "
+                    "and put every centroid on the centre" % (counts, half, self.l))
+        return ("counts %s (each doubled) would put every centroid on the centre, but l = %g um, the half of %g um "
+                "that keeps each resistor's body length, %s" % (counts, half, self.l, problem))
 
     @property
     def ports(self):
