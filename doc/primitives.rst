@@ -52,9 +52,10 @@ In ``common_centroid`` the units of every output are placed in symmetric pairs a
 A 1:1:1:1 mirror with ``units=1`` would stand as ABCD with offsets up to 1.5 pitch, and is refused with::
 
    common centroid needs every centroid less than 0.5 pitch from the row centre, and these counts
-   give D0 -0.50, D1 0.50, D2 -1.50, D3 1.50 pitch; units=2 would put every centroid on the centre
+   give D0 -0.50, D1 0.50, D2 -1.50, D3 1.50 pitch; units=2 would put every centroid on the centre,
+   or arrangement="interdigitated" takes units=1 without the centroid limit
 
-With ``units=2`` it is placed as ABCDDCBA with every centroid on the centre. ``Mirror("pquad", "pmos", w=2, l=1, ratios=[1, 1, 1, 1], units=2)`` and its nmos twin passed drc, lvs and pex in a ``signoff run --only drc,lvs,pex`` at commit b6b900b.
+An interdigitated row is never refused for its offsets, so a 1:3 mirror with ``units=1`` is taken as BABB (D0 -0.50, D1 0.17 pitch). With ``units=2`` it is placed as ABCDDCBA with every centroid on the centre. ``Mirror("pquad", "pmos", w=2, l=1, ratios=[1, 1, 1, 1], units=2)`` and its nmos twin passed drc, lvs and pex in a ``signoff run --only drc,lvs,pex`` at commit b6b900b.
 
 Unit finger
 -----------
@@ -156,10 +157,13 @@ Resistor ratio array
    * - dummies
      - dummy segments at each end, 1 or more, both heads on VSS
 
-The ports of the subcircuit are NAMEA and NAMEB of every resistor, in the order of ``resistors``, and then VSS, which is the substrate and the p+ ring. The segments stand in one row, in the mirror's common centroid order, with the odd segments in the middle. Counts that put a centroid half a pitch or more from the centre are refused, and the refusal names the doubled counts, which keep every ratio at half the segment length. A 3:5 array is taken (BABABBAB, offsets -0.17 and 0.10 pitch), and a 1:1 array is refused with::
+The ports of the subcircuit are NAMEA and NAMEB of every resistor, in the order of ``resistors``, and then VSS, which is the substrate and the p+ ring. The segments stand in one row, in the mirror's common centroid order, with the odd segments in the middle. Counts that put a centroid half a pitch or more from the centre are refused, and the refusal names the doubled counts at half the segment length. That keeps each resistor's body length and every ratio, because each resistor gains one pair of heads for every segment it had. A 3:5 array is taken (BABABBAB, offsets -0.17 and 0.10 pitch), and a 1:1 array of 10 µm segments is refused with::
 
    common centroid needs every centroid less than 0.5 pitch from the row centre, and these counts
-   give RA -0.50, RB 0.50 pitch; counts RA 2, RB 2 (each doubled) would put every centroid on the centre
+   give RA -0.50, RB 0.50 pitch; counts RA 2, RB 2 (each doubled) at l = 5 um, half of 10 um, would
+   keep each resistor's body length and put every centroid on the centre
+
+Where the half length is off the 10 nm step (61.775 µm for 123.55 µm segments) or below the least segment length of 0.5 µm, the refusal still names the doubled counts and says which of the two the half length misses.
 
 Each resistor runs left to right and turns at alternate ends, so every link joins two heads on the same side. Metal1 stubs rise from the heads to Metal2 tracks above and below the row, and nets whose spans keep a space between them share a track. The netlist header gives the centroid offset of every resistor.
 
