@@ -74,7 +74,11 @@ Benches
 - ``ramp_1us`` and ``ramp_1ms`` start from 0 V with no initial condition,
 - ``dip`` falls from the settled state to 0 V in 1 µs at 50 µs, stays there for 20 µs and comes back in 1 µs.
 
-The transient runs to 1.25 ms. An output has settled when it stays within 1% of the ``dc`` copy's current to the end of the record, and each case takes its slowest output. ``started`` is 1 only when every case settles. The deck then runs the operating point at 3.0 V, 3.3 V and 3.6 V, and ``dholp.measure.bias`` gives each output's larger half-range slope in percent of its 3.3 V current per volt.
+The transient runs to 1.25 ms, and the record holds the three supplies beside the output currents. An output has settled when it stays within 1% of the ``dc`` copy's current to the end of the record, and each case takes its slowest output.
+
+A case must also start from off. While its supply is under 0.2 V, well under the threshold of any device in the cell, every output must stay under 0.5 µA, the current below which ``dholp.measure.bias`` counts an output as stopped. This is judged at the start of each ramp and inside the dip, and a record whose outputs sit at their settled current from time 0 fails with a line that names the case and its greatest output. Only current in the output's own direction counts, because the dip's fall ends with a reverse current out of the loads' decoupling. That current reached 0.76 µA (tt, −40 °C), and the greatest output current under 0.2 V was 4.9 nA (fast, 125 °C, in the dip), over the 21 runs of ``signoff sim signoff/otra_quad_osc.toml bias --schematic --corner tt,slow,fast`` at commit 02eacaa. Each case prints its own as ``unpowered_ua_ramp_1us``, ``unpowered_ua_ramp_1ms`` and ``unpowered_ua_dip``. ``started`` is 1 only when every case starts from off and settles.
+
+The deck then runs the operating point at 3.0 V, 3.3 V and 3.6 V, and ``dholp.measure.bias`` gives each output's larger half-range slope in percent of its 3.3 V current per volt.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +93,7 @@ The transient runs to 1.25 ms. An output has settled when it stays within 1% of 
      - steepest half-range slope from 3.0 V to 3.6 V
      - ≤ 2 %/V
    * - ``bias_startup``
-     - 1 when every case settles
+     - 1 when every case starts from off and settles
      - 1
    * - ``bias_idd``
      - supply current of the bias generator and the VMID buffer at 3.3 V, with the currents they source, at three temperatures within each corner

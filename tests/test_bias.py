@@ -445,4 +445,4 @@ def test_a_record_settled_from_time_zero_never_started(tmp_path, capsys):
     output = capsys.readouterr().out
     assert code == 0 and "started = 0" in output
     for case in measure.CASES:
-        assert "bias: %s: ibn1 carries 2.358 uA at 0 V supply" % case in output
+        assert "bias: %s: ibn1 carries 2.358 uA at 0.00 V supply" % case in output

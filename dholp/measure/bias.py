@@ -157,7 +157,7 @@ def main(argv=None):
     for case, entry in unpowered.items():
         figure("unpowered_ua_" + case, entry.current * 1e6)
         if entry.current >= LEAST_CURRENT:
-            print("bias: %s: %s carries %.4g uA at %.3g V supply, so the case never started from off"
+            print("bias: %s: %s carries %.4g uA at %.2f V supply, so the case never started from off"
                   % (case, entry.output, entry.current * 1e6, entry.supply))
     if supply_on is not None:
         figure("supply_on_v", supply_on)
