@@ -78,9 +78,9 @@ class ResistorArray:
             problem = "is off the 10 nm step"
         else:
             # Each resistor gains a pair of heads for every segment it had, so the ratios hold exactly.
-            return ("counts %s (each doubled) at l = %g um, half of %g um, would keep each resistor's body length "
+            return ("counts %s (each doubled) at l = %.10g um, half of %.10g um, would keep each resistor's body length "
                     "and put every centroid on the centre" % (counts, half, self.l))
-        return ("counts %s (each doubled) would put every centroid on the centre, but l = %g um, the half of %g um "
+        return ("counts %s (each doubled) would put every centroid on the centre, but l = %.10g um, the half of %.10g um "
                 "that keeps each resistor's body length, %s" % (counts, half, self.l, problem))
 
     @property
