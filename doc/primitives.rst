@@ -76,7 +76,7 @@ Differential pair
    * - kind
      - ``nmos`` (sg13_hv_nmos, p+ ring to VSS) or ``pmos`` (sg13_hv_pmos, n-well ring to VDD)
    * - w, l
-     - size of one unit finger, at least 1.0 by 0.5
+     - size of one unit finger in µm, at least 0.3 by 0.45 (nmos) or 0.3 by 0.4 (pmos), in steps of 0.01
    * - fingers
      - fingers on each side, even and at least 2
    * - dummies

@@ -10,8 +10,9 @@ FENCE_WIDTH = 0.2
 class DiffPair(Row):
     """Sides 1 and 2 share the tail S; w and l are the unit finger in µm, fingers the even count on each side.
 
-    Least values are w = 0.3 µm, l = 0.45 µm (nmos) or 0.4 µm (pmos), fingers = 2 and dummies = 1 at each end. The subcircuit's
-    ports are G1 G2 D1 D2 S and the supply (VSS for nmos, VDD for pmos), which is also the body.
+    w and l are at least 0.3 by 0.45 µm (nmos) or 0.3 by 0.4 µm (pmos), in 10 nm steps, fingers at least 2 and
+    dummies at least 1 at each end. The subcircuit's ports are G1 G2 D1 D2 S and the supply (VSS for nmos, VDD for
+    pmos), which is also the body.
     """
 
     template = "diffpair.spice.j2"
