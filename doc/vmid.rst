@@ -144,4 +144,25 @@ The error is largest at 3.0 V at tt and fast, where the stack sits furthest belo
 
 Before the bias generator existed, the same bench fed the buffer from ideal sources at both ends of the range the bias might give, 2.2 µA and 2.8 µA, with ``--at vdd=3.3 --at temp=-40,27,125`` added to ``signoff sim signoff/otra_quad_osc.toml vmid --schematic --corner tt,slow,fast -j 2`` at commit a686645. That run found the largest error at the cold end of the slow process, −2.95 mV at −40 °C, 3.0 V and 2.8 µA, with a sign that the larger pmos VSG of a slow and cold process gives, and at most 7.44 µA of supply current at 3.3 V. The buffer's current on the real bias at three temperatures is part of ``bias_idd`` (doc/bias.rst, Figures).
 
-Mismatch is judged by no row. An exploratory run of 30 kit-mismatch samples at tt, 3.3 V and 2.5 µA (on commit 1171f06, with a script that is not committed) gave VMID a σ of 3.5 mV, 3.4 mV of it from the amplifier and 0.6 mV from the divider. Three σ is 10.6 mV, just over the 10 mV that the specification allows at its corners. VMID is the common reference of every OTRA input, so its offset moves the whole oscillator's midpoint and costs only headroom.
+Mismatch
+--------
+
+Mismatch is judged by no row. The bench ``vmid_mc`` (``benches/vmid/vmid_mc.sp``) holds one buffer with its real load and its own bias generator, so each run is one sample of both, and it prints VMID against VDD/2 at the corner's VDD with the divider's part and the amplifier's part beside it. ``signoff sim signoff/otra_quad_osc.toml vmid_mc --schematic --corner tt --samples 30 -j 2`` at commit 5404e74 gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean (mV)
+     - σ (mV)
+   * - ``error_mv``, VMID − VDD/2
+     - 1.10
+     - 3.55
+   * - ``amplifier_mv``, VMID − v(half)
+     - 0.87
+     - 3.43
+   * - ``divider_mv``, v(half) − VDD/2
+     - 0.23
+     - 0.60
+
+Three σ is 10.7 mV, just over the 10 mV that the specification allows at its corners. VMID is the common reference of every OTRA input, so its offset moves the whole oscillator's midpoint and costs only headroom. Because no row uses the bench, ``signoff run`` leaves it out.

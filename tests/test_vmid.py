@@ -357,3 +357,25 @@ def test_error_against_the_divider_and_the_pair_offset(kit_run):
     offset = -(found["bare_out"] - found["bare_stack"]) * found["bare_gds"] / found["bare_gm"]
     assert measured == pytest.approx(1000 * offset, abs=0.25)
     assert abs(found["bare_half"] - 1.5) < 20e-6
+
+
+# MISMATCH BENCH
+
+def mismatch_run(folder, seed):
+    lines = header(seed=seed, temp=27, vdd=3.3)
+    lines += ['.include "%s"' % (ROOT / "views" / name) for name in ("otra.spice", "bias.spice", "vmid_buffer.spice")]
+    lines += ['.include "%s"' % (BENCH / "vmid_mc.sp")]
+    log = simulate(folder, lines, "vmid_mc")
+    assert not errors(log), "\n".join(errors(log))
+    found = values(log)
+    assert all(len(found[name]) == 1 for name in ("divider_mv", "amplifier_mv", "error_mv"))
+    return {name: numbers[0] for name, numbers in found.items()}
+
+
+def test_mismatch_bench_splits_the_error_between_divider_and_amplifier(tmp_path):
+    nominal = mismatch_run(tmp_path / "nominal", None)
+    sample = mismatch_run(tmp_path / "sample", 7)
+    assert abs(nominal["divider_mv"]) < 0.02
+    for found in (nominal, sample):
+        assert found["error_mv"] == pytest.approx(found["divider_mv"] + found["amplifier_mv"], abs=1e-6)
+    assert abs(sample["divider_mv"] - nominal["divider_mv"]) > 0.02
