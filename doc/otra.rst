@@ -64,7 +64,7 @@ The cell is built from the library's primitives. Devices that no primitive fits,
      - pmos pair with its gates joined, L = 1 µm
      - the n path's mirror
 
-The currents are whole units of 2.5 µA: two bias inputs, two cascode biases, five for each input source and five for each copy, one for each tail, two for the follower and twelve for the output, 100 µA in all. The input sources carry 1.1 times the 11.3 µA that 0.9 V at 1 MHz drives through 2 pF, and the output carries 1.15 times the 25.6 µA that 0.75 V drives into 33 kΩ and 2.5 pF. The supply current measures 94.4 µA to 96.2 µA over the corners and temperatures (table below), because the mirrors' outputs run slightly below their units.
+The currents are whole units of 2.5 µA: two bias inputs, two cascode biases, five for each input source and five for each copy, one for each tail, two for the follower and twelve for the output, 100 µA in all. The input sources carry 1.1 times the 11.3 µA that 0.9 V at 1 MHz drives through 2 pF, and the output carries 1.15 times the 25.6 µA that 0.75 V drives into 33 kΩ and 2.5 pF. The supply current measures 83.9 µA to 97.2 µA at 3.3 V over the corners and temperatures (Figures, and ``signoff sim signoff/otra_quad_osc.toml otra_dc --schematic --corner tt,slow,fast -j 2`` at commit 6b43dfb), because the bias generator gives 2.21 µA to 2.55 µA in place of 2.5 µA and the mirrors' outputs run slightly below their units.
 
 Local loop
 ==========
@@ -77,7 +77,7 @@ Three facts limit T at 100 µA:
 - The n input regulates through an amplifier whose gain falls as 1/f, so its impedance is inductive, L = C_y / (gm_shunt gm_ea), about 15 µH here. With the 2 pF it resonates at 30 MHz to 60 MHz and goes negative above about 50 MHz. The loop must cross unity well below that, near 10 MHz to 20 MHz, unless the input is made much faster.
 - The output pole, R_L (0.5 pF + 2 pF), lies at 0.36 MHz for 178 kΩ and at 1.9 MHz for 33 kΩ, so T's phase at 1 MHz moves with the position's load. A 40 dB per decade fall between 1 MHz and the crossover, which would let \|T(1 MHz)\| reach 100 with a crossover at 20 MHz, needs three integrating nodes in Rm whose phase does not depend on the load.
 
-The lag-lead network gives the loop its 40 dB per decade part between 0.9 MHz and 5 MHz, and the 0.4 pF sets the crossover at 7.9 MHz to 14.6 MHz. That leaves \|T(1 MHz)\| between 11 and 44 with a phase of −59° to −98° (the otra_loop data of ``make otra-bode`` at e8d225f, read with ``dholp.measure.loop``), so the integrator runs 0.8% to 4.5% slow and lags by 0.8° to 4.1°, most at the heaviest load, 33 kΩ. The stability rows are met with margin at the specification's corners, and the accuracy rows are missed.
+The lag-lead network gives the loop its 40 dB per decade part between 0.9 MHz and 5 MHz, and the 0.4 pF sets the crossover at 7.4 MHz to 14.6 MHz. That leaves \|T(1 MHz)\| between 10.4 (slow, ``otra2``) and 44.4 (fast, ``otra1_code0``) with a phase of −58.8° to −99.6°, so the integrator runs 0.36% to 4.87% slow and lags by 0.80° to 4.48°, most at the heaviest load, 33 kΩ. These figures are from ``signoff sim signoff/otra_quad_osc.toml otra_loop --schematic --corner tt,slow,fast -j 2`` and the same command for ``otra_int`` at commit 6b43dfb, on the bias generator, with T taken at the sweep's 1 MHz point by ``double_injection`` of ``dholp.measure.loop``. The stability rows are met with margin at the specification's corners, and the accuracy rows are missed.
 
 Attempts
 ========
@@ -137,7 +137,7 @@ The benches take their bias from the bias generator since commit 2dfc82d. It giv
 Mismatch
 --------
 
-The p to n gain difference has a σ of 8.2% and the input offset current one of 2.0 µA over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (commit 2dfc82d). With ideal bias sources they were 7.7% and 2.1 µA at e8d225f. Both come mainly from the shunt and copy pairs, 0.7 µm by 0.45 µm a side, which the speed of the input loop keeps small. With L = 1 µm and twice the width the copies would match about twice as well by the area law, but the gain margin then falls to about 0 dB. A gain error of 8% is a capacitance error of 8% for its integrator, which the trim can absorb only at the cost of reach, and an offset current of 2 µA into 80 kΩ is 0.17 V at an output. The stretch rows stay open, and the next input cell must carry a smaller standing current in larger devices.
+The p to n gain difference has a σ of 8.2% and the input offset current one of 2.0 µA over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (commit 2dfc82d). With ideal bias sources they were 7.7% and 2.1 µA at e8d225f. Both come mainly from the shunt and copy pairs, 0.7 µm by 0.45 µm a side, which the speed of the input loop keeps small. With L = 1 µm and twice the width the copies would match about twice as well by the area law, but the gain margin then falls to about 0 dB. A gain error of 8% is a capacitance error of 8% for its integrator, which the trim can absorb only at the cost of reach, and an offset current of 2 µA into 80 kΩ is 0.16 V at an output, or 0.35 V on V01 through R2 at code 0 (Design review, row 43). The stretch rows stay open, and the next input cell must carry a smaller standing current in larger devices.
 
 Ideal elements in the benches
 -----------------------------
