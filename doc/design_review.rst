@@ -2,9 +2,9 @@
 Design review
 =============
 
-The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 on come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
+The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 to 28 come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - Cp has no limit, yet spec:loop_crossing allows only about 60 fF. Each integrator acts as C + Cp, so with Cp = 0.2 pF the loop crosses 9.1% below 1/(2π√(R2R6C1C2)). Recentring R2 to 1.0 MHz raises the formula to 1.10 MHz and keeps the 9.1% against a limit of 3%, which is reached at Cp = 62 fF. At Cp = 60 fF and Rin = 1 kΩ the local loop crosses near 2.65 GHz, where the OTRA must still keep 60° of margin.
      - high
      - Cp ≤ 60 fF in the OTRA table, checked together with the stability row at every corner. If the margin runs short, a resistor in series with C1 and C2 can help, with its lead cancelled by capacitance along the input resistors.
-     - otra_int_error at tt, slow and fast, whose 3.2% to 4.5% is 64 fF to 91 fF of in-circuit Cp and misses (signoff/pending). spec:loop_crossing at tt, with the oscillator (not built yet).
+     - otra_int_error at tt, slow and fast, whose 3.2% to 4.9% on the bias generator is 64 fF to 97 fF of in-circuit Cp and misses (signoff/pending, and ``signoff sim`` of otra_int at commit 6b43dfb). spec:loop_crossing at tt, with the oscillator (not built yet).
    * - 15
      - No output load is defined, and the stability row counts only the 2 pF feedback capacitor and the 80 kΩ loads, while V01 and V02 drive the next block as clocks. With Rin = 1 kΩ and Cp = 0.2 pF the local loop crosses near 796 MHz. An output resistance of 500 Ω with 0.5 pF adds a pole at 637 MHz and 51° of lag at the crossover, or about 40° when the 1 kΩ seen through the feedback capacitor is counted. Most of the 60° margin is gone in the receiver.
      - high
@@ -161,7 +161,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The OTRA rows judge the OTRA as an integrator at each position's load: frequency error, lead, p to n gain, and phase margin with gain margin and peak. The gain margin is read on the unwrapped phase, so a loop that passes −180° with \|T\| above 1 fails even where its crossover shows a wide margin. In our first attempt (doc/otra.rst, Attempts) that was the only figure that showed the oscillation.
      - otra_int_error, otra_lead_low, otra_lead_high, otra_gain, otra_pm, otra_gm and otra_peak at tt, slow and fast (benches/otra/). The loop break against a two-pole loop worked by hand, 51.90° both, in tests/test_otra_benches.py.
    * - 30
-     - The loop opened at V03 loses its 0° crossing unless the inner ring of OTRA1 and OTRA2 keeps a small net lead. The OTRA built here lags by 0.8° to 4.1° at 1 MHz.
+     - The loop opened at V03 loses its 0° crossing unless the inner ring of OTRA1 and OTRA2 keeps a small net lead. The OTRA built here lags by 0.80° to 4.48° at 1 MHz (``signoff sim`` of otra_int at tt, slow and fast, commit 6b43dfb).
      - high
      - Each integrator's phase is a lead of 0.4° to 0.7° in the OTRA table. The OTRA misses it, and the row stays open with its figures until an input cell holds \|T(1 MHz)\| near 100 with margin (doc/otra.rst, Local loop).
      - otra_lead_low and otra_lead_high at tt, slow and fast; otra_lead_low is on signoff/pending. The crossing window test of the analysis and spec:loop_crossing come with the oscillator (not built yet).
@@ -178,7 +178,7 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 33
      - The phase budget's f/fc term contradicted the stability row: 1° needs a crossover near 57 MHz, and stable OTRAs cross at 10 MHz to 30 MHz.
      - low
-     - The budget takes the integrator's phase from the measured lead row instead of a formula. The OTRA built here crosses at 7.9 MHz to 14.6 MHz.
+     - The budget takes the integrator's phase from the measured lead row instead of a formula. The OTRA built here crosses at 7.4 MHz to 14.6 MHz (``signoff sim`` of otra_loop at tt, slow and fast, commit 6b43dfb).
      - otra_lead_low and otra_lead_high; the Bode plot of doc/otra.rst. spec:phase_error, with the oscillator (not built yet).
    * - 34
      - A constant-gm reference with rppd, which the plan names, runs hot. Its current is 1/(µCox R²) and rppd hardly moves, so the current follows the mobility: in our exploratory runs of such a core at tt it drew 30% more at 125 °C and 19% less at −40 °C than at 27 °C, and 44% more at fast, 125 °C. The OTRA draws 38.2 µA for each µA of bias, so a 2.5 µA design reaches 138 µA there.
@@ -194,9 +194,39 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The first start-up switch pulled the pmos gate line to VSS. That also pulls the follower's drain below its source, so the loop could not lift the top of R. At slow, −40 °C after a 1 µs ramp the source outputs sat at 25 µA and the sinks at zero for 14 µs.
      - medium
      - The switch runs from the pmos gate line into the top of R, beside the follower, so it lifts R and the loop together and its own pull-down turns it off.
-     - bias_startup at every corner and at the three temperatures of bias_idd, and make crossings.
+     - bias_startup at every corner and at −40 °C, 27 °C and 125 °C within it, 1 at all nine points in ``signoff sim signoff/otra_quad_osc.toml bias --schematic --corner tt,slow,fast -j 2`` at commit 6b43dfb, and make crossings.
    * - 37
      - The bias current follows VGS/R, so the crossings that pair the process against the passives move it far. The slow process with best-case rppd gives 2.94 µA and the fast process with worst-case rppd 1.92 µA, against 2.36 µA at tt. An OTRA then draws about 112 µA, or carries a 0.75 V swing with almost no current to spare. None of the specification's corners holds these pairs.
      - medium
      - None yet. The three corners of the specification hold, and the crossings stay on signoff/pending. A reference voltage from a bandgap, or a weak-inversion ΔVGS mixed with this VGS, leaves only the ±10% of rppd, and a trim removes that too (doc/bias.rst, Crossings).
      - make crossings at commit 2dfc82d (bias_least and bias_most at ``ss_bcs_hot`` and ``ff_wcs_cold``).
+   * - 38
+     - A series lead resistor Rz with C1 and C2 breaks the growth-rate budget at the slow corner. Its lead ωRzC follows the absolute rppd × cap_cmim product at the trimmed frequency, which the trim does not put back (×1.235 at slow). With Rz1 = 7 kΩ, Rz2 = 3.5 kΩ and 1.0° of ring lead at tt, the slow ring leads 4.4° and σ falls to 3.6 × 10⁴ s⁻¹ against 1.0 × 10⁵ s⁻¹. If OTRA1 drifts as OTRA2 does, σ is negative and the loop never starts.
+     - high
+     - Rz is at most 1 kΩ, on an OTRA whose \|T\| keeps the lag small, or it is tapped with the trim code as Rz(k) ∝ √R2(k), so that ωRzC is a ratio of drawn resistors. The inner ring's net lead stays at most 3° at every corner and code, and the growth-rate budget counts about 5.5 × 10⁴ s⁻¹ per degree of it. Until \|T\| is raised, no Rz above 1 kΩ is drawn.
+     - osc_ring_lead at tt, the ring lead at every corner and code, the growth run at the slow corner at codes 2 and 14, and spec:startup, with the oscillator and the OTRA's new input stage (not built yet).
+   * - 39
+     - The integrator phase row can't hold with a large Rz. Its drift over the corners alone moves OTRA1 by +1.2° and −1.0° and OTRA2 by +0.6° and −0.5° (7 kΩ and 3.5 kΩ), more than the 0.3° window of the row. With Rz2 = 3.5 kΩ on the first OTRA cell the V01 to V02 error reaches 2.75° at the slow corner, code 13, which leaves 0.25° of margin.
+     - high
+     - As row 38. \|T\| is raised first, and Rz serves only as a small trim or is tapped with the code. The row's window of 0.4° to 0.7° is unchanged.
+     - otra_lead_low and otra_lead_high with Rz in the integrator bench at tt, slow and fast, with the OTRA's new input stage (not built yet). Without Rz today, otra_lead_low misses (signoff/pending). spec:phase_error at codes 3 and 13, with the oscillator (not built yet).
+   * - 40
+     - The input range was set at typical rppd, and the latch rule had no figure. At the fast corner (3.6 V, rppd at 0.891 of typical) OTRA2's p input sees 44.9 µA and OTRA3's n input 43.3 µA, over the 40 µA first written. An all-rail state is stable once the limiter's conductance exceeds g3 g6/g1 + g4 − g5, which is 15.2 µS, 13.5 µS and 17.0 µS at tt, slow and fast, and the probe's limiter of 121 µS latched.
+     - medium
+     - The input range row asks for 50 µA of either sign into every input, held within 0.2 V of VMID with the transfer keeping its sign, at the position's load and every corner. The latch rule is the own row limiter_latch, the greatest ratio of the limiter's static current to (g3 g6/g1 + g4 − g5)\|V02 − VMID\| over a rail-to-rail DC sweep of V02 with any peak detector saturated, at most 0.5.
+     - otra_range at every corner, with the OTRA's new input stage (not built yet). limiter_latch at every corner and the start-up runs from both all-rail states, with the oscillator and its limiter (not built yet).
+   * - 41
+     - An OTRA of 90 µA to 97 µA would break the current row at 125 °C on a constant-gm bias. With the constant-gm probe's +48% at fast, 125 °C, three OTRAs sized near 95 µA at 27 °C draw 400 µA to 431 µA.
+     - medium
+     - None needed. The bias generator built is threshold-referenced (Bias generator, Design), and its outputs move by at most 1.7% over temperature within a corner (row 34). On it the OTRA draws at most 97.2 µA, at fast and 125 °C (``signoff sim`` of otra_dc at tt, slow and fast, commit 6b43dfb, as in the signoff run at 2dfc82d).
+     - otra_idd at three temperatures within each corner (OTRA, Figures), and bias_least, bias_most and bias_idd at the same points (rows 34 and 35). osc_idd_temp, with the oscillator (not built yet).
+   * - 42
+     - Resampling does not mend the settled test. On a constant sine with raw time steps of T/80 to T/20, half-cycle areas are off by −0.15% to −0.47% and change by up to 0.23% a cycle. Linear resampling to 200 points a cycle still reads 0.227%, so every settled figure would fail the 0.1% rule.
+     - medium
+     - The settled test fits a sine to each cycle by least squares, which uneven points do not bias, and every bench that takes a settled figure caps ngspice's time step at 5 ns (T/200).
+     - The uneven-time-point cases of the settled test in tests/test_measure.py: a constant sine on uneven points with steps of T/80 to T/20, which must read settled, and a sine growing by 0.15% a cycle on the same points, which must fail. The time step cap, in every oscillator bench (not built yet).
+   * - 43
+     - OTRA mismatch costs trim reach and V01's headroom. Over 30 samples at tt the p to n gain has a σ of 8.22% and the input offset current one of 1.99 µA (otra_mc at commit 2dfc82d). A gain error g makes its integrator act as C/(1 + g), and f goes as 1/√(C1 C2), so OTRA1 or OTRA2 at 3σ (24.7%) moves f by +11.7% or −13.2%, about 12% of the 30% reach. With the ladder of ``ladder_r2`` the slow corner runs 19% low at code 8 and trims near code 13 (Design review of the oscillator plan, Second round), so code 15 reaches 1.077 MHz, and 13.2% less leaves it near 935 kHz, under the 970 kHz of freq_trimmed. The fast corner runs 24.7% high and trims near code 3, and a part 11.7% faster still trims, between codes 1 and 2. OTRA2's offset current flows in R2, so V01 moves by Ios R2, 0.16 V per σ at code 8 and 0.35 V at code 0, where V01 swings 0.75 V and has 0.15 V left within VMID ± 0.9 V. The offsets of OTRA1 and OTRA3 move V02 and V03 by 0.13 V to 0.16 V per σ through the 80 kΩ resistors.
+     - high
+     - The devices that set the p to n gain and the offset, the shunt and copy pairs of 0.7 µm by 0.45 µm a side on 12.5 µA, are sized for matching in the OTRA's output-stage and matching work. The oscillator's own mismatch samples judge the result against the trim reach and V01's swing. The reach rows, measured against code 8, do not show this loss.
+     - otra_gain_sigma and otra_ios_sigma, stretch, 30 samples at tt, both missed (signoff/pending). The oscillator's mismatch run of the frequency at the nominal code and of each output's DC level, with the oscillator (not built yet). dholp:study:mismatch_trim and dholp:study:mismatch_headroom on signoff/pending until then.
