@@ -84,7 +84,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - Cp has no limit, yet spec:loop_crossing allows only about 60 fF. Each integrator acts as C + Cp, so with Cp = 0.2 pF the loop crosses 9.1% below 1/(2π√(R2R6C1C2)). Recentring R2 to 1.0 MHz raises the formula to 1.10 MHz and keeps the 9.1% against a limit of 3%, which is reached at Cp = 62 fF. At Cp = 60 fF and Rin = 1 kΩ the local loop crosses near 2.65 GHz, where the OTRA must still keep 60° of margin.
      - high
      - Cp ≤ 60 fF in the OTRA table, checked together with the stability row at every corner. If the margin runs short, a resistor in series with C1 and C2 can help, with its lead cancelled by capacitance along the input resistors.
-     - otra_int_error at tt, slow and fast, whose 3.2% to 4.9% on the bias generator is 64 fF to 97 fF of in-circuit Cp and misses (signoff/pending, and ``signoff sim`` of otra_int at commit 6b43dfb). spec:loop_crossing at tt, with the oscillator (not built yet).
+     - otra_int_error at tt, slow and fast, whose 3.2% to 4.9% on the bias generator is 64 fF to 97 fF of in-circuit Cp and misses (signoff/pending, and ``signoff sim`` of otra_int at commit 541b048). spec:loop_crossing at tt, with the oscillator (not built yet).
    * - 15
      - No output load is defined, and the stability row counts only the 2 pF feedback capacitor and the 80 kΩ loads, while V01 and V02 drive the next block as clocks. With Rin = 1 kΩ and Cp = 0.2 pF the local loop crosses near 796 MHz. An output resistance of 500 Ω with 0.5 pF adds a pole at 637 MHz and 51° of lag at the crossover, or about 40° when the 1 kΩ seen through the feedback capacitor is counted. Most of the 60° margin is gone in the receiver.
      - high
@@ -161,7 +161,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The OTRA rows judge the OTRA as an integrator at each position's load: frequency error, lead, p to n gain, and phase margin with gain margin and peak. The gain margin is read on the unwrapped phase, so a loop that passes −180° with \|T\| above 1 fails even where its crossover shows a wide margin. In our first attempt (doc/otra.rst, Attempts) that was the only figure that showed the oscillation.
      - otra_int_error, otra_lead_low, otra_lead_high, otra_gain, otra_pm, otra_gm and otra_peak at tt, slow and fast (benches/otra/). The loop break against a two-pole loop worked by hand, 51.90° both, in tests/test_otra_benches.py.
    * - 30
-     - The loop opened at V03 loses its 0° crossing unless the inner ring of OTRA1 and OTRA2 keeps a small net lead. The OTRA built here lags by 0.80° to 4.48° at 1 MHz (``signoff sim`` of otra_int at tt, slow and fast, commit 6b43dfb).
+     - The loop opened at V03 loses its 0° crossing unless the inner ring of OTRA1 and OTRA2 keeps a small net lead. The OTRA built here lags by 0.80° to 4.48° at 1 MHz (``signoff sim`` of otra_int at tt, slow and fast, commit 541b048).
      - high
      - Each integrator's phase is a lead of 0.4° to 0.7° in the OTRA table. The OTRA misses it, and the row stays open with its figures until an input cell holds \|T(1 MHz)\| near 100 with margin (doc/otra.rst, Local loop).
      - otra_lead_low and otra_lead_high at tt, slow and fast; otra_lead_low is on signoff/pending. The crossing window test of the analysis and spec:loop_crossing come with the oscillator (not built yet).
@@ -194,7 +194,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The first start-up switch pulled the pmos gate line to VSS. That also pulls the follower's drain below its source, so the loop could not lift the top of R. At slow, −40 °C after a 1 µs ramp the source outputs sat at 25 µA and the sinks at zero for 14 µs.
      - medium
      - The switch runs from the pmos gate line into the top of R, beside the follower, so it lifts R and the loop together and its own pull-down turns it off.
-     - bias_startup at every corner and at −40 °C, 27 °C and 125 °C within it, 1 at all nine points in ``signoff sim signoff/otra_quad_osc.toml bias --schematic --corner tt,slow,fast -j 2`` at commit 6b43dfb, and make crossings.
+     - bias_startup at every corner and at −40 °C, 27 °C and 125 °C within it, 1 at all nine points in ``signoff sim signoff/otra_quad_osc.toml bias --schematic --corner tt,slow,fast -j 2`` at commit 20b4ca9, and make crossings.
    * - 37
      - The bias current follows VGS/R, so the crossings that pair the process against the passives move it far. The slow process with best-case rppd gives 2.94 µA and the fast process with worst-case rppd 1.92 µA, against 2.36 µA at tt. An OTRA then draws about 112 µA, or carries a 0.75 V swing with almost no current to spare. None of the specification's corners holds these pairs.
      - medium
@@ -218,7 +218,7 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 41
      - An OTRA of 90 µA to 97 µA would break the current row at 125 °C on a constant-gm bias. With the constant-gm probe's +48% at fast, 125 °C, three OTRAs sized near 95 µA at 27 °C draw 400 µA to 431 µA.
      - medium
-     - None needed. The bias generator built is threshold-referenced (Bias generator, Design), and its outputs move by at most 1.7% over temperature within a corner (row 34). On it the OTRA draws at most 97.2 µA, at fast and 125 °C (``signoff sim`` of otra_dc at tt, slow and fast, commit 6b43dfb, as in the signoff run at 2dfc82d).
+     - None needed. The bias generator built is threshold-referenced (Bias generator, Design), and its outputs move by at most 1.7% over temperature within a corner (row 34). On it the OTRA draws at most 97.2 µA, at fast and 125 °C (``signoff sim`` of otra_dc at tt, slow and fast, commit 541b048, as in the signoff run at 2dfc82d).
      - otra_idd at three temperatures within each corner (OTRA, Figures), and bias_least, bias_most and bias_idd at the same points (rows 34 and 35). osc_idd_temp, with the oscillator (not built yet).
    * - 42
      - Resampling does not mend the settled test. On a constant sine with raw time steps of T/80 to T/20, half-cycle areas are off by −0.15% to −0.47% and change by up to 0.23% a cycle. Linear resampling to 200 points a cycle still reads 0.227%, so every settled figure would fail the 0.1% rule.

@@ -64,7 +64,7 @@ The cell is built from the library's primitives. Devices that no primitive fits,
      - pmos pair with its gates joined, L = 1 µm
      - the n path's mirror
 
-The currents are whole units of 2.5 µA: two bias inputs, two cascode biases, five for each input source and five for each copy, one for each tail, two for the follower and twelve for the output, 100 µA in all. The input sources carry 1.1 times the 11.3 µA that 0.9 V at 1 MHz drives through 2 pF, and the output carries 1.15 times the 25.6 µA that 0.75 V drives into 33 kΩ and 2.5 pF. The supply current measures 83.9 µA to 97.2 µA at 3.3 V over the corners and temperatures (Figures, and ``signoff sim signoff/otra_quad_osc.toml otra_dc --schematic --corner tt,slow,fast -j 2`` at commit 6b43dfb), because the bias generator gives 2.21 µA to 2.55 µA in place of 2.5 µA and the mirrors' outputs run slightly below their units.
+The currents are whole units of 2.5 µA: two bias inputs, two cascode biases, five for each input source and five for each copy, one for each tail, two for the follower and twelve for the output, 100 µA in all. The input sources carry 1.1 times the 11.3 µA that 0.9 V at 1 MHz drives through 2 pF, and the output carries 1.15 times the 25.6 µA that 0.75 V drives into 33 kΩ and 2.5 pF. The supply current measures 83.9 µA to 97.2 µA at 3.3 V over the corners and temperatures (Figures, and ``signoff sim signoff/otra_quad_osc.toml otra_dc --schematic --corner tt,slow,fast -j 2`` at commit 541b048), because the bias generator gives 2.20 µA to 2.55 µA in place of 2.5 µA (Bias generator, Figures) and the mirrors' outputs run slightly below their units.
 
 Local loop
 ==========
@@ -77,7 +77,7 @@ Three facts limit T at 100 µA:
 - The n input regulates through an amplifier whose gain falls as 1/f, so its impedance is inductive, L = C_y / (gm_shunt gm_ea), about 15 µH here. With the 2 pF it resonates at 30 MHz to 60 MHz and goes negative above about 50 MHz. The loop must cross unity well below that, near 10 MHz to 20 MHz, unless the input is made much faster.
 - The output pole, R_L (0.5 pF + 2 pF), lies at 0.36 MHz for 178 kΩ and at 1.9 MHz for 33 kΩ, so T's phase at 1 MHz moves with the position's load. A 40 dB per decade fall between 1 MHz and the crossover, which would let \|T(1 MHz)\| reach 100 with a crossover at 20 MHz, needs three integrating nodes in Rm whose phase does not depend on the load.
 
-The lag-lead network gives the loop its 40 dB per decade part between 0.9 MHz and 5 MHz, and the 0.4 pF sets the crossover at 7.4 MHz to 14.6 MHz. That leaves \|T(1 MHz)\| between 10.4 (slow, ``otra2``) and 44.4 (fast, ``otra1_code0``) with a phase of −58.8° to −99.6°, so the integrator runs 0.36% to 4.87% slow and lags by 0.80° to 4.48°, most at the heaviest load, 33 kΩ. These figures are from ``signoff sim signoff/otra_quad_osc.toml otra_loop --schematic --corner tt,slow,fast -j 2`` and the same command for ``otra_int`` at commit 6b43dfb, on the bias generator, with T taken at the sweep's 1 MHz point by ``double_injection`` of ``dholp.measure.loop``. The stability rows are met with margin at the specification's corners, and the accuracy rows are missed.
+The lag-lead network gives the loop its 40 dB per decade part between 0.9 MHz and 5 MHz, and the 0.4 pF sets the crossover at 7.4 MHz to 14.6 MHz. That leaves \|T(1 MHz)\| between 10.4 (slow, ``otra2``) and 44.4 (fast, ``otra1_code0``) with a phase of −58.8° to −99.6°, so the integrator runs 0.36% to 4.87% slow and lags by 0.80° to 4.48°, most at the heaviest load, 33 kΩ. These figures are from ``signoff sim signoff/otra_quad_osc.toml otra_loop --schematic --corner tt,slow,fast -j 2`` at commit 6b43dfb and the same command for ``otra_int`` at commit 541b048, on the bias generator, with T taken at the sweep's 1 MHz point by ``double_injection`` of ``dholp.measure.loop``. The stability rows are met with margin at the specification's corners, and the accuracy rows are missed.
 
 Attempts
 ========
