@@ -38,7 +38,7 @@ BLOCKS = {
     "bias": Block(
         rows=[
             ("bias_supply", "output current against supply, steepest half-range slope"),
-            ("bias_startup", "1 when every start-up case settles"),
+            ("bias_startup", "1 when every start-up case starts from off and settles"),
             ("vmid_error", "VMID against VDD/2, largest magnitude"),
             ("vmid_pm", "VMID buffer phase margin"),
         ],
