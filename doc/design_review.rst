@@ -223,8 +223,8 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 42
      - Resampling does not mend the settled test. On a constant sine with raw time steps of T/80 to T/20, half-cycle areas are off by −0.15% to −0.47% and change by up to 0.23% a cycle. Linear resampling to 200 points a cycle still reads 0.227%, so every settled figure would fail the 0.1% rule.
      - medium
-     - The settled test fits a sine to each cycle by least squares, which uneven points do not bias, and every bench that takes a settled figure caps ngspice's time step at 5 ns (T/200).
-     - The uneven-time-point cases of the settled test in tests/test_measure.py: a constant sine on uneven points with steps of T/80 to T/20, which must read settled, and a sine growing by 0.15% a cycle on the same points, which must fail. The time step cap, in every oscillator bench (not built yet).
+     - The settled test fits a sine by least squares to the raw points of each half cycle, after the offset and harmonics 2 to 9 of the whole record are fitted and taken off, so uneven points do not bias it (Oscillator analysis, Settled envelope). Every bench that takes a settled figure caps ngspice's time step at 5 ns (T/200).
+     - The uneven-time-point cases in tests/test_measure.py: a constant sine with steps of T/80 to T/20 and one at about 100 points a cycle with gaps of 8% read settled, a sine growing or decaying by 0.15% a cycle on the same points fails, and the limit, step, worst-step and distortion cases hold there too. A test holds every deck of the oscillator's configuration whose post takes a settled figure (otra_thd today), and the worked example, to the 5 ns cap.
    * - 43
      - OTRA mismatch costs trim reach and V01's headroom. Over 30 samples at tt the p to n gain has a σ of 8.22% and the input offset current one of 1.99 µA (otra_mc at commit 2dfc82d). A gain error g makes its integrator act as C/(1 + g), and f goes as 1/√(C1 C2), so OTRA1 or OTRA2 at 3σ (24.7%) moves f by +11.7% or −13.2%, about 12% of the 30% reach. With the ladder of ``ladder_r2`` the slow corner runs 19% low at code 8 and trims near code 13 (Design review of the oscillator plan, Second round), so code 15 reaches 1.077 MHz, and 13.2% less leaves it near 935 kHz, under the 970 kHz of freq_trimmed. The fast corner runs 24.7% high and trims near code 3, and a part 11.7% faster still trims, between codes 1 and 2. OTRA2's offset current flows in R2, so V01 moves by Ios R2, 0.16 V per σ at code 8 and 0.35 V at code 0, where V01 swings 0.75 V and has 0.15 V left within VMID ± 0.9 V. The offsets of OTRA1 and OTRA3 move V02 and V03 by 0.13 V to 0.16 V per σ through the 80 kΩ resistors.
      - high
