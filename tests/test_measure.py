@@ -232,10 +232,11 @@ def test_settled_sine_passes():
     assert found.cycles == 19
 
 
+@pytest.mark.parametrize("even", [True, False], ids=["even", "uneven"])
 @pytest.mark.parametrize("steep_first", [True, False])
-def test_settling_picks_the_worst_cycle(steep_first):
+def test_settling_picks_the_worst_cycle(steep_first, even):
     # A step of 0.3 % and one of 0.05 % in either order, each where a cycle starts.
-    time = uniform(20.3, 150)
+    time = uniform(20.3, 150) if even else uneven(20.3, **SPARSE)
     steps = [(6e-6, 0.003), (14e-6, -0.0005)] if steep_first else [(6e-6, 0.0005), (14e-6, -0.003)]
     scale = np.ones(len(time))
     for at, size in steps:
@@ -374,18 +375,6 @@ def test_fast_growth_and_decay_on_uneven_points_fail(change):
     time = uneven(20.3, **SPARSE)
     with pytest.raises(UnsettledError, match="grows" if change > 0 else "decays"):
         require_settled(time, growing_on(time, change))
-
-
-@pytest.mark.parametrize("steep_first", [True, False])
-def test_settling_picks_the_worst_cycle_on_uneven_points(steep_first):
-    time = uneven(20.3, **SPARSE)
-    steps = [(6e-6, 0.003), (14e-6, -0.0005)] if steep_first else [(6e-6, 0.0005), (14e-6, -0.003)]
-    scale = np.ones(len(time))
-    for at, size in steps:
-        scale[time >= at] *= 1 + size
-    found = settling(time, VMID + 0.5 * scale * np.sin(OMEGA * time))
-    assert found.change_pct == pytest.approx(0.3 if steep_first else -0.3, abs=2e-3)
-    assert not found.settled
 
 
 def test_half_cycle_with_too_few_points_fails():
