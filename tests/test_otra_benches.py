@@ -123,7 +123,7 @@ def test_positions_are_the_ladder_ends_and_the_fixed_loads():
 
 @pytest.mark.parametrize("deck, positions", [
     ("otra_dc", otra.POSITIONS), ("otra_zin", otra.POSITIONS), ("otra_int", otra.POSITIONS),
-    ("otra_loop", otra.POSITIONS), ("otra_gain", otra.POSITIONS), ("otra_thd", otra.THD_POSITIONS),
+    ("otra_loop", otra.POSITIONS), ("otra_gain", otra.POSITIONS), ("otra_thd", otra.POSITIONS),
     ("otra_mc", ("otra2",)),
 ])
 def test_every_deck_instances_its_positions_at_their_loads(deck, positions):
@@ -222,11 +222,13 @@ def test_loop_of_an_inverted_otra_reads_unstable(tmp_path):
 
 
 def test_thd_of_a_linear_otra_is_nil_at_the_set_amplitude(tmp_path):
-    found, _ = bench(tmp_path, "otra_thd", ["dholp.measure.otra", "thd", "otra_thd.data"], vdd=3.0)
-    for position in otra.THD_POSITIONS:
-        assert found["peak_v_" + position] == pytest.approx(otra.THD_PEAK_V, rel=2e-3)
-        assert found["thd_pct_" + position] < 0.01
-    assert found["thd_pct"] == max(found["thd_pct_" + position] for position in otra.THD_POSITIONS)
+    found, _ = bench(tmp_path, "otra_thd", ["dholp.measure.otra", "thd", "otra_thd.data", "otra_thd_high.data"],
+                     vdd=3.0)
+    assert set(otra.THD_CASES) == set(otra.POSITIONS) | {"otra1_code0_high"}
+    for case, peak in otra.THD_CASES.items():
+        assert found["peak_v_" + case] == pytest.approx(peak, rel=2e-3)
+        assert found["thd_pct_" + case] < 0.01
+    assert found["thd_pct"] == max(found["thd_pct_" + case] for case in otra.THD_CASES)
 
 
 def test_mc_prints_signed_gain_difference_and_offset(tmp_path):
@@ -333,7 +335,7 @@ def test_three_pole_gain_margin(pole_run):
     ["dholp.measure.otra", "zin", "otra_zin.txt"],
     ["dholp.measure.otra", "int", "otra_int.data"],
     ["dholp.measure.otra", "gain", "otra_gain.txt"],
-    ["dholp.measure.otra", "thd", "otra_thd.data"],
+    ["dholp.measure.otra", "thd", "otra_thd.data", "otra_thd_high.data"],
     ["dholp.measure.loop", "otra_loop.data"],
 ])
 def test_post_without_its_file_fails(tmp_path, arguments):

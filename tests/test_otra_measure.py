@@ -344,22 +344,101 @@ def test_distortion_of_an_unsettled_record_fails():
         otra.distortion(*sine(0.75, growth=0.01 * otra.THD_HZ), "out")
 
 
+def write_thd(path, records):
+    """A wrdata file of out_CASE columns, each record a (peak, second harmonic) on the same time axis."""
+    time = sine(0.75)[0]
+    columns = {case: sine(peak, second=second)[1] for case, (peak, second) in records.items()}
+    rows = [" ".join(["time"] + ["out_" + case for case in columns])]
+    rows += [" ".join("%.9e" % value for value in row) for row in zip(time, *columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
+def thd_files(tmp_path, second=None, high=(otra.THD_HIGH_PEAK_V, 0.002), positions=otra.POSITIONS):
+    """The two files of the deck, every case at its target peak and 0.2 % THD unless second says otherwise."""
+    second = second or {}
+    low = {position: (otra.THD_PEAK_V, second.get(position, 0.002)) for position in positions}
+    high = (high[0], second.get("otra1_code0_high", high[1]))
+    return [write_thd(tmp_path / "otra_thd.data", low),
+            write_thd(tmp_path / "otra_thd_high.data", {"otra1_code0_high": high})]
+
+
 def test_thd_needs_the_record_after_the_ramp(tmp_path):
-    rows = ["time v(xotra1_code0.out) v(xotra2.out)"]
-    rows += ["%.9e 1.5 1.5" % (index * 1e-7) for index in range(100)]
+    rows = ["time " + " ".join("out_" + position for position in otra.POSITIONS)]
+    rows += ["%.9e 1.5 1.5 1.5 1.5" % (index * 1e-7) for index in range(100)]
     (tmp_path / "short.data").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match="no record after"):
-        otra.thd_figures([str(tmp_path / "short.data")], otra.THD_POSITIONS)
+        otra.thd_figures([str(tmp_path / "short.data")], otra.POSITIONS)
 
 
-def test_thd_judges_the_code0_position_only(tmp_path):
-    time, first = sine(0.75, second=0.002)
-    second = sine(0.75, second=0.02)[1]
-    rows = ["time v(xotra1_code0.out) v(xotra2.out)"]
-    rows += ["%.9e %.9e %.9e" % row for row in zip(time, first, second)]
-    (tmp_path / "thd.data").write_text("\n".join(rows) + "\n")
-    each, worst = otra.thd_figures([str(tmp_path / "thd.data")], otra.THD_POSITIONS)
-    assert each["thd_pct"]["otra2"] == pytest.approx(2.0, rel=1e-3)
-    assert worst["thd_pct"] == ("otra1_code0", pytest.approx(0.2, rel=1e-3))
-    with pytest.raises(MeasureError, match="none of otra1_code0"):
-        otra.thd_figures([str(tmp_path / "thd.data")], ["otra2"])
+def test_thd_cases_are_every_position_and_otra1_at_its_high_peak():
+    assert otra.THD_CASES == {"otra1_code0": 0.75, "otra1_code15": 0.75, "otra2": 0.75, "otra3": 0.75,
+                              "otra1_code0_high": 0.86}
+
+
+def test_thd_prints_every_case_under_its_own_name(tmp_path, capsys):
+    files = thd_files(tmp_path, {"otra3": 0.005, "otra1_code0_high": 0.008})
+    assert otra.main(["thd", *files]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for case, peak in otra.THD_CASES.items():
+        assert float(printed["peak_v_" + case]) == pytest.approx(peak, rel=1e-6)
+    assert float(printed["thd_pct_otra3"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(printed["thd_pct_otra1_code0_high"]) == pytest.approx(0.8, rel=1e-3)
+    assert float(printed["thd_pct"]) == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("worse, better", [("otra2", "otra1_code0_high"), ("otra1_code0_high", "otra2"),
+                                           ("otra1_code15", "otra3"), ("otra3", "otra1_code15")])
+def test_thd_is_the_greatest_of_the_cases(tmp_path, worse, better):
+    each, worst = otra.thd_figures(thd_files(tmp_path, {worse: 0.02, better: 0.015}), tuple(otra.THD_CASES))
+    assert each["thd_pct"][better] == pytest.approx(1.5, rel=1e-3)
+    assert worst["thd_pct"] == (worse, pytest.approx(2.0, rel=1e-3))
+
+
+@pytest.mark.parametrize("case", ["otra1_code0", "otra2", "otra1_code0_high"])
+def test_one_case_just_past_one_percent_sets_the_figure(tmp_path, case):
+    second = {name: 0.0099 for name in otra.THD_CASES}
+    second[case] = 0.0101
+    each, worst = otra.thd_figures(thd_files(tmp_path, second), tuple(otra.THD_CASES))
+    assert worst["thd_pct"] == (case, pytest.approx(1.01, rel=1e-3))
+    assert worst["thd_pct"][1] > 1 and max(value for name, value in each["thd_pct"].items() if name != case) < 1
+
+
+def test_thd_of_a_missing_case_fails(tmp_path):
+    files = thd_files(tmp_path, positions=("otra1_code0", "otra1_code15", "otra2"))
+    with pytest.raises(MeasureError, match="out_otra3 in none of"):
+        otra.thd_figures(files, tuple(otra.THD_CASES))
+    with pytest.raises(MeasureError, match="out_otra1_code0_high in none of"):
+        otra.thd_figures(thd_files(tmp_path)[:1], tuple(otra.THD_CASES))
+
+
+def test_thd_of_a_case_in_two_files_fails(tmp_path):
+    files = thd_files(tmp_path)
+    write_thd(tmp_path / "otra_thd_high.data", {"otra1_code0_high": (0.86, 0.002), "otra2": (0.75, 0.002)})
+    with pytest.raises(MeasureError, match="out_otra2 in more than one of"):
+        otra.thd_figures(files, tuple(otra.THD_CASES))
+
+
+def test_thd_of_an_unknown_case_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no THD case otra4"):
+        otra.thd_figures(thd_files(tmp_path), ["otra2", "otra4"])
+
+
+@pytest.mark.parametrize("high, message", [((0.75, 0.002), "out_otra1_code0_high: .* not 0.86 V"),
+                                           ((0.86 * 0.949, 0.002), "out_otra1_code0_high: .* not 0.86 V")])
+def test_thd_of_the_high_case_off_its_peak_fails(tmp_path, high, message):
+    with pytest.raises(MeasureError, match=message):
+        otra.thd_figures(thd_files(tmp_path, high=high), tuple(otra.THD_CASES))
+
+
+def test_thd_of_the_high_case_just_inside_its_peak_passes(tmp_path):
+    each, _ = otra.thd_figures(thd_files(tmp_path, high=(0.86 * 0.951, 0.002)), tuple(otra.THD_CASES))
+    assert each["peak_v"]["otra1_code0_high"] == pytest.approx(0.86 * 0.951, rel=1e-6)
+
+
+def test_thd_of_a_position_at_the_high_peak_fails(tmp_path):
+    files = thd_files(tmp_path)
+    write_thd(tmp_path / "otra_thd.data", {position: (0.86 if position == "otra2" else 0.75, 0.002)
+                                           for position in otra.POSITIONS})
+    with pytest.raises(MeasureError, match="out_otra2: .* not 0.75 V"):
+        otra.thd_figures(files, tuple(otra.THD_CASES))

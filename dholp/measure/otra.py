@@ -8,11 +8,9 @@ import numpy as np
 from dholp.measure.ac import read_ac, unity_crossings, value_at
 from dholp.measure.envelope import require_settled
 from dholp.measure.waveform import MeasureError, harmonics, thd
-from dholp.measure.wrdata import figure, read_text, read_wrdata
+from dholp.measure.wrdata import bare, figure, read_text, read_wrdata
 
 POSITIONS = ("otra1_code0", "otra1_code15", "otra2", "otra3")
-THD_POSITIONS = ("otra1_code0", "otra2")  # the largest swing, and the heaviest load
-THD_JUDGED = ("otra1_code0",)  # V01 reaches 0.75 V at code 0; V02 carries about 0.5 V
 
 INTEGRATOR_R = 80e3
 INTEGRATOR_C = 2e-12
@@ -21,7 +19,10 @@ PHASE_HZ = 1e6  # where the lead is read
 
 THD_HZ = 1e6
 THD_PEAK_V = 0.75  # fundamental at OUT that the drive is set for
+THD_HIGH_PEAK_V = 0.86  # V01 at code 0, 1.5 times V02's upper limit of 0.575 V
 THD_PEAK_TOLERANCE = 0.05  # beyond this the drive missed and the THD is not the one asked for
+THD_CASES = {position: THD_PEAK_V for position in POSITIONS}  # case: its peak at OUT
+THD_CASES["otra1_code0_high"] = THD_HIGH_PEAK_V
 THD_START_S = 15e-6  # the drive ramps up over 5 us, and the record runs to 30 us
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -176,8 +177,8 @@ def midpoint(time, values, frequency=THD_HZ):
     return np.polyval(fit, (time - middle) / span)
 
 
-def distortion(time, values, name):
-    """THD in percent and fundamental peak of a settled record at THD_HZ.
+def distortion(time, values, name, target=THD_PEAK_V):
+    """THD in percent and fundamental peak of a settled record at THD_HZ, driven for target volts peak.
 
     The drift of the midpoint is taken out first: a parabola through the mean of each whole cycle.
     The DC servo of the bench resonates near 3.6 kHz with the 2 pF, and even-order distortion starts
@@ -187,30 +188,40 @@ def distortion(time, values, name):
     values = values - midpoint(time, values)
     require_settled(time, values, name)
     peak = abs(harmonics(time, values, THD_HZ, 1)[1])
-    if abs(peak / THD_PEAK_V - 1) > THD_PEAK_TOLERANCE:
+    if abs(peak / target - 1) > THD_PEAK_TOLERANCE:
         raise MeasureError("%s: the fundamental is %.4g V peak, not %g V within %g %%"
-                           % (name, peak, THD_PEAK_V, 100 * THD_PEAK_TOLERANCE))
+                           % (name, peak, target, 100 * THD_PEAK_TOLERANCE))
     return thd(time, values, THD_HZ), peak
 
 
-def thd_figures(files, positions):
-    path = single(files)
-    waves = read_wrdata(path)
-    kept = waves.time >= THD_START_S
-    if kept.sum() < 3:
-        raise MeasureError("%s: no record after %g s" % (path, THD_START_S))
+def thd_figures(files, cases):
+    """THD and peak of each case, from the column out_CASE that exactly one of the files holds."""
+    unknown = [case for case in cases if case not in THD_CASES]
+    if unknown:
+        raise MeasureError("no THD case %s (cases: %s)" % (", ".join(unknown), ", ".join(THD_CASES)))
+    records = []
+    for path in files:
+        waves = read_wrdata(path)
+        kept = waves.time >= THD_START_S
+        if kept.sum() < 3:
+            raise MeasureError("%s: no record after %g s" % (path, THD_START_S))
+        records.append((waves, kept))
+
     distortions, peaks = {}, {}
-    for position in positions:
-        name = "x%s.out" % position
-        distortions[position], peaks[position] = distortion(waves.time[kept], waves.signal(name)[kept], name)
-    judged = {position: value for position, value in distortions.items() if position in THD_JUDGED}
-    if not judged:
-        raise MeasureError("%s: none of %s among the positions" % (path, ", ".join(THD_JUDGED)))
-    return {"thd_pct": distortions, "peak_v": peaks}, {"thd_pct": greatest(judged)}
+    for case in cases:
+        name = "out_" + case
+        holders = [(waves, kept) for waves, kept in records if name in map(bare, waves.columns)]
+        if len(holders) != 1:
+            raise MeasureError("%s in %s of %s" % (name, "none" if not holders else "more than one",
+                                                   " and ".join(str(path) for path in files)))
+        waves, kept = holders[0]
+        distortions[case], peaks[case] = distortion(waves.time[kept], waves.signal(name)[kept], name,
+                                                    THD_CASES[case])
+    return {"thd_pct": distortions, "peak_v": peaks}, {"thd_pct": greatest(distortions)}
 
 
 BENCHES = {"dc": dc_figures, "zin": zin_figures, "int": int_figures, "gain": gain_figures, "thd": thd_figures}
-DEFAULT_POSITIONS = {"thd": THD_POSITIONS}
+DEFAULT_POSITIONS = {"thd": tuple(THD_CASES)}
 
 
 def main(argv=None):
@@ -220,7 +231,7 @@ def main(argv=None):
                     "Exits with 2 on an input error or a failed measurement.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("files", nargs="+", help="files of the deck, looked for in $SIGNOFF_DIR when relative")
-    parser.add_argument("--positions", nargs="+")
+    parser.add_argument("--positions", nargs="+", help="positions, or the cases of thd")
     arguments = parser.parse_args(argv)
     positions = arguments.positions or DEFAULT_POSITIONS.get(arguments.bench, POSITIONS)
 
