@@ -27,7 +27,7 @@ BLOCKS = {
             ("otra_pm", "phase margin, least"),
             ("otra_gm", "gain margin, least"),
             ("otra_peak", "closed-loop peak, greatest"),
-            ("otra_thd", "THD at 0.75 V peak, VDD = 3.0 V"),
+            ("otra_thd", "THD, greatest of the five cases, VDD = 3.0 V"),
             ("otra_vin", "inputs against VMID, largest magnitude"),
         ],
         temperatures=[("otra_idd", "Supply current at 3.3 V, the VDD pin and the IBN current (µA)")],

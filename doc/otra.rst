@@ -130,9 +130,9 @@ Figures
 
 ``doc/otra_figures.rst`` is written by ``python3 doc/figures.py otra --commit COMMIT`` from the values of that run.
 
-The rows met on the schematic are R0, \|Zin\|, the greatest lead, the p to n gain, the three stability rows, THD, the inputs against VMID and the supply current. The integrator error and the least lead are missed at every corner, and signoff/pending carries them with these figures and the attempts above.
+The rows met on the schematic are R0, \|Zin\|, the greatest lead, the p to n gain, the three stability rows, the inputs against VMID and the supply current. The integrator error, the least lead and THD are missed at every corner, and signoff/pending carries them with these figures, the attempts above and the cases of Distortion (below).
 
-The benches take their bias from the bias generator since commit 2dfc82d. It gives 2.36 µA at tt, 2.21 µA at slow and 2.53 µA at fast where the ideal sources gave 2.5 µA (doc/bias.rst, Corners), so the OTRA's currents scale by the same factors. Against the ideal sources at e8d225f, the slow corner loses most. Its phase margin falls from 62.2° to 61.0°, \|Zin\| rises from 883 Ω to 952 Ω, THD from 0.63% to 0.80% and the integrator error from 4.55% to 4.87%. The supply current now peaks at fast, 125 °C, with 97.2 µA, against 96.2 µA at slow, 125 °C before.
+The benches take their bias from the bias generator since commit 2dfc82d. It gives 2.36 µA at tt, 2.21 µA at slow and 2.53 µA at fast where the ideal sources gave 2.5 µA (doc/bias.rst, Corners), so the OTRA's currents scale by the same factors. Against the ideal sources at e8d225f, the slow corner loses most. Its phase margin falls from 62.2° to 61.0°, \|Zin\| rises from 883 Ω to 952 Ω, THD at ``otra1_code0`` from 0.63% to 0.80% and the integrator error from 4.55% to 4.87%. The supply current now peaks at fast, 125 °C, with 97.2 µA, against 96.2 µA at slow, 125 °C before.
 
 Mismatch
 --------
@@ -523,8 +523,8 @@ Two circuits serve all benches. The servo circuit (``servo.inc``) closes OUT to 
      - ``gain_diff_pct``, the largest magnitude of \|Zp\| / \|Zn\| − 1 at 1 MHz (``gain_diff_10hz_pct`` at 10 Hz is printed beside it)
      - ``otra_gain`` ≤ 0.5 %
    * - ``otra_thd``
-     - integrator at VDD = 3.0 V, ``otra1_code0`` and ``otra2``
-     - ``thd_pct``, the THD of OUT at 0.75 V peak and 1 MHz at ``otra1_code0``; ``otra2`` is printed beside it
+     - integrator at VDD = 3.0 V, a transient at 1 MHz with every position at 0.75 V peak at OUT, then a second with ``otra1_code0`` at 0.86 V peak
+     - ``thd_pct``, the greatest THD of OUT over the five cases
      - ``otra_thd`` ≤ 1 %
    * - ``otra_mc``
      - servo at ``otra2`` only, one mismatch sample a run
@@ -563,7 +563,51 @@ Note that a loop with positive feedback whose first pole lies below 100 Hz start
 Distortion
 ----------
 
-Each drive of ``otra_thd`` rises linearly over five whole cycles, which leaves the integrator output with no offset. A sine switched on at full amplitude would offset OUT by its own amplitude, and the offset would decay only with R0 · 2 pF. An AC run at 1 MHz first sets each drive so that OUT reaches 0.75 V. The transient runs to 30 µs at 200 points a cycle, and the THD (harmonics 2 to 9) is taken over the 15 cycles from 15 µs. A record whose envelope has not settled, or whose fundamental is more than 5 % from 0.75 V, fails the run. Before both checks the post script takes out the record's midpoint, a parabola through the means of its whole cycles. The 1 GH servo resonates with the 2 pF near 3.6 kHz, and the small DC current that even-order distortion leaves at the input starts it, so the midpoint drifts, by up to 2 mV a cycle at ``otra2`` in ``signoff sim signoff/otra_quad_osc.toml otra_thd --schematic`` at tt on the netlist of commit 8c72568. The row judges ``otra1_code0``, the position of V01, which reaches 0.75 V at code 0. ``otra2`` carries V02, about 0.5 V, and its THD at 0.75 V into 33 kΩ is printed beside it for information.
+Each drive of ``otra_thd`` rises linearly over five whole cycles, which leaves the integrator output with no offset. A sine switched on at full amplitude would offset OUT by its own amplitude, and the offset would decay only with R0 · 2 pF. An AC run at 1 MHz first sets each drive so that OUT reaches its target. The transient runs to 30 µs at 200 points a cycle, with the time step held at 5 ns, and the THD (harmonics 2 to 9) is taken over the 15 cycles from 15 µs. A record whose envelope has not settled, or whose fundamental is more than 5 % from its target, fails the run. Before both checks the post script takes out the record's midpoint, a parabola through the means of its whole cycles. The 1 GH servo resonates with the 2 pF near 3.6 kHz, and the small DC current that even-order distortion leaves at the input starts it, so the midpoint drifts, by up to 2 mV a cycle at ``otra2`` in ``signoff sim signoff/otra_quad_osc.toml otra_thd --schematic`` at tt on the netlist of commit 8c72568.
+
+The deck runs the transient twice. The first run has every position at 0.75 V peak and writes ``otra_thd.data``. The second raises ``otra1_code0`` to 0.86 V peak, where V01 sits at code 0 when V02 is at the limiter's upper limit of 0.575 V, and writes that output alone to ``otra_thd_high.data``. The other positions run again at 0.75 V, so the bias generator carries the same load in both runs. Each case is printed under its own name (``thd_pct_otra3``, ``peak_v_otra1_code0_high``), and a case that is missing from both files, or found in both, fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - load
+     - peak (V)
+     - THD at tt (%)
+     - slow (%)
+     - fast (%)
+   * - ``otra1_code0``
+     - 178.21 kΩ
+     - 0.75
+     - 0.437
+     - 0.805
+     - 0.254
+   * - ``otra1_code15``
+     - 45.23 kΩ
+     - 0.75
+     - 1.031
+     - 1.682
+     - 0.574
+   * - ``otra2``
+     - 33 kΩ
+     - 0.75
+     - 1.876
+     - 2.474
+     - 1.087
+   * - ``otra3``
+     - 40 kΩ
+     - 0.75
+     - 1.270
+     - 1.948
+     - 0.711
+   * - ``otra1_code0_high``
+     - 178.21 kΩ
+     - 0.86
+     - 0.537
+     - 1.058
+     - 0.308
+
+The table is from ``signoff sim signoff/otra_quad_osc.toml otra_thd --schematic --corner tt,slow,fast -j 2`` at commit 39805ea, on the bias generator and at VDD = 3.0 V. Every fundamental lay within 0.8 % of its target. The row misses at every corner, by 2.47 % at slow at ``otra2``, and only ``otra1_code0`` at 0.75 V holds at all three. The THD follows the load, from 0.44 % into 178 kΩ to 1.88 % into 33 kΩ at tt, which points at the current that OUT must deliver (4.2 µA peak into 178 kΩ and 22.7 µA into 33 kΩ, beside the 9.4 µA through the 2 pF). signoff/pending lists the row with these figures.
 
 The transient needs ``.option rshunt=1e12`` in the deck. Without it the solver stopped with a time step too small at a different node on each small change of the deck, while the same circuit without the bench's 0 V sense sources ran through.
 

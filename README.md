@@ -81,7 +81,7 @@ Python 3.11 or newer with Jinja2, NumPy, SymPy and the klayout module runs the l
 | `make check-rings` | the guard-ring check on every built GDS, the example's too |
 | `make check-rules` | our own LU.b and wide-line spacing checks on every built GDS |
 | `make signoff` | `signoff run` on every configuration in `signoff/` and on `examples/signoff.toml`, then the mean and σ of every matching part |
-| `make crossings` | the OTRA's integrator and loop benches and the bias and VMID benches at the four corner crossings, outside CI; signoff's output goes into `build/crossings/report.txt` |
+| `make crossings` | the OTRA's DC, integrator, loop and distortion benches and the bias and VMID benches at the four corner crossings, outside CI; signoff's output goes into `build/crossings/report.txt` |
 | `make otra-bode` | the OTRA's loop bench at tt, slow and fast, and `doc/otra_bode.png` from it (needs `pip install ".[doc]"`, which adds matplotlib) |
 
 ## Oscillator study
