@@ -137,6 +137,12 @@ def test_every_deck_instances_its_positions_at_their_loads(deck, positions):
         assert tuple(listed[1].split()) == positions
 
 
+def test_thd_deck_runs_both_transients_at_a_5ns_step_at_most():
+    runs = re.findall(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", (BENCHES / "otra_thd.sp").read_text())
+    assert len(runs) == 2
+    assert all(scaled(run[3]) <= 5e-9 and scaled(run[1]) == pytest.approx(30e-6) for run in runs)
+
+
 # BENCHES ON THE BEHAVIOURAL OTRA
 
 def test_dc_reads_r0_offsets_and_supply(tmp_path):
