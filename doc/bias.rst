@@ -138,7 +138,7 @@ The test allows 40% on the slope, 5% on the supply and a factor of 1.5 on the ti
 Crossings
 =========
 
-``make crossings`` runs the bias and VMID benches, with the OTRA's integrator and loop benches, once outside CI at the four crossings of ``benches/crossings.toml`` (doc/otra.rst, Crossings). The rows with three temperatures run at each of them, so every crossing has its own temperature and −40 °C, 27 °C and 125 °C. The table is from that command on 2026-12-25 at commit 2dfc82d (ngspice-45). The currents are the least and greatest output over the three temperatures at the crossing's supply, the slope and the start-up time (the slowest settling after the 1 µs ramp) are the greatest over the same runs, and the supply current is the greatest at 3.3 V.
+``make crossings`` runs the bias and VMID benches, with four of the OTRA's benches, once outside CI at the four crossings of ``benches/crossings.toml`` (doc/otra.rst, Crossings). The rows with three temperatures run at each of them, so every crossing has its own temperature and −40 °C, 27 °C and 125 °C. The table is from that command on 2026-12-25 at commit 5fd791d (ngspice-45), which gave the figures of its run at commit 2dfc82d to every printed digit. The currents are the least and greatest output over the three temperatures at the crossing's supply, the slope and the start-up time (the slowest settling after the 1 µs ramp) are the greatest over the same runs, and the supply current is the greatest at 3.3 V.
 
 .. list-table::
    :header-rows: 1

@@ -619,7 +619,7 @@ Mismatch
 Crossings
 =========
 
-The specification's corners pair the slow process with heat and the fast one with cold. We run the two shortest OTRA benches, ``otra_int`` and ``otra_loop``, once outside CI at the four crossings that the ranges also allow, with the bias generator's and the VMID buffer's benches beside them.
+The specification's corners pair the slow process with heat and the fast one with cold. We run four OTRA benches, ``otra_dc``, ``otra_int``, ``otra_loop`` and ``otra_thd``, once outside CI at the four crossings that the ranges also allow, with the bias generator's and the VMID buffer's benches beside them.
 
 .. list-table::
    :header-rows: 1
@@ -650,9 +650,9 @@ The specification's corners pair the slow process with heat and the fast one wit
      - 3.6 V
      - wcs
 
-The configuration is ``benches/crossings.toml``, outside ``signoff/``, so ``make signoff`` never runs it. It holds the OTRA, the bias generator and the VMID buffer on their schematics, the OTRA's integrator and loop benches, the bias and VMID benches, and every row of these benches that holds at every corner, with the specification's limits. A test holds these rows, benches and cells equal to those of the specification's configuration. signoff needs no limits file for it, because kind, kit and corners may stand in the configuration itself. It does refuse a configuration whose corners lack a typical corner and two different process extremes, so the file declares tt as well, and the make target leaves tt out.
+The configuration is ``benches/crossings.toml``, outside ``signoff/``, so ``make signoff`` never runs it. It holds the OTRA, the bias generator and the VMID buffer on their schematics, the OTRA's DC, integrator, loop and distortion benches, the bias and VMID benches, and every row of these benches that holds at every corner, with the specification's limits. A test holds these rows, benches and cells equal to those of the specification's configuration. signoff needs no limits file for it, because kind, kit and corners may stand in the configuration itself. It does refuse a configuration whose corners lack a typical corner and two different process extremes, so the file declares tt as well, and the make target leaves tt out.
 
-``make crossings`` runs ``signoff sim benches/crossings.toml BENCH --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold -j 2`` for each bench and collects its output, each bench's line at every crossing and signoff's verdict on every row, in ``build/crossings/report.txt``. A missed row leaves the target running, and a run that signoff can't read stops it. The table below is from that command on 2026-12-25 at commit 2dfc82d (ngspice-45), with the OTRA on the bias generator. Each figure is the worst over the four loads, and the lead is given from its least to its greatest value. The bias generator's own crossings are in doc/bias.rst (Crossings).
+``make crossings`` runs ``signoff sim benches/crossings.toml BENCH --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold -j 2`` for each bench and collects its output, each bench's line at every crossing and signoff's verdict on every row, in ``build/crossings/report.txt``. A missed row leaves the target running, and a run that signoff can't read stops it. The tables below are from that command on 2026-12-25 at commit 5fd791d (ngspice-45), with the OTRA on the bias generator. The integrator and loop figures are those of the same run at commit 2dfc82d, to every printed digit. Each figure is the worst over the four loads, and the lead is given from its least to its greatest value. The bias generator's own crossings are in doc/bias.rst (Crossings).
 
 .. list-table::
    :header-rows: 1
@@ -688,11 +688,77 @@ The configuration is ``benches/crossings.toml``, outside ``signoff/``, so ``make
      - 13.03
      - 1.090
 
+The DC figures are taken at the crossing's own supply and temperature, and the supply current is the greatest at 3.3 V over −40 °C, 27 °C and 125 °C, as its row asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - R0 (MΩ)
+     - inputs against VMID (mV)
+     - supply current (µA)
+   * - ``ss_wcs_cold``
+     - 171.5
+     - 3.721
+     - 85.01
+   * - ``ff_bcs_hot``
+     - 87.71
+     - 4.815
+     - 97.20
+   * - ``ss_bcs_hot``
+     - 97.37
+     - 6.770
+     - 113.2
+   * - ``ff_wcs_cold``
+     - 158.9
+     - 1.502
+     - 73.28
+
+The THD runs at VDD = 3.0 V at every crossing, ``ff_wcs_cold`` included, because its row sets the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ``otra1_code0`` (%)
+     - ``otra1_code15`` (%)
+     - ``otra2`` (%)
+     - ``otra3`` (%)
+     - ``otra1_code0_high`` (%)
+   * - ``ss_wcs_cold``
+     - 0.550
+     - 1.545
+     - 3.193
+     - 1.986
+     - 0.684
+   * - ``ff_bcs_hot``
+     - 0.381
+     - 0.651
+     - 0.895
+     - 0.731
+     - 0.467
+   * - ``ss_bcs_hot``
+     - 0.277
+     - 0.500
+     - 0.770
+     - 0.582
+     - 0.332
+   * - ``ff_wcs_cold``
+     - 0.738
+     - 2.211
+     - 3.609
+     - 2.809
+     - 5.727
+
 These are the misses at the crossings:
 
-- The integrator error and the least lead miss at every crossing, as they do at tt, slow and fast on the same commit.
-- The two hot crossings with best-case passives miss the phase margin and the peak, and ``ss_bcs_hot`` also the gain margin, all at ``otra1_code0``. The best-case MIM lowers the 0.4 pF and the lag-lead capacitor by 10%, and heat lowers every gm, so the crossover moves closer to the input's resonance. signoff/pending lists these crossings, because no corner of the specification holds them.
-- With ideal 2.5 µA bias sources at commit e8d225f the same crossings read within 1.8° of phase margin, 0.8 dB of gain margin and 0.03 of peak of these figures, with the same misses.
+- The integrator error and the least lead miss at every crossing, as they do at tt, slow and fast.
+- The two hot crossings with best-case passives miss the phase margin and the peak, and ``ss_bcs_hot`` also the gain margin, all at ``otra1_code0``. The best-case MIM lowers the 0.4 pF and the lag-lead capacitor by 10%, and heat lowers every gm, so the crossover moves closer to the input's resonance.
+- The supply current reaches 108.5 µA to 113.2 µA at ``ss_bcs_hot`` over the three temperatures, against 100 µA, because the bias generator gives 2.83 µA to 2.94 µA there (doc/bias.rst, Crossings).
+- THD misses at both cold crossings, with 3.19% at ``ss_wcs_cold`` and 5.73% at ``ff_wcs_cold``. The hot crossings hold it, with 0.90% at most. The worst case at ``ss_wcs_cold`` is ``otra2``, and at ``ff_wcs_cold`` it is ``otra1_code0`` at 0.86 V, whose fundamental reads 0.869 V, 1.1% above its target.
+- With ideal 2.5 µA bias sources at commit e8d225f the integrator and loop benches read within 1.8° of phase margin, 0.8 dB of gain margin and 0.03 of peak of these figures, with the same misses.
+
+signoff/pending lists these crossings, because no corner of the specification holds them. R0, the inputs against VMID and the greatest lead hold at every crossing.
 
 Bode plot
 =========
