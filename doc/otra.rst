@@ -128,7 +128,7 @@ Figures
 
 .. include:: otra_figures.rst
 
-``doc/otra_figures.rst`` is written by ``python3 doc/figures.py otra --commit COMMIT`` from the values of that run.
+``doc/otra_figures.rst`` is written by ``python3 doc/figures.py otra --commit COMMIT`` from the values of that run. The run at d34bc11 gave every figure of the earlier run at 2dfc82d to its printed digits, except THD, whose row now takes the worst of the five cases of Distortion (below).
 
 The rows met on the schematic are R0, \|Zin\|, the greatest lead, the p to n gain, the three stability rows, the inputs against VMID and the supply current. The integrator error, the least lead and THD are missed at every corner, and signoff/pending carries them with these figures, the attempts above and the cases of Distortion (below).
 

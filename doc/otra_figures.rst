@@ -1,6 +1,6 @@
 .. Written by doc/figures.py from signoff's values.csv; do not edit.
 
-Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit 2dfc82d, on the schematic of views/otra.spice, biased by views/bias.spice and views/vmid_buffer.spice.
+Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit d34bc11, on the schematic of views/otra.spice, biased by views/bias.spice and views/vmid_buffer.spice.
 
 .. list-table::
    :header-rows: 1
@@ -65,12 +65,12 @@ Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at comm
      - 1.16
      - 1.191
      - 1.166
-   * - ``otra_thd``: THD at 0.75 V peak, VDD = 3.0 V
+   * - ``otra_thd``: THD, greatest of the five cases, VDD = 3.0 V
      - <= 1
      - %
-     - 0.4358
-     - 0.804
-     - 0.2539
+     - 1.876
+     - 2.474
+     - 1.087
    * - ``otra_vin``: inputs against VMID, largest magnitude
      - <= 10
      - mV
