@@ -607,7 +607,7 @@ The deck runs the transient twice. The first run has every position at 0.75 V pe
      - 1.058
      - 0.308
 
-The table is from ``signoff sim signoff/otra_quad_osc.toml otra_thd --schematic --corner tt,slow,fast -j 2`` at commit 39805ea, on the bias generator and at VDD = 3.0 V. Every fundamental lay within 0.8 % of its target. The row misses at every corner, by 2.47 % at slow at ``otra2``, and only ``otra1_code0`` at 0.75 V holds at all three. The THD follows the load, from 0.44 % into 178 kΩ to 1.88 % into 33 kΩ at tt, which points at the current that OUT must deliver (4.2 µA peak into 178 kΩ and 22.7 µA into 33 kΩ, beside the 9.4 µA through the 2 pF). signoff/pending lists the row with these figures.
+The table is from ``signoff sim signoff/otra_quad_osc.toml otra_thd --schematic --corner tt,slow,fast -j 2`` at commit 39805ea, on the bias generator and at VDD = 3.0 V. Every fundamental lay within 0.8 % of its target. The row misses at every corner, worst with 2.47 % at slow at ``otra2``, and only ``otra1_code0`` at 0.75 V holds at all three. The THD follows the load, from 0.44 % into 178 kΩ to 1.88 % into 33 kΩ at tt, which points at the current that OUT must deliver (4.2 µA peak into 178 kΩ and 22.7 µA into 33 kΩ, beside the 9.4 µA through the 2 pF). signoff/pending lists the row with these figures.
 
 The transient needs ``.option rshunt=1e12`` in the deck. Without it the solver stopped with a time step too small at a different node on each small change of the deck, while the same circuit without the bench's 0 V sense sources ran through.
 
