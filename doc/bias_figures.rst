@@ -1,6 +1,6 @@
 .. Written by doc/figures.py from signoff's values.csv; do not edit.
 
-Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit 2dfc82d, on the schematic of views/bias.spice and views/vmid_buffer.spice.
+Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit bbe859b, on the schematic of views/bias.spice and views/vmid_buffer.spice.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at comm
      - 0.7092
      - 0.7787
      - 0.6699
-   * - ``bias_startup``: 1 when every start-up case settles
+   * - ``bias_startup``: 1 when every start-up case starts from off and settles
      - >= 1
      - 
      - 1

@@ -194,7 +194,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The first start-up switch pulled the pmos gate line to VSS. That also pulls the follower's drain below its source, so the loop could not lift the top of R. At slow, −40 °C after a 1 µs ramp the source outputs sat at 25 µA and the sinks at zero for 14 µs.
      - medium
      - The switch runs from the pmos gate line into the top of R, beside the follower, so it lifts R and the loop together and its own pull-down turns it off.
-     - bias_startup at every corner and at −40 °C, 27 °C and 125 °C within it, 1 at all nine points in ``signoff sim signoff/otra_quad_osc.toml bias --schematic --corner tt,slow,fast -j 2`` at commit 20b4ca9, and make crossings.
+     - bias_startup at every corner and at −40 °C, 27 °C and 125 °C within it, 1 at all nine points in ``signoff run signoff/otra_quad_osc.toml`` at commit bbe859b, where every output must also stay under 0.5 µA while its supply is under 0.2 V, and make crossings.
    * - 37
      - The bias current follows VGS/R, so the crossings that pair the process against the passives move it far. The slow process with best-case rppd gives 2.94 µA and the fast process with worst-case rppd 1.92 µA, against 2.36 µA at tt. An OTRA then draws about 112 µA, or carries a 0.75 V swing with almost no current to spare. None of the specification's corners holds these pairs.
      - medium

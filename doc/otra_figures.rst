@@ -1,6 +1,6 @@
 .. Written by doc/figures.py from signoff's values.csv; do not edit.
 
-Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit d34bc11, on the schematic of views/otra.spice, biased by views/bias.spice and views/vmid_buffer.spice.
+Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit bbe859b, on the schematic of views/otra.spice, biased by views/bias.spice and views/vmid_buffer.spice.
 
 .. list-table::
    :header-rows: 1
