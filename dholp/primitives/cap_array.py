@@ -3,7 +3,7 @@
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
 from dholp.primitives.arrange import named_counts, spread, whole
-from dholp.primitives.device import SIZE_STEP
+from dholp.primitives.device import on_step
 from dholp.primitives.guard_ring import GuardRing
 
 MIN_SIDE = 6.0
@@ -45,7 +45,7 @@ class CapArray:
             raise ValueError("cell name must be an identifier, not %r" % (name,))
         if not isinstance(side, (int, float)) or isinstance(side, bool) or not MIN_SIDE <= side <= MAX_SIDE:
             raise ValueError("unit side must be %g um to %g um, not %r" % (MIN_SIDE, MAX_SIDE, side))
-        if abs(round(side / SIZE_STEP) * SIZE_STEP - side) > 1e-9:
+        if not on_step(side):
             raise ValueError("unit side %g um is off the 10 nm step on which the kit's generator draws cap_cmim"
                              % side)
         capacitors = named_counts(capacitors, "capacitor", "unit", SUPPLY)

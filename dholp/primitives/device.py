@@ -23,8 +23,14 @@ MIN_W = 0.3
 # The generator rounds w and l up to this step, so a size between steps would be drawn larger
 # than its netlist says.
 SIZE_STEP = 0.01
+
 MIN_L = {"nmos": 0.45, "pmos": 0.4}
 LENGTH_RULES = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
+
+
+def on_step(value):
+    """True where a length in um lies on the 10 nm step."""
+    return abs(round(value / SIZE_STEP) * SIZE_STEP - value) <= 1e-9
 
 
 def check_size(kind, w, l):
@@ -38,7 +44,7 @@ def check_size(kind, w, l):
         raise ValueError("l = %g um is below %g um, the kit's least channel length of a 3.3 V %s (%s)"
                          % (l, MIN_L[kind], kind, LENGTH_RULES[kind]))
     for name, value in (("w", w), ("l", l)):
-        if abs(round(value / SIZE_STEP) * SIZE_STEP - value) > 1e-9:
+        if not on_step(value):
             raise ValueError("%s = %g um is off the 10 nm step on which the kit's generator draws device sizes"
                              % (name, value))
 

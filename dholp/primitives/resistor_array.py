@@ -3,7 +3,7 @@
 from dholp import spice
 from dholp.magic import Layout, Rect, snap
 from dholp.primitives.arrange import common_centroid, doubled, named_counts, offsets, pitches, whole
-from dholp.primitives.device import SIZE_STEP
+from dholp.primitives.device import on_step
 from dholp.primitives.guard_ring import GuardRing
 
 KINDS = {"rppd": 0.5, "rhigh": 0.5}    # least width (Rppd.a, Rhi.a)
@@ -26,10 +26,6 @@ STUB_WIDTH = 0.3
 RING_CLEARANCE = 1.0
 RING_WIDTH = 1.0
 SUPPLY = "VSS"
-
-
-def on_step(value):
-    return abs(round(value / SIZE_STEP) * SIZE_STEP - value) <= 1e-9
 
 
 class Segment:
