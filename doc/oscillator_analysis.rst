@@ -193,7 +193,7 @@ Settled envelope
 
 ``dholp.measure`` calls an envelope settled when its amplitude changes by less than 0.1% per cycle. The amplitude is taken for every half cycle between crossings of the mean and compared with the one a cycle later. A step in amplitude lies inside one half cycle at most, so the half cycles on either side of it show the whole step wherever in the cycle it falls. One amplitude a cycle would split a step in mid-cycle into two changes of half its size, so a step of 0.19% would pass as 0.095%.
 
-ngspice writes unevenly spaced time points, so each half cycle's amplitude is the sine at the record's frequency fitted by least squares to the raw samples inside it. A fit of a sine is exact on a sine wherever its points fall. A sum over the points of the piecewise-linear curve through them is not, and linear resampling rebuilds the same curve. Half-cycle areas on a constant 1 MHz sine with steps of T/80 to T/20 changed by 0.19% from one cycle to the next, and by 0.86% on points about T/100 apart with gaps of 8% of a period, so both would have read unsettled.
+ngspice writes unevenly spaced time points, so each half cycle's amplitude is the sine at the record's frequency fitted by least squares to the raw samples inside it. A fit of a sine is exact on a sine wherever its points fall. A sum over the points of the piecewise-linear curve through them is not, and linear resampling rebuilds the same curve. The half-cycle areas that the test took before read a constant sine on such points as changing by a few tenths of a percent a cycle (Design review, row 42), so it would have read unsettled.
 
 Before the half cycles are fitted, the offset and harmonics 2 to 9 are fitted over the whole cycles of the record and taken off. Over a half cycle a harmonic projects onto the fundamental by an amount that moves with the placement of the points, and an offset fitted inside a half cycle would let a step there read beyond both of its sides. The whole-record fit also carries a fundamental whose amplitude changes linearly, so that a growing or decaying sine does not leak into the offset. A half cycle needs at least 8 samples.
 
