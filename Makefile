@@ -10,11 +10,13 @@ all: cells otra example
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
 
-# the OTRA, bias and mid-rail buffer netlists from their hand sizing; no layout yet
+# the OTRA, bias, mid-rail buffer, limiter and oscillator netlists from their hand sizing; no layout yet
 otra:
 	$(PYTHON) -m dholp.cells.otra --out build/netlists/otra.spice
 	$(PYTHON) -m dholp.cells.bias --out build/netlists/bias.spice
 	$(PYTHON) -m dholp.cells.vmid --out build/netlists/vmid_buffer.spice
+	$(PYTHON) -m dholp.cells.limiter --out build/netlists/limiter.spice
+	$(PYTHON) -m dholp.cells.osc --out build/netlists/otra_quad_osc.spice
 
 # the user's example builds apart, so that its cells stay out of the library's views and checks
 example:
@@ -26,6 +28,8 @@ views:
 	$(PYTHON) -m dholp.cells.otra --out build/netlists/otra.spice --views views
 	$(PYTHON) -m dholp.cells.bias --out build/netlists/bias.spice --views views
 	$(PYTHON) -m dholp.cells.vmid --out build/netlists/vmid_buffer.spice --views views
+	$(PYTHON) -m dholp.cells.limiter --out build/netlists/limiter.spice --views views
+	$(PYTHON) -m dholp.cells.osc --out build/netlists/otra_quad_osc.spice --views views
 
 test:
 	$(PYTHON) -m pytest -q
