@@ -1,0 +1,435 @@
+"""Transient benches of the oscillator under signoff: the settled run, the start-up runs and the
+settled states that the settled run starts from."""
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from dholp.measure.envelope import settling
+from dholp.measure.osc import measure
+from dholp.measure.startup import startup_time
+from dholp.measure.supply import SUPPLIES, supply_sensitivity
+from dholp.measure.waveform import MeasureError, time_mean
+from dholp.measure.wrdata import figure, read_wrdata
+from dholp.ngspice import BenchError, run
+
+ROOT = Path(__file__).resolve().parents[2]
+STATES = ROOT / "benches" / "osc" / "states"
+VIEWS = ("otra_quad_osc", "otra", "bias", "vmid_buffer", "limiter")  # the netlists that a state belongs to
+
+# CORNERS
+# supply and temperature of each corner of the specification, where the supply sweep runs
+CORNERS = {"tt": (3.3, 27.0), "slow": (3.0, 125.0), "fast": (3.6, -40.0)}
+
+# DECK
+LOAD = "0.5p"  # on each output, the Ports table's largest
+STEP = 5e-9  # s, T/200, the cap of every run that takes a settled figure
+
+# SETTLED RUN
+SETTLE = 5e-6  # s from the saved state before the record starts
+WINDOW = 25e-6  # s of record
+
+# START-UP RUNS
+START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
+FAST_RAMP = 1e-6  # s
+SLOW_RAMP = 1e-3  # s
+END_SPAN = 20e-6  # s at the end of each start-up run that must hold the settled amplitude
+END_TOLERANCE = 0.05  # of the settled amplitude
+
+# STATES
+STATE_RUN = 200e-6  # s from a 1 us ramp, then again from the end until settled
+STATE_RECORD = 25e-6  # s at the end of each state run, judged for settling
+STATE_TRIES = 3
+
+
+class Condition:
+    """Corner, supply and temperature of one run, from signoff's environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ.get("SIGNOFF_DIR", "."))
+        except KeyError as missing:
+            raise BenchError("signoff's %s is not set" % missing) from None
+        except ValueError as error:
+            raise BenchError("signoff's supply or temperature is not a number (%s)" % error) from None
+        if self.corner not in CORNERS:
+            raise BenchError("corner %r is none of %s" % (self.corner, ", ".join(CORNERS)))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError("no file %s" % path)
+
+    @property
+    def own(self):
+        """True at the corner's own supply and temperature, where the supply sweep runs."""
+        vdd, temp = CORNERS[self.corner]
+        return math.isclose(self.vdd, vdd) and math.isclose(self.temp, temp)
+
+
+# SAVED STATES
+
+def state_path(corner, vdd, temp):
+    return STATES / ("%s_%.1fv_%gc.ic" % (corner, vdd, temp))
+
+
+def netlist_digest(views=ROOT / "views"):
+    digest = hashlib.sha256()
+    for name in VIEWS:
+        digest.update((views / (name + ".spice")).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def read_state(path):
+    """The .ic lines and the settled V02 amplitude of a saved state."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BenchError("no saved state %s; write it with make osc-states" % path) from None
+    found = re.search(r"^\* amplitude_v02 = (\S+)", text, re.M)
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    if not found or not lines:
+        raise BenchError("%s holds no amplitude line or no .ic line" % path)
+    return lines, float(found[1])
+
+
+def state_digest(path):
+    found = re.search(r"^\* .*, views (\w+)$", path.read_text(), re.M)
+    return found[1] if found else None
+
+
+def state_text(nodes, amplitude, condition):
+    lines = ["* Written by make osc-states (python -m dholp.osc.benches state) from a settled run; do not edit.",
+             "* %s, %.1f V, %g C, views %s" % (condition.corner, condition.vdd, condition.temp, netlist_digest()),
+             "* amplitude_v02 = %.6g" % amplitude]
+    items = ["v(%s)=%.6g" % (name, value) for name, value in nodes]
+    for start in range(0, len(items), 4):
+        lines.append(".ic " + " ".join(items[start:start + 4]))
+    return "\n".join(lines) + "\n"
+
+
+def last_point(raw):
+    """Every node voltage at the last point of an ngspice binary raw file, as (name, value) pairs."""
+    blob = Path(raw).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError("%s is no binary raw file" % raw)
+    header = blob[:marker].decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+    points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", header.split("Variables:", 2)[-1], re.M)
+    values = np.frombuffer(blob[marker + 8:], dtype="<f8", count=count * points).reshape(points, count)[-1]
+    nodes = []
+    for (name, kind), value in zip(names, values):
+        bare = name[2:-1] if name.startswith("v(") else name
+        if kind == "voltage" and "#" not in bare and bare != "vdd":
+            nodes.append((bare, float(value)))
+    if not nodes:
+        raise BenchError("%s holds no node voltage" % raw)
+    return nodes
+
+
+# DECKS
+
+def deck(condition, supply, stop, start=0.0, initial=(), step=STEP, data="osc.data", extra=()):
+    """An oscillator deck on signoff's header and netlist, with every output at its largest load."""
+    lines = ["* oscillator at %s, %.1f V, %g C" % (condition.corner, condition.vdd, condition.temp),
+             ".include %s" % condition.header,
+             ".include %s" % condition.netlist,
+             "Vdd vdd 0 %s" % supply,
+             "Xdut v01 v02 v03 vdd 0 otra_quad_osc"]
+    lines += ["C%s %s 0 %s" % (name, name, LOAD) for name in ("v01", "v02", "v03")]
+    lines += list(initial)
+    tran = "tran %g %g %g" % (step or 2e-9, stop, start)
+    if step:
+        tran += " %g" % step
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", tran,
+              "wrdata %s v(v01) v(v02) v(v03) v(xdut.vmid) i(vdd)" % data]
+    lines += list(extra) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Record:
+    """Time and the named columns of one run, read as dholp.measure.osc reads a wrdata file."""
+
+    def __init__(self, time, columns, path):
+        self.time, self.columns, self.path = time, columns, path
+
+    def signal(self, name):
+        return self.columns[name]
+
+
+def simulate(condition, name, text, data="osc.data"):
+    """Runs a deck in its own folder; the outputs come back centred on VMID."""
+    folder = condition.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    waves = read_wrdata(run(folder, "run.sp", data, timeout=3600))
+    vmid = waves.signal("v(xdut.vmid)")
+    columns = {signal: waves.signal("v(%s)" % signal) - vmid for signal in ("v01", "v02", "v03")}
+    columns["vmid"] = vmid
+    columns["idd"] = -waves.signal("i(vdd)")
+    return Record(waves.time, columns, folder / data)
+
+
+# SETTLED RUN
+
+def settled_run(condition, vdd, name):
+    """Figures of one settled run at a supply, started from its saved state."""
+    lines, _ = read_state(state_path(condition.corner, vdd, condition.temp))
+    record = simulate(condition, name, deck(condition, "dc %g" % vdd, SETTLE + WINDOW, SETTLE, lines))
+    figures, _, _ = measure(record, ["v01", "v02"], "v02")
+    found = dict(figures)
+    for signal in ("v01", "v02", "v03"):
+        found["amplitude_%s_v" % signal] = settling(record.time, record.signal(signal)).amplitude
+    found["idd_ua"] = 1e6 * time_mean(record.time, record.signal("idd"))
+    if not found["settled"]:
+        for key in ("amplitude_v01_v", "amplitude_v02_v", "amplitude_v03_v", "idd_ua"):
+            found[key] = math.nan
+    return found
+
+
+def osc(condition):
+    found = settled_run(condition, condition.vdd, "settled")
+    names = ("frequency_hz", "frequency_crossings_hz", "freq_methods_pct", "phase_deg", "phase_error_deg",
+             "thd_v02_pct", "thd_v01_pct", "amplitude_v02_v", "amplitude_v01_v", "amplitude_v03_v", "idd_ua",
+             "settled", "envelope_change_pct")
+    figures = [(name, found[name]) for name in names]
+    if condition.own:
+        points = {condition.vdd: found["frequency_hz"]}
+        for vdd in SUPPLIES:
+            if not math.isclose(vdd, condition.vdd):
+                other = settled_run(condition, vdd, "supply_%.1fv" % vdd)
+                points[vdd] = other["frequency_hz"]
+                figures.append(("settled_%dv%d" % divmod(round(10 * vdd), 10), other["settled"]))
+        for vdd, frequency in sorted(points.items()):
+            figures.append(("frequency_%dv%d_hz" % divmod(round(10 * vdd), 10), frequency))
+        if all(math.isfinite(frequency) for frequency in points.values()):
+            sensitivity = supply_sensitivity(points.items())
+            figures.append(("fsens_pct_per_v", sensitivity.worst_pct_per_v))
+            figures.append(("fsens_endpoint_pct_per_v", sensitivity.endpoint_pct_per_v))
+        else:
+            figures.append(("fsens_pct_per_v", math.nan))
+    return figures
+
+
+# START-UP RUNS
+
+def start_cases(vdd):
+    """Name, supply source, initial conditions and start time of each start."""
+    rails = lambda level: [".ic v(v01)=%g v(v02)=%g v(v03)=%g" % (level, level, level)]
+    return [
+        ("ramp_1us", "pwl(0 0 %g %g)" % (FAST_RAMP, vdd), [], 0.0),
+        ("ramp_1ms", "pwl(0 0 %g %g)" % (SLOW_RAMP, vdd), [], SLOW_RAMP),
+        ("rail_high", "dc %g" % vdd, rails(vdd), 0.0),
+        ("rail_low", "dc %g" % vdd, rails(0.0), 0.0),
+    ]
+
+
+def judged_start(time, v02, amplitude):
+    """Start-up time against a saved amplitude, the amplitude at the end, and the reason for a failed start.
+
+    A start that does not end within END_TOLERANCE of the saved amplitude, for example one held
+    at a rail or in a clipped state, counts as never started, and gives the window length.
+    """
+    found = startup_time(time, v02, amplitude)
+    tail = time >= time[-1] - END_SPAN
+    try:
+        end = settling(time[tail], v02[tail]).amplitude
+    except MeasureError as error:
+        return time[-1] - time[0], 0.0, "no oscillation at the end (%s)" % error
+    if abs(end / amplitude - 1) > END_TOLERANCE:
+        reason = "it ends at %.4g V, not within %g %% of the settled %.4g V" % (end, 100 * END_TOLERANCE, amplitude)
+        return time[-1] - time[0], end, reason
+    return found.seconds, end, found.reason
+
+
+def start_run(condition, case, amplitude):
+    """One start, with ngspice choosing its own steps; the amplitude it is judged on comes from the saved state."""
+    name, supply, initial, start = case
+    record = simulate(condition, "start_" + name, deck(condition, supply, start + START_WINDOW, 0.0, initial, step=0))
+    kept = record.time >= start
+    return (name,) + judged_start(record.time[kept], record.signal("v02")[kept], amplitude)
+
+
+def startup(condition):
+    _, amplitude = read_state(state_path(condition.corner, condition.vdd, condition.temp))
+    cases = start_cases(condition.vdd)
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        results = list(pool.map(lambda case: start_run(condition, case, amplitude), cases))
+    figures = [("settled_amplitude_v", amplitude)]
+    for name, seconds, end, reason in results:
+        figures += [("startup_us_%s" % name, seconds * 1e6), ("end_amplitude_v_%s" % name, end)]
+        if reason:
+            print("startup: %s: %s" % (name, reason))
+    worst = max(results, key=lambda result: result[1])
+    figures.append(("startup_us", worst[1] * 1e6))
+    print("startup: the worst start is %s" % worst[0])
+    return figures
+
+
+# STATE RUNS
+
+def state(condition):
+    """Runs from a 1 us ramp until V02 settles, and saves every node at the end as the corner's state."""
+    initial, supply, stop = [], "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd), STATE_RUN
+    for attempt in range(1, STATE_TRIES + 1):
+        name = "state_%d" % attempt
+        text = deck(condition, supply, stop, stop - STATE_RECORD, initial, extra=["write state.raw"])
+        record = simulate(condition, name, text)
+        found = settling(record.time, record.signal("v02"))
+        nodes = last_point(condition.folder / name / "state.raw")
+        print("state: run %d ends with V02 at %.5g V, changing %.4g %% a cycle"
+              % (attempt, found.amplitude, found.change_pct))
+        if found.settled:
+            path = state_path(condition.corner, condition.vdd, condition.temp)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(state_text(nodes, found.amplitude, condition))
+            return [("amplitude_v02_v", found.amplitude), ("envelope_change_pct", abs(found.change_pct)),
+                    ("state_runs", attempt)]
+        initial = [line for line in state_text(nodes, found.amplitude, condition).splitlines()
+                   if line.startswith(".ic ")]
+        supply = "dc %g" % condition.vdd
+    raise BenchError("V02 has not settled after %d runs" % STATE_TRIES)
+
+
+# BROKEN LOOP
+
+OPEN = "otra_quad_osc_open"
+REPLICA = """* REPLICA OF OTRA1'S P INPUT
+* A second ratio array gives R1, and a second OTRA with its own bias generator takes it at INP.
+* The replica integrates on 2 pF with a DC servo (an ideal 1 GH inductor) and drives R2's value.
+Xr_replica v03 inp_replica vmid_copy vmid_copy vmid_copy vmid_copy vmid_copy vmid_copy vmid_copy vmid_copy 0 osc_rarray
+Xbias_replica ibn_replica n2 n3 nl nv ibp_replica p2 p3 pl vdd 0 bias
+Xotra_replica inp_replica inn_replica out_replica vmid_copy ibn_replica ibp_replica vdd 0 otra
+Cfb_replica out_replica inn_replica 2p
+Lservo_replica out_replica inn_replica 1G
+Rl_replica out_replica vmid_copy 75k
+Cl_replica out_replica 0 0.5p
+
+* ELEMENT VALUES AT THE CORNER
+* R2 and R6 from 1 V across copies, C1 and C2 from their current at 1 MHz
+Xr2_probe pr2 0 0 osc_r2
+Vr2_probe pr2 0 dc 1
+Xr_probe 0 0 0 0 0 0 0 0 pr6 0 0 osc_rarray
+Vr6_probe pr6 0 dc 1
+Xc_probe pc1 0 pc2 0 0 0 0 cap_array_3x2p
+Vc1_probe pc1 0 dc 0 ac 1
+Vc2_probe pc2 0 dc 0 ac 1
+"""
+LOOP_CONTROL = """.control
+set wr_vecnames
+set wr_singlescale
+op
+let r2_ohm = -1 / i(vr2_probe)
+let r6_ohm = -1 / i(vr6_probe)
+echo "r2_ohm = $&r2_ohm" > loop_elements.txt
+echo "r6_ohm = $&r6_ohm" >> loop_elements.txt
+ac lin 1 1meg 1meg
+let c1_f = -imag(i(vc1_probe)) / (2 * pi * 1meg)
+let c2_f = -imag(i(vc2_probe)) / (2 * pi * 1meg)
+echo "c1_f = $&c1_f" >> loop_elements.txt
+echo "c2_f = $&c2_f" >> loop_elements.txt
+ac lin 1601 500k 1.5meg
+let loop = v(v03) / v(test)
+wrdata loop.data loop v(v01) v(v02) i(vr1) i(vr6) i(vr2)
+.endc
+"""
+
+
+def open_loop(netlist):
+    """The oscillator's own subcircuit opened at V03 into R1, with the ends of R1, R6 and R2 brought out.
+
+    It is cut from the netlist under test, so the open loop has exactly its wiring.
+    """
+    found = re.search(r"^\.subckt otra_quad_osc V01 V02 V03 VDD VSS\s*\n(.*?)^\.ends\b.*$", netlist, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("the netlist holds no subcircuit otra_quad_osc V01 V02 V03 VDD VSS")
+    body, cuts = [], {"osc_rarray": 0, "osc_r2": 0}
+    for line in found[1].splitlines():
+        fields = line.split()
+        if fields and fields[-1] == "osc_rarray":
+            if fields[1:3] != ["V03", "INP1"] or fields[10] != "INN1":
+                raise BenchError("the ratio array is not wired V03 to INP1 and V02 to INN1: %s" % line)
+            fields[1:3], fields[10] = ["TEST", "R1_END"], "R6_END"
+            line = " ".join(fields)
+            cuts["osc_rarray"] += 1
+        elif fields and fields[-1] == "osc_r2":
+            if fields[1:3] != ["V01", "INP2"]:
+                raise BenchError("R2 is not wired V01 to INP2: %s" % line)
+            fields[2] = "R2_END"
+            line = " ".join(fields)
+            cuts["osc_r2"] += 1
+        body.append(line)
+    if any(count != 1 for count in cuts.values()):
+        raise BenchError("the oscillator holds %s, not one of each" % ", ".join("%d %s" % item for item in cuts.items()))
+    ports = "TEST V01 V02 V03 VDD VSS R1_END INP1 R6_END INN1 R2_END INP2"
+    return "\n".join([".subckt %s %s" % (OPEN, ports)] + body + [".ends %s" % OPEN]) + "\n"
+
+
+def loop_deck(condition):
+    lines = ["* oscillator opened at V03 into R1, %s, %.1f V, %g C" % (condition.corner, condition.vdd, condition.temp),
+             ".include %s" % condition.header,
+             ".include %s" % condition.netlist,
+             open_loop(condition.netlist.read_text()),
+             "Vdd vdd 0 dc %g" % condition.vdd,
+             "Xopen test v01 v02 v03 vdd 0 r1_end inp1 r6_end inn1 r2_end inp2 %s" % OPEN,
+             "* the currents into OTRA1's inputs and OTRA2's p input, for the inner ring's lead",
+             "Vr1 r1_end inp1 0", "Vr6 r6_end inn1 0", "Vr2 r2_end inp2 0"]
+    lines += ["C%s %s 0 %s" % (name, name, LOAD) for name in ("v01", "v02", "v03")]
+    lines += ["* TEST SOURCE",
+              "* An ideal copy of VMID carries the AC drive, so the open loop keeps its operating point.",
+              "Ecopy vmid_copy 0 xopen.vmid 0 1",
+              "Vtest test vmid_copy dc 0 ac 1", "", REPLICA, LOOP_CONTROL, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop(condition):
+    folder = condition.folder / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(loop_deck(condition))
+    run(folder, "run.sp", "loop.data", timeout=3600)
+    return [(name, value) for name, value in read_elements(folder / "loop_elements.txt")]
+
+
+def read_elements(path):
+    values = []
+    for line in path.read_text().splitlines():
+        name, separator, number = line.partition("=")
+        try:
+            values.append((name.strip(), float(number)))
+        except ValueError:
+            raise BenchError("%s: %r is no name = number line" % (path, line)) from None
+    return values
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dholp.osc.benches",
+                                     description="The oscillator's transient benches, run by signoff per corner.")
+    parser.add_argument("bench", choices=("osc", "startup", "state", "loop"))
+    arguments = parser.parse_args(argv)
+    try:
+        condition = Condition()
+        figures = {"osc": osc, "startup": startup, "state": state, "loop": loop}[arguments.bench](condition)
+    except (BenchError, MeasureError) as error:
+        print("%s: %s" % (arguments.bench, error), file=sys.stderr)
+        return 2
+    for name, value in figures:
+        figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

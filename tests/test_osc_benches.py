@@ -1,0 +1,146 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dholp.measure.waveform import MeasureError
+from dholp.ngspice import BenchError
+from dholp.osc import benches
+
+CASES = Path(__file__).parent / "cases" / "osc"
+F = 1e6
+
+
+def environment(tmp_path, **changes):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    values = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "125", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+# CONDITION
+
+def test_condition_reads_signoff_environment(tmp_path):
+    condition = benches.Condition(environment(tmp_path))
+    assert (condition.corner, condition.vdd, condition.temp) == ("slow", 3.0, 125.0)
+    assert condition.own
+
+
+@pytest.mark.parametrize("vdd, temp", [("3.3", "125"), ("3.0", "27")])
+def test_supply_sweep_runs_only_at_the_corners_own_supply_and_temperature(tmp_path, vdd, temp):
+    assert not benches.Condition(environment(tmp_path, SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temp)).own
+
+
+@pytest.mark.parametrize("changes", [{"SIGNOFF_VDD": None}, {"SIGNOFF_TEMP": "hot"}, {"SIGNOFF_CORNER": "nokit"},
+                                     {"SIGNOFF_HEADER": "/nonexistent/header.spice"}])
+def test_condition_refuses_a_missing_or_garbled_environment(tmp_path, changes):
+    with pytest.raises(BenchError):
+        benches.Condition(environment(tmp_path, **changes))
+
+
+# SAVED STATES
+
+def test_state_names_hold_corner_supply_and_temperature():
+    assert benches.state_path("fast", 3.3, -40.0).name == "fast_3.3v_-40c.ic"
+
+
+def test_a_missing_state_is_an_error(tmp_path):
+    with pytest.raises(BenchError, match="make osc-states"):
+        benches.read_state(tmp_path / "tt_3.3v_27c.ic")
+
+
+@pytest.mark.parametrize("text", ["* amplitude_v02 = 0.5\n", ".ic v(v01)=1.6\n", ""])
+def test_a_state_without_amplitude_or_nodes_is_an_error(tmp_path, text):
+    path = tmp_path / "state.ic"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        benches.read_state(path)
+
+
+def test_every_committed_state_belongs_to_the_committed_views():
+    digest = benches.netlist_digest()
+    states = sorted(benches.STATES.glob("*.ic"))
+    assert states, "no saved state in benches/osc/states"
+    stale = [path.name for path in states if benches.state_digest(path) != digest]
+    assert not stale, "written for other netlists, rerun make osc-states: %s" % ", ".join(stale)
+
+
+def test_every_state_that_the_rows_need_is_committed():
+    needed = {benches.state_path(corner, vdd, temp).name
+              for corner, (_, temp) in benches.CORNERS.items() for vdd in (3.0, 3.3, 3.6)}
+    needed |= {benches.state_path(corner, 3.3, temp).name for corner in benches.CORNERS for temp in (-40, 27, 125)}
+    assert needed <= {path.name for path in benches.STATES.glob("*.ic")}
+
+
+def test_last_point_reads_every_node_of_an_ngspice_raw_file(tmp_path):
+    # an RC charged through 1 kOhm for 5 time constants from 0 V: 1 - exp(-5) of the source
+    shutil.copy(CASES / "rc_raw.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "rc_raw.sp"], cwd=tmp_path, capture_output=True, check=True,
+                   env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    nodes = dict(benches.last_point(tmp_path / "state.raw"))
+    assert set(nodes) == {"in", "out"}
+    assert nodes["in"] == pytest.approx(1.0)
+    assert nodes["out"] == pytest.approx(1 - math.exp(-5), abs=2e-3)
+
+
+def test_a_file_that_is_no_binary_raw_file_is_an_error(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text("Title: nothing\n")
+    with pytest.raises(BenchError):
+        benches.last_point(path)
+
+
+# START-UP
+
+def rising(amplitude, rate, window=benches.START_WINDOW, final=None, step=5e-9):
+    """A sine growing from 1 mV at rate (1/s) until it holds amplitude, and then final if given."""
+    time = np.arange(0, window, step)
+    envelope = np.minimum(1e-3 * np.exp(rate * time), amplitude)
+    if final is not None:
+        envelope = np.where(time > window - 2 * benches.END_SPAN, final, envelope)
+    return time, envelope * np.sin(2 * math.pi * F * time)
+
+
+def test_start_is_timed_to_ninety_percent_of_the_saved_amplitude():
+    rate = 1e5
+    time, v02 = rising(0.5, rate)
+    seconds, end, reason = benches.judged_start(time, v02, 0.5)
+    assert reason is None
+    assert seconds == pytest.approx(math.log(0.45 / 1e-3) / rate, rel=0.02)
+    assert end == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("final, started", [(0.5 * 0.94, False), (0.5 * 0.96, True), (0.5 * 1.06, False),
+                                            (0.5 * 1.04, True)])
+def test_a_start_must_end_within_five_percent_of_the_saved_amplitude(final, started):
+    time, v02 = rising(0.5, 2e5, final=final)
+    seconds, end, reason = benches.judged_start(time, v02, 0.5)
+    assert (reason is None) == started
+    if not started:
+        assert seconds == pytest.approx(time[-1]) and seconds > 200e-6
+
+
+def test_a_start_that_never_grows_gives_the_window():
+    time, v02 = rising(0.5, 1e4)
+    seconds, _, reason = benches.judged_start(time, v02, 0.5)
+    assert reason and seconds > 200e-6
+
+
+def test_a_start_held_at_a_rail_gives_the_window():
+    time = np.arange(0, benches.START_WINDOW, 5e-9)
+    seconds, end, reason = benches.judged_start(time, np.full_like(time, 1.5), 0.5)
+    assert reason and seconds > 200e-6
+
+
+def test_start_cases_cover_both_ramps_and_both_rails():
+    cases = {name: (supply, initial, start) for name, supply, initial, start in benches.start_cases(3.6)}
+    assert set(cases) == {"ramp_1us", "ramp_1ms", "rail_high", "rail_low"}
+    assert cases["ramp_1ms"][2] == pytest.approx(1e-3)
+    assert cases["rail_high"][1] == [".ic v(v01)=3.6 v(v02)=3.6 v(v03)=3.6"]
+    assert cases["rail_low"][1] == [".ic v(v01)=0 v(v02)=0 v(v03)=0"]
