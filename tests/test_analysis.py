@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
+from dholp.measure import crossing as measured
 from dholp.osc import analysis as an
 from dholp.osc import bench, growth_check
 from dholp.osc.analysis import C, C1, C2, C3, Cp, Elements, Otra, R2, R6, g, g1, g2, g3, g4, g5, g6, s
@@ -310,3 +311,171 @@ def test_finite_rm_matches_numerical_loop():
     formula = an.finite_rm_frequency().subs(values(elements)).subs(Cp, cp)
 
     assert frequency == pytest.approx(float(formula), rel=1e-9)
+
+
+# BROKEN LOOP
+
+CODE_8 = Elements(r2=an.ladder_r2(an.NOMINAL_CODE))
+RING_WINDOW_DEG = (0.4, 1.0)
+
+
+def ring(first, second, first_error=0.0, second_error=0.0):
+    return {"otra1": an.Integrator(first, first_error), "otra2": an.Integrator(second, second_error)}
+
+
+def crossing_pct(elements=CODE_8, **otras):
+    found = an.broken_loop_crossing(elements, **otras)
+    return None if found is None else 100 * (found / an.formula_hz(elements) - 1)
+
+
+@pytest.mark.parametrize("elements", ON_AXIS[1:] + [Elements(), Elements(r5=128e3)])
+def test_ideal_broken_loop_closes_on_the_characteristic_equation(elements):
+    # With T the return of the loop opened at V03, P(s) = (s^2 C1 C2 + g2 g6)(s C3 + g3)(1 - T).
+    e = elements
+    frequency = an.formula_hz(e) * np.geomspace(0.1, 10, 40)
+    w = 2 * math.pi * frequency
+    ring_part = 1 / (e.r2 * e.r6) - w**2 * e.c1 * e.c2
+    closed = (1 - an.broken_loop(frequency, e)) * ring_part * (1 / e.r3 + 1j * w * e.c3)
+    polynomial = sp.Poly(an.characteristic_polynomial().subs(values(e)), s)
+    scale = e.c1 * e.c2 * e.c3 / float(polynomial.LC())
+    assert np.allclose(closed, scale * sp.lambdify(s, polynomial.as_expr())(1j * w), rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("net", RING_WINDOW_DEG)
+@pytest.mark.parametrize("share", [0.5, 0.75, 0.25, "plus_lag", "lag_plus"])
+def test_crossing_at_both_ends_of_the_ring_window(net, share):
+    if share == "plus_lag":
+        first, second = net + 0.3, -0.3
+    elif share == "lag_plus":
+        first, second = -0.3, net + 0.3
+    else:
+        first, second = share * net, (1 - share) * net
+    found = crossing_pct(**ring(first, second))
+
+    assert CODE_8.r2 == 80e3
+    assert found is not None
+    assert found == pytest.approx(100 * math.radians(net) / 2, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.0), (0.5, -0.5), (-0.5, 0.5), (-0.2, -0.2), (0.3, -0.5),
+                                           (-0.5, 0.3), (-1.0, -1.0)])
+def test_no_crossing_without_a_net_lead(first, second):
+    otras = ring(first, second)
+    assert crossing_pct(**otras) is None
+
+    # A net lag passes 180 deg instead, and no net lead jumps through 180 deg at the formula.
+    f0 = an.formula_hz(CODE_8)
+    frequency = f0 * np.geomspace(0.8, 1.2, 4001)
+    loop = an.broken_loop(frequency, CODE_8, **otras)
+    flips, jumps = measured.zero_crossings(frequency, -loop)
+    net = first + second
+    if net < 0:
+        assert len(flips) == 1 and not jumps
+        assert 100 * (flips[0].frequency / f0 - 1) == pytest.approx(-100 * math.radians(-net) / 2, rel=0.05)
+    else:
+        assert not flips and len(jumps) == 1
+        assert abs(jumps[0].degrees) == pytest.approx(180, abs=1)
+        assert jumps[0].low <= f0 <= jumps[0].high
+
+
+def test_plan_worked_crossing():
+    # 1 deg of lead in OTRA1 and OTRA2, and C1 and C2 each 2 % below drawn (the integrators run
+    # fast), is +2.04 % of ring frequency and about +1.8 % of lead. The model gives +3.92 %
+    # against the plan's +4.2 %, and each misreading below lies outside the tolerance.
+    plan, tolerance = 4.2, 0.5
+    assert crossing_pct(**ring(1.0, 1.0, -2.0, -2.0)) == pytest.approx(plan, abs=tolerance)
+    with_otra3 = crossing_pct(**ring(1.0, 1.0, -2.0, -2.0), otra3=an.Integrator(1.0, -2.0))
+    assert with_otra3 == pytest.approx(plan, abs=tolerance)
+
+    misread = [
+        ring(2.0, 2.0, -2.0, -2.0),  # the lead twice
+        ring(0.5, 0.5, -2.0, -2.0),  # the lead half
+        ring(1.0, 1.0, -4.0, -4.0),  # the capacitance error twice
+        ring(1.0, 1.0, 2.0, 2.0),  # the capacitance error's sign swapped
+        ring(1.0, 1.0, -2.0, 0.0),  # the error in one capacitor only
+    ]
+    for otras in misread:
+        assert abs(crossing_pct(**otras) - plan) > tolerance, otras
+    assert crossing_pct(**ring(-1.0, -1.0, -2.0, -2.0)) is None  # the lead's sign swapped
+
+
+@pytest.mark.parametrize("first, second, crosses", [(1e-4, 0.0, True), (0.0, 1e-7, True), (-1e-4, 0.0, False),
+                                                    (0.0, -1e-7, False)])
+def test_tiny_net_lead_or_lag(first, second, crosses):
+    # The phase turns within a few parts per million here, well inside one step of the first grid.
+    found = crossing_pct(**ring(first, second))
+    if crosses:
+        assert found == pytest.approx(100 * math.radians(first + second) / 2, rel=1e-3)
+    else:
+        assert found is None
+
+
+@pytest.mark.parametrize("otra1, otra2", [(an.Integrator(0.3, -2.0), an.Integrator(-0.8, 5.0)),
+                                          (an.Integrator(-0.8, 5.0), an.Integrator(0.3, -2.0))])
+def test_model_lead_is_the_lead_the_measurement_reads(otra1, otra2):
+    f0 = an.formula_hz(CODE_8)
+    frequency = f0 * np.geomspace(0.99, 1.01, 21)
+    nodes = an.broken_loop_nodes(frequency, CODE_8, otra1, otra2)
+    lead1 = measured.integrator_lead(frequency, nodes["v01"], nodes["i_r1"] - nodes["i_r6"], f0)
+    lead2 = measured.integrator_lead(frequency, nodes["v02"], nodes["i_r2"], f0)
+    assert lead1 == pytest.approx(otra1.lead_deg, abs=1e-6)
+    assert lead2 == pytest.approx(otra2.lead_deg, abs=1e-6)
+
+
+@pytest.mark.parametrize("kwargs", [{"lead_deg": math.nan}, {"lead_deg": math.inf}, {"lead_deg": 90.0},
+                                    {"lead_deg": -90.0}, {"lead_deg": "1"}, {"lead_deg": True},
+                                    {"lead_deg": None}, {"capacitance_error_pct": -100.0},
+                                    {"capacitance_error_pct": math.nan}, {"capacitance_error_pct": "2 %"}])
+def test_bad_integrator(kwargs):
+    with pytest.raises(ValueError):
+        an.Integrator(**kwargs)
+
+
+@pytest.mark.parametrize("frequency", [[], [0.0], [-1e6], [1e6, math.nan], [1e6, math.inf], "1meg", None])
+def test_broken_loop_bad_frequencies(frequency):
+    with pytest.raises(ValueError):
+        an.broken_loop(frequency)
+
+
+@pytest.mark.parametrize("kwargs", [{"elements": {"r2": 80e3}}, {"otra1": Otra()}, {"otra2": 0.5},
+                                    {"otra3": None}])
+def test_broken_loop_bad_parts(kwargs):
+    with pytest.raises(ValueError):
+        an.broken_loop([1e6], **kwargs)
+    with pytest.raises(ValueError):
+        an.broken_loop_crossing(**kwargs)
+
+
+def test_broken_loop_without_return_raises():
+    with pytest.raises(ValueError, match="R4 = R5"):
+        an.broken_loop_crossing(Elements(r5=112e3), an.Integrator(0.5), an.Integrator(0.5))
+
+
+def test_crossing_lines():
+    lines = an.crossing_lines()
+    found = dict(line.split(" = ") for line in lines)
+
+    assert len(lines) == len(an.CROSSING_CASES) == len(found)
+    assert found["broken_loop.ring_lead_0.crossing"] == found["broken_loop.ring_lag_0.4.crossing"] == "none"
+    assert float(found["broken_loop.ring_lead_1.0.crossing"].split()[0]) == pytest.approx(0.896, abs=1e-3)
+
+
+@pytest.mark.parametrize("band", [0, 100, -5, math.nan, True, "20"])
+def test_broken_loop_bad_band(band):
+    with pytest.raises(ValueError):
+        an.broken_loop_crossing(band_pct=band)
+
+
+def test_crossing_search_steps_off_a_point_on_a_pole(monkeypatch):
+    otras = ring(0.3, 0.2)
+    f0 = an.formula_hz(CODE_8)
+    expected = an.broken_loop_crossing(CODE_8, **otras)
+    struck = f0 * np.linspace(0.8, 1.2, an.BROKEN_LOOP_POINTS)[2100]
+    real = an.broken_loop
+
+    def with_pole(frequency, *args, **kwargs):
+        values = real(frequency, *args, **kwargs)
+        return np.where(np.asarray(frequency) == struck, complex(math.inf, math.nan), values)
+
+    monkeypatch.setattr(an, "broken_loop", with_pole)
+    assert an.broken_loop_crossing(CODE_8, **otras) == pytest.approx(expected, rel=1e-12)

@@ -7,6 +7,8 @@ import numpy as np
 import sympy as sp
 from numpy.polynomial import polynomial as npoly
 
+from dholp.measure import crossing as measured
+
 # SYMBOLS
 
 s = sp.Symbol("s")
@@ -329,6 +331,166 @@ def oscillation(poles):
     return float(pole.real), float(abs(pole.imag) / (2 * math.pi))
 
 
+# BROKEN LOOP
+
+@dataclass(frozen=True)
+class Integrator:
+    lead_deg: float = 0.0  # against -90 deg at the formula frequency of the drawn elements
+    capacitance_error_pct: float = 0.0  # effective capacitance against the drawn one
+
+    def __post_init__(self):
+        for name in ("lead_deg", "capacitance_error_pct"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+                raise ValueError(f"Integrator.{name} must be a number, got {value!r}")
+            if not math.isfinite(value):
+                raise ValueError(f"Integrator.{name} must be finite, got {value!r}")
+            object.__setattr__(self, name, float(value))
+        if not -90 < self.lead_deg < 90:
+            raise ValueError(f"Integrator.lead_deg must lie between -90 and 90, got {self.lead_deg!r}")
+        if self.capacitance_error_pct <= -100:
+            raise ValueError(f"Integrator.capacitance_error_pct must be above -100, got {self.capacitance_error_pct!r}")
+
+
+def formula_hz(elements=Elements()):
+    """1/(2 pi sqrt(R2 R6 C1 C2)) of the drawn elements."""
+    if not isinstance(elements, Elements):
+        raise ValueError("formula_hz takes an Elements")
+    return 1 / (2 * math.pi * math.sqrt(elements.r2 * elements.r6 * elements.c1 * elements.c2))
+
+
+def _integrators(otras):
+    for otra in otras:
+        if not isinstance(otra, Integrator):
+            raise ValueError(f"each OTRA of the broken loop is an Integrator, got {otra!r}")
+    return otras
+
+
+def _frequencies(frequency):
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"frequencies must be numbers, got {frequency!r}") from None
+    if frequency.size == 0 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ValueError("frequencies must be positive and finite, and at least one")
+    return frequency
+
+
+def broken_loop_nodes(frequency, elements=Elements(), otra1=Integrator(), otra2=Integrator(), otra3=Integrator()):
+    """Outputs and input currents of the loop opened at V03 into R1, for 1 V at the test source.
+
+    The test source drives R1 into OTRA1's p input, and V03 is the return. Each OTRA holds its
+    inputs at a virtual ground and has an ideal output, so the replica of OTRA1's p input on V03
+    (R1 to a virtual ground) draws current without moving V03. Each integrator's lead is a
+    resistor Rz in series with its capacitor, Rz = tan(lead)/(w0 C) with w0 of the drawn R2, R6,
+    C1 and C2 and C the effective capacitance, so the lead is exactly the given one at the
+    formula frequency and grows with frequency. A lag is a negative Rz. The currents are
+    counted into the inputs, with i_r1 and i_r6 into OTRA1 and i_r2 into OTRA2.
+    """
+    if not isinstance(elements, Elements):
+        raise ValueError("broken_loop_nodes takes an Elements")
+    otra1, otra2, otra3 = _integrators((otra1, otra2, otra3))
+    s = 2j * math.pi * _frequencies(frequency)
+    w0 = 2 * math.pi * formula_hz(elements)
+    e = elements
+
+    def admittance(drawn, otra):
+        capacitance = drawn * (1 + otra.capacitance_error_pct / 100)
+        rz = math.tan(math.radians(otra.lead_deg)) / (w0 * capacitance)
+        return s * capacitance / (1 + s * rz * capacitance)
+
+    y1, y2, y3 = admittance(e.c1, otra1), admittance(e.c2, otra2), admittance(e.c3, otra3)
+    g1, g2, g3, g4, g5, g6 = (1 / value for value in (e.r1, e.r2, e.r3, e.r4, e.r5, e.r6))
+
+    # y1 V01 = g1 - g6 V02, y2 V02 = g2 V01, (g3 + y3) V03 = (g5 - g4) V02
+    v01 = g1 * y2 / (y1 * y2 + g2 * g6)
+    v02 = g2 * v01 / y2
+    v03 = (g5 - g4) * v02 / (g3 + y3)
+    return {"v01": v01, "v02": v02, "v03": v03, "i_r1": np.full(s.shape, g1, dtype=complex),
+            "i_r6": g6 * v02, "i_r2": g2 * v01}
+
+
+def broken_loop(frequency, elements=Elements(), otra1=Integrator(), otra2=Integrator(), otra3=Integrator()):
+    """Loop transfer T = V03 return / V test of the loop opened at V03 into R1 (broken_loop_nodes)."""
+    return broken_loop_nodes(frequency, elements, otra1, otra2, otra3)["v03"]
+
+
+BROKEN_LOOP_POINTS = 4000  # even, so that f0 is not one of them
+SPLIT_LIMIT = 1e-12  # relative width below which a step that still turns too far is a sign flip
+
+
+def broken_loop_crossing(elements=Elements(), otra1=Integrator(), otra2=Integrator(), otra3=Integrator(),
+                         band_pct=measured.BAND_PCT):
+    """The 0 deg crossing of broken_loop nearest the formula frequency, in Hz, or None.
+
+    The phase is followed over f0 (1 +- band_pct/100) with the rules of dholp.measure.crossing.
+    A step that turns too far is split until it can be followed, and one that still turns by
+    about 180 deg at a relative width of SPLIT_LIMIT is the sign flip of a pole on the axis.
+    """
+    if isinstance(band_pct, bool) or not isinstance(band_pct, (int, float)) or not 0 < band_pct < 100:
+        raise ValueError(f"band_pct must be a number between 0 and 100, got {band_pct!r}")
+    f0 = formula_hz(elements)
+    if elements.r4 == elements.r5:
+        raise ValueError("with R4 = R5 nothing returns to V03, so the broken loop has no phase")
+
+    def loop(frequency):
+        # A point exactly on a pole of the axis has no finite T, so it is moved by a rounding step.
+        frequency = np.array(frequency, dtype=float, ndmin=1)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            values = broken_loop(frequency, elements, otra1, otra2, otra3)
+            on_pole = ~np.isfinite(values)
+            if np.any(on_pole):
+                frequency[on_pole] *= 1 + 1e-14
+                values[on_pole] = broken_loop(frequency[on_pole], elements, otra1, otra2, otra3)
+        return frequency, values
+
+    # FOLLOW THE PHASE
+    frequency, values = loop(f0 * np.linspace(1 - band_pct / 100, 1 + band_pct / 100, BROKEN_LOOP_POINTS))
+    while True:
+        _, unresolved = measured.zero_crossings(frequency, values)
+        splits = [step for step in unresolved if step.high / step.low - 1 > SPLIT_LIMIT]
+        if not splits:
+            break
+        middles, added = loop([math.sqrt(step.low * step.high) for step in splits])
+        frequency, values = np.concatenate([frequency, middles]), np.concatenate([values, added])
+        order = np.argsort(frequency)
+        frequency, values = frequency[order], values[order]
+
+    # NEAREST CROSSING
+    found = measured.nearest_crossing(frequency, values, f0, band_pct)
+    if found.crossing is None:
+        return None
+    best = next(crossing for crossing in found.crossings if crossing.frequency == found.crossing)
+    low, high = frequency[best.index], frequency[best.index + 1]
+    low_sign = np.angle(values[best.index]) >= 0
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if (np.angle(loop(middle)[1][0]) >= 0) == low_sign:
+            low = middle
+        else:
+            high = middle
+    return float(math.sqrt(low * high))
+
+
+CROSSING_CASES = [  # name, OTRA1, OTRA2 (lead in deg at f0, capacitance error in %)
+    ("ring_lead_0.4", Integrator(0.2), Integrator(0.2)),
+    ("ring_lead_1.0", Integrator(0.5), Integrator(0.5)),
+    ("ring_lead_0", Integrator(), Integrator()),
+    ("ring_lag_0.4", Integrator(-0.2), Integrator(-0.2)),
+    ("lead_1_each_cap_minus_2", Integrator(1.0, -2.0), Integrator(1.0, -2.0)),
+]
+
+
+def crossing_lines(elements=Elements()):
+    lines = []
+    f0 = formula_hz(elements)
+    for name, otra1, otra2 in CROSSING_CASES:
+        found = broken_loop_crossing(elements, otra1, otra2)
+        error = "none" if found is None else f"{100 * (found / f0 - 1):+.3f} %"
+        lines.append(f"broken_loop.{name}.crossing = {error}")
+    return lines
+
+
 # TRIM LADDER
 
 NOMINAL_CODE = 8
@@ -382,4 +544,4 @@ def budget():
 
 
 if __name__ == "__main__":
-    print("\n".join(budget()))
+    print("\n".join(budget() + crossing_lines()))
