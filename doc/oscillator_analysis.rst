@@ -237,3 +237,65 @@ Worked example
 These figures come from ``python -m dholp.osc.worked_example`` at commit de05a17. The behavioural model has no corner or temperature.
 
 The small-signal root lies 1.3% above 318.3 kHz, because R5 > R4 makes the loop grow (σ/ω is 1.5%) and the OTRA model adds Rin, Cp and its pole. The settled frequency depends on how the clamps limit the two integrators, which the model does not claim to match, so it is reported and not judged. Our recomputed 318.3 kHz is the reference. The published 318.47 kHz and 300 kHz are printed beside it and never asserted.
+
+Broken loop
+===========
+
+The loop bench opens the loop at V03 into R1. A test source drives R1 into OTRA1's p input, V03 is the return, and a replica of OTRA1's p input (R1 to a virtual ground) loads V03. The return is
+
+    T = (g5 − g4) g1 g2 / ((Y1 Y2 + g2 g6)(g3 + Y3)),
+
+where Y1 to Y3 are the integrators' feedback admittances, and closing the loop (T = 1) gives the characteristic equation above. With R5 > R4 the numerator is negative and g3 + Y3 sits near 45° at f, so T crosses 0° only where the inner ring's factor Y1 Y2 + g2 g6 reaches 135°. That factor is real for ideal integrators and jumps through 180° at f, so T has no crossing. A net lead φ in the ring turns it smoothly, and T crosses 0° near f(1 + φ/2). A net lag turns it the other way, and T passes 180° near f(1 − |φ|/2) instead.
+
+``broken_loop`` gives T of this circuit with ideal OTRAs and an ``Integrator`` at each position, which holds a lead at f and a capacitance error. The lead is a resistor Rz in series with the capacitor, sized for the given lead at f, so it grows with frequency as the series lead element does. A lag is a negative Rz. ``broken_loop_crossing`` returns the 0° crossing nearest f within ±20% (``BAND_PCT``), or None. It follows the phase on a fine grid and splits every step that turns by more than 45° until it can be followed. A step that still turns by 180° at a width of 10⁻¹² of f is a pole on the axis and counts as a sign flip. At code 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTRA1 and OTRA2
+     - crossing against f
+     - f(1 + φ/2)
+   * - 0.2° of lead each (0.4° net)
+     - +0.353%
+     - +0.349%
+   * - 0.5° of lead each (1.0° net)
+     - +0.896%
+     - +0.873%
+   * - no lead
+     - none
+     -
+   * - 0.2° of lag each
+     - none
+     -
+   * - 1° of lead each, C1 and C2 2% below drawn
+     - +3.922%
+     - +3.82% (with +2.04% from the capacitors)
+
+These figures come from ``python -m dholp.osc.analysis`` at commit 9fde831. The plan's +4.2% for the last case reads as 1° of lead in each of OTRA1 and OTRA2 and each of C1 and C2 2% below drawn. Doubling or halving the lead or the capacitance error, swapping the error's sign or putting it on one capacitor only puts the crossing more than 0.5 points from 4.2%, and swapping the lead's sign leaves no crossing, so ``tests/test_analysis.py`` holds the model to 4.2% within 0.5 points.
+
+Crossing measurement
+--------------------
+
+``python3 -m dholp.measure.crossing FILE --elements R2 R6 C1 C2`` (or ``--formula-hz F``) reads the wrdata file of the loop bench's ``.ac`` sweep and prints the figures below. The file must hold T (column ``loop``), V01, V02 and the currents of three zero-volt sources, each counted into its OTRA input (``i(vir1)`` from R1 and ``i(vir6)`` from R6 into OTRA1, ``i(vir2)`` from R2 into OTRA2). ``--loop``, ``--v01``, ``--v02``, ``--i-r1``, ``--i-r6`` and ``--i-r2`` name other columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``crossing_hz``
+     - the 0° crossing nearest the formula within ±20% of it, interpolated in log frequency
+   * - ``formula_hz``
+     - 1/(2π√(R2 R6 C1 C2)) of the drawn elements
+   * - ``crossing_error_pct``
+     - \|crossing_hz/formula_hz − 1\| × 100, the figure of ``loop_crossing``
+   * - ``lead1_deg``
+     - phase of V01/(I_R1 − I_R6) + 90° at formula_hz
+   * - ``lead2_deg``
+     - phase of V02/I_R2 + 90° at formula_hz
+   * - ``ring_lead_deg``
+     - the sum of the two
+
+A step of more than 45° between neighbouring points can't tell a 0° crossing from a sign flip, so it is never read as a crossing, and a line names it. A passage through 180° is no crossing either. Without a crossing in the band the command prints ``crossing_hz = nan``, a ``crossing_error_pct`` of 20 and a line that says so, and exits with 1. A missing file or column, a garbled line, a frequency that does not rise, a sweep that does not span the band or has fewer than 20 points inside it, and a zero capacitor current exit with 2. The phase of a ring with 0.4° of net lead turns by 90° within 0.7% of f, about 19° for each step of ``.ac dec 1000`` (0.23%), so a much coarser sweep risks steps over 45° there.
+
+``tests/cases/measure/crossing_rc.sp`` is an RC band-pass of 80 kΩ and 2 pF, whose phase falls through 0° at 1/(2πRC) = 994.718 kHz, with 1 kΩ and 2 kΩ in series with 2 pF in the places of OTRA1 and OTRA2. Given C2 = 2.1 pF for the formula (970.746 kHz), the command read 994.718 kHz, 2.4695% against 2.4695% by hand, and leads of 0.6989° and 1.3976° against atan(ωRzC) of 0.6989° and 1.3976°. These figures come from ``ngspice -b tests/cases/measure/crossing_rc.sp`` (ngspice-45, one thread) and ``python3 -m dholp.measure.crossing crossing_rc.data --elements 80e3 80e3 2e-12 2.1e-12`` at commit 9fde831.

@@ -98,7 +98,7 @@ Imports run one way, from the cells down to the device data and the library.
 
 ## Oscillator study
 
-`python -m dholp.osc.analysis` prints the growth-rate budget of the linearised loop, and `python -m dholp.osc.worked_example` runs the worked example of the oscillator's source document with behavioural OTRAs and compares it with the analysis. `python -m dholp.osc.growth_check` runs the linear loop in ngspice at R4:R5 = 7:8 and 7:10 and compares its growth rate, read from the envelope, with the analysis. `dholp.measure` holds the measurements that the oscillator benches use (frequency by FFT and by zero crossings, THD, phase, the settled-envelope test, growth rate, start-up time and supply sensitivity), and each of its modules runs as a bench post script. The derivation and the figures are in `doc/oscillator_analysis.rst`.
+`python -m dholp.osc.analysis` prints the growth-rate budget of the linearised loop, and `python -m dholp.osc.worked_example` runs the worked example of the oscillator's source document with behavioural OTRAs and compares it with the analysis. `python -m dholp.osc.growth_check` runs the linear loop in ngspice at R4:R5 = 7:8 and 7:10 and compares its growth rate, read from the envelope, with the analysis. `dholp.measure` holds the measurements that the oscillator benches use (frequency by FFT and by zero crossings, THD, phase, the settled-envelope test, growth rate, start-up time, supply sensitivity and the broken loop's 0° crossing), and each of its modules runs as a bench post script. The derivation and the figures are in `doc/oscillator_analysis.rst`.
 
 The OTRA is drawn at schematic level. `python -m dholp.cells.otra sizes` prints every size with the equation that set it, from the device table that `python -m dholp.devices.sizing table` sweeps in ngspice, and `python -m dholp.cells.otra` writes its netlist from the library's mirrors and pairs. Its benches are in `benches/otra/`, and its circuit, analysis, attempts and figures in `doc/otra.rst`. It meets its stability rows and misses the integrator's frequency error and lead, which `signoff/pending` carries.
 

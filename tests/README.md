@@ -14,8 +14,9 @@
 | `test_part_stats.py` | `benches/primitives/part_stats.py` on `cases/part_stats_cases.py` and on the logs of every mismatch bench |
 | `test_ring_check.py` | the guard-ring check on `cases/ring_cases.py` and on every reference cell, and LU.b on the case of an n ring around nmos gates, which it must pass |
 | `test_rule_checks.py` | the LU.b and wide-line spacing checks on `cases/rule_cases.py` and on every reference cell, and the line that names the layers of a file with nothing to check |
-| `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates, and its growth rate against the linear loop in ngspice at 7:8 and 7:10 |
+| `test_analysis.py` | the oscillator analysis against numerical roots and the plan's growth rates, its growth rate against the linear loop in ngspice at 7:8 and 7:10, and the broken loop: its return against the characteristic equation, the crossing at both ends of the ring's lead window, none without a net lead, the plan's +4.2% case, and garbled integrators, frequencies and bands |
 | `test_measure.py` | the measurement library on synthetic and ngspice waveforms, and on the bad files in `cases/measure/`, with amplitude steps across the cycle for the settled-envelope test, the same cases and distorted sines on fixed draws of uneven time points, the 5 ns time step of every bench that takes a settled figure, and growing, decaying and non-exponential sines for the growth rate |
+| `test_measure_crossing.py` | `dholp.measure.crossing` on synthetic sweeps (crossings just past 3% each way, two crossings in both orders, a passage through 180°, a sign flip, a coarse sweep, the analysis model's own nodes), on the RC band-pass of `cases/measure/crossing_rc.sp` in ngspice, and on missing, garbled and short files |
 | `test_worked_example.py` | the behavioural worked example against the analysis root |
 | `test_sizing.py` | the device table of `dholp.devices.sizing` against second computations of gm, fT, Cgg and gm·ro in ngspice, every slice regenerated against the committed table, and the garbled tables of `cases/sizing/` |
 | `test_otra_benches.py` | every OTRA bench run on the behavioural OTRA of `cases/otra/otra_behavioural.spice` against its hand figures, the loop bench on the known loops of `cases/otra/pole_loops.sp`, the positions against `ladder_r2`, and the post scripts on missing and short files |
