@@ -245,7 +245,7 @@ The loop bench opens the loop at V03 into R1. A test source drives R1 into OTRA1
 
     T = (g5 − g4) g1 g2 / ((Y1 Y2 + g2 g6)(g3 + Y3)),
 
-where Y1 to Y3 are the integrators' feedback admittances, and closing the loop (T = 1) gives the characteristic equation above. With R5 > R4 the numerator is negative and g3 + Y3 sits near 45° at f, so T crosses 0° only where the inner ring's factor Y1 Y2 + g2 g6 reaches 135°. That factor is real for ideal integrators and jumps through 180° at f, so T has no crossing. A net lead φ in the ring turns it smoothly, and T crosses 0° near f(1 + φ/2). A net lag turns it the other way, and T passes 180° near f(1 − |φ|/2) instead.
+where Y1 to Y3 are the integrators' feedback admittances, and closing the loop (T = 1) gives the characteristic equation above. With R5 > R4 the numerator is negative, and at code 8 the phase of g3 + Y3 is 45° at f, so T crosses 0° only where the inner ring's factor Y1 Y2 + g2 g6 reaches 135°. That factor is real for ideal integrators and jumps through 180° at f, so T has no crossing. A net lead φ in the ring turns it smoothly, and T crosses 0° near f(1 + φ/2). A net lag turns it the other way, and T passes 180° near f(1 − |φ|/2) instead.
 
 ``broken_loop`` gives T of this circuit with ideal OTRAs and an ``Integrator`` at each position, which holds a lead at f and a capacitance error. The lead is a resistor Rz in series with the capacitor, sized for the given lead at f, so it grows with frequency as the series lead element does. A lag is a negative Rz. ``broken_loop_crossing`` returns the 0° crossing nearest f within ±20% (``BAND_PCT``), or None. It follows the phase on a fine grid and splits every step that turns by more than 45° until it can be followed. A step that still turns by 180° at a width of 10⁻¹² of f is a pole on the axis and counts as a sign flip. At code 8:
 

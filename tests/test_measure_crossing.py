@@ -25,10 +25,10 @@ def figures(text):
 def sweep_file(path, frequency, loop, drop=(), rows=None):
     """A wrdata file of an AC run with T in loop and integrators of LEAD1_DEG and LEAD2_DEG at F0."""
     w, w0, c = 2 * math.pi * frequency, 2 * math.pi * F0, 2e-12
-    capacitor1 = 0.75 * np.ones(len(frequency))
+    capacitor_current = 0.75 * np.ones(len(frequency))
     columns = {
         "loop": loop,
-        "v(v01)": capacitor1 * (math.tan(math.radians(LEAD1_DEG)) / (w0 * c) + 1 / (1j * w * c)),
+        "v(v01)": capacitor_current * (math.tan(math.radians(LEAD1_DEG)) / (w0 * c) + 1 / (1j * w * c)),
         "v(v02)": 0.5 * (math.tan(math.radians(LEAD2_DEG)) / (w0 * c) + 1 / (1j * w * c)),
         "i(vir1)": np.ones(len(frequency)) + 0.1j,
         "i(vir6)": np.full(len(frequency), 0.25 + 0.1j),
