@@ -25,6 +25,7 @@
 | `test_vmid.py` | the mid-rail buffer's ports, the follower connection, the divider's two equal resistors, the budget, offset and phase-margin limits of the sizing just past each end, the narrow rppd fit against ngspice, the bench's loop copy against `vmid_buffer`, the post script on the tt files and the bad files of `cases/vmid/` with its picks in both orders, and, in one kit run at tt, the crossover and phase margin against the two-pole hand figure and the VMID error against the pair's drain offset |
 | `test_bias.py` | the bias generator's sizing (the current against the OTRA limit, the slow floor just past its end, the zero-temperature point of synthetic tables, garbled and missing tables), the bench's replica loads against the OTRA's bias inputs, and `dholp.measure.bias` on synthetic currents, supply files and start-up records, with stopped, missing and garbled inputs and its picks in both orders, an output at 0 V supply just past the stopped current and a supply just past 0.2 V, and the start-up records of `cases/bias/` |
 | `test_bias_bench.py` | one kit run of the bias bench at tt against the hand figures: output current, source slope, supply at which the slow ramp settles, and settling after the fast ramp |
+| `test_limiter.py` | `dholp.measure.limiter` on synthetic sweeps (a ratio just past 0.5 each way, the worst sweep in both orders, points just inside and outside 20 mV of VMID, a step just past 20 mV, sweeps short of a rail, a hold node just off 0 V) and on missing, garbled and short files and bad resistors, and the limiter bench run in ngspice on `cases/limiter/resistor_cells.spice` against the hand ratio |
 | `test_figures.py` | the figure tables of `doc/figures.py` on `cases/otra/values.csv` and `cases/bias/values.csv`, with missing, garbled and short values files |
 | `test_crossings.py` | the crossing configuration: its four crossings beside the specification's typical corner, its rows, benches and cells equal to the specification's, and its place outside `signoff/` |
 | `test_otra_bode.py` | the Bode generator's reading of the loop data against `dholp.measure.loop` on the known loops, its gain-margin marks, missing and garbled data, and its picture |
@@ -32,7 +33,7 @@
 
 ## Cases
 
-`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/`, `cases/sizing/`, `cases/otra/` and `cases/vmid/` have no generator and are committed as they stand. `cases/vmid/dc_good.txt` and `idd_good.txt` are the files of a tt run of the vmid bench, the other files there are copies of them with one fault each, and `dc_empty.txt` is empty. Each file in `cases/sizing/` is a copy of the generated device table with one fault edited in; it keeps the table's first line so that the reader gets past it to the fault. `cases/bias/startup_cases.py` writes `startup_started.data`, a synthetic record of the bias bench's start-up cases that starts from off, and `startup_never.data`, the same record with every ramp and dip column replaced by the `dc` copy's column, and a test holds both committed files equal to the ones it writes. `cases/part_stats_cases.py` writes synthetic run-log folders for the part statistics, with its listing `part_stats_cases.txt`.
+`cases/ring_cases.py` and `cases/rule_cases.py` write their GDS cases into a folder that the tests give them, because GDS is never committed. Each also writes the listing beside it (`ring_cases.txt`, `rule_cases.txt`) with the file, what it plants and the verdict expected, and a test holds the committed listing equal to the one the script writes. The files in `cases/measure/`, `cases/sizing/`, `cases/otra/` and `cases/vmid/` have no generator and are committed as they stand. `cases/vmid/dc_good.txt` and `idd_good.txt` are the files of a tt run of the vmid bench, the other files there are copies of them with one fault each, and `dc_empty.txt` is empty. Each file in `cases/sizing/` is a copy of the generated device table with one fault edited in; it keeps the table's first line so that the reader gets past it to the fault. `cases/bias/startup_cases.py` writes `startup_started.data`, a synthetic record of the bias bench's start-up cases that starts from off, and `startup_never.data`, the same record with every ramp and dip column replaced by the `dc` copy's column, and a test holds both committed files equal to the ones it writes. `cases/limiter/resistor_cells.spice` has no generator. It gives the limiter bench plain resistors and a switch in place of its cells, so that its ratios are 1/(G_latch 400 kΩ) free and (1/400 kΩ + 1/200 kΩ)/G_latch with the hold node at 0 V. `cases/part_stats_cases.py` writes synthetic run-log folders for the part statistics, with its listing `part_stats_cases.txt`.
 
 ## Faults
 
