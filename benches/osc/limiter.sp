@@ -36,6 +36,7 @@ Vrb rb 0 {vdd/2}
 .csparam supply = {vdd}
 
 .control
+set num_threads=1
 set numdgt=10
 set wr_singlescale
 set wr_vecnames

@@ -2,6 +2,7 @@
 settled states that the settled run starts from."""
 
 import argparse
+import cmath
 import hashlib
 import math
 import os
@@ -12,7 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+from dholp.measure import crossing
+from dholp.measure.ac import value_at
 from dholp.measure.envelope import settling
+from dholp.measure.growth import growth_rate
 from dholp.measure.osc import measure
 from dholp.measure.startup import startup_time
 from dholp.measure.supply import SUPPLIES, supply_sensitivity
@@ -153,7 +157,7 @@ def deck(condition, supply, stop, start=0.0, initial=(), step=STEP, data="osc.da
     tran = "tran %g %g %g" % (step or 2e-9, stop, start)
     if step:
         tran += " %g" % step
-    lines += [".control", "set wr_vecnames", "set wr_singlescale", tran,
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", tran,
               "wrdata %s v(v01) v(v02) v(v03) v(xdut.vmid) i(vdd)" % data]
     lines += list(extra) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -200,20 +204,23 @@ def settled_run(condition, vdd, name):
 
 
 def osc(condition):
-    found = settled_run(condition, condition.vdd, "settled")
-    names = ("frequency_hz", "frequency_crossings_hz", "freq_methods_pct", "phase_deg", "phase_error_deg",
-             "thd_v02_pct", "thd_v01_pct", "amplitude_v02_v", "amplitude_v01_v", "amplitude_v03_v", "idd_ua",
-             "settled", "envelope_change_pct")
-    figures = [(name, found[name]) for name in names]
+    """Figures of the settled run, and at the corner's own supply and temperature the supply sweep too."""
+    supplies = [condition.vdd]
     if condition.own:
-        points = {condition.vdd: found["frequency_hz"]}
-        for vdd in SUPPLIES:
-            if not math.isclose(vdd, condition.vdd):
-                other = settled_run(condition, vdd, "supply_%.1fv" % vdd)
-                points[vdd] = other["frequency_hz"]
-                figures.append(("settled_%dv%d" % divmod(round(10 * vdd), 10), other["settled"]))
-        for vdd, frequency in sorted(points.items()):
-            figures.append(("frequency_%dv%d_hz" % divmod(round(10 * vdd), 10), frequency))
+        supplies += [vdd for vdd in SUPPLIES if not math.isclose(vdd, condition.vdd)]
+    names = ["settled"] + ["supply_%.1fv" % vdd for vdd in supplies[1:]]
+    with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
+        runs = list(pool.map(lambda pair: settled_run(condition, *pair), zip(supplies, names)))
+    found = runs[0]
+    keys = ("frequency_hz", "frequency_crossings_hz", "freq_methods_pct", "phase_deg", "phase_error_deg",
+            "thd_v02_pct", "thd_v01_pct", "amplitude_v02_v", "amplitude_v01_v", "amplitude_v03_v", "idd_ua",
+            "settled", "envelope_change_pct")
+    figures = [(key, found[key]) for key in keys]
+    if condition.own:
+        points = {vdd: other["frequency_hz"] for vdd, other in zip(supplies, runs)}
+        for vdd, other in sorted(zip(supplies, runs), key=lambda pair: pair[0]):
+            label = "%dv%d" % divmod(round(10 * vdd), 10)
+            figures += [("frequency_%s_hz" % label, other["frequency_hz"]), ("settled_%s" % label, other["settled"])]
         if all(math.isfinite(frequency) for frequency in points.values()):
             sensitivity = supply_sensitivity(points.items())
             figures.append(("fsens_pct_per_v", sensitivity.worst_pct_per_v))
@@ -328,6 +335,7 @@ Vc1_probe pc1 0 dc 0 ac 1
 Vc2_probe pc2 0 dc 0 ac 1
 """
 LOOP_CONTROL = """.control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
@@ -395,11 +403,30 @@ def loop_deck(condition):
 
 
 def loop(condition):
+    """Crossing of the opened loop against the formula at the corner's R2, R6, C1 and C2, the inner ring's lead,
+    and the small-signal V01 to V02 phase that the settled run's phase error can be held to."""
     folder = condition.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(loop_deck(condition))
-    run(folder, "run.sp", "loop.data", timeout=3600)
-    return [(name, value) for name, value in read_elements(folder / "loop_elements.txt")]
+    data = run(folder, "run.sp", "loop.data", timeout=3600)
+    elements = dict(read_elements(folder / "loop_elements.txt"))
+    try:
+        formula = crossing.formula_hz(*(elements[name] for name in ("r2_ohm", "r6_ohm", "c1_f", "c2_f")))
+    except KeyError as missing:
+        raise BenchError("%s has no %s" % (folder / "loop_elements.txt", missing)) from None
+    names = {"loop": "loop", "v01": "v(v01)", "v02": "v(v02)", "i_r1": "i(vr1)", "i_r6": "i(vr6)", "i_r2": "i(vr2)"}
+    sweep, found, lead1, lead2 = crossing.measure(data, formula, names)
+    if found.crossing is None:
+        print("loop: the phase has no 0 deg crossing within %g %% of %.6g Hz, so the error is given as %g %%"
+              % (crossing.BAND_PCT, formula, found.error_pct))
+    v01, v02, i_r2 = (value_at(sweep.frequency, sweep.signal(name), formula) for name in ("v(v01)", "v(v02)", "i(vr2)"))
+    figures = sorted(elements.items())
+    figures += [("crossing_hz", math.nan if found.crossing is None else found.crossing), ("formula_hz", formula),
+                ("crossing_error_pct", found.error_pct), ("lead1_deg", lead1), ("lead2_deg", lead2),
+                ("ring_lead_deg", lead1 + lead2),
+                ("phase_v01_v02_deg", -math.degrees(cmath.phase(v02 / v01))),
+                ("r2_lag_deg", -math.degrees(cmath.phase(i_r2 / v01)))]
+    return figures
 
 
 def read_elements(path):
@@ -413,16 +440,39 @@ def read_elements(path):
     return values
 
 
+# GROWTH RUN
+
+GROWTH_RUN = 80e-6  # s from the operating point
+# a 20 fC pulse into INN1 at 1 us, which C1 turns into a 10 mV step of V01
+GROWTH_KICK = "Ikick 0 xdut.inn1 pulse(0 0.4u 1u 1n 1n 50n)"
+GROWTH_SPAN = (0.01, 0.2)  # V, the envelope of V02 that the fit takes, under the limiter's threshold
+
+
+def growth(condition):
+    """Small-signal growth rate and frequency of the loop, from its operating point after a kick into INN1.
+
+    This run exists for the comparison with dholp.osc.analysis; the start-up rows take no figure from it.
+    """
+    record = simulate(condition, "growth", deck(condition, "dc %g" % condition.vdd, GROWTH_RUN, 0.0, [GROWTH_KICK]))
+    time, v02 = record.time, record.signal("v02")
+    envelope = np.maximum.accumulate(np.abs(v02))
+    kept = (envelope >= GROWTH_SPAN[0]) & (envelope <= GROWTH_SPAN[1])
+    if kept.sum() < 100:
+        raise BenchError("V02 never grows through %g V to %g V" % GROWTH_SPAN)
+    found = growth_rate(time[kept], v02[kept], 0.0)
+    return [("sigma_per_s", found.sigma), ("frequency_hz", found.frequency), ("growth_cycles", found.cycles)]
+
+
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dholp.osc.benches",
                                      description="The oscillator's transient benches, run by signoff per corner.")
-    parser.add_argument("bench", choices=("osc", "startup", "state", "loop"))
+    parser.add_argument("bench", choices=("osc", "startup", "state", "loop", "growth"))
     arguments = parser.parse_args(argv)
     try:
         condition = Condition()
-        figures = {"osc": osc, "startup": startup, "state": state, "loop": loop}[arguments.bench](condition)
+        figures = {"osc": osc, "startup": startup, "state": state, "loop": loop, "growth": growth}[arguments.bench](condition)
     except (BenchError, MeasureError) as error:
         print("%s: %s" % (arguments.bench, error), file=sys.stderr)
         return 2
