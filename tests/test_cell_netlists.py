@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dholp.cells import bias, otra, vmid
+from dholp.cells import bias, limiter, osc, otra, vmid
 from dholp.primitives.device import SIZE_STEP
 from netlists import elements, subcircuit
 
@@ -16,6 +16,8 @@ CELLS = {
     "otra": (otra, ["otra"]),
     "vmid_buffer": (vmid, ["vmid_buffer", "vmid_amp"]),
     "bias": (bias, ["bias"]),
+    "limiter": (limiter, ["limiter"]),
+    "otra_quad_osc": (osc, ["otra_quad_osc"]),
 }
 
 
@@ -79,7 +81,8 @@ def test_every_size_names_its_equation(cell):
         assert size.value > 0 and size.equation.strip(), size
 
 
-@pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias)])
+@pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias), ("limiter", limiter),
+                                             ("osc", osc)])
 def test_sizing_command_prints_every_size(command, module):
     done = subprocess.run([sys.executable, "-m", "dholp.cells." + command, "sizes"], cwd=ROOT, capture_output=True,
                           text=True, timeout=60)
@@ -89,7 +92,8 @@ def test_sizing_command_prints_every_size(command, module):
         assert found and size.equation in found[0], size.name
 
 
-@pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias)])
+@pytest.mark.parametrize("command, module", [("otra", otra), ("vmid", vmid), ("bias", bias), ("limiter", limiter),
+                                             ("osc", osc)])
 def test_command_writes_the_netlist_and_its_view(tmp_path, command, module):
     out = tmp_path / "out.spice"
     done = subprocess.run([sys.executable, "-m", "dholp.cells." + command, "--out", str(out), "--views", str(tmp_path)],

@@ -144,3 +144,69 @@ def test_start_cases_cover_both_ramps_and_both_rails():
     assert cases["ramp_1ms"][2] == pytest.approx(1e-3)
     assert cases["rail_high"][1] == [".ic v(v01)=3.6 v(v02)=3.6 v(v03)=3.6"]
     assert cases["rail_low"][1] == [".ic v(v01)=0 v(v02)=0 v(v03)=0"]
+
+
+# DECKS
+
+def tran_words(text):
+    return [line.split() for line in text.splitlines() if line.startswith("tran ")]
+
+
+def test_settled_and_state_runs_cap_the_time_step_at_5_ns(tmp_path):
+    condition = benches.Condition(environment(tmp_path))
+    for text in (benches.deck(condition, "dc 3", 30e-6, 5e-6), benches.deck(condition, "dc 3", 200e-6, 175e-6)):
+        (words,) = tran_words(text)
+        assert len(words) == 5 and float(words[4]) <= 5e-9
+
+
+def test_start_runs_let_ngspice_choose_its_steps(tmp_path):
+    # their amplitude comes from the 5 ns state run, so their own steps judge only the 5 % end band
+    condition = benches.Condition(environment(tmp_path))
+    (words,) = tran_words(benches.deck(condition, "dc 3", 210e-6, 0.0, step=0))
+    assert len(words) == 4
+
+
+def test_every_run_is_one_thread(tmp_path):
+    condition = benches.Condition(environment(tmp_path))
+    assert "set num_threads=1" in benches.deck(condition, "dc 3", 30e-6).splitlines()
+    assert "set num_threads=1" in benches.LOOP_CONTROL.splitlines()
+
+
+# BROKEN LOOP
+
+NETLIST = """.subckt otra_quad_osc V01 V02 V03 VDD VSS
+Xr V03 INP1 V03 INN3 V02 INN3 V02 INP3 V02 INN1 VSS osc_rarray
+Xr2 V01 INP2 VSS osc_r2
+Xotra1 INP1 INN1 V01 VMID IBN1 IBP1 VDD VSS otra
+.ends otra_quad_osc
+"""
+
+
+def test_open_loop_cuts_r1_from_v03_and_brings_out_the_ammeter_ends():
+    text = benches.open_loop(NETLIST)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt otra_quad_osc_open TEST V01 V02 V03 VDD VSS R1_END INP1 R6_END INN1 R2_END INP2"
+    assert "Xr TEST R1_END V03 INN3 V02 INN3 V02 INP3 V02 R6_END VSS osc_rarray" in lines
+    assert "Xr2 V01 R2_END VSS osc_r2" in lines
+    assert "Xotra1 INP1 INN1 V01 VMID IBN1 IBP1 VDD VSS otra" in lines
+
+
+@pytest.mark.parametrize("change", [("Xr V03 INP1", "Xr V02 INP1"), ("V02 INN1 VSS osc_rarray", "V02 INN2 VSS osc_rarray"),
+                                    ("Xr2 V01 INP2", "Xr2 V02 INP2"), ("Xr2 V01 INP2 VSS osc_r2\n", ""),
+                                    ("otra_quad_osc V01", "otra_quad_osc V02")])
+def test_open_loop_refuses_a_netlist_it_cannot_cut(change):
+    with pytest.raises(BenchError):
+        benches.open_loop(NETLIST.replace(*change))
+
+
+def test_open_loop_refuses_a_second_ratio_array():
+    twice = NETLIST.replace("Xr2 ", "Xr V03 INP1 V03 INN3 V02 INN3 V02 INP3 V02 INN1 VSS osc_rarray\nXr2 ")
+    with pytest.raises(BenchError):
+        benches.open_loop(twice)
+
+
+def test_element_file_lines_must_be_numbers(tmp_path):
+    path = tmp_path / "loop_elements.txt"
+    path.write_text("r2_ohm = 74886.4\nc1_f = \n")
+    with pytest.raises(BenchError):
+        benches.read_elements(path)

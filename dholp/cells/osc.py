@@ -51,10 +51,11 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     for _ in range(2):
         first = otra1_error(resistance)
         resistance = ideal * (1 + first) * (1 + ERROR_OTRA2)
-    s.add("e_otra1", 100 * first, "%", "OTRA1's integrator error at R2, between %.3g %% at code 0 and %.3g %% at code 15"
-          % (100 * ERROR_OTRA1_CODE0, 100 * ERROR_OTRA1_CODE15))
-    s.add("e_otra2", 100 * ERROR_OTRA2, "%", "OTRA2's integrator error at 33 kOhm")
-    s.add("R2", resistance / 1e3, "kOhm", "R2_ideal (1 + e_otra1)(1 + e_otra2): each integrator runs at (1 + e) of its RC")
+    s.add("slow_otra1", -100 * first, "%", "OTRA1 as an integrator at R2 runs slow by this, between %.3g %% at code 0 "
+          "and %.3g %% at code 15" % (-100 * ERROR_OTRA1_CODE0, -100 * ERROR_OTRA1_CODE15))
+    s.add("slow_otra2", -100 * ERROR_OTRA2, "%", "OTRA2 as an integrator at 33 kOhm runs slow by this")
+    s.add("R2", resistance / 1e3, "kOhm", "R2_ideal (1 - slow_otra1)(1 - slow_otra2), so that the slow integrators still "
+          "give %g MHz" % (F_NOMINAL / 1e6))
     head, slope = RPPD_W2
     s.add("l_r2", snap((resistance / R2_SEGMENTS - head) / slope), "um", "l = (R2 / %d - %g) / %g Ohm/um, rppd at w = 2 um"
           % (R2_SEGMENTS, head, slope))

@@ -380,7 +380,7 @@ def open_loop(netlist):
             cuts["osc_r2"] += 1
         body.append(line)
     if any(count != 1 for count in cuts.values()):
-        raise BenchError("the oscillator holds %s, not one of each" % ", ".join("%d %s" % item for item in cuts.items()))
+        raise BenchError("the oscillator holds %s, not one of each" % ", ".join("%d %s" % (count, name) for name, count in cuts.items()))
     ports = "TEST V01 V02 V03 VDD VSS R1_END INP1 R6_END INN1 R2_END INP2"
     return "\n".join([".subckt %s %s" % (OPEN, ports)] + body + [".ends %s" % OPEN]) + "\n"
 
