@@ -78,12 +78,12 @@ otra-bode:
 	$(PYTHON) doc/otra_bode.py build/otra_bode/spec/otra_loop --corners tt,slow,fast --output doc/otra_bode.png
 
 # SAVED STATES OF THE OSCILLATOR
-# Every supply at each corner's temperature, and 3.3 V at three temperatures, as the osc bench and
+# 3.0 V and 3.6 V at each corner's temperature, and 3.3 V at three temperatures, as the osc bench and
 # its rows need. Rerun after any change to the oscillator's netlists; tests/test_osc_benches.py holds them to the views.
 .PHONY: osc-states
 osc-states:
 	rm -rf build/osc_states
-	signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner tt,slow,fast --at vdd=3.0,3.3,3.6 -j 8 \
+	signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner tt,slow,fast --at vdd=3.0,3.6 -j 8 \
 	  --out build/osc_states/supply
 	signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner tt,slow,fast --at vdd=3.3 --at temp=-40,27,125 -j 8 \
 	  --out build/osc_states/temperature

@@ -215,5 +215,5 @@ Xcaps hold_z VDD hold VDD VSS limiter_caps
 * MOS RESISTOR
 * Its body is on OUT, which sits at VMID, to keep body effect out of its gate range.
 Xrs IN mid VSS limiter_rs
-XMr OUT hold mid OUT sg13_hv_pmos w=1u l=2u ng=1
+XMr OUT hold mid OUT sg13_hv_pmos w=3u l=2u ng=1
 .ends limiter

@@ -35,8 +35,8 @@ LATCH_SHARE = 0.48
 RS_SEGMENTS = 8
 
 # MOS RESISTOR
-W_RESISTOR, L_RESISTOR = 1.0, 2.0  # um
-SLOPE = 10e-6  # S/V, slope of G against the gate at the operating point (DC sweep at tt, 0.5 V across)
+W_RESISTOR, L_RESISTOR = 3.0, 2.0  # um
+SLOPE = 19e-6  # S/V, slope of G against the hold node near G = 4 uS (DC sweep at tt, 0.5 V across)
 
 # LOOP FILTER
 CAP_SIDE = 20.0  # um, units of the filter's capacitor array
@@ -122,7 +122,7 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
           % (RZ_SEGMENTS, head, slope))
 
     # DEVICES
-    s.add("w_resistor", W_RESISTOR, "um", "MOS resistor at L = %g um, its body on OUT: about 50 kOhm fully on" % L_RESISTOR)
+    s.add("w_resistor", W_RESISTOR, "um", "MOS resistor at L = %g um, its body on OUT: about 17 kOhm fully on at tt" % L_RESISTOR)
     s.width("w_pmos", "pmos", 2.0, 8.0, unit, "mirror unit, a sixteenth of the bias input")
     s.width("w_nmos", "nmos", 2.0, 8.0, unit * PMOS_RATIOS[1], "detector diode and pull-down")
     s.width("w_pair", "pmos", 1.0, 15.0, unit * PMOS_RATIOS[1] / 2, "comparator pairs, in weak inversion to switch "
