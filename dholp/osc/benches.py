@@ -18,7 +18,7 @@ from dholp.measure.ac import value_at
 from dholp.measure.envelope import settling
 from dholp.measure.growth import growth_rate
 from dholp.measure.osc import measure
-from dholp.measure.startup import startup_time
+from dholp.measure.startup import half_cycle_peaks, startup_time
 from dholp.measure.supply import SUPPLIES, supply_sensitivity
 from dholp.measure.waveform import MeasureError, time_mean
 from dholp.measure.wrdata import figure, read_wrdata
@@ -243,22 +243,33 @@ def start_cases(vdd):
     ]
 
 
+def settle_time(time, v02, amplitude):
+    """Time from the start after which every half-cycle peak of V02 stays within END_TOLERANCE of amplitude."""
+    times, peaks = half_cycle_peaks(time, v02, 0.0)
+    outside = np.flatnonzero(np.abs(peaks / amplitude - 1) > END_TOLERANCE)
+    if len(outside) == len(peaks):
+        return time[-1] - time[0]
+    return (times[outside[-1]] - time[0]) if len(outside) else 0.0
+
+
 def judged_start(time, v02, amplitude):
-    """Start-up time against a saved amplitude, the amplitude at the end, and the reason for a failed start.
+    """Start-up time against a saved amplitude, the amplitude at the end, the time it stays within
+    END_TOLERANCE of it, and the reason for a failed start.
 
     A start that does not end within END_TOLERANCE of the saved amplitude, for example one held
     at a rail or in a clipped state, counts as never started, and gives the window length.
     """
     found = startup_time(time, v02, amplitude)
+    window = time[-1] - time[0]
     tail = time >= time[-1] - END_SPAN
     try:
         end = settling(time[tail], v02[tail]).amplitude
     except MeasureError as error:
-        return time[-1] - time[0], 0.0, "no oscillation at the end (%s)" % error
+        return window, 0.0, window, "no oscillation at the end (%s)" % error
     if abs(end / amplitude - 1) > END_TOLERANCE:
         reason = "it ends at %.4g V, not within %g %% of the settled %.4g V" % (end, 100 * END_TOLERANCE, amplitude)
-        return time[-1] - time[0], end, reason
-    return found.seconds, end, found.reason
+        return window, end, window, reason
+    return found.seconds, end, settle_time(time, v02, amplitude), found.reason
 
 
 def start_run(condition, case, amplitude):
@@ -275,8 +286,9 @@ def startup(condition):
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         results = list(pool.map(lambda case: start_run(condition, case, amplitude), cases))
     figures = [("settled_amplitude_v", amplitude)]
-    for name, seconds, end, reason in results:
-        figures += [("startup_us_%s" % name, seconds * 1e6), ("end_amplitude_v_%s" % name, end)]
+    for name, seconds, end, settle, reason in results:
+        figures += [("startup_us_%s" % name, seconds * 1e6), ("settle_us_%s" % name, settle * 1e6),
+                    ("end_amplitude_v_%s" % name, end)]
         if reason:
             print("startup: %s: %s" % (name, reason))
     worst = max(results, key=lambda result: result[1])
@@ -442,21 +454,32 @@ def read_elements(path):
 
 # GROWTH RUN
 
-GROWTH_RUN = 80e-6  # s from the operating point
+QUIET_RUN = 60e-6  # s from a 1 us ramp with the limiter's hold node clamped to 0 V, which damps the loop
+GROWTH_RUN = 80e-6  # s from the quiet state
 # a 20 fC pulse into INN1 at 1 us, which C1 turns into a 10 mV step of V01
 GROWTH_KICK = "Ikick 0 xdut.inn1 pulse(0 0.4u 1u 1n 1n 50n)"
 GROWTH_SPAN = (0.01, 0.2)  # V, the envelope of V02 that the fit takes, under the limiter's threshold
 
 
 def growth(condition):
-    """Small-signal growth rate and frequency of the loop, from its operating point after a kick into INN1.
+    """Small-signal growth rate and frequency of the loop, kicked from rest with the limiter off.
 
-    This run exists for the comparison with dholp.osc.analysis; the start-up rows take no figure from it.
+    The loop's operating point does not converge, so rest comes from a run whose limiter is held
+    fully on, and the growth run starts from that run's last point with the hold node at VDD.
+    This run exists for the comparison with dholp.osc.analysis; no row takes a figure from it.
     """
-    record = simulate(condition, "growth", deck(condition, "dc %g" % condition.vdd, GROWTH_RUN, 0.0, [GROWTH_KICK]))
+    clamp = "Vclamp xdut.xlim.hold 0 dc 0"
+    quiet = deck(condition, "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd), QUIET_RUN, QUIET_RUN - 1e-6, [clamp],
+                 extra=["write state.raw"])
+    simulate(condition, "quiet", quiet)
+    nodes = last_point(condition.folder / "quiet" / "state.raw")
+    nodes = [(name, condition.vdd if name in ("xdut.xlim.hold", "xdut.xlim.hold_z") else value) for name, value in nodes]
+    initial = [line for line in state_text(nodes, 0.0, condition).splitlines() if line.startswith(".ic ")]
+    record = simulate(condition, "growth", deck(condition, "dc %g" % condition.vdd, GROWTH_RUN, 0.0,
+                                                initial + [GROWTH_KICK]))
     time, v02 = record.time, record.signal("v02")
     envelope = np.maximum.accumulate(np.abs(v02))
-    kept = (envelope >= GROWTH_SPAN[0]) & (envelope <= GROWTH_SPAN[1])
+    kept = (time > 1.5e-6) & (envelope >= GROWTH_SPAN[0]) & (envelope <= GROWTH_SPAN[1])
     if kept.sum() < 100:
         raise BenchError("V02 never grows through %g V to %g V" % GROWTH_SPAN)
     found = growth_rate(time[kept], v02[kept], 0.0)

@@ -1,0 +1,101 @@
+==========
+Oscillator
+==========
+
+The oscillator is the loop of the plan's Oscillator section, built from our own cells at the nominal code. Three OTRAs integrate, the bias generator and the VMID buffer supply them, R1 and R3 to R6 come from the ratio array ``osc_rarray``, C1 to C3 from ``cap_array_3x2p``, and an amplitude limiter sits beside R5 at OTRA3's p input. R2 is a fixed rppd string at the value of the nominal code, so the trim ladder and its rows are left for later. The cell is ``otra_quad_osc`` in ``views/otra_quad_osc.spice``, written by ``python -m dholp.cells.osc``, and the limiter is ``limiter`` in ``views/limiter.spice``, written by ``python -m dholp.cells.limiter``. Each prints its sizes with the equations behind them through its ``sizes`` command. Both are drawn at schematic level only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - V01
+     - quadrature output, leads V02 by 90°
+   * - V02
+     - quadrature output
+   * - V03
+     - lossy-integrator output, for test
+   * - VDD, VSS
+     - supply, 3.0 V to 3.6 V
+
+The TRIM[3:0] ports of the plan come with the trim ladder.
+
+Circuit
+=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - connection
+   * - ``Xotra1`` to ``Xotra3``
+     - ``otra``
+     - INP1 and INN1 to V01, INP2 and INN2 to V02, INP3 and INN3 to V03
+   * - ``Xbias``
+     - ``bias``
+     - IBN1 to IBN3 and IBP1 to IBP3 to the OTRAs, IBNL and IBPL to the limiter, IBNV to the buffer
+   * - ``Xvmid``
+     - ``vmid_buffer``
+     - VMID to every OTRA and the limiter
+   * - ``Xr``
+     - ``osc_rarray``
+     - R1 V03 to INP1, R3 V03 to INN3, R4 V02 to INN3, R5 V02 to INP3, R6 V02 to INN1
+   * - ``Xr2``
+     - ``osc_r2``, five rppd segments of 2 µm
+     - R2, V01 to INP2
+   * - ``Xc``
+     - ``cap_array_3x2p``
+     - C1 INN1 to LEAD1, C2 INN2 to LEAD2, C3 INN3 to V03, each bottom plate on the output side
+   * - ``Xrz``
+     - ``osc_rz``, two rppd segments of 2 µm each
+     - Rz1 LEAD1 to V01, Rz2 LEAD2 to V02
+   * - ``Xlim``
+     - ``limiter``
+     - IN on V02, OUT on INP3
+
+R2 is 74.88 kΩ. At 1 MHz with R6 = 80 kΩ and 2 pF the formula asks for 79.16 kΩ, and the integrator bench finds OTRA1 1.72% slow at R2 (between its code 0 and code 15 loads, by load conductance) and OTRA2 3.75% slow at 33 kΩ (``signoff sim`` of otra_int at tt, commit 5255b74). Each slow integrator acts as a larger capacitor, so R2 is cut by both shortfalls. The loop runs lower still, because the limiter pushes g5 past g4 and V03 carries a signal (Figures).
+
+Rz1 and Rz2 are drawn at 1 kΩ each, the most that the growth-rate budget allows on this OTRA (design review row 38). Each gives 0.72° of lead with 2 pF at 1 MHz. They are a separate pair of segments of the ratio array's width, so they follow the same sheet as R1 to R6, and the OTRA input-stage work may change their value.
+
+Limiter
+=======
+
+The limiter is an amplitude loop. A comparator watches V02 against a threshold below VMID + 0.5 V, a charge pump moves a hold node, and the hold node drives the gate of a pmos MOS resistor in series with a fixed rppd resistor R_s from V02 to OTRA3's p input. The added conductance raises g5 until it cancels g4 − g5 and the ring's own growth, and the amplitude then rests where V02 spends a fixed share of each cycle above the threshold.
+
+- **Threshold.** IBNL's copy pulls 2.36 µA through a string of rppd segments from V02, so the comparator's gate sits 12 segments (0.354 V) below V02. The threshold is a bias current times rppd, which is VGS/R times rppd in the bias generator, so it follows neither the threshold voltage of the limiter's own devices nor the supply.
+- **Detector.** A pmos pair compares the shifted V02 with VMID on a tail of 1.18 µA. While V02 is over the threshold, its current is mirrored 1:1 into the hold node as a pull-down, against a steady pull-up of 0.295 µA. The hold node settles where V02 is over the threshold for a quarter of each cycle (duty = I_up/I_down = 0.25), which puts the peak at the threshold divided by cos(π/4), 0.5 V.
+- **Attack.** A second pair on the string's lower tap, 0.65 V below V02, pulls the hold node down with 4.7 µA while V02 exceeds 1.3 times the target. In normal operation it is off. After a start, when V02 overshoots, it brings the hold node down from VDD in a few microseconds, so the loop leaves the clipped state described below sooner.
+- **Loop filter.** The hold node carries 2.4 pF to VDD, and 1.1 MΩ of rhigh in series with 12.1 pF to VDD gives the zero that damps the amplitude loop. Both capacitors return to VDD, so the hold node rises with the supply at power-up and the MOS resistor starts off.
+- **MOS resistor.** A pmos of 3 µm by 2 µm with its body on OUT, which sits at VMID, so body effect does not eat its gate range at the slow corner's 3.0 V. Fully on it adds about 17 kΩ to R_s at tt.
+- **Latch bound.** R_s is 137.3 kΩ of rppd, 1/(0.48 G_latch) at the table's resistor values, in eight segments of the ratio array's width, so its share of G_latch = g3 g6/g1 + g4 − g5 does not move with the rppd corner. However far the detector drives, the limiter's current cannot exceed V02 − VMID over R_s.
+
+The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and the pull-up.
+
+The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
+
+The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs, and a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs. At 3 µm the same run settles by 90 µs (runs of the committed netlist with the variant limiter, outside the benches, at commit 8f25d95).
+
+Latch bench
+-----------
+
+The latch bench (``benches/osc/limiter.sp``) holds the limiter to the latch rule of the plan's Amplitude section at each corner. The limiter is fed as in the oscillator, from IBNL and IBPL of the bias generator and from the VMID buffer. Its OUT is held at VMID by a copy of VMID, an ideal element of the bench that stands for OTRA3's p input and takes the limiter's current. A DC source sweeps V02 from 0 V to VDD in 10 mV steps. The sweep is made on two copies at once, one with the detector free and one whose hold node is tied to 0 V by a bench source, so that its MOS resistor is fully on at every point. R1, R3, R4, R5 and R6 are read from an instance of ``osc_rarray`` with 0.1 V across each resistor near mid-rail, and they give G_latch at the corner.
+
+``dholp.measure.limiter`` divides the magnitude of the current into OUT by G_latch \|V02 − VMID\| at every point at least 20 mV from VMID. ``limiter.latch_ratio`` is the greatest over both sweeps, and our row ``limiter_latch`` allows at most 0.5. The current that the threshold string draws from IN returns to VSS and only loads OTRA2's output, so it does not enter the figure.
+
+Benches
+=======
+
+Every bench is a ``[[bench]]`` of ``signoff/otra_quad_osc.toml`` and runs on signoff's header and netlist, with 0.5 pF on each output. ``dholp.osc.benches`` writes and runs the transient and AC decks, one ngspice thread each.
+
+- **osc.** Each run starts from the saved settled state of its own corner, supply and temperature, runs 5 µs and records 25 µs with the time step capped at 5 ns. ``dholp.measure.osc`` gives the frequency by FFT and by zero crossings, the V01 to V02 phase and THD, and the settled test. The amplitudes, and the mean supply current over whole cycles, are taken on the same record. Every figure is nan where the envelope changes by 0.1% per cycle or more, so it fails. At the corner's own supply and temperature the bench also runs 3.0 V, 3.3 V and 3.6 V from their states and prints the larger half-range slope as ``fsens_pct_per_v``. At 3.3 V and −40 °C, 27 °C and 125 °C it gives the supply current of the rows ``supply_current`` and ``osc_idd_temp``.
+- **startup.** Four runs with no kick: a 1 µs supply ramp, a 1 ms ramp, and both all-rail states (``.ic`` of V01, V02 and V03 at VDD or at 0 V on a full supply). Each start is timed to 90% of the settled V02 amplitude of the corner's saved state, and the worst start is ``startup_us``. The 1 ms ramp is timed from the end of the ramp, where the supply is full. A start must end within 5% of the saved amplitude over its last 20 µs, or it counts as never started and gives the window of 210 µs. The bench also prints each start's time to stay within 5% (``settle_us_*``). These runs let ngspice choose its steps, because their own record judges only the 5% band at the end. The amplitude they are timed against comes from the 5 ns state run.
+- **loop.** The bench cuts the ``otra_quad_osc`` subcircuit of the netlist under test at V03 into R1 and brings out the ends of R1, R6 and R2 through 0 V sources. A copy of VMID carries the AC drive into R1. V03 drives a second R1 into a second OTRA, with its own bias generator, as the replica of OTRA1's p input. The corner's R2, R6, C1 and C2 are read from copies of the arrays, and ``dholp.measure.crossing`` gives the 0° crossing against the formula, each integrator's lead and the inner ring's net lead. The bench also prints the small-signal V01 to V02 phase and the lag of R2's own capacitance. A run with no crossing within ±20% gives 20% and a line that says so. The limiter is off at the operating point, since V02 sits at VMID.
+- **limiter.** The latch bench above.
+- **osc_state** (no row). From a 1 µs ramp, runs of 200 µs at 5 ns are repeated from their own end until V02 has settled, and every node voltage at the last point is written as ``benches/osc/states/CORNER_VDDv_TEMPc.ic``, with the amplitude and a digest of the five netlists it belongs to. ``make osc-states`` writes all fifteen, and ``tests/test_osc_benches.py`` holds them to the committed views.
+- **osc_growth** (no row). From the operating point, a 20 fC pulse into INN1 moves V01 by 10 mV, and ``dholp.measure.growth`` reads the growth rate and frequency over the cycles whose V02 envelope lies between 10 mV and 0.2 V, below the limiter's threshold.
+
+Large signal
+============
+
+Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. At tt this takes about 40 µs from the 1 µs ramp and from the low rail (settle figures below). The start-up figure is reached within the first microseconds, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.

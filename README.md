@@ -93,8 +93,8 @@ Imports run one way, from the cells down to the device data and the library.
 | `dholp.primitives`, `dholp.spice`, `dholp.magic`, `dholp.build` | the primitives, their templates and Tcl, and the build of a design list |
 | `dholp.checks`, `dholp.measure` | our own layout checks, and the measurements that the bench post scripts run |
 | `dholp.devices` | the device table of the kit's 3.3 V MOSFETs against gm/Id, swept in ngspice, and its lookup |
-| `dholp.cells` | the generators of the oscillator's cells (OTRA, bias generator, VMID buffer), each with its hand sizing and netlist |
-| `dholp.osc` | the oscillator analysis, the growth-rate check and the behavioural worked example |
+| `dholp.cells` | the generators of the oscillator and its cells (OTRA, bias generator, VMID buffer, limiter), each with its hand sizing and netlist |
+| `dholp.osc` | the oscillator analysis, the growth-rate check, the behavioural worked example, the oscillator's transient and broken-loop benches, and their comparison with the analysis |
 
 ## Oscillator study
 
@@ -103,6 +103,8 @@ Imports run one way, from the cells down to the device data and the library.
 The OTRA is drawn at schematic level. `python -m dholp.cells.otra sizes` prints every size with the equation that set it, from the device table that `python -m dholp.devices.sizing table` sweeps in ngspice, and `python -m dholp.cells.otra` writes its netlist from the library's mirrors and pairs. Its benches are in `benches/otra/`, and its circuit, analysis, attempts and figures in `doc/otra.rst`. It meets its stability rows and misses the integrator's frequency error and lead, which `signoff/pending` carries.
 
 The bias generator and the VMID buffer are drawn at schematic level too, and the OTRA benches take their bias and VMID from them. `python -m dholp.cells.bias sizes` and `python -m dholp.cells.vmid sizes` print their sizes with the equations that set them, and `python -m dholp.cells.bias` and `python -m dholp.cells.vmid` write their netlists. Their benches are in `benches/bias/` and `benches/vmid/`, and their design and figures in `doc/bias.rst` and `doc/vmid.rst`. Both meet every row of their own on the schematic.
+
+The oscillator itself is drawn at schematic level at the nominal code, with a fixed R2 and an amplitude limiter of our own. `python -m dholp.cells.osc` and `python -m dholp.cells.limiter` write its netlist and the limiter's, and `python -m dholp.osc.benches` runs its benches under signoff: the settled run with the supply sweep, the four starts, the broken loop and the growth run. The settled run starts from the states that `make osc-states` saves in `benches/osc/states/`, which must be written again after any change to the oscillator's netlists. Its design, benches and figures are in `doc/oscillator.rst`.
 
 ## Sign-off
 
