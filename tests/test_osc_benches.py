@@ -110,17 +110,27 @@ def rising(amplitude, rate, window=benches.START_WINDOW, final=None, step=5e-9):
 def test_start_is_timed_to_ninety_percent_of_the_saved_amplitude():
     rate = 1e5
     time, v02 = rising(0.5, rate)
-    seconds, end, reason = benches.judged_start(time, v02, 0.5)
+    seconds, end, settle, reason = benches.judged_start(time, v02, 0.5)
     assert reason is None
     assert seconds == pytest.approx(math.log(0.45 / 1e-3) / rate, rel=0.02)
+    assert settle == pytest.approx(math.log(0.475 / 1e-3) / rate, rel=0.02)
     assert end == pytest.approx(0.5, rel=1e-3)
+
+
+def test_settle_time_counts_the_last_peak_outside_the_band():
+    # 0.5 V, then 0.6 V from 100 us to 150 us, then 0.5 V again
+    time = np.arange(0, benches.START_WINDOW, 5e-9)
+    envelope = np.where((time > 100e-6) & (time < 150e-6), 0.6, 0.5)
+    seconds, end, settle, reason = benches.judged_start(time, envelope * np.sin(2 * math.pi * F * time), 0.5)
+    assert reason is None and seconds < 1e-6
+    assert settle == pytest.approx(150e-6, abs=1e-6)
 
 
 @pytest.mark.parametrize("final, started", [(0.5 * 0.94, False), (0.5 * 0.96, True), (0.5 * 1.06, False),
                                             (0.5 * 1.04, True)])
 def test_a_start_must_end_within_five_percent_of_the_saved_amplitude(final, started):
     time, v02 = rising(0.5, 2e5, final=final)
-    seconds, end, reason = benches.judged_start(time, v02, 0.5)
+    seconds, end, settle, reason = benches.judged_start(time, v02, 0.5)
     assert (reason is None) == started
     if not started:
         assert seconds == pytest.approx(time[-1]) and seconds > 200e-6
@@ -128,13 +138,13 @@ def test_a_start_must_end_within_five_percent_of_the_saved_amplitude(final, star
 
 def test_a_start_that_never_grows_gives_the_window():
     time, v02 = rising(0.5, 1e4)
-    seconds, _, reason = benches.judged_start(time, v02, 0.5)
+    seconds, _, settle, reason = benches.judged_start(time, v02, 0.5)
     assert reason and seconds > 200e-6
 
 
 def test_a_start_held_at_a_rail_gives_the_window():
     time = np.arange(0, benches.START_WINDOW, 5e-9)
-    seconds, end, reason = benches.judged_start(time, np.full_like(time, 1.5), 0.5)
+    seconds, end, settle, reason = benches.judged_start(time, np.full_like(time, 1.5), 0.5)
     assert reason and seconds > 200e-6
 
 

@@ -29,6 +29,7 @@
 | `test_limiter.py` | `dholp.measure.limiter` on synthetic sweeps (a ratio just past 0.5 each way, the worst sweep in both orders, points just inside and outside 20 mV of VMID, a step just past 20 mV, sweeps short of a rail, a hold node just off 0 V) and on missing, garbled and short files and bad resistors, and the limiter bench run in ngspice on `cases/limiter/resistor_cells.spice` against the hand ratio |
 | `test_limiter_cell.py` | the limiter's MOS resistor with its body on OUT, its filter capacitors on VDD, the series resistor between IN and the MOS resistor, G_latch by hand, the latch share of the series resistor, the threshold against the duty, the series resistor just past the conductance it must cancel, and the threshold string's two taps |
 | `test_osc_benches.py` | the oscillator benches of `dholp.osc.benches`: signoff's environment read and refused, the saved states named, read and refused, every committed state written from the committed views and every state that the rows need, the last point of an ngspice raw file (`cases/osc/rc_raw.sp`) against the hand value, start-up timing and settling on synthetic starts (one just inside and one just outside each end of the 5 % band, a start that never grows, one held at a rail), the four start cases, the 5 ns step of the settled and state runs and the free steps of the start runs, one thread in every deck, and the loop opened from a netlist, with netlists that it can't cut |
+| `test_crosscheck.py` | the analysis's OTRA fitted to an integrator's error and lead and read back by a direct computation, a fast or leading integrator refused, the signed phase budget's terms, the supply sum's single count of each bias input, and a slower integrator's lower loop frequency |
 | `test_figures.py` | the figure tables of `doc/figures.py` on `cases/otra/values.csv` and `cases/bias/values.csv`, with missing, garbled and short values files |
 | `test_crossings.py` | the crossing configuration: its four crossings beside the specification's typical corner, its rows, benches and cells equal to the specification's, and its place outside `signoff/` |
 | `test_otra_bode.py` | the Bode generator's reading of the loop data against `dholp.measure.loop` on the known loops, its gain-margin marks, missing and garbled data, and its picture |
