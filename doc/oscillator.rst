@@ -93,7 +93,7 @@ Every bench is a ``[[bench]]`` of ``signoff/otra_quad_osc.toml`` and runs on sig
 - **loop.** The bench cuts the ``otra_quad_osc`` subcircuit of the netlist under test at V03 into R1 and brings out the ends of R1, R6 and R2 through 0 V sources. A copy of VMID carries the AC drive into R1. V03 drives a second R1 into a second OTRA, with its own bias generator, as the replica of OTRA1's p input. The corner's R2, R6, C1 and C2 are read from copies of the arrays, and ``dholp.measure.crossing`` gives the 0° crossing against the formula, each integrator's lead and the inner ring's net lead. The bench also prints the small-signal V01 to V02 phase and the lag of R2's own capacitance. A run with no crossing within ±20% gives 20% and a line that says so. The limiter is off at the operating point, since V02 sits at VMID.
 - **limiter.** The latch bench above.
 - **osc_state** (no row). From a 1 µs ramp, runs of 200 µs at 5 ns are repeated from their own end until V02 has settled, and every node voltage at the last point is written as ``benches/osc/states/CORNER_VDDv_TEMPc.ic``, with the amplitude and a digest of the five netlists it belongs to. ``make osc-states`` writes all fifteen, and ``tests/test_osc_benches.py`` holds them to the committed views.
-- **osc_growth** (no row). From the operating point, a 20 fC pulse into INN1 moves V01 by 10 mV, and ``dholp.measure.growth`` reads the growth rate and frequency over the cycles whose V02 envelope lies between 10 mV and 0.2 V, below the limiter's threshold.
+- **osc_growth** (no row). The loop's own operating point does not converge in ngspice, so rest comes from a run of 60 µs after a 1 µs ramp with the hold node clamped to 0 V, which damps the loop. From that run's last point, with the hold node at VDD so that the limiter is off, a 4 fC pulse into INN1 moves V01 by 2 mV, and ``dholp.measure.growth`` reads the growth rate and frequency over the cycles whose V02 envelope lies between 3 mV and 0.25 V, below the limiter's threshold.
 
 Large signal
 ============

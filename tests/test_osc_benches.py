@@ -220,3 +220,26 @@ def test_element_file_lines_must_be_numbers(tmp_path):
     path.write_text("r2_ohm = 74886.4\nc1_f = \n")
     with pytest.raises(BenchError):
         benches.read_elements(path)
+
+
+# GROWTH RUN
+
+def growing(sigma, frequency=1.05e6, offset=0.005, start=1e-4, window=40e-6, step=5e-9):
+    time = np.arange(0, window, step)
+    envelope = np.minimum(start * np.exp(sigma * time), 0.5)
+    return time, offset + envelope * np.sin(2 * math.pi * frequency * time)
+
+
+@pytest.mark.parametrize("sigma", [4e5, 7.5e5])
+def test_growth_figures_read_rate_and_frequency_through_an_offset(sigma):
+    found = dict(benches.growth_figures(*growing(sigma)))
+    assert found["sigma_per_s"] == pytest.approx(sigma, rel=0.03)
+    assert found["frequency_hz"] == pytest.approx(1.05e6, rel=0.01)
+    assert found["growth_half_cycles"] >= benches.GROWTH_LEAST_PEAKS
+
+
+def test_growth_figures_refuse_a_loop_that_does_not_grow_through_the_span():
+    with pytest.raises(BenchError):
+        benches.growth_figures(*growing(-2e5, start=0.3))
+    with pytest.raises(BenchError):
+        benches.growth_figures(*growing(3e6))

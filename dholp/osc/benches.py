@@ -16,7 +16,6 @@ import numpy as np
 from dholp.measure import crossing
 from dholp.measure.ac import value_at
 from dholp.measure.envelope import settling
-from dholp.measure.growth import growth_rate
 from dholp.measure.osc import measure
 from dholp.measure.startup import half_cycle_peaks, startup_time
 from dholp.measure.supply import SUPPLIES, supply_sensitivity
@@ -456,9 +455,9 @@ def read_elements(path):
 
 QUIET_RUN = 60e-6  # s from a 1 us ramp with the limiter's hold node clamped to 0 V, which damps the loop
 GROWTH_RUN = 80e-6  # s from the quiet state
-# a 20 fC pulse into INN1 at 1 us, which C1 turns into a 10 mV step of V01
-GROWTH_KICK = "Ikick 0 xdut.inn1 pulse(0 0.4u 1u 1n 1n 50n)"
-GROWTH_SPAN = (0.01, 0.2)  # V, the envelope of V02 that the fit takes, under the limiter's threshold
+# a 4 fC pulse into INN1 at 1 us, which C1 turns into a 2 mV step of V01
+GROWTH_KICK = "Ikick 0 xdut.inn1 pulse(0 0.08u 1u 1n 1n 50n)"
+GROWTH_SPAN = (0.01, 0.25)  # V, the envelope of V02 that the fit takes, under the limiter's threshold
 
 
 def growth(condition):
@@ -478,12 +477,37 @@ def growth(condition):
     record = simulate(condition, "growth", deck(condition, "dc %g" % condition.vdd, GROWTH_RUN, 0.0,
                                                 initial + [GROWTH_KICK]))
     time, v02 = record.time, record.signal("v02")
-    envelope = np.maximum.accumulate(np.abs(v02))
-    kept = (time > 1.5e-6) & (envelope >= GROWTH_SPAN[0]) & (envelope <= GROWTH_SPAN[1])
-    if kept.sum() < 100:
-        raise BenchError("V02 never grows through %g V to %g V" % GROWTH_SPAN)
-    found = growth_rate(time[kept], v02[kept], 0.0)
-    return [("sigma_per_s", found.sigma), ("frequency_hz", found.frequency), ("growth_cycles", found.cycles)]
+    return growth_figures(time, v02)
+
+
+GROWTH_LEAST_PEAKS = 8
+
+
+def growth_figures(time, v02):
+    """Growth rate and frequency from the half-cycle peaks of V02 while they rise through GROWTH_SPAN.
+
+    The loop grows by a factor of about e in two cycles, so the fit takes half cycles rather than
+    the 20 whole cycles of dholp.measure.growth: the mean of each two neighbouring half-cycle
+    peaks, which cancels an offset, wherever they rise steadily from the span's low end to the
+    first beyond its high end, which is left out.
+    """
+    low, high = GROWTH_SPAN
+    times, peaks = half_cycle_peaks(time, v02, 0.0)
+    # neighbouring half cycles together cancel V02's offset from VMID
+    times, peaks = (times[1:] + times[:-1]) / 2, (peaks[1:] + peaks[:-1]) / 2
+    over = np.flatnonzero(peaks > high)
+    if len(over) == 0:
+        raise BenchError("V02 never grows past %g V" % high)
+    stop = start = int(over[0])
+    while start > 0 and low <= peaks[start - 1] < peaks[start]:
+        start -= 1
+    if peaks[start] < low or (start > 0 and peaks[start - 1] >= low):
+        raise BenchError("the half-cycle peaks of V02 do not rise steadily from %g V to %g V" % GROWTH_SPAN)
+    if stop - start < GROWTH_LEAST_PEAKS:
+        raise BenchError("only %d half cycles from %g V to %g V" % (stop - start, low, high))
+    slope, _ = np.polyfit(times[start:stop], np.log(peaks[start:stop]), 1)
+    frequency = (stop - start - 1) / (2 * (times[stop - 1] - times[start]))
+    return [("sigma_per_s", float(slope)), ("frequency_hz", float(frequency)), ("growth_half_cycles", stop - start)]
 
 
 # MAIN
