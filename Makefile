@@ -58,7 +58,7 @@ clean:
 .PHONY: crossings otra-bode
 CROSSINGS = benches/crossings.toml
 CROSSING_CORNERS = ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold
-CROSSING_BENCHES = otra_dc otra_int otra_loop otra_thd bias vmid
+CROSSING_BENCHES = otra_dc otra_int otra_loop otra_thd bias vmid limiter loop
 
 crossings:
 	rm -rf build/crossings

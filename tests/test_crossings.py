@@ -3,8 +3,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "crossings.toml"
-BENCHES = ["otra_dc", "otra_int", "otra_loop", "otra_thd", "bias", "vmid"]
-CELLS = ["otra", "bias", "vmid_buffer"]
+BENCHES = ["otra_dc", "otra_int", "otra_loop", "otra_thd", "bias", "vmid", "limiter", "loop"]
+CELLS = ["otra", "bias", "vmid_buffer", "limiter", "otra_quad_osc"]
 SPECIFICATION = ROOT / "signoff" / "otra_quad_osc.toml"
 LIMITS = ROOT / "signoff" / "otra_quad_osc.limits.toml"
 
