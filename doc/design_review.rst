@@ -230,3 +230,28 @@ The primitives are built, with their matching benches and layout checks, and so 
      - high
      - The devices that set the p to n gain and the offset, the shunt and copy pairs of 0.7 µm by 0.45 µm a side on 12.5 µA, are sized for matching in the OTRA's output-stage and matching work. The oscillator's own mismatch samples judge the result against the trim reach and V01's swing. The reach rows, measured against code 8, do not show this loss.
      - otra_gain_sigma and otra_ios_sigma, stretch, 30 samples at tt, both missed (signoff/pending). The oscillator's mismatch run of the frequency at the nominal code and of each output's DC level, with the oscillator (not built yet). The two cases stand in the rows of otra_gain_sigma and otra_ios_sigma on signoff/pending until then.
+   * - 44
+     - Every start of the oscillator first falls into a clipped state. V02 swings from near the low rail to about 0.85 V above VMID, because C2 and the resistors ask more of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA give, and the inputs leave VMID. With the limiter alone the state lasted about 40 µs at tt, and the start-up figure is reached inside it.
+     - high
+     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, so the loop leaves the state within about 40 µs to 60 µs. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
+     - spec:startup and the settle figures of the start-up bench at tt, slow and fast (Oscillator, Figures), and otra_range with the OTRA's new input stage (not built yet).
+   * - 45
+     - A MOS resistor of 1 µm beside R5 cannot hold the slow corner. The ring's lag there adds about 3 × 10⁵ s⁻¹ of growth, which needs about 5.3 µS from the limiter, and the 1 µm device with R_s reached about 4.7 µS, so a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs.
+     - high
+     - The MOS resistor is 3 µm wide, so that R_s sets the limiter's largest conductance. The latch bound still holds with 0.057 to spare at the fast corner.
+     - limiter_latch at tt, slow and fast (0.443 at most, fast), and the settled state of every corner, supply and temperature in benches/osc/states, each written only once its envelope changes by less than 0.1% a cycle.
+   * - 46
+     - The oscillator's DC operating point does not converge in ngspice at tt or fast, with gmin and source stepping or with the outputs guessed at mid-rail, so no bench can start from it.
+     - medium
+     - The settled run starts from saved states, the start-up runs from a ramp or an all-rail .ic, and the growth run from the last point of a run whose hold node is clamped to 0 V, which damps the loop to rest.
+     - The osc, startup and osc_growth benches (Oscillator, Benches), and tests/test_osc_benches.py for the states.
+   * - 47
+     - The broken loop has no 0° crossing at tt with the present OTRA and 1 kΩ of Rz with C1 and C2. The inner ring's net lead is −3.86°, a lag, so the phase passes through 180° near f.
+     - high
+     - None in this part. Rz stays at 1 kΩ until the OTRA's |T| is raised (row 38). spec:loop_crossing prints 20%, the band's half-width, and osc_ring_lead and osc_ring_lead_most stay on signoff/pending with their figures.
+     - The loop bench at tt, slow and fast, and the crossing tests of tests/test_analysis.py and tests/test_measure_crossing.py.
+   * - 48
+     - At the slow corner the oscillator runs about 22% low at the nominal code, 780 kHz, because rppd and cap_cmim at their worst case lengthen every RC by about 1.235 and the slow OTRA lags most.
+     - medium
+     - None in this part. The trim ladder must reach it: 30% of reach down from code 8 and the corners' spread are the trim issue's to place, with OTRA1's error at each code.
+     - The osc bench's frequency at tt, slow and fast (Oscillator, Figures), and spec:trim_down, trim_up and freq_trimmed with the trim ladder (not built yet).

@@ -47,6 +47,26 @@ BLOCKS = {
         mismatch=[],
         run="views/bias.spice and views/vmid_buffer.spice",
         prefixes=("bias_", "vmid_")),
+    "oscillator": Block(
+        rows=[
+            ("startup", "start-up to 90 % of the settled V02 amplitude, worst of four starts"),
+            ("phase_error", "V01 to V02 phase error"),
+            ("thd_v02", "THD of V02"),
+            ("supply_current", "supply current at 3.3 V"),
+            ("supply_sensitivity", "frequency against supply, larger half-range slope"),
+            ("freq_methods", "FFT frequency against the zero-crossing count"),
+            ("loop_crossing", "broken-loop 0 deg crossing against the formula"),
+            ("limiter_amplitude", "settled V02 amplitude"),
+            ("limiter_latch", "limiter current over G_latch \\|V02 - VMID\\|, greatest"),
+            ("osc_ring_lead", "inner ring's net lead at the formula frequency"),
+            ("osc_ring_lead_most", "the same lead at every corner"),
+        ],
+        temperatures=[("osc_idd_temp", "Supply current at 3.3 V while oscillating (µA)")],
+        mismatch=[],
+        run="views/otra_quad_osc.spice with views/otra.spice, views/bias.spice, views/vmid_buffer.spice and "
+            "views/limiter.spice",
+        prefixes=("startup", "phase_error", "thd_v02", "supply_", "freq_methods", "loop_crossing", "limiter_",
+                  "osc_")),
 }
 CORNERS = ("tt", "slow", "fast")
 TEMPERATURES = ("-40", "27", "125")
@@ -85,16 +105,30 @@ def find(values, row, corner):
 
 def limits(config):
     """{row: limit text} of the configuration's rows; a row narrowed to some corners names them."""
-    path = Path(config)
-    try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FiguresError("%s: can't be read (%s)" % (path, error)) from None
+    rows = spec_rows(config)
     found = {}
     for row in rows:
         parts = ([">= %g" % row["min"]] if "min" in row else []) + (["<= %g" % row["max"]] if "max" in row else [])
         found[row["name"]] = ", ".join(parts) + (" at %s" % ", ".join(row["corners"]) if "corners" in row else "")
     return found
+
+
+def row_corners(config):
+    """{row: corners} of the rows that the configuration narrows to some corners."""
+    return {row["name"]: tuple(row["corners"]) for row in spec_rows(config) if "corners" in row}
+
+
+def spec_rows(config):
+    """The rows of a configuration and of the limits file that it includes."""
+    path = Path(config)
+    try:
+        text = tomllib.loads(path.read_text())
+        rows = list(text.get("spec", []))
+        if "include" in text:
+            rows += tomllib.loads((path.parent.parent / text["include"]).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FiguresError("%s: can't be read (%s)" % (path, error)) from None
+    return rows
 
 
 def at_temperature(values, row, corner, temperature):
@@ -105,7 +139,7 @@ def at_temperature(values, row, corner, temperature):
     raise FiguresError("no figure of %s at %s, %s C" % (row, corner, temperature))
 
 
-def table(values, commit, bounds, block="otra"):
+def table(values, commit, bounds, block="otra", narrowed=None):
     block = BLOCKS[block]
     lines = [".. Written by doc/figures.py from signoff's values.csv; do not edit.", "",
              "Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit %s, on the "
@@ -118,7 +152,9 @@ def table(values, commit, bounds, block="otra"):
         limit = "; ".join(bounds[name] for name in (row, row + "_tt") if name in bounds)
         unit = find(values, row, "tt")[1]
         lines += ["   * - ``%s``: %s" % (row, label), "     - %s" % limit, "     - %s" % (unit or "")]
-        lines += ["     - %.4g" % find(values, row, corner)[0] for corner in CORNERS]
+        kept = (narrowed or {}).get(row, CORNERS)
+        lines += ["     - %.4g" % find(values, row, corner)[0] if corner in kept else "     - not run"
+                  for corner in CORNERS]
     for row, label in block.temperatures:
         if row not in bounds:
             raise FiguresError("no row %s in the configuration" % row)
@@ -148,7 +184,8 @@ def main(argv=None):
     parser.add_argument("--commit", required=True, help="commit of the run, named in the table")
     arguments = parser.parse_args(argv)
     try:
-        text = table(read_values(arguments.values, BLOCKS[arguments.block].prefixes), arguments.commit, limits(arguments.config), arguments.block)
+        text = table(read_values(arguments.values, BLOCKS[arguments.block].prefixes), arguments.commit,
+                     limits(arguments.config), arguments.block, row_corners(arguments.config))
     except FiguresError as error:
         print("figures: %s" % error, file=sys.stderr)
         return 2

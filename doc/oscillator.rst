@@ -74,7 +74,7 @@ The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and t
 
 The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
 
-The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs, and a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs. At 3 µm the same run settles by 90 µs (runs of the committed netlist with the variant limiter, outside the benches, at commit 8f25d95).
+The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs, and a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs. At 3 µm the same run settles by 90 µs (runs of the netlists of commit 5c701cf from a 1 µs ramp at the slow corner, outside the benches, with the limiter's ``W_RESISTOR`` at 1 µm and at 3 µm).
 
 Latch bench
 -----------
@@ -93,7 +93,7 @@ Every bench is a ``[[bench]]`` of ``signoff/otra_quad_osc.toml`` and runs on sig
 - **loop.** The bench cuts the ``otra_quad_osc`` subcircuit of the netlist under test at V03 into R1 and brings out the ends of R1, R6 and R2 through 0 V sources. A copy of VMID carries the AC drive into R1. V03 drives a second R1 into a second OTRA, with its own bias generator, as the replica of OTRA1's p input. The corner's R2, R6, C1 and C2 are read from copies of the arrays, and ``dholp.measure.crossing`` gives the 0° crossing against the formula, each integrator's lead and the inner ring's net lead. The bench also prints the small-signal V01 to V02 phase and the lag of R2's own capacitance. A run with no crossing within ±20% gives 20% and a line that says so. The limiter is off at the operating point, since V02 sits at VMID.
 - **limiter.** The latch bench above.
 - **osc_state** (no row). From a 1 µs ramp, runs of 200 µs at 5 ns are repeated from their own end until V02 has settled, and every node voltage at the last point is written as ``benches/osc/states/CORNER_VDDv_TEMPc.ic``, with the amplitude and a digest of the five netlists it belongs to. ``make osc-states`` writes all fifteen, and ``tests/test_osc_benches.py`` holds them to the committed views.
-- **osc_growth** (no row). The loop's own operating point does not converge in ngspice, so rest comes from a run of 60 µs after a 1 µs ramp with the hold node clamped to 0 V, which damps the loop. From that run's last point, with the hold node at VDD so that the limiter is off, a 4 fC pulse into INN1 moves V01 by 2 mV, and ``dholp.measure.growth`` reads the growth rate and frequency over the cycles whose V02 envelope lies between 3 mV and 0.25 V, below the limiter's threshold.
+- **osc_growth** (no row). The loop's own operating point does not converge in ngspice, so rest comes from a run of 60 µs after a 1 µs ramp with the hold node clamped to 0 V, which damps the loop. From that run's last point, with the hold node at VDD so that the limiter is off, a 4 fC pulse into INN1 moves V01 by 2 mV. The loop grows by a factor of e in about two cycles, too fast for the 20 whole cycles of ``dholp.measure.growth``, so the bench fits ln of the mean of each two neighbouring half-cycle peaks, which cancels V02's offset, from 10 mV to the first beyond 0.25 V, below the limiter's threshold.
 
 Large signal
 ============

@@ -75,3 +75,22 @@ def test_a_missing_temperature_fails(tmp_path):
     values = figures.read_values(short, figures.BLOCKS["bias"].prefixes)
     with pytest.raises(figures.FiguresError, match="no figure of bias_idd at fast, 125 C"):
         figures.table(values, "abc1234", figures.limits(ROOT / "signoff" / "otra_quad_osc.toml"), "bias")
+
+
+def test_a_row_narrowed_to_typical_is_not_run_at_the_other_corners(tmp_path):
+    values = tmp_path / "values.csv"
+    lines = ["row,where,value,unit,netlist"]
+    for row, _ in figures.BLOCKS["oscillator"].rows:
+        corners = ("tt",) if row in ("loop_crossing", "osc_ring_lead") else figures.CORNERS
+        lines += ["%s,%s,%g,u,schematic" % (row, corner, 1 + index) for index, corner in enumerate(corners)]
+    for corner in figures.CORNERS:
+        lines += ["osc_idd_temp,%s temp=%s vdd=3.3,300,uA,schematic" % (corner, temperature)
+                  for temperature in figures.TEMPERATURES]
+    values.write_text("\n".join(lines) + "\n")
+    config = ROOT / "signoff" / "otra_quad_osc.toml"
+    text = figures.table(figures.read_values(values, figures.BLOCKS["oscillator"].prefixes), "abc1234",
+                         figures.limits(config), "oscillator", figures.row_corners(config))
+    block = text.split("``loop_crossing``")[1].split("* -")[0].splitlines()
+    assert [line.strip() for line in block[3:6]] == ["- 1", "- not run", "- not run"]
+    block = text.split("``phase_error``")[1].split("* -")[0].splitlines()
+    assert [line.strip() for line in block[3:6]] == ["- 1", "- 2", "- 3"]
