@@ -149,9 +149,10 @@ def test_a_start_held_at_a_rail_gives_the_window():
 
 
 def test_start_cases_cover_both_ramps_and_both_rails():
-    cases = {name: (supply, initial, start) for name, supply, initial, start in benches.start_cases(3.6)}
+    cases = {name: (supply, initial, ramp) for name, supply, initial, ramp in benches.start_cases(3.6)}
     assert set(cases) == {"ramp_1us", "ramp_1ms", "rail_high", "rail_low"}
-    assert cases["ramp_1ms"][2] == pytest.approx(1e-3)
+    assert cases["ramp_1us"][0] == "pwl(0 0 1e-06 3.6)" and cases["ramp_1us"][2] is None
+    assert cases["ramp_1ms"] == ("dc 3.6", [], "pwl(0 0 0.001 3.6)")
     assert cases["rail_high"][1] == [".ic v(v01)=3.6 v(v02)=3.6 v(v03)=3.6"]
     assert cases["rail_low"][1] == [".ic v(v01)=0 v(v02)=0 v(v03)=0"]
 
@@ -169,11 +170,9 @@ def test_settled_and_state_runs_cap_the_time_step_at_5_ns(tmp_path):
         assert len(words) == 5 and float(words[4]) <= 5e-9
 
 
-def test_start_runs_let_ngspice_choose_its_steps(tmp_path):
+def test_start_runs_cap_the_time_step_at_20_ns():
     # their amplitude comes from the 5 ns state run, so their own steps judge only the 5 % end band
-    condition = benches.Condition(environment(tmp_path))
-    (words,) = tran_words(benches.deck(condition, "dc 3", 210e-6, 0.0, step=0))
-    assert len(words) == 4
+    assert benches.START_STEP <= 20e-9 and benches.RAMP_STEP <= 100e-9
 
 
 def test_every_run_is_one_thread(tmp_path):

@@ -41,6 +41,8 @@ WINDOW = 25e-6  # s of record
 
 # START-UP RUNS
 START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
+START_STEP = 20e-9  # s, T/50; without a cap ngspice loses the clipped state's edges (timestep too small)
+RAMP_STEP = 100e-9  # s, during the 1 ms ramp, which a state at its end hands to a run at START_STEP
 FAST_RAMP = 1e-6  # s
 SLOW_RAMP = 1e-3  # s
 END_SPAN = 20e-6  # s at the end of each start-up run that must hold the settled amplitude
@@ -232,13 +234,13 @@ def osc(condition):
 # START-UP RUNS
 
 def start_cases(vdd):
-    """Name, supply source, initial conditions and start time of each start."""
+    """Name, supply source and initial conditions of each start, and the ramp that goes before it."""
     rails = lambda level: [".ic v(v01)=%g v(v02)=%g v(v03)=%g" % (level, level, level)]
     return [
-        ("ramp_1us", "pwl(0 0 %g %g)" % (FAST_RAMP, vdd), [], 0.0),
-        ("ramp_1ms", "pwl(0 0 %g %g)" % (SLOW_RAMP, vdd), [], SLOW_RAMP),
-        ("rail_high", "dc %g" % vdd, rails(vdd), 0.0),
-        ("rail_low", "dc %g" % vdd, rails(0.0), 0.0),
+        ("ramp_1us", "pwl(0 0 %g %g)" % (FAST_RAMP, vdd), [], None),
+        ("ramp_1ms", "dc %g" % vdd, [], "pwl(0 0 %g %g)" % (SLOW_RAMP, vdd)),
+        ("rail_high", "dc %g" % vdd, rails(vdd), None),
+        ("rail_low", "dc %g" % vdd, rails(0.0), None),
     ]
 
 
@@ -272,11 +274,19 @@ def judged_start(time, v02, amplitude):
 
 
 def start_run(condition, case, amplitude):
-    """One start, with ngspice choosing its own steps; the amplitude it is judged on comes from the saved state."""
-    name, supply, initial, start = case
-    record = simulate(condition, "start_" + name, deck(condition, supply, start + START_WINDOW, 0.0, initial, step=0))
-    kept = record.time >= start
-    return (name,) + judged_start(record.time[kept], record.signal("v02")[kept], amplitude)
+    """One start, timed from its own time 0; the amplitude that it is judged on comes from the saved state.
+
+    The 1 ms ramp runs first on its own, and its last point starts the timed run on a full supply,
+    so it is timed from the end of the ramp.
+    """
+    name, supply, initial, ramp = case
+    if ramp:
+        text = deck(condition, ramp, SLOW_RAMP, SLOW_RAMP - 1e-6, initial, step=RAMP_STEP, extra=["write state.raw"])
+        simulate(condition, "ramp_" + name, text)
+        nodes = last_point(condition.folder / ("ramp_" + name) / "state.raw")
+        initial = [line for line in state_text(nodes, 0.0, condition).splitlines() if line.startswith(".ic ")]
+    record = simulate(condition, "start_" + name, deck(condition, supply, START_WINDOW, 0.0, initial, step=START_STEP))
+    return (name,) + judged_start(record.time, record.signal("v02"), amplitude)
 
 
 def startup(condition):
