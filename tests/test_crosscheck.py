@@ -43,3 +43,9 @@ def test_slower_integrators_give_a_lower_frequency():
     fast = [crosscheck.otra_model(-1.0, -1.0, r0=1.5e8)] * 3
     slow = [crosscheck.otra_model(-4.0, -1.0, r0=1.5e8)] * 3
     assert crosscheck.loop_figures(Elements(), slow)[1] < crosscheck.loop_figures(Elements(), fast)[1]
+
+
+def test_corner_elements_keep_the_ratio_array_ratios():
+    elements = crosscheck.corner_elements(84e3, 88e3, 2.2e-12, 2.1e-12)
+    assert (elements.r1, elements.r3, elements.r4, elements.r5) == pytest.approx((88e3, 88e3, 123.2e3, 176e3))
+    assert (elements.r2, elements.c1, elements.c2, elements.c3) == (84e3, 2.2e-12, 2.1e-12, 2.2e-12)

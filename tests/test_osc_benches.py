@@ -170,9 +170,9 @@ def test_settled_and_state_runs_cap_the_time_step_at_5_ns(tmp_path):
         assert len(words) == 5 and float(words[4]) <= 5e-9
 
 
-def test_start_runs_cap_the_time_step_at_20_ns():
+def test_start_runs_cap_the_time_step():
     # their amplitude comes from the 5 ns state run, so their own steps judge only the 5 % end band
-    assert benches.START_STEP <= 20e-9 and benches.RAMP_STEP <= 100e-9
+    assert benches.START_STEP <= 5e-9 and benches.RAMP_STEP <= 20e-9
 
 
 def test_every_run_is_one_thread(tmp_path):
@@ -242,3 +242,9 @@ def test_growth_figures_refuse_a_loop_that_does_not_grow_through_the_span():
         benches.growth_figures(*growing(-2e5, start=0.3))
     with pytest.raises(BenchError):
         benches.growth_figures(*growing(3e6))
+
+
+def test_settle_time_leaves_out_the_half_cycle_that_the_record_cuts_off():
+    time = np.arange(0, benches.START_WINDOW + 0.1e-6, 5e-9)
+    seconds, end, settle, reason = benches.judged_start(time, 0.5 * np.sin(2 * math.pi * F * time), 0.5)
+    assert reason is None and settle == 0.0

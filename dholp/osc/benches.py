@@ -41,8 +41,8 @@ WINDOW = 25e-6  # s of record
 
 # START-UP RUNS
 START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
-START_STEP = 20e-9  # s, T/50; without a cap ngspice loses the clipped state's edges (timestep too small)
-RAMP_STEP = 100e-9  # s, during the 1 ms ramp, which a state at its end hands to a run at START_STEP
+START_STEP = 5e-9  # s, T/200; at 20 ns ngspice stops in the clipped state after a 1 us ramp (timestep too small)
+RAMP_STEP = 20e-9  # s, during the 1 ms ramp, which a state at its end hands to a run at START_STEP; at 100 ns it stops near 1.8 V
 FAST_RAMP = 1e-6  # s
 SLOW_RAMP = 1e-3  # s
 END_SPAN = 20e-6  # s at the end of each start-up run that must hold the settled amplitude
@@ -245,8 +245,12 @@ def start_cases(vdd):
 
 
 def settle_time(time, v02, amplitude):
-    """Time from the start after which every half-cycle peak of V02 stays within END_TOLERANCE of amplitude."""
+    """Time from the start after which every half-cycle peak of V02 stays within END_TOLERANCE of amplitude.
+
+    The record's last half cycle is cut off by its end, so its peak is left out.
+    """
     times, peaks = half_cycle_peaks(time, v02, 0.0)
+    times, peaks = times[:-1], peaks[:-1]
     outside = np.flatnonzero(np.abs(peaks / amplitude - 1) > END_TOLERANCE)
     if len(outside) == len(peaks):
         return time[-1] - time[0]
@@ -369,7 +373,7 @@ let c1_f = -imag(i(vc1_probe)) / (2 * pi * 1meg)
 let c2_f = -imag(i(vc2_probe)) / (2 * pi * 1meg)
 echo "c1_f = $&c1_f" >> loop_elements.txt
 echo "c2_f = $&c2_f" >> loop_elements.txt
-ac lin 1601 500k 1.5meg
+ac lin 2401 500k 2meg
 let loop = v(v03) / v(test)
 wrdata loop.data loop v(v01) v(v02) i(vr1) i(vr6) i(vr2)
 .endc

@@ -47,6 +47,15 @@ def supply_current_ua(otra_ua, bias_ua, limiter_ua, otra_bias_ua, limiter_bias_u
     return 3 * otra_ua + bias_ua + limiter_ua - 3 * otra_bias_ua - limiter_bias_ua
 
 
+def corner_elements(r2, r6, c1, c2):
+    """The loop's elements at a corner from its R2, R6, C1 and C2: R1 and R3 to R5 keep their ratios to
+    R6, as one ratio array draws them, and C3 is drawn as C1."""
+    table = Elements()
+    scale = r6 / table.r6
+    return Elements(r1=table.r1 * scale, r2=r2, r3=table.r3 * scale, r4=table.r4 * scale, r5=table.r5 * scale,
+                    r6=r6, c1=c1, c2=c2, c3=c1)
+
+
 def loop_figures(elements, otras):
     """Growth rate and frequency of the loop with the mean of the integrators' models."""
     mean = lambda name: sum(getattr(otra, name) for otra in otras) / len(otras)
@@ -67,7 +76,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         r2, r6, c1, c2 = arguments.elements
-        elements = Elements(r2=r2, r6=r6, c1=c1, c2=c2, c3=c1)
+        elements = corner_elements(r2, r6, c1, c2)
         otras = [otra_model(error, lead, arguments.r0) for error, lead in arguments.integrator]
         sigma, frequency = loop_figures(elements, otras)
     except ValueError as error:
