@@ -32,12 +32,16 @@ def test_condition_reads_signoff_environment(tmp_path):
     assert condition.own
 
 
+def test_a_crossing_runs_but_has_no_supply_sweep(tmp_path):
+    assert not benches.Condition(environment(tmp_path, SIGNOFF_CORNER="ss_wcs_cold")).own
+
+
 @pytest.mark.parametrize("vdd, temp", [("3.3", "125"), ("3.0", "27")])
 def test_supply_sweep_runs_only_at_the_corners_own_supply_and_temperature(tmp_path, vdd, temp):
     assert not benches.Condition(environment(tmp_path, SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temp)).own
 
 
-@pytest.mark.parametrize("changes", [{"SIGNOFF_VDD": None}, {"SIGNOFF_TEMP": "hot"}, {"SIGNOFF_CORNER": "nokit"},
+@pytest.mark.parametrize("changes", [{"SIGNOFF_VDD": None}, {"SIGNOFF_TEMP": "hot"}, {"SIGNOFF_CORNER": "slow corner"},
                                      {"SIGNOFF_HEADER": "/nonexistent/header.spice"}])
 def test_condition_refuses_a_missing_or_garbled_environment(tmp_path, changes):
     with pytest.raises(BenchError):

@@ -69,15 +69,17 @@ class Condition:
             raise BenchError("signoff's %s is not set" % missing) from None
         except ValueError as error:
             raise BenchError("signoff's supply or temperature is not a number (%s)" % error) from None
-        if self.corner not in CORNERS:
-            raise BenchError("corner %r is none of %s" % (self.corner, ", ".join(CORNERS)))
+        if not re.fullmatch(r"\w+", self.corner):
+            raise BenchError("corner %r is not a name" % self.corner)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError("no file %s" % path)
 
     @property
     def own(self):
-        """True at the corner's own supply and temperature, where the supply sweep runs."""
+        """True at a corner's own supply and temperature, where the supply sweep runs; a crossing has none."""
+        if self.corner not in CORNERS:
+            return False
         vdd, temp = CORNERS[self.corner]
         return math.isclose(self.vdd, vdd) and math.isclose(self.temp, temp)
 
