@@ -252,3 +252,13 @@ def test_settle_time_leaves_out_the_half_cycle_that_the_record_cuts_off():
     time = np.arange(0, benches.START_WINDOW + 0.1e-6, 5e-9)
     seconds, end, settle, reason = benches.judged_start(time, 0.5 * np.sin(2 * math.pi * F * time), 0.5)
     assert reason is None and settle == 0.0
+
+
+def test_a_short_window_passes_only_a_start_that_reached_and_holds_the_amplitude():
+    time, v02 = rising(0.5, 2e5, window=benches.START_SHORT)
+    assert benches.passed_within(time, v02, 0.5)
+    assert not benches.passed_within(time, v02, 0.56)
+    time, v02 = rising(0.5, 1e4, window=benches.START_SHORT)
+    assert not benches.passed_within(time, v02, 0.5)
+    time, v02 = rising(0.5, 2e5, window=benches.START_SHORT, final=0.46)
+    assert not benches.passed_within(time, v02, 0.5)

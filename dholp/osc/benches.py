@@ -41,6 +41,7 @@ WINDOW = 25e-6  # s of record
 
 # START-UP RUNS
 START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
+START_SHORT = 120e-6  # s, the first window; only a start that has not passed within it runs the whole window
 START_STEP = 5e-9  # s, T/200; at 20 ns ngspice stops in the clipped state after a 1 us ramp (timestep too small)
 RAMP_STEP = 20e-9  # s, during the 1 ms ramp, which a state at its end hands to a run at START_STEP; at 100 ns it stops near 1.8 V
 FAST_RAMP = 1e-6  # s
@@ -279,11 +280,28 @@ def judged_start(time, v02, amplitude):
     return found.seconds, end, settle_time(time, v02, amplitude), found.reason
 
 
+def passed_within(time, v02, amplitude):
+    """True where a start reaches 90 % of amplitude and ends within END_TOLERANCE of it, in a short window."""
+    try:
+        found = startup_time(time, v02, amplitude)
+    except MeasureError:
+        return False
+    if found.reason:
+        return False
+    tail = time >= time[-1] - END_SPAN
+    try:
+        end = settling(time[tail], v02[tail]).amplitude
+    except MeasureError:
+        return False
+    return abs(end / amplitude - 1) <= END_TOLERANCE
+
+
 def start_run(condition, case, amplitude):
     """One start, timed from its own time 0; the amplitude that it is judged on comes from the saved state.
 
     The 1 ms ramp runs first on its own, and its last point starts the timed run on a full supply,
-    so it is timed from the end of the ramp.
+    so it is timed from the end of the ramp. A start that has passed within START_SHORT is judged
+    there; any other runs again over the whole window, so that a failed start gives its length.
     """
     name, supply, initial, ramp = case
     if ramp:
@@ -291,15 +309,24 @@ def start_run(condition, case, amplitude):
         simulate(condition, "ramp_" + name, text)
         nodes = last_point(condition.folder / ("ramp_" + name) / "state.raw")
         initial = [line for line in state_text(nodes, 0.0, condition).splitlines() if line.startswith(".ic ")]
-    record = simulate(condition, "start_" + name, deck(condition, supply, START_WINDOW, 0.0, initial, step=START_STEP))
+    record = simulate(condition, "start_" + name, deck(condition, supply, START_SHORT, 0.0, initial, step=START_STEP))
+    if not passed_within(record.time, record.signal("v02"), amplitude):
+        record = simulate(condition, "start_%s_whole" % name,
+                          deck(condition, supply, START_WINDOW, 0.0, initial, step=START_STEP))
     return (name,) + judged_start(record.time, record.signal("v02"), amplitude)
 
 
 def startup(condition):
+    """The worst of the four starts. The 1 µs ramp runs first, and where it fails it gives the window
+    length, which no other start can exceed, so the other three are not run."""
     _, amplitude = read_state(state_path(condition.corner, condition.vdd, condition.temp))
-    cases = start_cases(condition.vdd)
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        results = list(pool.map(lambda case: start_run(condition, case, amplitude), cases))
+    first, *others = start_cases(condition.vdd)
+    results = [start_run(condition, first, amplitude)]
+    if results[0][4]:
+        print("startup: %s fails, so the worst is its window and the other starts are not run" % first[0])
+    else:
+        with ThreadPoolExecutor(max_workers=len(others)) as pool:
+            results += list(pool.map(lambda case: start_run(condition, case, amplitude), others))
     figures = [("settled_amplitude_v", amplitude)]
     for name, seconds, end, settle, reason in results:
         figures += [("startup_us_%s" % name, seconds * 1e6), ("settle_us_%s" % name, settle * 1e6),
