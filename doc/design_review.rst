@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 to 28 come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. No transistor-level oscillator bench or oscillator fault exists yet, so the rows that need one name the part that will bring its test and say that this part is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. Rows 44 to 48 come from the assembly of the oscillator at schematic level with its limiter and benches (doc/oscillator.rst). The rows that need the trim ladder, the oscillator's layout or the OTRA's new input stage name that part and say that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - OTRA losses eat the start-up margin. At R4:R5 = 7:8 the ideal loop grows at σ = 1.34 × 10⁵ s⁻¹, but R0 = 10 MΩ and Rin = 2 kΩ leave about 1.5 × 10³ s⁻¹ at tt, code 8. Each lossless integrator loses 1/(2R0C) = 2.5 × 10⁴ s⁻¹, and nothing is left for the corners.
      - high
      - R4:R5 = 7:10, R0 ≥ 30 MΩ at every corner and Rin ≤ 1 kΩ, which gives 2.4 × 10⁵ s⁻¹ at code 8. The start-up budget is σ ≥ 1.0 × 10⁵ s⁻¹ at every code, corner and crossing.
-     - σ at codes 0 and 8 with the OTRA model in tests/test_analysis.py, and the budget table of doc/oscillator_analysis.rst. The growth rate of the linear loop in ngspice at 7:8 and 7:10 against the analysis, within 15%, in tests/test_analysis.py. spec:startup at the slow corner, with the oscillator (not built yet).
+     - σ at codes 0 and 8 with the OTRA model in tests/test_analysis.py, and the budget table of doc/oscillator_analysis.rst. The growth rate of the linear loop in ngspice at 7:8 and 7:10 against the analysis, within 15%, in tests/test_analysis.py. spec:startup at the slow corner (Oscillator, Figures), and the growth run of the osc_growth bench against the analysis (Oscillator, Cross-checks).
    * - 2
      - An OTRA can oscillate by itself as an integrator. Above a few MHz the local loop through the 2 pF feedback capacitor has a gain of C/Cp (100 at Cp = 20 fF), and Rin with the OTRA's own poles can move it into the right half plane at hundreds of MHz.
      - high
@@ -39,27 +39,27 @@ The primitives are built, with their matching benches and layout checks, and so 
      - A diode limiter sets the amplitude by the threshold voltage, which moves with process and temperature, and an nmos pair in the substrate conducts on one side only through body effect. V01 is about 1.5 times V02 at code 0, so any V02 above 0.6 V peak drives V01 past VMID ± 0.9 V.
      - high
      - The limiter threshold comes from a reference, by a replica-biased clamp or by an amplitude loop with a MOS resistor beside R5. The target is 0.5 V peak at V02 within ±15%.
-     - Amplitude printed by the oscillator bench at every corner, and the crossing study, with the oscillator and its limiter (not built yet).
+     - limiter_amplitude from the osc bench at tt, slow and fast and the settled amplitude of every saved state (Oscillator, Figures). The crossing study holds the limiter's latch bench; the osc bench is not run at the crossings, which have no saved states.
    * - 6
      - A short run from a guessed initial condition measures a frequency that still moves. The growing ideal 7:8 loop has its poles at 1016 kHz against 994.7 kHz settled (2.2%), and a decaying loop, as with R4 and R5 swapped, still gives clean figures over twenty cycles.
      - medium
      - Figures are taken only where the envelope changes by less than 0.1% per cycle, and every run starts from the saved settled state of its corner. A figure fails on an unsettled or decaying envelope.
-     - Growing and decaying sines, and amplitude steps of 0.09% to 0.19% across the cycle, in tests/test_measure.py. The r4_r5_swap fault, with the oscillator layout (not built yet).
+     - Growing and decaying sines, and amplitude steps of 0.09% to 0.19% across the cycle, in tests/test_measure.py. The osc bench starts from the saved states of benches/osc/states and prints nan where the envelope has not settled. The r4_r5_swap fault on spec:startup (signoff run of the oscillator's configuration).
    * - 7
      - Start-up to 90% of the final amplitude passes a loop that hardly runs. A weak loop at ff and 125 °C settles near zero and reaches 90% of that at once.
      - medium
      - The settled amplitude must be at least 0.3 V. Below it the bench prints the window length, which is longer than the 200 µs limit.
-     - Amplitude floor cases in tests/test_measure.py. spec:startup and the r4_r5_swap fault, with the oscillator (not built yet).
+     - Amplitude floor cases in tests/test_measure.py. spec:startup, whose starts are judged against the saved state's amplitude and must end within 5% of it, and the r4_r5_swap fault, at tt, slow and fast.
    * - 8
      - Opened at V01 into R2, the broken loop has no usable 0° crossing, because the two integrators give a nearly flat phase around f.
      - medium
      - The loop is opened at V03 into R1, and V03 is loaded with a replica of the p input of OTRA1.
-     - spec:loop_crossing at tt, in the broken-loop bench of the oscillator (not built yet).
+     - spec:loop_crossing at tt in the loop bench, which cuts the loop from the netlist under test (tests/test_osc_benches.py). It finds no crossing today (row 47).
    * - 9
      - The phase budget had wrong terms. The lead of the OTRA2 input resistance in series with C2 was missing (1.44° at 2 kΩ, 0.72° at 1 kΩ), the pole term was overstated and the capacitance along R2 understated. The sum closed only because the errors cancelled.
      - low
      - A signed budget at codes 3 and 13, with at most 100 fF along R2 up to the tap of code 3.
-     - spec:phase_error, with the oscillator (not built yet). One comparison of the V01 to V02 phase of the analysis with a simulation, which the analysis code does not compute yet.
+     - spec:phase_error at the nominal code at tt, slow and fast (missed, signoff/pending), and the signed budget against the settled run (Oscillator, Cross-checks). Codes 3 and 13 come with the trim ladder (not built yet). One comparison of the V01 to V02 phase of the analysis with a simulation, which the analysis code does not compute yet.
    * - 10
      - Halving C2 can be trimmed out at tt. The frequency rises by √2 to 1.407 MHz, and 30% of reach down brings it back to 0.985 MHz, inside 970 to 1030 kHz.
      - low
@@ -79,22 +79,22 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The limiter can hold all three outputs at a rail. From V01, V02 and V03 at the positive rail (1.5 V above VMID at 3.0 V), OTRA2 keeps V02 high, and V03 stays high once the limiter passes more than 1.5 V × (g3 + g4 − g5) = 22.8 µA. A clamp that conducts from about 0.5 V, or an amplitude loop with its MOS resistor fully on, passes that much. OTRA1 then sees V03/R1 − V02/R6 > 0 because V02 carries the heavier load and sits lower, and the loop stays at DC. The only start-up run is a 1 µs ramp, which never starts from that state.
      - high
      - Limiter current below half of V02 × (g3g6/g1 + g4 − g5) for every V02 up to the rails, which is 11.4 µA at 1.5 V. A MOS resistor fully on must therefore stay below 7.6 µS (above 132 kΩ), while it must reach 2.68 µS to cancel g4 − g5. Start-up also runs from both all-rail states and from a slow supply ramp.
-     - spec:startup and the added start-up runs, with the oscillator and its limiter (not built yet).
+     - limiter_latch at tt, slow, fast and the four crossings, and spec:startup from both all-rail states, a 1 µs and a 1 ms ramp at tt, slow and fast.
    * - 14
      - Cp has no limit, yet spec:loop_crossing allows only about 60 fF. Each integrator acts as C + Cp, so with Cp = 0.2 pF the loop crosses 9.1% below 1/(2π√(R2R6C1C2)). Recentring R2 to 1.0 MHz raises the formula to 1.10 MHz and keeps the 9.1% against a limit of 3%, which is reached at Cp = 62 fF. At Cp = 60 fF and Rin = 1 kΩ the local loop crosses near 2.65 GHz, where the OTRA must still keep 60° of margin.
      - high
      - Cp ≤ 60 fF in the OTRA table, checked together with the stability row at every corner. If the margin runs short, a resistor in series with C1 and C2 can help, with its lead cancelled by capacitance along the input resistors.
-     - otra_int_error at tt, slow and fast, whose 3.2% to 4.9% on the bias generator is 64 fF to 97 fF of in-circuit Cp and misses (signoff/pending, and ``signoff sim`` of otra_int at commit 541b048). spec:loop_crossing at tt, with the oscillator (not built yet).
+     - otra_int_error at tt, slow and fast, whose 3.2% to 4.9% on the bias generator is 64 fF to 97 fF of in-circuit Cp and misses (signoff/pending, and ``signoff sim`` of otra_int at commit 541b048). spec:loop_crossing at tt in the loop bench, which finds no crossing (row 47).
    * - 15
      - No output load is defined, and the stability row counts only the 2 pF feedback capacitor and the 80 kΩ loads, while V01 and V02 drive the next block as clocks. With Rin = 1 kΩ and Cp = 0.2 pF the local loop crosses near 796 MHz. An output resistance of 500 Ω with 0.5 pF adds a pole at 637 MHz and 51° of lag at the crossover, or about 40° when the 1 kΩ seen through the feedback capacitor is counted. Most of the 60° margin is gone in the receiver.
      - high
      - A maximum load capacitance on V01, V02 and V03 in the Ports table, connected in the stability bench and in every oscillator bench.
-     - Every OTRA bench loads OUT with 0.5 pF beside each position's resistor (benches/otra/positions.inc). Every oscillator bench, with the oscillator (not built yet).
+     - Every OTRA bench loads OUT with 0.5 pF beside each position's resistor (benches/otra/positions.inc), and every oscillator bench loads V01, V02 and V03 with 0.5 pF each (dholp.osc.benches).
    * - 16
      - The end-point supply slope hides a steep part of the range. With 990 kHz at 3.0 V and 1000 kHz at 3.3 V and 3.6 V, the end-point slope is 1.67 %/V and passes 2 %/V, while the slope from 3.0 V to 3.3 V is 3.33 %/V. A frequency that peaks at 3.3 V with equal ends gives 0 %/V whatever the height of the peak.
      - medium
      - The frequency is also measured at 3.3 V, and the larger magnitude of the 3.0 to 3.3 V and 3.3 to 3.6 V slopes is printed.
-     - Supply sensitivity cases in tests/test_measure.py, with the steep half in both orders and a peak at 3.3 V. spec:supply_sensitivity, with the oscillator (not built yet).
+     - Supply sensitivity cases in tests/test_measure.py, with the steep half in both orders and a peak at 3.3 V. spec:supply_sensitivity from the osc bench's runs at 3.0 V, 3.3 V and 3.6 V at tt, slow and fast.
    * - 17
      - The oscillator's configuration listed the ring fault of the primitives, so its faults check passed on nothing of its own.
      - low
@@ -164,7 +164,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The loop opened at V03 loses its 0° crossing unless the inner ring of OTRA1 and OTRA2 keeps a small net lead. The OTRA built here lags by 0.80° to 4.48° at 1 MHz (``signoff sim`` of otra_int at tt, slow and fast, commit 541b048).
      - high
      - Each integrator's phase is a lead of 0.4° to 0.7° in the OTRA table. The OTRA misses it, and the row stays open with its figures until an input cell holds \|T(1 MHz)\| near 100 with margin (doc/otra.rst, Local loop).
-     - otra_lead_low and otra_lead_high at tt, slow and fast; otra_lead_low is on signoff/pending. The crossing window test of the analysis and spec:loop_crossing come with the oscillator (not built yet).
+     - otra_lead_low and otra_lead_high at tt, slow and fast; otra_lead_low is on signoff/pending. The crossing window test is in tests/test_analysis.py, and spec:loop_crossing runs in the loop bench at tt (row 47).
    * - 31
      - The OTRA bench had no resistive load, while the integrator's error grows as the load falls. On the OTRA built here the error at tt is −0.77% with 178 kΩ and −3.63% with 33 kΩ (signoff run at e8d225f).
      - high
@@ -174,7 +174,7 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The current budget was set at tt, but a constant-gm bias runs hot, and none of the three corners pairs ff with 125 °C.
      - medium
      - Every OTRA current row runs at −40 °C, 27 °C and 125 °C within each corner. On the bias generator, whose outputs move by at most 1.7% over temperature within a corner (row 34), the OTRA draws 83.9 µA to 97.2 µA over the nine points (signoff run at 2dfc82d).
-     - otra_idd at nine points (doc/otra.rst, Figures). bias_least, bias_most and bias_idd at three temperatures within each corner (doc/bias.rst, Figures). osc_idd_temp, with the oscillator (not built yet).
+     - otra_idd at nine points (doc/otra.rst, Figures). bias_least, bias_most and bias_idd at three temperatures within each corner (doc/bias.rst, Figures). osc_idd_temp at three temperatures within each corner (Oscillator, Figures).
    * - 33
      - The phase budget's f/fc term contradicted the stability row: 1° needs a crossover near 57 MHz, and stable OTRAs cross at 10 MHz to 30 MHz.
      - low
@@ -204,22 +204,22 @@ The primitives are built, with their matching benches and layout checks, and so 
      - A series lead resistor Rz with C1 and C2 breaks the growth-rate budget at the slow corner. Its lead ωRzC follows the absolute rppd × cap_cmim product at the trimmed frequency, which the trim does not put back (×1.235 at slow). With Rz1 = 7 kΩ, Rz2 = 3.5 kΩ and 1.0° of ring lead at tt, the slow ring leads 4.4° and σ falls to 3.6 × 10⁴ s⁻¹ against 1.0 × 10⁵ s⁻¹. If OTRA1 drifts as OTRA2 does, σ is negative and the loop never starts.
      - high
      - Rz is at most 1 kΩ, on an OTRA whose \|T\| keeps the lag small, or it is tapped with the trim code as Rz(k) ∝ √R2(k), so that ωRzC is a ratio of drawn resistors. The inner ring's net lead stays at most 3° at every corner and code, and the growth-rate budget counts about 5.5 × 10⁴ s⁻¹ per degree of it. Until \|T\| is raised, no Rz above 1 kΩ is drawn.
-     - osc_ring_lead at tt, the ring lead at every corner and code, the growth run at the slow corner at codes 2 and 14, and spec:startup, with the oscillator and the OTRA's new input stage (not built yet).
+     - osc_ring_lead at tt and osc_ring_lead_most at every corner in the loop bench, and spec:startup (Oscillator, Figures). The ring lead at every code and the growth run at codes 2 and 14 come with the OTRA's new input stage and the trim ladder (not built yet).
    * - 39
      - The integrator phase row can't hold with a large Rz. Its drift over the corners alone moves OTRA1 by +1.2° and −1.0° and OTRA2 by +0.6° and −0.5° (7 kΩ and 3.5 kΩ), more than the 0.3° window of the row. With Rz2 = 3.5 kΩ on the first OTRA cell the V01 to V02 error reaches 2.75° at the slow corner, code 13, which leaves 0.25° of margin.
      - high
      - As row 38. \|T\| is raised first, and Rz serves only as a small trim or is tapped with the code. The row's window of 0.4° to 0.7° is unchanged.
-     - otra_lead_low and otra_lead_high with Rz in the integrator bench at tt, slow and fast, with the OTRA's new input stage (not built yet). Without Rz today, otra_lead_low misses (signoff/pending). spec:phase_error at codes 3 and 13, with the oscillator (not built yet).
+     - otra_lead_low and otra_lead_high with Rz in the integrator bench at tt, slow and fast, with the OTRA's new input stage (not built yet). Without Rz today, otra_lead_low misses (signoff/pending). spec:phase_error at the nominal code (missed, signoff/pending), and at codes 3 and 13 with the trim ladder (not built yet).
    * - 40
      - The input range was set at typical rppd, and the latch rule had no figure. At the fast corner (3.6 V, rppd at 0.891 of typical) OTRA2's p input sees 44.9 µA and OTRA3's n input 43.3 µA, over the 40 µA first written. An all-rail state is stable once the limiter's conductance exceeds g3 g6/g1 + g4 − g5, which is 15.2 µS, 13.5 µS and 17.0 µS at tt, slow and fast, and the probe's limiter of 121 µS latched.
      - medium
      - The input range row asks for 50 µA of either sign into every input, held within 0.2 V of VMID with the transfer keeping its sign, at the position's load and every corner. The latch rule is the own row limiter_latch, the greatest ratio of the limiter's static current to (g3 g6/g1 + g4 − g5)\|V02 − VMID\| over a rail-to-rail DC sweep of V02 with any peak detector saturated, at most 0.5.
-     - otra_range at every corner, with the OTRA's new input stage (not built yet). limiter_latch at every corner and the start-up runs from both all-rail states, with the oscillator and its limiter (not built yet).
+     - otra_range at every corner, with the OTRA's new input stage (not built yet). limiter_latch at tt, slow, fast and the four crossings, and the start-up runs from both all-rail states (Oscillator, Figures).
    * - 41
      - An OTRA of 90 µA to 97 µA would break the current row at 125 °C on a constant-gm bias. With the constant-gm probe's +48% at fast, 125 °C, three OTRAs sized near 95 µA at 27 °C draw 400 µA to 431 µA.
      - medium
      - None needed. The bias generator built is threshold-referenced (Bias generator, Design), and its outputs move by at most 1.7% over temperature within a corner (row 34). On it the OTRA draws at most 97.2 µA, at fast and 125 °C (``signoff sim`` of otra_dc at tt, slow and fast, commit 541b048, as in the signoff run at 2dfc82d).
-     - otra_idd at three temperatures within each corner (OTRA, Figures), and bias_least, bias_most and bias_idd at the same points (rows 34 and 35). osc_idd_temp, with the oscillator (not built yet).
+     - otra_idd at three temperatures within each corner (OTRA, Figures), and bias_least, bias_most and bias_idd at the same points (rows 34 and 35). osc_idd_temp at three temperatures within each corner (Oscillator, Figures).
    * - 42
      - Resampling does not mend the settled test. On a constant sine with raw time steps of T/80 to T/20, half-cycle areas are off by −0.15% to −0.47% and change by up to 0.23% a cycle. Linear resampling to 200 points a cycle still reads 0.227%, so every settled figure would fail the 0.1% rule.
      - medium

@@ -153,12 +153,17 @@ def test_a_start_held_at_a_rail_gives_the_window():
 
 
 def test_start_cases_cover_both_ramps_and_both_rails():
-    cases = {name: (supply, initial, ramp) for name, supply, initial, ramp in benches.start_cases(3.6)}
+    cases = {name: rest for name, *rest in benches.start_cases(3.6)}
     assert set(cases) == {"ramp_1us", "ramp_1ms", "rail_high", "rail_low"}
-    assert cases["ramp_1us"][0] == "pwl(0 0 1e-06 3.6)" and cases["ramp_1us"][2] is None
-    assert cases["ramp_1ms"] == ("dc 3.6", [], "pwl(0 0 0.001 3.6)")
-    assert cases["rail_high"][1] == [".ic v(v01)=3.6 v(v02)=3.6 v(v03)=3.6"]
-    assert cases["rail_low"][1] == [".ic v(v01)=0 v(v02)=0 v(v03)=0"]
+    assert cases["ramp_1us"] == ["pwl(0 0 1e-06 3.6)", [], None, 0.0]
+    assert cases["ramp_1ms"] == ["dc 3.6", [], "pwl(0 0 0.001 3.6)", 0.0]
+    release = benches.HOLD_END + benches.HOLD_FALL
+    control = ["Vhold hold 0 pwl(0 1 2e-05 1 2.001e-05 0)", ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+    assert cases["rail_high"] == ["pwl(0 0 1e-06 3.6)", control + ["Sv01_hold v01 vdd hold 0 hold_switch",
+                                                                  "Sv02_hold v02 vdd hold 0 hold_switch",
+                                                                  "Sv03_hold v03 vdd hold 0 hold_switch"], None, release]
+    assert cases["rail_low"][1][2:] == ["Sv01_hold v01 0 hold 0 hold_switch", "Sv02_hold v02 0 hold 0 hold_switch",
+                                        "Sv03_hold v03 0 hold 0 hold_switch"]
 
 
 # DECKS
@@ -176,7 +181,7 @@ def test_settled_and_state_runs_cap_the_time_step_at_5_ns(tmp_path):
 
 def test_start_runs_cap_the_time_step():
     # their amplitude comes from the 5 ns state run, so their own steps judge only the 5 % end band
-    assert benches.START_STEP <= 5e-9 and benches.RAMP_STEP <= 20e-9
+    assert benches.START_STEP <= 5e-9 and benches.RAMP_STEP <= 10e-9 and benches.RAMP_STEP_LOW <= 100e-9
 
 
 def test_every_run_is_one_thread(tmp_path):

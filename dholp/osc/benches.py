@@ -42,8 +42,13 @@ WINDOW = 25e-6  # s of record
 # START-UP RUNS
 START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
 START_SHORT = 120e-6  # s, the first window; only a start that has not passed within it runs the whole window
+HOLD_RESISTANCE = "10"  # Ohm, of the bench's ideal switches that hold each output at a rail, against the output stage
+HOLD_END, HOLD_FALL = 20e-6, 10e-9  # s; the operating point of an .ic at a rail does not converge at fast
 START_STEP = 5e-9  # s, T/200; at 20 ns ngspice stops in the clipped state after a 1 us ramp (timestep too small)
-RAMP_STEP = 20e-9  # s, during the 1 ms ramp, which a state at its end hands to a run at START_STEP; at 100 ns it stops near 1.8 V
+# The loop already runs clipped from about 1.7 V of a slow ramp, where ngspice stops at 20 ns steps
+# (timestep too small at the fast corner), so the ramp runs at 10 ns once its supply passes 30 %.
+RAMP_SPLIT = 0.3  # of the 1 ms ramp, run at RAMP_STEP_LOW
+RAMP_STEP_LOW, RAMP_STEP = 100e-9, 10e-9  # s
 FAST_RAMP = 1e-6  # s
 SLOW_RAMP = 1e-3  # s
 END_SPAN = 20e-6  # s at the end of each start-up run that must hold the settled amplitude
@@ -237,13 +242,21 @@ def osc(condition):
 # START-UP RUNS
 
 def start_cases(vdd):
-    """Name, supply source and initial conditions of each start, and the ramp that goes before it."""
-    rails = lambda level: [".ic v(v01)=%g v(v02)=%g v(v03)=%g" % (level, level, level)]
+    """Name, supply source, bench lines and the ramp that goes before it, and the release time, of each start.
+
+    An all-rail state is made by switches of HOLD_RESISTANCE from each output to a rail, closed
+    from a 1 us ramp until HOLD_END, and it is timed from their release.
+    """
+    ramp = "pwl(0 0 %g %g)" % (FAST_RAMP, vdd)
+    control = ["Vhold hold 0 pwl(0 1 %g 1 %g 0)" % (HOLD_END, HOLD_END + HOLD_FALL),
+               ".model hold_switch sw vt=0.5 vh=0.1 ron=%s roff=1e12" % HOLD_RESISTANCE]
+    rails = lambda rail: control + ["S%s_hold %s %s hold 0 hold_switch" % (name, name, rail)
+                                    for name in ("v01", "v02", "v03")]
     return [
-        ("ramp_1us", "pwl(0 0 %g %g)" % (FAST_RAMP, vdd), [], None),
-        ("ramp_1ms", "dc %g" % vdd, [], "pwl(0 0 %g %g)" % (SLOW_RAMP, vdd)),
-        ("rail_high", "dc %g" % vdd, rails(vdd), None),
-        ("rail_low", "dc %g" % vdd, rails(0.0), None),
+        ("ramp_1us", ramp, [], None, 0.0),
+        ("ramp_1ms", "dc %g" % vdd, [], "pwl(0 0 %g %g)" % (SLOW_RAMP, vdd), 0.0),
+        ("rail_high", ramp, rails("vdd"), None, HOLD_END + HOLD_FALL),
+        ("rail_low", ramp, rails("0"), None, HOLD_END + HOLD_FALL),
     ]
 
 
@@ -296,24 +309,38 @@ def passed_within(time, v02, amplitude):
     return abs(end / amplitude - 1) <= END_TOLERANCE
 
 
+def ramp_state(condition, name, lines):
+    """The .ic lines of every node at the end of the 1 ms ramp, run in two parts at two steps."""
+    low, vdd = RAMP_SPLIT * SLOW_RAMP, condition.vdd
+    parts = [("ramp_%s_low" % name, "pwl(0 0 %g %g)" % (SLOW_RAMP, vdd), low, RAMP_STEP_LOW),
+             ("ramp_%s" % name, "pwl(0 %g %g %g)" % (RAMP_SPLIT * vdd, SLOW_RAMP - low, vdd), SLOW_RAMP - low, RAMP_STEP)]
+    for folder, supply, stop, step in parts:
+        simulate(condition, folder, deck(condition, supply, stop, stop - 1e-6, lines, step=step, extra=["write state.raw"]))
+        nodes = last_point(condition.folder / folder / "state.raw")
+        lines = [line for line in state_text(nodes, 0.0, condition).splitlines() if line.startswith(".ic ")]
+    return lines
+
+
 def start_run(condition, case, amplitude):
     """One start, timed from its own time 0; the amplitude that it is judged on comes from the saved state.
 
     The 1 ms ramp runs first on its own, and its last point starts the timed run on a full supply,
-    so it is timed from the end of the ramp. A start that has passed within START_SHORT is judged
-    there; any other runs again over the whole window, so that a failed start gives its length.
+    so it is timed from the end of the ramp; an all-rail start is timed from its release. A start
+    that has passed within START_SHORT is judged there; any other runs again over the whole window,
+    so that a failed start gives its length.
     """
-    name, supply, initial, ramp = case
+    name, supply, lines, ramp, release = case
     if ramp:
-        text = deck(condition, ramp, SLOW_RAMP, SLOW_RAMP - 1e-6, initial, step=RAMP_STEP, extra=["write state.raw"])
-        simulate(condition, "ramp_" + name, text)
-        nodes = last_point(condition.folder / ("ramp_" + name) / "state.raw")
-        initial = [line for line in state_text(nodes, 0.0, condition).splitlines() if line.startswith(".ic ")]
-    record = simulate(condition, "start_" + name, deck(condition, supply, START_SHORT, 0.0, initial, step=START_STEP))
-    if not passed_within(record.time, record.signal("v02"), amplitude):
-        record = simulate(condition, "start_%s_whole" % name,
-                          deck(condition, supply, START_WINDOW, 0.0, initial, step=START_STEP))
-    return (name,) + judged_start(record.time, record.signal("v02"), amplitude)
+        lines = ramp_state(condition, name, lines)
+    def timed(folder, window):
+        record = simulate(condition, folder, deck(condition, supply, release + window, 0.0, lines, step=START_STEP))
+        kept = record.time >= release
+        return record.time[kept] - release, record.signal("v02")[kept]
+
+    time, v02 = timed("start_" + name, START_SHORT)
+    if not passed_within(time, v02, amplitude):
+        time, v02 = timed("start_%s_whole" % name, START_WINDOW)
+    return (name,) + judged_start(time, v02, amplitude)
 
 
 def startup(condition):
