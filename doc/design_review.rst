@@ -231,9 +231,9 @@ The primitives are built, with their matching benches and layout checks, and so 
      - The devices that set the p to n gain and the offset, the shunt and copy pairs of 0.7 µm by 0.45 µm a side on 12.5 µA, are sized for matching in the OTRA's output-stage and matching work. The oscillator's own mismatch samples judge the result against the trim reach and V01's swing. The reach rows, measured against code 8, do not show this loss.
      - otra_gain_sigma and otra_ios_sigma, stretch, 30 samples at tt, both missed (signoff/pending). The oscillator's mismatch run of the frequency at the nominal code and of each output's DC level, with the oscillator (not built yet). The two cases stand in the rows of otra_gain_sigma and otra_ios_sigma on signoff/pending until then.
    * - 44
-     - Every start of the oscillator first falls into a clipped state. V02 swings from near the low rail to about 0.85 V above VMID, because C2 and the resistors ask more of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA give, and the inputs leave VMID. With the limiter alone the state lasted about 40 µs at tt, and the start-up figure is reached inside it.
+     - Every start of the oscillator first falls into a clipped state. V02 swings from near the low rail to about 0.85 V above VMID, because C2 and the resistors ask more of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA give, and the inputs leave VMID. The start-up figure is reached inside it, within 2 µs of every start.
      - high
-     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, so the loop leaves the state within about 40 µs to 60 µs. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
+     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude from 66 µs to 118 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
      - spec:startup and the settle figures of the start-up bench at tt, slow and fast (Oscillator, Figures), and otra_range with the OTRA's new input stage (not built yet).
    * - 45
      - A MOS resistor of 1 µm beside R5 cannot hold the slow corner. The ring's lag there adds about 3 × 10⁵ s⁻¹ of growth, which needs about 5.3 µS from the limiter, and the 1 µm device with R_s reached about 4.7 µS, so a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs.

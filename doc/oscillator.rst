@@ -95,10 +95,76 @@ Every bench is a ``[[bench]]`` of ``signoff/otra_quad_osc.toml`` and runs on sig
 - **osc_state** (no row). From a 1 µs ramp, runs of 200 µs at 5 ns are repeated from their own end until V02 has settled, and every node voltage at the last point is written as ``benches/osc/states/CORNER_VDDv_TEMPc.ic``, with the amplitude and a digest of the five netlists it belongs to. ``make osc-states`` writes all fifteen, and ``tests/test_osc_benches.py`` holds them to the committed views.
 - **osc_growth** (no row). The loop's own operating point does not converge in ngspice, so rest comes from a run of 60 µs after a 1 µs ramp with the hold node clamped to 0 V, which damps the loop. From that run's last point, with the hold node at VDD so that the limiter is off, a 4 fC pulse into INN1 moves V01 by 2 mV. The loop grows by a factor of e in about two cycles, too fast for the 20 whole cycles of ``dholp.measure.growth``, so the bench fits ln of the mean of each two neighbouring half-cycle peaks, which cancels V02's offset, from 10 mV to the first beyond 0.25 V, below the limiter's threshold.
 
+Figures
+=======
+
+.. include:: oscillator_figures.rst
+
+``doc/oscillator_figures.rst`` is written by ``python3 doc/figures.py oscillator --commit COMMIT`` from the values of that run. Every row also fails for want of the oscillator's layout, so signoff/pending carries each with its figure on the schematic.
+
+The figures that no row judges come from the same run's logs (``build/signoff/otra_quad_osc/spec``), and the growth run from ``signoff sim signoff/otra_quad_osc.toml osc_growth --schematic --corner tt,slow,fast`` at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - frequency at the nominal code (kHz)
+     - 968.2
+     - 779.9
+     - 1208.9
+   * - formula 1/(2π√(R2R6C1C2)) at the corner's elements (kHz)
+     - 1028.6
+     - 833.5
+     - 1281.0
+   * - frequency at 3.0 V, 3.3 V and 3.6 V (kHz)
+     - 969.4, 968.2, 967.0
+     - 779.9, 779.0, 778.1
+     - 1212.1, 1210.5, 1208.9
+   * - amplitude of V01, V02 and V03 (V)
+     - 0.446, 0.469, 0.055
+     - 0.446, 0.470, 0.058
+     - 0.442, 0.464, 0.053
+   * - THD of V01 (%)
+     - 1.14
+     - 0.74
+     - 1.45
+   * - start-up of the 1 µs ramp, the 1 ms ramp, the high rail and the low rail (µs)
+     - 1.30, 0.34, 0.70, 1.13
+     - 1.50, 0.83, 2.03, 1.42
+     - 1.11, 0.47, 1.47, 0.85
+   * - time to stay within 5% of the settled amplitude, same order (µs)
+     - 118.4, 27.2, 69.8, 112.9
+     - 100.9, 18.2, 68.6, 91.6
+     - 94.3, 14.1, 66.0, 104.0
+   * - lead of OTRA1 and OTRA2 in the opened loop, with Rz (deg)
+     - −1.66, −2.21
+     - −1.82, −2.45
+     - −1.53, −1.97
+   * - small-signal V01 to V02 phase in the opened loop, and R2's own lag (deg)
+     - 92.98, 0.77
+     - 93.21, 0.77
+     - 92.78, 0.81
+   * - growth rate with the limiter off (1/s) and its frequency (kHz)
+     - 6.24 × 10⁵, 1048.2
+     - 4.37 × 10⁵, 835.9
+     - 7.68 × 10⁵, 1308.0
+
+The loop runs 5.9% (tt), 6.4% (slow) and 5.6% (fast) under the formula at the corner's elements. With the limiter off it runs 1.9% above it at tt, so most of the shortfall comes from the limiter, which must push g5 past g4 to hold the lagging ring and leaves V03 with 55 mV. A ring with the planned net lead needs far less of the limiter. The slow ramp is the easiest start, because the loop already runs at low supply and only follows the supply up.
+
+Every start reaches 90% of its settled amplitude within 2.1 µs, in the clipped state (Large signal, below), and every one ends within 0.5% of the saved state's amplitude.
+
+CI time
+-------
+
+The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner, about 12 minutes of one core, and it starts only after the 1 µs ramp has passed. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not run.
+
 Large signal
 ============
 
-Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. At tt this takes about 40 µs from the 1 µs ramp and from the low rail (settle figures below). The start-up figure is reached within the first microseconds, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
+Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. The loop then stays within 5% of its settled amplitude from 66 µs to 118 µs after its start (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
 
 Cross-checks
 ============
