@@ -233,7 +233,7 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 44
      - Every start of the oscillator first falls into a clipped state. V02 swings from near the low rail to about 0.85 V above VMID, because C2 and the resistors ask more of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA give, and the inputs leave VMID. The start-up figure is reached inside it, within 2 µs of every start.
      - high
-     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude from 66 µs to 118 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
+     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude 14 µs to 118 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
      - spec:startup and the settle figures of the start-up bench at tt, slow and fast (Oscillator, Figures), and otra_range with the OTRA's new input stage (not built yet).
    * - 45
      - A MOS resistor of 1 µm beside R5 cannot hold the slow corner. The ring's lag there adds about 3 × 10⁵ s⁻¹ of growth, which needs about 5.3 µS from the limiter, and the 1 µm device with R_s reached about 4.7 µS, so a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs.

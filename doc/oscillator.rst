@@ -31,7 +31,7 @@ Circuit
      - connection
    * - ``Xotra1`` to ``Xotra3``
      - ``otra``
-     - INP1 and INN1 to V01, INP2 and INN2 to V02, INP3 and INN3 to V03
+     - inputs INP1 and INN1 with output V01, INP2 and INN2 with V02, INP3 and INN3 with V03
    * - ``Xbias``
      - ``bias``
      - IBN1 to IBN3 and IBP1 to IBP3 to the OTRAs, IBNL and IBPL to the limiter, IBNV to the buffer
@@ -74,7 +74,7 @@ The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and t
 
 The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
 
-The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs, and a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs. At 3 µm the same run settles by 90 µs (runs of the netlists of commit 5c701cf from a 1 µs ramp at the slow corner, outside the benches, with the limiter's ``W_RESISTOR`` at 1 µm and at 3 µm).
+The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs. The osc_state bench at the slow corner (``signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner slow``) ended its first run of 200 µs with V02 at 0.74 V, changing by 17% a cycle, at commit 40ad3ad, and settled within its first run at 3 µm at commit 669f39a (``make osc-states``).
 
 Latch bench
 -----------
@@ -164,13 +164,13 @@ The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6
 Large signal
 ============
 
-Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. The loop then stays within 5% of its settled amplitude from 66 µs to 118 µs after its start (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
+Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. The loop then stays within 5% of its settled amplitude from 66 µs to 118 µs after the 1 µs ramp and the all-rail starts, and from 14 µs to 27 µs after the end of the 1 ms ramp (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
 
 Cross-checks
 ============
 
-Each comparison below was run once. Its figures are repeated by the commands named, at the commits named.
+Each comparison below was run once, on the integrator figures of ``signoff sim signoff/otra_quad_osc.toml otra_int --schematic --corner tt,slow,fast`` at commit 5255b74, R0 from doc/otra.rst (Figures), and the loop, osc and osc_growth benches at commit 7419b6d. At tt the command was ``python -m dholp.osc.crosscheck --r0 151.1e6 --integrator -1.716 -1.10 --integrator -3.747 -2.039 --integrator -3.124 -2.471 --elements 74886 80004 1.9991e-12 1.9991e-12 --phase -2.759 1000 0.774 --current 89.72 23.04 8.555 2.36 2.36``, where each integrator's lead includes Rz's 0.72°, and slow and fast take their own figures the same way.
 
 - **Frequency and growth rate against the analysis.** ``python -m dholp.osc.crosscheck`` fits the analysis's OTRA model (R0 and Zt = 1/(s Cp (1 + s/ωp))) to each integrator's error and lead at 1 MHz from the otra_int bench, with Rz's 0.72° added to OTRA1 and OTRA2, and gives ``loop_poles`` the mean of the three models at the corner's R2, R6, C1 and C2 from the loop bench. The transistor-level figures come from the osc_growth bench, with the limiter off. The frequencies agree within 0.5% at every corner. The growth rates agree within 11% to 32%, and the model errs low at tt and fast, because one single-pole model stands for three OTRAs whose lags differ by a factor of 2. Both put the growth rate far above the budget of 1.0 × 10⁵ s⁻¹ (the plan's Values section), since the lagging ring adds growth.
 - **V01 to V02 phase against the signed budget.** ``crosscheck.phase_error_deg`` adds R2's own lag from the loop bench and takes off OTRA2's lead at 33 kΩ from otra_int and Rz2's lead. It gives 2.81° at tt against 2.98° small-signal in the loop bench and 3.33° in the settled run. At slow and fast it is 4.53° and 1.71° against 3.52° and 3.14° settled, off by up to a factor of 1.8. OTRA2's lag in the loop differs from the integrator bench's, which is taken at 1 MHz on 33 kΩ into VMID, while the loop runs at 0.78 MHz and 1.21 MHz and OTRA2 drives R4, R5, R6 and the limiter into live inputs. The loop bench's own decomposition holds: its phase is R2's lag less OTRA2's lead in place, and the settled runs lie 0.31° to 0.36° beyond it at all three corners, the share of the limiter's distortion and the large signal.
-- **Supply current against the cells.** Three OTRAs at 89.72 µA each (otra_dc at tt, 27 °C), the bias generator and buffer at 23.04 µA (bias_idd) and the limiter's 8.56 µA (its sizes), with the 2.36 µA that bias_idd and each OTRA or the limiter both hold counted once, give 291.3 µA against 292.5 µA in the settled run at tt.
+- **Supply current against the cells.** Three OTRAs at 89.72 µA each (``signoff sim`` of otra_dc at tt, 27 °C, commit 5255b74), the bias generator and buffer at 23.04 µA (bias_idd at tt, 27 °C, doc/bias_figures.rst, signoff run at bbe859b) and the limiter's 8.56 µA (its sizes), with the 2.36 µA that bias_idd and each OTRA or the limiter both hold counted once, give 291.3 µA against 292.5 µA in the settled run at tt.
