@@ -169,8 +169,8 @@ Every start first falls into a clipped state, in which V02 swings from near the 
 Cross-checks
 ============
 
-Each comparison below was run once, on the integrator figures of ``signoff sim signoff/otra_quad_osc.toml otra_int --schematic --corner tt,slow,fast`` at commit 5255b74, R0 from doc/otra.rst (Figures), and the loop, osc and osc_growth benches at commit 7419b6d. At tt the command was ``python -m dholp.osc.crosscheck --r0 151.1e6 --integrator -1.716 -1.10 --integrator -3.747 -2.039 --integrator -3.124 -2.471 --elements 74886 80004 1.9991e-12 1.9991e-12 --phase -2.759 1000 0.774 --current 89.72 23.04 8.555 2.36 2.36``, where each integrator's lead includes Rz's 0.72°, and slow and fast take their own figures the same way.
+Each comparison below was run once, on the integrator figures of ``signoff sim signoff/otra_quad_osc.toml otra_int --schematic --corner tt,slow,fast`` at commit 5255b74, R0 from OTRA (Figures), and the loop, osc and osc_growth benches at commit 7419b6d. At tt the command was ``python -m dholp.osc.crosscheck --r0 151.1e6 --integrator -1.716 -1.10 --integrator -3.747 -2.039 --integrator -3.124 -2.471 --elements 74886 80004 1.9991e-12 1.9991e-12 --phase -2.759 1000 0.774 --current 89.72 23.04 8.555 2.36 2.36``, where each integrator's lead includes Rz's 0.72°, and slow and fast take their own figures the same way.
 
 - **Frequency and growth rate against the analysis.** ``python -m dholp.osc.crosscheck`` fits the analysis's OTRA model (R0 and Zt = 1/(s Cp (1 + s/ωp))) to each integrator's error and lead at 1 MHz from the otra_int bench, with Rz's 0.72° added to OTRA1 and OTRA2, and gives ``loop_poles`` the mean of the three models at the corner's R2, R6, C1 and C2 from the loop bench. The transistor-level figures come from the osc_growth bench, with the limiter off. The frequencies agree within 0.5% at every corner. The growth rates agree within 11% to 32%, and the model errs low at tt and fast, because one single-pole model stands for three OTRAs whose lags differ by a factor of 2. Both put the growth rate far above the budget of 1.0 × 10⁵ s⁻¹ (the plan's Values section), since the lagging ring adds growth.
 - **V01 to V02 phase against the signed budget.** ``crosscheck.phase_error_deg`` adds R2's own lag from the loop bench and takes off OTRA2's lead at 33 kΩ from otra_int and Rz2's lead. It gives 2.81° at tt against 2.98° small-signal in the loop bench and 3.33° in the settled run. At slow and fast it is 4.53° and 1.71° against 3.52° and 3.14° settled, off by up to a factor of 1.8. OTRA2's lag in the loop differs from the integrator bench's, which is taken at 1 MHz on 33 kΩ into VMID, while the loop runs at 0.78 MHz and 1.21 MHz and OTRA2 drives R4, R5, R6 and the limiter into live inputs. The loop bench's own decomposition holds: its phase is R2's lag less OTRA2's lead in place, and the settled runs lie 0.31° to 0.36° beyond it at all three corners, the share of the limiter's distortion and the large signal.
-- **Supply current against the cells.** Three OTRAs at 89.72 µA each (``signoff sim`` of otra_dc at tt, 27 °C, commit 5255b74), the bias generator and buffer at 23.04 µA (bias_idd at tt, 27 °C, doc/bias_figures.rst, signoff run at bbe859b) and the limiter's 8.56 µA (its sizes), with the 2.36 µA that bias_idd and each OTRA or the limiter both hold counted once, give 291.3 µA against 292.5 µA in the settled run at tt.
+- **Supply current against the cells.** Three OTRAs at 89.72 µA each (``signoff sim`` of otra_dc at tt, 27 °C, commit 5255b74), the bias generator and buffer at 23.04 µA (bias_idd at tt, 27 °C, Bias generator, Figures, signoff run at bbe859b) and the limiter's 8.56 µA (its sizes), with the 2.36 µA that bias_idd and each OTRA or the limiter both hold counted once, give 291.3 µA against 292.5 µA in the settled run at tt.
