@@ -72,7 +72,7 @@ The limiter is an amplitude loop. A comparator watches V02 against a threshold b
 
 The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and the pull-up.
 
-The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
+The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it and ideal 2.36 µA bias currents, a deck run outside the benches and not committed, so this one figure cannot be rerun from main. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
 
 The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs. The osc_state bench at the slow corner (``signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner slow``) ended its first run of 200 µs with V02 at 0.74 V, changing by 17% a cycle, at commit 40ad3ad, and settled within its first run at 3 µm at commit 669f39a (``make osc-states``).
 
