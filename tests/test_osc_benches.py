@@ -267,3 +267,93 @@ def test_a_short_window_passes_only_a_start_that_reached_and_holds_the_amplitude
     assert not benches.passed_within(time, v02, 0.5)
     time, v02 = rising(0.5, 2e5, window=benches.START_SHORT, final=0.46)
     assert not benches.passed_within(time, v02, 0.5)
+
+
+# MISMATCH RUNS
+
+def sample(amplitude, rate, offset=0.0, third=0.0, window=benches.MC_WINDOW, step=5e-9):
+    """V02 of one sample about offset, grown at rate to amplitude, with a third harmonic of third times it."""
+    time = np.arange(0, window, step)
+    envelope = np.minimum(1e-3 * np.exp(rate * time), amplitude)
+    phase = 2 * math.pi * F * time
+    return time, offset + envelope * (np.sin(phase) + third * np.sin(3 * phase))
+
+
+def mc(time, v02, hold=None):
+    figures, reason = benches.mc_figures(time, v02, hold)
+    return dict(figures), reason
+
+
+def test_a_sample_is_timed_to_ninety_percent_of_its_own_final_amplitude():
+    rate = 1e5
+    found, reason = mc(*sample(0.5, rate, offset=0.2))
+    assert reason is None and found["stopped"] == 0
+    assert found["startup_us"] == pytest.approx(1e6 * math.log(0.45 / 1e-3) / rate, rel=0.02)
+    assert found["amplitude_v02_v"] == pytest.approx(0.5, rel=1e-3)
+    assert found["v02_dc_mv"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("offset", [-0.4, 0.4])
+def test_the_dc_level_keeps_its_sign(offset):
+    found, _ = mc(*sample(0.5, 2e5, offset=offset))
+    assert found["v02_dc_mv"] == pytest.approx(1e3 * offset, abs=1)
+
+
+def test_thd_of_a_known_third_harmonic():
+    found, _ = mc(*sample(0.5, 2e5, third=0.1))
+    assert found["thd_v02_pct"] == pytest.approx(10, rel=0.02)
+
+
+def test_a_flat_sample_is_stopped_and_gives_the_window():
+    time = np.arange(0, benches.MC_WINDOW, 5e-9)
+    found, reason = mc(time, np.full_like(time, 0.45), np.full_like(time, 0.05))
+    assert found["stopped"] == 1 and reason
+    assert found["startup_us"] == pytest.approx(1e6 * time[-1]) and found["startup_us"] > 200
+    assert math.isnan(found["thd_v02_pct"])
+    assert found["v02_dc_mv"] == pytest.approx(450) and found["hold_v"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("amplitude, stopped", [(0.29, 1), (0.31, 0)])
+def test_a_sample_must_end_over_the_floor(amplitude, stopped):
+    found, _ = mc(*sample(amplitude, 2e5))
+    assert found["stopped"] == stopped
+
+
+@pytest.mark.parametrize("drop, stopped", [(0.94, 1), (0.96, 0)])
+def test_a_sample_whose_amplitude_still_moves_at_the_end_is_stopped(drop, stopped):
+    # the amplitude steps down in the middle of the last 20 us, once by 6 % and once by 4 %
+    time, v02 = sample(0.5, 2e5)
+    v02 = np.where(time > time[-1] - benches.MC_TAIL / 2, drop * v02, v02)
+    found, _ = mc(time, v02)
+    assert found["stopped"] == stopped
+
+
+@pytest.mark.parametrize("reached, stopped", [(150e-6, 0), (205e-6, 1)])
+def test_a_late_start_gives_its_time_or_counts_as_stopped(reached, stopped):
+    # a start that passes 90 % after 200 us is still growing in the last 20 us
+    rate = math.log(0.45 / 1e-3) / reached
+    found, _ = mc(*sample(0.5, rate))
+    assert found["stopped"] == stopped
+    assert found["startup_us"] == pytest.approx(1e6 * reached, rel=0.02) if not stopped else found["startup_us"] > 200
+
+
+def test_a_short_record_is_an_error():
+    time, v02 = sample(0.5, 2e5, window=150e-6)
+    with pytest.raises(MeasureError):
+        benches.mc_figures(time, v02)
+
+
+def test_a_garbled_record_is_an_error():
+    time, v02 = sample(0.5, 2e5)
+    v02[1000] = math.nan
+    with pytest.raises(MeasureError):
+        benches.mc_figures(time, v02)
+
+
+def test_the_mismatch_deck_ramps_the_supply_with_no_kick_and_a_tight_tolerance(tmp_path):
+    condition = benches.Condition(environment(tmp_path))
+    text = benches.deck(condition, "pwl(0 0 1e-06 3)", benches.MC_WINDOW, 0.0, [benches.MC_SOLVER],
+                        step=benches.START_STEP)
+    (words,) = tran_words(text)
+    assert float(words[4]) <= 5e-9 and float(words[2]) >= 200e-6
+    assert ".option reltol=1e-4" in text.splitlines() and "Ikick" not in text and ".ic" not in text

@@ -17,9 +17,9 @@ from dholp.measure import crossing
 from dholp.measure.ac import value_at
 from dholp.measure.envelope import settling
 from dholp.measure.osc import measure
-from dholp.measure.startup import half_cycle_peaks, startup_time
+from dholp.measure.startup import AMPLITUDE_FLOOR, STARTUP_LIMIT, half_cycle_peaks, startup_time
 from dholp.measure.supply import SUPPLIES, supply_sensitivity
-from dholp.measure.waveform import MeasureError, time_mean
+from dholp.measure.waveform import MeasureError, checked, thd, time_mean
 from dholp.measure.wrdata import figure, read_wrdata
 from dholp.ngspice import BenchError, run
 
@@ -366,6 +366,71 @@ def startup(condition):
     return figures
 
 
+# MISMATCH RUNS
+
+MC_WINDOW = START_WINDOW  # s from the start of a 1 us supply ramp, with no kick and no saved state
+MC_TAIL = END_SPAN  # s at the end of the run that gives the final amplitude, THD and DC level
+MC_SOLVER = ".option reltol=1e-4"
+MC_STEADY = END_TOLERANCE  # largest change of V02's amplitude between the two halves of the tail
+
+
+def mc_figures(time, v02, hold=None):
+    """Figures of one mismatch sample from V02 against VMID and the limiter's hold node, as (name, value) pairs.
+
+    A sample oscillates when V02's amplitude over the tail is at least the start-up floor and the
+    two halves of the tail agree within MC_STEADY. Its start-up time runs from the start of the
+    record to 90 % of that amplitude. A sample that does not oscillate gives the window length and
+    stopped = 1, and its THD is nan where V02 holds no fundamental.
+    """
+    time, v02 = checked(time, v02)
+    window = time[-1] - time[0]
+    if window <= MC_TAIL * 2 or window <= STARTUP_LIMIT:
+        raise MeasureError("the %.4g us record is too short for a start within %.4g us"
+                           % (window * 1e6, STARTUP_LIMIT * 1e6))
+    tail = time >= time[-1] - MC_TAIL
+    middle = time[-1] - MC_TAIL / 2
+    dc = time_mean(time[tail], v02[tail])
+    halves = []
+    for kept in (tail & (time < middle), time >= middle):
+        try:
+            halves.append(settling(time[kept], v02[kept]).amplitude)
+        except MeasureError:
+            halves.append(0.0)
+    amplitude = halves[1]
+    steady = min(halves) > 0 and abs(halves[1] / halves[0] - 1) <= MC_STEADY
+    reason = None
+    if amplitude < AMPLITUDE_FLOOR:
+        reason = "V02's amplitude at the end is %.4g V, under the %g V floor" % (amplitude, AMPLITUDE_FLOOR)
+    elif not steady:
+        reason = "V02's amplitude moves from %.4g V to %.4g V over the last %g us" % (halves[0], halves[1], MC_TAIL * 1e6)
+    seconds = window
+    if not reason:
+        found = startup_time(time, v02, amplitude)
+        seconds, reason = found.seconds, found.reason
+    try:
+        distortion = thd(time[tail], v02[tail])
+    except MeasureError:
+        distortion = math.nan
+    figures = [("stopped", 1 if reason else 0), ("startup_us", seconds * 1e6), ("thd_v02_pct", distortion),
+               ("amplitude_v02_v", amplitude), ("v02_dc_mv", 1e3 * dc)]
+    if hold is not None:
+        figures.append(("hold_v", time_mean(time[tail], hold[tail])))
+    return figures, reason
+
+
+def mismatch(condition):
+    """One mismatch sample of the whole oscillator, started by a 1 us supply ramp alone."""
+    supply = "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd)
+    text = deck(condition, supply, MC_WINDOW, 0.0, [MC_SOLVER], step=START_STEP,
+                extra=["wrdata hold.data v(xdut.xlim.hold)"])
+    record = simulate(condition, "mc", text)
+    hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
+    figures, reason = mc_figures(record.time, record.signal("v02"), hold)
+    if reason:
+        print("mc: the oscillator does not start: %s" % reason)
+    return figures
+
+
 # STATE RUNS
 
 def state(condition):
@@ -585,11 +650,12 @@ def growth_figures(time, v02):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dholp.osc.benches",
                                      description="The oscillator's transient benches, run by signoff per corner.")
-    parser.add_argument("bench", choices=("osc", "startup", "state", "loop", "growth"))
+    parser.add_argument("bench", choices=("osc", "startup", "state", "loop", "growth", "mc"))
     arguments = parser.parse_args(argv)
     try:
         condition = Condition()
-        figures = {"osc": osc, "startup": startup, "state": state, "loop": loop, "growth": growth}[arguments.bench](condition)
+        figures = {"osc": osc, "startup": startup, "state": state, "loop": loop, "growth": growth,
+                   "mc": mismatch}[arguments.bench](condition)
     except (BenchError, MeasureError) as error:
         print("%s: %s" % (arguments.bench, error), file=sys.stderr)
         return 2
