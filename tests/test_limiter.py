@@ -17,7 +17,8 @@ BENCH = ROOT / "benches" / "osc" / "limiter.sp"
 NOMINAL = {"r1": 80e3, "r3": 80e3, "r4": 112e3, "r5": 160e3, "r6": 80e3}
 G_NOMINAL = 1 / 80e3 + 1 / 112e3 - 1 / 160e3  # 15.178571 uS
 VMID = 1.651  # off the 10 mV grid, so no point sits exactly at the 20 mV edge
-COLUMNS = ("v(in)", "vmid_free", "ilim_free", "hold_free", "vmid_saturated", "ilim_saturated", "hold_saturated")
+COLUMNS = ("v(in)", "vmid_free", "ilim_free", "hold_free", "vmid_pinned", "ilim_pinned", "hold_pinned", "mean_pinned",
+           "vmid_saturated", "ilim_saturated", "hold_saturated")
 
 
 # SYNTHETIC FILES
@@ -38,15 +39,24 @@ def ratio_curve(base, peak=None, at=None):
     return curve
 
 
-def sweep_file(path, free, saturated, step=0.01, start=0.0, stop=3.3, hold=0.0, drop=None):
-    """wrdata of both sweeps, with each current set by its ratio curve against G_NOMINAL."""
+def sweep_file(path, free, saturated, pinned=None, step=0.01, start=0.0, stop=3.3, hold=0.0, mean=0.0, fired=0.0,
+               drop=None):
+    """wrdata of the three sweeps, with each current set by its ratio curve against G_NOMINAL.
+
+    The pinned copy's mean sits mean off VMID, and its hold node falls to fired once V02 is 0.35 V over VMID.
+    """
     v02 = np.round(np.arange(start, stop + step / 2, step), 6)
     vmid = np.full(len(v02), VMID)
+    pinned = pinned or free
     columns = {
         "v(in)": v02,
         "vmid_free": vmid,
         "ilim_free": free(v02) * G_NOMINAL * (v02 - vmid),
         "hold_free": np.full(len(v02), 3.3),
+        "vmid_pinned": vmid,
+        "ilim_pinned": pinned(v02) * G_NOMINAL * (v02 - vmid),
+        "hold_pinned": np.where(v02 > VMID + 0.35, fired, 3.3),
+        "mean_pinned": vmid + mean,
         "vmid_saturated": vmid,
         "ilim_saturated": saturated(v02) * G_NOMINAL * (v02 - vmid),
         "hold_saturated": np.full(len(v02), hold),
@@ -66,9 +76,9 @@ def run_post(capsys, resistors, sweep):
     return code, found, captured.err
 
 
-def figures(capsys, tmp_path, free, saturated):
+def figures(capsys, tmp_path, free, saturated, pinned=None):
     code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"),
-                                  sweep_file(tmp_path / "sweep.data", free, saturated))
+                                  sweep_file(tmp_path / "sweep.data", free, saturated, pinned))
     assert code == 0, error
     return found
 
@@ -105,7 +115,7 @@ def test_g_latch_is_printed_in_microsiemens(capsys, tmp_path):
     assert found["g_latch_us"] == pytest.approx(15.178571, rel=1e-6)
 
 
-# WORST OF BOTH SWEEPS
+# WORST OF THE THREE SWEEPS
 
 def test_free_sweep_worse(capsys, tmp_path):
     found = figures(capsys, tmp_path, ratio_curve(0.2, 0.45, 0.3), ratio_curve(0.2, 0.40, 3.0))
@@ -120,6 +130,21 @@ def test_saturated_sweep_worse(capsys, tmp_path):
     assert found["latch_ratio"] == pytest.approx(0.45, abs=1e-9)
     assert found["latch_v02_v"] == pytest.approx(3.0)
     assert found["latch_v02_v_free"] == pytest.approx(0.3)
+
+
+def test_pinned_sweep_worse(capsys, tmp_path):
+    found = figures(capsys, tmp_path, ratio_curve(0.2), ratio_curve(0.2, 0.40, 3.0), ratio_curve(0.2, 0.45, 2.5))
+    assert found["latch_ratio"] == pytest.approx(0.45, abs=1e-9)
+    assert found["latch_v02_v"] == pytest.approx(2.5)
+    assert found["latch_ratio_pinned"] == pytest.approx(0.45, abs=1e-9)
+    assert found["latch_ratio_saturated"] == pytest.approx(0.40, abs=1e-9)
+
+
+def test_saturated_sweep_worse_than_pinned(capsys, tmp_path):
+    found = figures(capsys, tmp_path, ratio_curve(0.2), ratio_curve(0.2, 0.45, 3.0), ratio_curve(0.2, 0.40, 2.5))
+    assert found["latch_ratio"] == pytest.approx(0.45, abs=1e-9)
+    assert found["latch_v02_v"] == pytest.approx(3.0)
+    assert found["latch_v02_v_pinned"] == pytest.approx(2.5)
 
 
 def test_worst_of_a_sweep_on_either_side_of_vmid(capsys, tmp_path):
@@ -204,10 +229,11 @@ def test_short_sweep_line(capsys, tmp_path):
     lines = sweep.read_text().splitlines()
     lines[100] = lines[100].rsplit(" ", 1)[0]
     sweep.write_text("\n".join(lines) + "\n")
-    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "line 101: 7 fields")
+    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "line 101: 11 fields")
 
 
-@pytest.mark.parametrize("column", ["ilim_free", "vmid_saturated", "hold_saturated", "v(in)"])
+@pytest.mark.parametrize("column", ["ilim_free", "ilim_pinned", "mean_pinned", "hold_pinned", "vmid_saturated",
+                                    "hold_saturated", "v(in)"])
 def test_missing_column(capsys, tmp_path, column):
     sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), drop=column)
     assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "no signal %s" % column)
@@ -268,13 +294,36 @@ def test_hold_node_within_1_mv_of_0_v(capsys, tmp_path):
     assert code == 0, error
 
 
+def test_pinned_mean_just_off_vmid(capsys, tmp_path):
+    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), mean=0.0011)
+    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "not held there")
+
+
+def test_pinned_mean_within_1_mv_of_vmid(capsys, tmp_path):
+    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), mean=-0.0009)
+    code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"), sweep)
+    assert code == 0, error
+
+
+def test_pinned_detector_that_never_fires(capsys, tmp_path):
+    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), fired=0.11)
+    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "never fired")
+
+
+def test_pinned_detector_that_fires(capsys, tmp_path):
+    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), fired=0.09)
+    code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"), sweep)
+    assert code == 0, error
+
+
 # HAND CHECK IN NGSPICE
 
 def test_bench_on_plain_resistors_against_the_hand_ratio(capsys, tmp_path):
     """The committed bench with cases/limiter/resistor_cells.spice for its cells.
 
     Free, the limiter is 400 kOhm, a ratio of 1/(G 400 kOhm) = 0.16471. Saturated, 200 kOhm more is
-    switched in beside it, so the ratio is (1/400 kOhm + 1/200 kOhm)/G = 0.49412.
+    switched in beside it, so the ratio is (1/400 kOhm + 1/200 kOhm)/G = 0.49412. Pinned, the stand-in
+    detector pulls the hold node down once V02 is 0.35 V over VMID, so the worst ratio is the saturated one.
     """
     bench = BENCH.read_text().splitlines()
     include = [index for index, line in enumerate(bench) if line.startswith(".include")]
@@ -297,4 +346,6 @@ def test_bench_on_plain_resistors_against_the_hand_ratio(capsys, tmp_path):
     assert found["g_latch_us"] == pytest.approx(15.178571, rel=1e-5)
     assert found["latch_ratio_free"] == pytest.approx(1 / (G_NOMINAL * 400e3), rel=1e-3)
     assert found["latch_ratio_saturated"] == pytest.approx((1 / 400e3 + 1 / 200e3) / G_NOMINAL, rel=1e-3)
+    assert found["latch_ratio_pinned"] == pytest.approx(found["latch_ratio_saturated"], rel=1e-3)
+    assert found["latch_v02_v_pinned"] > 1.65 + 0.35
     assert found["latch_ratio"] == pytest.approx(0.49412, rel=1e-3)

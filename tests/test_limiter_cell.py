@@ -38,6 +38,22 @@ def test_filter_capacitors_return_to_vdd(text):
     assert len(caps) == 1 and caps[0][1:5] == ["hold_z", "VDD", "hold", "VDD"]
 
 
+def test_both_pairs_compare_with_the_mean_of_in(text):
+    pairs = [line.split() for line in body(text) if line.split()[-1:] == ["limiter_pair"]]
+    assert sorted(pair[1:3] for pair in pairs) == [["shift", "mean"], ["shift_low", "mean"]]
+    assert not any("VMID" in line.split()[1:] for line in body(text))
+
+
+def test_mean_is_two_sections_from_in(text):
+    sections = [line.split() for line in body(text) if line.split()[-1:] == ["limiter_mean"]]
+    assert len(sections) == 1 and sections[0][1:5] == ["IN", "mean_half", "mean_half", "mean"]
+
+
+def test_mean_capacitors_split_between_the_rails(text):
+    caps = [line.split() for line in body(text) if line.split()[-1:] == ["limiter_caps"]][0]
+    assert caps[5:13] == ["mean_half", "VDD", "mean_half", "VSS", "mean", "VDD", "mean", "VSS"]
+
+
 def test_series_resistor_lies_between_in_and_the_mos_resistor(text):
     series = [line.split() for line in body(text) if line.split()[-1:] == ["limiter_rs"]]
     assert len(series) == 1 and series[0][1:3] == ["IN", "mid"]
@@ -72,6 +88,15 @@ def test_series_resistor_just_past_the_conductance_it_must_cancel(monkeypatch, s
             limiter.design()
     else:
         limiter.design()
+
+
+def test_mean_ripple_and_delay_by_hand():
+    found = sizes()
+    tau = found["R_mean"] * 1e6 * found["C_mean"] * 1e-12
+    x = 2 * math.pi * limiter.F_SLOW * tau
+    assert found["mean_ripple"] == pytest.approx(1e3 * limiter.AMPLITUDE / math.hypot(1 - x * x, 3 * x), rel=1e-9)
+    assert 1 < found["mean_ripple"] < 5
+    assert found["t_mean"] == pytest.approx(3e6 * tau) and found["t_mean"] < 20
 
 
 def test_shift_string_gives_both_thresholds():

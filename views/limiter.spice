@@ -1,5 +1,5 @@
 * limiter: written by dholp.cells.limiter; do not edit
-* peak detector against a bias-referred threshold, driving a MOS resistor beside R5; sizes from
+* peak detector against a bias-referred threshold over V02's own mean, driving a MOS resistor beside R5; sizes from
 * python -m dholp.cells.limiter sizes
 
 * limiter_pbias: written by dholp.primitives.mirror; do not edit
@@ -138,9 +138,25 @@ XRZ_3 RZ_n3 RZB VSS rhigh w=0.5u l=84.83u b=0
 XDR0 VSS VSS VSS rhigh w=0.5u l=84.83u b=0
 .ends limiter_rz
 
+* limiter_mean: written by dholp.primitives.resistor_array; do not edit
+* rhigh ratio array, segment w=0.5u l=107.99u, RM1 of 4, RM2 of 4
+* centroid offsets in pitches: RM1 0.00 RM2 0.00
+.subckt limiter_mean RM1A RM1B RM2A RM2B VSS
+XDL0 VSS VSS VSS rhigh w=0.5u l=107.99u b=0
+XRM1_0 RM1A RM1_n1 VSS rhigh w=0.5u l=107.99u b=0
+XRM2_0 RM2A RM2_n1 VSS rhigh w=0.5u l=107.99u b=0
+XRM1_1 RM1_n1 RM1_n2 VSS rhigh w=0.5u l=107.99u b=0
+XRM2_1 RM2_n1 RM2_n2 VSS rhigh w=0.5u l=107.99u b=0
+XRM2_2 RM2_n2 RM2_n3 VSS rhigh w=0.5u l=107.99u b=0
+XRM1_2 RM1_n2 RM1_n3 VSS rhigh w=0.5u l=107.99u b=0
+XRM2_3 RM2_n3 RM2B VSS rhigh w=0.5u l=107.99u b=0
+XRM1_3 RM1_n3 RM1B VSS rhigh w=0.5u l=107.99u b=0
+XDR0 VSS VSS VSS rhigh w=0.5u l=107.99u b=0
+.ends limiter_mean
+
 * limiter_caps: written by dholp.primitives.cap_array; do not edit
-* cap_cmim array of 20u square units, CH of 20, CF of 4
-.subckt limiter_caps CHT CHB CFT CFB VSS
+* cap_cmim array of 20u square units, CH of 20, CF of 4, CM1P of 2, CM1N of 2, CM2P of 2, CM2N of 2
+.subckt limiter_caps CHT CHB CFT CFB CM1PT CM1PB CM1NT CM1NB CM2PT CM2PB CM2NT CM2NB VSS
 XCF_0 CFT CFB cap_cmim w=20u l=20u
 XCF_1 CFT CFB cap_cmim w=20u l=20u
 XCF_2 CFT CFB cap_cmim w=20u l=20u
@@ -165,6 +181,14 @@ XCH_6 CHT CHB cap_cmim w=20u l=20u
 XCH_7 CHT CHB cap_cmim w=20u l=20u
 XCH_8 CHT CHB cap_cmim w=20u l=20u
 XCH_9 CHT CHB cap_cmim w=20u l=20u
+XCM1N_0 CM1NT CM1NB cap_cmim w=20u l=20u
+XCM1N_1 CM1NT CM1NB cap_cmim w=20u l=20u
+XCM1P_0 CM1PT CM1PB cap_cmim w=20u l=20u
+XCM1P_1 CM1PT CM1PB cap_cmim w=20u l=20u
+XCM2N_0 CM2NT CM2NB cap_cmim w=20u l=20u
+XCM2N_1 CM2NT CM2NB cap_cmim w=20u l=20u
+XCM2P_0 CM2PT CM2PB cap_cmim w=20u l=20u
+XCM2P_1 CM2PT CM2PB cap_cmim w=20u l=20u
 XD0 VSS VSS cap_cmim w=20u l=20u
 XD1 VSS VSS cap_cmim w=20u l=20u
 XD10 VSS VSS cap_cmim w=20u l=20u
@@ -182,6 +206,10 @@ XD20 VSS VSS cap_cmim w=20u l=20u
 XD21 VSS VSS cap_cmim w=20u l=20u
 XD22 VSS VSS cap_cmim w=20u l=20u
 XD23 VSS VSS cap_cmim w=20u l=20u
+XD24 VSS VSS cap_cmim w=20u l=20u
+XD25 VSS VSS cap_cmim w=20u l=20u
+XD26 VSS VSS cap_cmim w=20u l=20u
+XD27 VSS VSS cap_cmim w=20u l=20u
 XD3 VSS VSS cap_cmim w=20u l=20u
 XD4 VSS VSS cap_cmim w=20u l=20u
 XD5 VSS VSS cap_cmim w=20u l=20u
@@ -201,16 +229,22 @@ Xn IBN shift_low VSS limiter_nbias
 * shift_low V_attack below it.
 Xshift IN shift shift shift_low VSS limiter_shift
 
+* MEAN OF V02
+* Both pairs compare with V02's own mean rather than VMID, so a DC offset of V02 does not read as
+* amplitude. VMID stays a port of the oscillator's instance, but nothing inside uses it.
+Xmean IN mean_half mean_half mean VSS limiter_mean
+
 * DETECTOR AND ATTACK
-Xdetect shift VMID VSS sense tail VDD limiter_pair
+Xdetect shift mean VSS sense tail VDD limiter_pair
 Xsink sense hold VSS limiter_sink
-Xattack shift_low VMID VSS attack_sense attack_tail VDD limiter_pair
+Xattack shift_low mean VSS attack_sense attack_tail VDD limiter_pair
 Xattack_sink attack_sense hold VSS limiter_attack_sink
 
 * LOOP FILTER
-* Both capacitors return to VDD, so hold rises with the supply and the resistor starts off.
+* Both capacitors return to VDD, so hold rises with the supply and the resistor starts off. The mean's
+* capacitors share the array, half to each rail.
 Xrz hold hold_z VSS limiter_rz
-Xcaps hold_z VDD hold VDD VSS limiter_caps
+Xcaps hold_z VDD hold VDD mean_half VDD mean_half VSS mean VDD mean VSS VSS limiter_caps
 
 * MOS RESISTOR
 * Its body is on OUT, which sits at VMID, to keep body effect out of its gate range.

@@ -1,4 +1,4 @@
-* limiter: the amplitude limiter's current into OTRA3's p input over a rail-to-rail sweep of V02, free and saturated
+* limiter: the amplitude limiter's current into OTRA3's p input over a rail-to-rail sweep of V02, free, pinned and saturated
 
 * One copy of the limiter with its own bias generator and mid-rail buffer, wired as in the oscillator.
 .subckt limiter_slice in vdd
@@ -16,9 +16,14 @@ Vdd vdd 0 {vdd}
 Vin in 0 {vdd/2}
 
 * LIMITERS
-* The saturated copy's hold node is tied to 0 V by an ideal bench source, so its MOS resistor is fully
-* on at every point of the sweep.
+* The free copy's mean follows the sweep, so its detector never fires. The pinned copy's mean is held
+* at VMID by an ideal bench copy of VMID, so its detector fires once V02 passes VMID + V_threshold, as
+* it does at each peak in the oscillator. A copy, not a source from VMID, keeps the mean filter's
+* current off the mid-rail buffer. The saturated copy's hold node is tied to 0 V by an ideal bench
+* source, so its MOS resistor is fully on at every point of the sweep.
 Xfree in vdd limiter_slice
+Xpinned in vdd limiter_slice
+Emean xpinned.xlim.mean 0 xpinned.vmid 0 1
 Xsaturated in vdd limiter_slice
 Vhold xsaturated.xlim.hold 0 0
 
@@ -55,10 +60,14 @@ dc vin 0 $&supply 10m
 let vmid_free = v(xfree.vmid)
 let ilim_free = -i(v.xfree.vout)
 let hold_free = v(xfree.xlim.hold)
+let vmid_pinned = v(xpinned.vmid)
+let ilim_pinned = -i(v.xpinned.vout)
+let hold_pinned = v(xpinned.xlim.hold)
+let mean_pinned = v(xpinned.xlim.mean)
 let vmid_saturated = v(xsaturated.vmid)
 let ilim_saturated = -i(v.xsaturated.vout)
 let hold_saturated = v(xsaturated.xlim.hold)
-wrdata limiter_sweep.data v(in) vmid_free ilim_free hold_free vmid_saturated ilim_saturated hold_saturated
+wrdata limiter_sweep.data v(in) vmid_free ilim_free hold_free vmid_pinned ilim_pinned hold_pinned mean_pinned vmid_saturated ilim_saturated hold_saturated
 .endc
 
 .end

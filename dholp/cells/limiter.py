@@ -1,5 +1,5 @@
-"""The amplitude limiter: a peak detector against a bias-referred threshold that drives a MOS resistor
-beside R5, hand-sized with its latch bound and its loop filter."""
+"""The amplitude limiter: a peak detector that compares V02 less a bias-referred threshold with V02's own mean
+and drives a MOS resistor beside R5, hand-sized with its latch bound and its loop filter."""
 
 import math
 import sys
@@ -44,6 +44,12 @@ HOLD_UNITS, FILTER_UNITS = 20, 4
 RZ_SEGMENTS = 4
 RZ = 1.1e6  # Ohm
 SHIFT_SEGMENT = 12.5e3  # Ohm, unit of the threshold string
+
+# MEAN OF V02
+F_SLOW = 0.78e6  # Hz, the slow corner's frequency, where the mean's ripple is largest
+R_MEAN = 1.4e6  # Ohm a section
+MEAN_SEGMENTS = 4
+MEAN_UNITS = 4  # capacitor units a section, half to each rail
 
 
 def latch_conductance(r1=R1, r3=R3, r4=R4, r5=R5, r6=R6):
@@ -121,6 +127,21 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     s.add("l_rz", snap((RZ / RZ_SEGMENTS - head) / slope), "um", "l = (R_z / %d - %g) / %g Ohm/um, rhigh at w = 0.5 um"
           % (RZ_SEGMENTS, head, slope))
 
+    # MEAN OF V02
+    mean = MEAN_UNITS * unit_capacitance()
+    tau = R_MEAN * mean
+    omega = 2 * math.pi * F_SLOW
+    s.add("R_mean", R_MEAN / 1e6, "MOhm", "each of two sections from V02 to the pairs' reference, %d segments of rhigh"
+          % MEAN_SEGMENTS)
+    s.add("C_mean", mean * 1e12, "pF", "%d units of %g um a section, half to VDD and half to VSS, so that the mean "
+          "starts at VDD/2 as VMID does" % (MEAN_UNITS, CAP_SIDE))
+    s.add("t_mean", 3 * tau * 1e6, "us", "3 R_mean C_mean, the two sections' delay, against the 200 us start-up limit")
+    s.add("mean_ripple", AMPLITUDE / abs(1 - (omega * tau) ** 2 + 3j * omega * tau) * 1e3, "mV",
+          "A / |1 - (w R C)^2 + 3j w R C| at %g MHz, the slow corner's frequency" % (F_SLOW / 1e6))
+    head, slope = RHIGH_W05
+    s.add("l_mean", snap((R_MEAN / MEAN_SEGMENTS - head) / slope), "um", "l = (R_mean / %d - %g) / %g Ohm/um, rhigh "
+          "at w = 0.5 um" % (MEAN_SEGMENTS, head, slope))
+
     # DEVICES
     s.add("w_resistor", W_RESISTOR, "um", "MOS resistor at L = %g um, its body on OUT: about 17 kOhm fully on at tt" % L_RESISTOR)
     s.width("w_pmos", "pmos", 2.0, 8.0, unit, "mirror unit, a sixteenth of the bias input")
@@ -134,6 +155,7 @@ def subcells(sizes):
     v = lambda name: value(sizes, name)
     shift = int(v("n_shift"))
     attack = int(v("n_attack"))
+    halves = [(name, MEAN_UNITS // 2) for name in ("CM1P", "CM1N", "CM2P", "CM2N")]
     return [
         Mirror("limiter_pbias", "pmos", w=v("w_pmos"), l=2, ratios=list(PMOS_RATIOS)),
         Mirror("limiter_nbias", "nmos", w=snap(v("w_nmos") / 2), l=2, ratios=[1, 1], units=2),
@@ -143,7 +165,9 @@ def subcells(sizes):
         ResistorArray("limiter_shift", "rppd", w=0.5, l=v("l_shift"), resistors=[("RA", shift), ("RB", attack)]),
         ResistorArray("limiter_rs", "rppd", w=2, l=v("l_rs"), resistors=[("RS", RS_SEGMENTS)]),
         ResistorArray("limiter_rz", "rhigh", w=0.5, l=v("l_rz"), resistors=[("RZ", RZ_SEGMENTS)]),
-        CapArray("limiter_caps", side=CAP_SIDE, capacitors=[("CH", HOLD_UNITS), ("CF", FILTER_UNITS)], rows=4),
+        ResistorArray("limiter_mean", "rhigh", w=0.5, l=v("l_mean"),
+                      resistors=[("RM1", MEAN_SEGMENTS), ("RM2", MEAN_SEGMENTS)]),
+        CapArray("limiter_caps", side=CAP_SIDE, capacitors=[("CH", HOLD_UNITS), ("CF", FILTER_UNITS)] + halves, rows=4),
     ]
 
 

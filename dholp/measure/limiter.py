@@ -9,11 +9,13 @@ from dholp.measure.waveform import MeasureError
 from dholp.measure.wrdata import figure, read_wrdata
 
 RESISTORS = ("r1", "r3", "r4", "r5", "r6")
-SWEEPS = ("free", "saturated")
+SWEEPS = ("free", "pinned", "saturated")
 LEAST_OFFSET = 0.02  # V from VMID, under which the ratio is 0/0
 LARGEST_STEP = 0.02  # V between sweep points
 RAIL_TOLERANCE = 0.05  # V, how close the sweep must come to each rail
 HOLD_TOLERANCE = 1e-3  # V, the saturated copy's hold node against 0 V
+MEAN_TOLERANCE = 1e-3  # V, the pinned copy's mean against its VMID
+FIRED_HOLD = 0.1  # V, under which the pinned copy's hold node must fall at the top of the sweep
 
 Worst = namedtuple("Worst", "ratio v02 vmid current")
 
@@ -66,6 +68,16 @@ def sweeps(path, g_latch):
     if np.max(np.abs(hold)) > HOLD_TOLERANCE:
         raise MeasureError("%s: the saturated copy's hold node reaches %.4g V, so it is not held at 0 V"
                            % (path, float(np.max(np.abs(hold)))))
+    vmid = waves.signal("vmid_pinned")
+    mean = waves.signal("mean_pinned")
+    if np.max(np.abs(mean - vmid)) > MEAN_TOLERANCE:
+        raise MeasureError("%s: the pinned copy's mean is up to %.4g mV from its VMID, so it is not held there"
+                           % (path, float(np.max(np.abs(mean - vmid))) * 1e3))
+    # Without a pull-down at the top of the sweep the pinned copy would only repeat the free one.
+    fired = waves.signal("hold_pinned")[-1]
+    if fired > FIRED_HOLD:
+        raise MeasureError("%s: the pinned copy's hold node ends at %.4g V, over %g V, so its detector never fired"
+                           % (path, fired, FIRED_HOLD))
     found = {}
     for sweep in SWEEPS:
         vmid = waves.signal("vmid_" + sweep)
@@ -79,7 +91,7 @@ def main(argv=None):
         prog="python -m dholp.measure.limiter",
         description="The limiter's current against the latch bound from its bench's files.")
     parser.add_argument("resistors", help="'rN_ohm = value' file of R1, R3, R4, R5 and R6")
-    parser.add_argument("sweep", help="wrdata file of V02, VMID and the limiter's current, free and saturated")
+    parser.add_argument("sweep", help="wrdata file of V02, VMID and the limiter's current, free, pinned and saturated")
     arguments = parser.parse_args(argv)
 
     try:

@@ -1,5 +1,5 @@
 * {{ name }}: written by dholp.cells.limiter; do not edit
-* peak detector against a bias-referred threshold, driving a MOS resistor beside R5; sizes from
+* peak detector against a bias-referred threshold over V02's own mean, driving a MOS resistor beside R5; sizes from
 * python -m dholp.cells.limiter sizes
 {% for cell in cells %}
 
@@ -16,16 +16,22 @@ Xn IBN shift_low VSS limiter_nbias
 * shift_low V_attack below it.
 Xshift IN shift shift shift_low VSS limiter_shift
 
+* MEAN OF V02
+* Both pairs compare with V02's own mean rather than VMID, so a DC offset of V02 does not read as
+* amplitude. VMID stays a port of the oscillator's instance, but nothing inside uses it.
+Xmean IN mean_half mean_half mean VSS limiter_mean
+
 * DETECTOR AND ATTACK
-Xdetect shift VMID VSS sense tail VDD limiter_pair
+Xdetect shift mean VSS sense tail VDD limiter_pair
 Xsink sense hold VSS limiter_sink
-Xattack shift_low VMID VSS attack_sense attack_tail VDD limiter_pair
+Xattack shift_low mean VSS attack_sense attack_tail VDD limiter_pair
 Xattack_sink attack_sense hold VSS limiter_attack_sink
 
 * LOOP FILTER
-* Both capacitors return to VDD, so hold rises with the supply and the resistor starts off.
+* Both capacitors return to VDD, so hold rises with the supply and the resistor starts off. The mean's
+* capacitors share the array, half to each rail.
 Xrz hold hold_z VSS limiter_rz
-Xcaps hold_z VDD hold VDD VSS limiter_caps
+Xcaps hold_z VDD hold VDD mean_half VDD mean_half VSS mean VDD mean VSS VSS limiter_caps
 
 * MOS RESISTOR
 * Its body is on OUT, which sits at VMID, to keep body effect out of its gate range.

@@ -18,12 +18,16 @@ Rbottom VMID VSS 100k
 Rbias IBN VSS 1meg
 .ends vmid_buffer
 
-* 400 kOhm from IN to OUT, and 200 kOhm more once hold is pulled from VDD to 0 V
+* 400 kOhm from IN to OUT, and 200 kOhm more once hold is pulled from VDD to 0 V. The stand-in
+* detector pulls hold down while IN is 0.35 V over the mean, which follows IN unless a bench holds it.
 .subckt limiter IN OUT VMID IBN IBP VDD VSS
 Rfree IN OUT 400k
+Rmean IN mean 1e12
 Rpull VDD hold 1meg
+Sfiring hold VSS IN mean firing
 Ssaturated IN mid VDD hold saturating
 Rsaturated mid OUT 200k
+.model firing sw vt=0.35 vh=0.01 ron=1m roff=1e15
 .model saturating sw vt=1 vh=0.1 ron=1m roff=1e15
 .ends limiter
 
