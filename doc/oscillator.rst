@@ -61,27 +61,86 @@ Rz1 and Rz2 are drawn at 1 kΩ each, the most that the growth-rate budget allows
 Limiter
 =======
 
-The limiter is an amplitude loop. A comparator watches V02 against a threshold below VMID + 0.5 V, a charge pump moves a hold node, and the hold node drives the gate of a pmos MOS resistor in series with a fixed rppd resistor R_s from V02 to OTRA3's p input. The added conductance raises g5 until it cancels g4 − g5 and the ring's own growth, and the amplitude then rests where V02 spends a fixed share of each cycle above the threshold.
+The limiter is an amplitude loop. A comparator watches V02 against a threshold above V02's own mean, a charge pump moves a hold node, and the hold node drives the gate of a pmos MOS resistor in series with a fixed rppd resistor R_s from V02 to OTRA3's p input. The added conductance raises g5 until it cancels g4 − g5 and the ring's own growth, and the amplitude then rests where V02 spends a fixed share of each cycle above the threshold.
 
 - **Threshold.** IBNL's copy pulls 2.36 µA through a string of rppd segments from V02, so the comparator's gate sits 12 segments (0.354 V) below V02. The threshold is a bias current times rppd, which is VGS/R times rppd in the bias generator, so it follows neither the threshold voltage of the limiter's own devices nor the supply.
-- **Detector.** A pmos pair compares the shifted V02 with VMID on a tail of 1.18 µA. While V02 is over the threshold, its current is mirrored 1:1 into the hold node as a pull-down, against a steady pull-up of 0.295 µA. The hold node settles where V02 is over the threshold for a quarter of each cycle (duty = I_up/I_down = 0.25), which puts the peak at the threshold divided by cos(π/4), 0.5 V.
-- **Attack.** A second pair on the string's lower tap, 0.65 V below V02, pulls the hold node down with 4.7 µA while V02 exceeds 1.3 times the target. In normal operation it is off. After a start, when V02 overshoots, it brings the hold node down from VDD in a few microseconds, so the loop leaves the clipped state described below sooner.
+- **Mean.** Two sections of 1.4 MΩ of rhigh and 2.4 pF of cap_cmim make the mean of V02 from V02 itself. Half of each capacitor returns to VDD and half to VSS, so the mean starts at VDD/2 at power-up, as VMID does. By hand the ripple is 1.8 mV at the slow corner's 0.78 MHz and the two sections' delay is 10 µs, short against the 200 µs start-up limit (``python -m dholp.cells.limiter sizes`` at commit 10eafad). The limiter keeps its VMID port for the oscillator's instance, but nothing inside uses it.
+- **Detector.** A pmos pair compares the shifted V02 with the mean on a tail of 1.18 µA. While V02 is over the threshold, its current is mirrored 1:1 into the hold node as a pull-down, against a steady pull-up of 0.295 µA. The hold node settles where V02 is over the threshold for a quarter of each cycle (duty = I_up/I_down = 0.25), which puts the peak at the threshold divided by cos(π/4), 0.5 V.
+- **Attack.** A second pair on the string's lower tap, 0.65 V below V02, compares with the mean too and pulls the hold node down with 4.7 µA while V02 exceeds 1.3 times the target. In normal operation it is off. After a start, when V02 overshoots, it brings the hold node down from VDD in a few microseconds, so the loop leaves the clipped state described below sooner.
 - **Loop filter.** The hold node carries 2.4 pF to VDD, and 1.1 MΩ of rhigh in series with 12.1 pF to VDD gives the zero that damps the amplitude loop. Both capacitors return to VDD, so the hold node rises with the supply at power-up and the MOS resistor starts off.
 - **MOS resistor.** A pmos of 3 µm by 2 µm with its body on OUT, which sits at VMID, so body effect does not eat its gate range at the slow corner's 3.0 V. Fully on it adds about 17 kΩ to R_s at tt.
 - **Latch bound.** R_s is 137.3 kΩ of rppd, 1/(0.48 G_latch) at the table's resistor values, in eight segments of the ratio array's width, so its share of G_latch = g3 g6/g1 + g4 − g5 does not move with the rppd corner. However far the detector drives, the limiter's current cannot exceed V02 − VMID over R_s.
 
 The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and the pull-up.
 
-The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it and ideal 2.36 µA bias currents, a deck run outside the benches and not committed, so this one figure cannot be rerun from main. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
+Both pairs were first referred to VMID. Under mismatch the OTRAs' offset currents move V02's DC level with a sigma of 0.25 V, and against a fixed reference that offset reads as amplitude. Past about +0.35 V the detector conducts over half of each cycle, the hold node falls to ground and the oscillator stops, and a negative offset lets the loop hold a larger swing until it clips. Against the mean only the swing counts. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
+
+After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. We expect both to lengthen the settling of the rail starts by about 10 µs, but the startup bench has not been run on this limiter.
+
+We checked the detector alone with a transient deck at tt that drives IN with a 1 MHz sine about VMID plus an offset, holds OUT at VMID and holds the hold node at 1.2 V to read the net current into it. The deck was run outside the benches and is not committed, so these figures cannot be rerun from main. The amplitude at which the net current is zero was interpolated between runs at 0.46 V, 0.50 V and 0.54 V peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset of V02 (V)
+     - −0.4
+     - 0
+     - +0.4
+   * - detector duty at 0.5 V peak, mean referred (commit 10eafad)
+     - 0.260
+     - 0.250
+     - 0.245
+   * - amplitude where the hold node rests, mean referred (V, commit 10eafad)
+     - 0.471
+     - 0.485
+     - 0.498
+   * - detector duty at 0.5 V peak, VMID referred (commit 4d337de)
+     - 0
+     - 0.250
+     - 0.530, hold node at 0.06 V
+
+The remaining spread of ±13 mV comes from the threshold string, not from the mean. Its current sink sits at shift_low, 0.65 V below V02, and loses current as that node falls, so V_threshold reads 0.345 V, 0.357 V and 0.366 V at the three offsets (operating point of the same deck). The mean's ripple in these runs is 1.4 mV to 1.6 mV, a little over the hand figure because the pairs' gates couple their tails into it.
+
+The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it and ideal 2.36 µA bias currents, a deck run outside the benches and not committed, so this one figure cannot be rerun from main. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures). The osc, startup and osc_state benches have not been run on the mean-referred limiter, so the Figures and the saved states still belong to the VMID-referred limiter.
 
 The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs. The osc_state bench at the slow corner (``signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner slow``) ended its first run of 200 µs with V02 at 0.74 V, changing by 17% a cycle, at commit 40ad3ad, and settled within its first run at 3 µm at commit 669f39a (``make osc-states``).
 
 Latch bench
 -----------
 
-The latch bench (``benches/osc/limiter.sp``) holds the limiter to the latch rule of the plan's Amplitude section at each corner. The limiter is fed as in the oscillator, from IBNL and IBPL of the bias generator and from the VMID buffer. Its OUT is held at VMID by a copy of VMID, an ideal element of the bench that stands for OTRA3's p input and takes the limiter's current. A DC source sweeps V02 from 0 V to VDD in 10 mV steps. The sweep is made on two copies at once, one with the detector free and one whose hold node is tied to 0 V by a bench source, so that its MOS resistor is fully on at every point. R1, R3, R4, R5 and R6 are read from an instance of ``osc_rarray`` with 0.1 V across each resistor near mid-rail, and they give G_latch at the corner.
+The latch bench (``benches/osc/limiter.sp``) holds the limiter to the latch rule of the plan's Amplitude section at each corner. The limiter is fed as in the oscillator, from IBNL and IBPL of the bias generator and from the VMID buffer. Its OUT is held at VMID by a copy of VMID, an ideal element of the bench that stands for OTRA3's p input and takes the limiter's current. A DC source sweeps V02 from 0 V to VDD in 10 mV steps. The sweep is made on three copies at once. In the free copy the mean follows the sweep, so the detector does not fire except below about 0.3 V, where the threshold string's current sink runs out of headroom and the threshold collapses. The pinned copy's mean is held at VMID by a copy of VMID, an ideal element of the bench, so its detector fires once V02 is about 0.3 V over VMID, as at each peak in the oscillator. The saturated copy's hold node is tied to 0 V by a bench source, so that its MOS resistor is fully on at every point. R1, R3, R4, R5 and R6 are read from an instance of ``osc_rarray`` with 0.1 V across each resistor near mid-rail, and they give G_latch at the corner.
 
-``dholp.measure.limiter`` divides the magnitude of the current into OUT by G_latch \|V02 − VMID\| at every point at least 20 mV from VMID. ``limiter.latch_ratio`` is the greatest over both sweeps, and our row ``limiter_latch`` allows at most 0.5. The current that the threshold string draws from IN returns to VSS and only loads OTRA2's output, so it does not enter the figure.
+``dholp.measure.limiter`` divides the magnitude of the current into OUT by G_latch \|V02 − VMID\| at every point at least 20 mV from VMID. ``limiter.latch_ratio`` is the greatest over the three sweeps, and our row ``limiter_latch`` allows at most 0.5. The run fails where the pinned copy's mean strays 1 mV from its VMID, or where its hold node does not end under 0.1 V at the top of the sweep, which would mean that its detector never fired. The current that the threshold string draws from IN returns to VSS and only loads OTRA2's output, so it does not enter the figure, and neither does the current that the pinned copy's mean resistors carry into the bench's copy of VMID.
+
+The latch bench at every corner (``signoff sim signoff/otra_quad_osc.toml limiter --schematic --corner tt,slow,fast``) gives the ratios below, before the change at commit 4d337de, when the free copy's detector still fired against VMID, and after it at commit 10eafad. The pinned copy repeats the old free copy's figures, and the new free copy's worst point lies near VSS, where its threshold collapses. At the four crossing corners (``signoff sim benches/crossings.toml limiter --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold`` at commit 10eafad) the greatest ratio is 0.449 at ff_wcs_cold, from the saturated copy, with the pinned copy 0.0001 under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - tt
+     - slow
+     - fast
+   * - free, VMID referred (4d337de)
+     - 0.434 at 3.3 V
+     - 0.420 at 3.0 V
+     - 0.443 at 3.6 V
+   * - saturated (4d337de)
+     - 0.434
+     - 0.420
+     - 0.443
+   * - free, mean referred (10eafad)
+     - 0.421 at 0.13 V
+     - 0.397 at 0.19 V
+     - 0.436 at 0.09 V
+   * - pinned (10eafad)
+     - 0.434 at 3.3 V
+     - 0.420 at 3.0 V
+     - 0.443 at 3.6 V
+   * - saturated (10eafad)
+     - 0.434
+     - 0.420
+     - 0.443
 
 Benches
 =======

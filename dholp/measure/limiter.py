@@ -61,7 +61,7 @@ def worst_ratio(v02, vmid, current, g_latch):
 
 
 def sweeps(path, g_latch):
-    """{sweep: Worst} from the wrdata file of both sweeps."""
+    """{sweep: Worst} from the wrdata file of the three sweeps."""
     waves = read_wrdata(path)
     v02 = waves.signal("v(in)")
     hold = waves.signal("hold_saturated")
