@@ -73,7 +73,7 @@ The limiter is an amplitude loop. A comparator watches V02 against a threshold a
 
 The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and the pull-up.
 
-Both pairs were first referred to VMID. Under mismatch the OTRAs' offset currents move V02's DC level with a sigma of 0.25 V, and against a fixed reference that offset reads as amplitude. Past about +0.35 V the detector conducts over half of each cycle, the hold node falls to ground and the oscillator stops, and a negative offset lets the loop hold a larger swing until it clips. Against the mean only the swing counts. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
+Both pairs were first referred to VMID. Under mismatch the OTRAs' offset currents move V02's DC level with a sigma of 0.25 V, and against a fixed reference that offset reads as amplitude. Past about +0.35 V the detector conducted for over half of each cycle and the hold node fell to ground, which turns the MOS resistor fully on and can stop the oscillator. A negative offset let the loop hold a larger swing, until it clipped. Against the mean only the swing counts. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
 
 After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. We expect both to lengthen the settling of the rail starts by about 10 µs, but the startup bench has not been run on this limiter.
 
