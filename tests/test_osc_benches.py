@@ -313,6 +313,13 @@ def test_a_flat_sample_is_stopped_and_gives_the_window():
     assert found["v02_dc_mv"] == pytest.approx(450) and found["hold_v"] == pytest.approx(0.05)
 
 
+def test_a_flat_sample_with_numerical_noise_gives_no_thd():
+    time = np.arange(0, benches.MC_WINDOW, 5e-9)
+    noise = 1e-9 * np.random.default_rng(1).standard_normal(len(time))
+    found, _ = mc(time, 0.48 + noise)
+    assert found["stopped"] == 1 and math.isnan(found["thd_v02_pct"])
+
+
 @pytest.mark.parametrize("amplitude, stopped", [(0.29, 1), (0.31, 0)])
 def test_a_sample_must_end_over_the_floor(amplitude, stopped):
     found, _ = mc(*sample(amplitude, 2e5))

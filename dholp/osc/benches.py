@@ -372,6 +372,7 @@ MC_WINDOW = START_WINDOW  # s from the start of a 1 us supply ramp, with no kick
 MC_TAIL = END_SPAN  # s at the end of the run that gives the final amplitude, THD and DC level
 MC_SOLVER = ".option reltol=1e-4"
 MC_STEADY = END_TOLERANCE  # largest change of V02's amplitude between the two halves of the tail
+MC_SWING = 1e-3  # V, least amplitude whose THD is printed; the FFT of a flat record reads its numerical noise
 
 
 def mc_figures(time, v02, hold=None):
@@ -380,7 +381,7 @@ def mc_figures(time, v02, hold=None):
     A sample oscillates when V02's amplitude over the tail is at least the start-up floor and the
     two halves of the tail agree within MC_STEADY. Its start-up time runs from the start of the
     record to 90 % of that amplitude. A sample that does not oscillate gives the window length and
-    stopped = 1, and its THD is nan where V02 holds no fundamental.
+    stopped = 1, and its THD is nan where V02 swings less than MC_SWING.
     """
     time, v02 = checked(time, v02)
     window = time[-1] - time[0]
@@ -407,10 +408,9 @@ def mc_figures(time, v02, hold=None):
     if not reason:
         found = startup_time(time, v02, amplitude)
         seconds, reason = found.seconds, found.reason
-    try:
+    distortion = math.nan
+    if amplitude >= MC_SWING:
         distortion = thd(time[tail], v02[tail])
-    except MeasureError:
-        distortion = math.nan
     figures = [("stopped", 1 if reason else 0), ("startup_us", seconds * 1e6), ("thd_v02_pct", distortion),
                ("amplitude_v02_v", amplitude), ("v02_dc_mv", 1e3 * dc)]
     if hold is not None:
