@@ -79,14 +79,14 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 .ends otra_nbias
 
 * otra_ea: written by dholp.primitives.diffpair; do not edit
-* pmos ABBA pair, 2 fingers a side, unit w=1u l=0.45u
+* pmos ABBA pair, 2 fingers a side, unit w=2.36u l=0.45u
 .subckt otra_ea G1 G2 D1 D2 S VDD
-XDL0 VDD VDD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XM1_0 D1 G1 S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XM2_0 D2 G2 S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XM2_1 D2 G2 S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XM1_1 D1 G1 S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XDR0 VDD VDD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XDL0 VDD VDD VDD VDD sg13_hv_pmos w=2.36u l=0.45u ng=1
+XM1_0 D1 G1 S VDD sg13_hv_pmos w=2.36u l=0.45u ng=1
+XM2_0 D2 G2 S VDD sg13_hv_pmos w=2.36u l=0.45u ng=1
+XM2_1 D2 G2 S VDD sg13_hv_pmos w=2.36u l=0.45u ng=1
+XM1_1 D1 G1 S VDD sg13_hv_pmos w=2.36u l=0.45u ng=1
+XDR0 VDD VDD VDD VDD sg13_hv_pmos w=2.36u l=0.45u ng=1
 .ends otra_ea
 
 * otra_eaload: written by dholp.primitives.mirror; do not edit
@@ -102,14 +102,22 @@ XDR0 VSS VSS VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 .ends otra_eaload
 
 * otra_shunt: written by dholp.primitives.diffpair; do not edit
-* nmos ABBA pair, 2 fingers a side, unit w=0.34u l=0.45u
+* nmos ABBA pair, 6 fingers a side, unit w=0.34u l=0.7u
 .subckt otra_shunt G1 G2 D1 D2 S VSS
-XDL0 VSS VSS VSS VSS sg13_hv_nmos w=0.34u l=0.45u ng=1
-XM1_0 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.45u ng=1
-XM2_0 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.45u ng=1
-XM2_1 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.45u ng=1
-XM1_1 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.45u ng=1
-XDR0 VSS VSS VSS VSS sg13_hv_nmos w=0.34u l=0.45u ng=1
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM1_0 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM2_0 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM2_1 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM1_1 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM1_2 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM2_2 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM2_3 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM1_3 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM1_4 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM2_4 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM2_5 D2 G2 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XM1_5 D1 G1 S VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=0.34u l=0.7u ng=1
 .ends otra_shunt
 
 * otra_pmirror: written by dholp.primitives.diffpair; do not edit
@@ -136,8 +144,8 @@ XCbp VDD IBP cap_cmim w=11.49u l=11.49u
 * P INPUT
 Xeap INP VMID ea_p y_p tail_p VDD otra_ea
 Xldp ea_p y_p VSS otra_eaload
-XRyp y_p yz_p VSS rhigh w=0.5u l=92.55u b=0
-XCyp yz_p VSS cap_cmim w=4.03u l=4.03u
+XRyp y_p yz_p VSS rhigh w=0.5u l=46.22u b=0
+XCyp yz_p VSS cap_cmim w=5.72u l=5.72u
 Xshp y_p y_p INP copy_p VSS VSS otra_shunt
 XRd INP damp VSS rppd w=2u l=15.21u b=0
 XCd damp VSS cap_cmim w=25.77u l=25.77u
@@ -147,8 +155,8 @@ XMcp gain vcn copy_p VSS sg13_hv_nmos w=1.98u l=1u ng=1
 XRs INN inn_i VSS rppd w=2u l=2.05u b=0
 Xean inn_i VMID ea_n y_n tail_n VDD otra_ea
 Xldn ea_n y_n VSS otra_eaload
-XRyn y_n yz_n VSS rhigh w=0.5u l=92.55u b=0
-XCyn yz_n VSS cap_cmim w=4.03u l=4.03u
+XRyn y_n yz_n VSS rhigh w=0.5u l=46.22u b=0
+XCyn yz_n VSS cap_cmim w=5.72u l=5.72u
 Xshn y_n y_n inn_i copy_n VSS VSS otra_shunt
 XMcn fold vcn copy_n VSS sg13_hv_nmos w=1.98u l=1u ng=1
 

@@ -17,6 +17,9 @@ INPUT_UNITS = 5  # each input's standing current
 TAIL_UNITS = 1  # each error amplifier's tail
 FOLLOWER_UNITS = 2
 OUTPUT_UNITS = 12
+SHUNT_FINGERS = 6  # each side of a shunt pair
+SHUNT_LENGTH = 0.7  # um
+VT_MISMATCH = 7.0  # mV um, the kit's delvto coefficient of one nmos
 PEAK_SWING = 0.9  # V at 1 MHz through 2 pF, the input current the shunts must carry
 LOAD_SWING = 0.75  # V into the heaviest load, 33 kOhm and 2.5 pF
 C_INTEGRATOR = 2e-12
@@ -50,8 +53,16 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
 
     # INPUT CELLS
     s.width("w_shunt", "nmos", 0.45, 5.6, input_current,
-            "the shunt's VGS stays above the error amplifier's lowest output")
-    s.width("w_ea", "pmos", 0.45, 12.3, TAIL_UNITS * UNIT / 2, "error amplifier gm at the least gate area")
+            "two fingers at L = 0.45 um, whose half is the finger of shunt and copy; the shunt VGS stays above "
+            "the error amplifier's lowest output")
+    finger = max(0.3, snap(value(s.sizes, "w_shunt") / 2))
+    area = SHUNT_FINGERS * finger * SHUNT_LENGTH
+    s.add("l_shunt", SHUNT_LENGTH, "um",
+          "area law: %d fingers of %.2f um a side, %.2f um2, sigma(dVT) = %g mV x sqrt(2 / %.2f) = %.1f mV between "
+          "shunt and copy; a longer L costs the gain margin at fast"
+          % (SHUNT_FINGERS, finger, area, VT_MISMATCH, area, VT_MISMATCH * math.sqrt(2 / area)))
+    s.width("w_ea", "pmos", 0.45, 16, TAIL_UNITS * UNIT / 2,
+            "error amplifier gm near weak inversion, which holds Zin with the longer shunts and the lower Ry")
     s.width("w_eaload", "nmos", 1.0, 9.9, TAIL_UNITS * UNIT / 2,
             "long load: gain near 100, and a VGS within 0.1 V of the shunt's, so a systematic offset of a few mV")
     s.width("w_ncascode", "nmos", 1.0, 6.0, input_current, "cascode of the copies")
@@ -71,8 +82,9 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     s.rppd("l_rs", 300.0, "lead of the n input: 2 pi 1 MHz x 2 pF x 300 Ohm = 0.22 deg")
     s.rppd("l_rd", 2000.0, "damper of the p input, resistive above 80 MHz, so that its regulation loop has no peak near 600 MHz")
     s.cmim("s_cd", 1e-12, "the damper's capacitor, 0.16 deg of p-path lead at 1 MHz")
-    s.rhigh("l_ry", 300e3, "zero of each error amplifier, 1 / (2 pi 300k 25f) = 21 MHz")
-    s.cmim("s_cy", 25e-15, "its capacitor")
+    s.rhigh("l_ry", 150e3, "zero of each error amplifier, 1 / (2 pi 150k 50f) = 21 MHz; low enough that the "
+            "shunt gates leave 10 dB of gain margin at fast")
+    s.cmim("s_cy", 50e-15, "its capacitor")
     s.rhigh("l_rf", 100e3, "lag pole, 1 / (2 pi (100k + 20k) 1.5p) = 0.88 MHz")
     s.rhigh("l_rz", 20e3, "lead zero, 1 / (2 pi 20k 1.5p) = 5.3 MHz")
     s.cmim("s_cz", 1.5e-12, "lag-lead capacitor")
@@ -91,7 +103,7 @@ def subcells(sizes):
         Mirror("otra_nbias", "nmos", w=snap(v("w_nsource") / 2), l=2, ratios=[1, 1, FOLLOWER_UNITS], units=2),
         DiffPair("otra_ea", "pmos", w=snap(v("w_ea") / 2), l=0.45, fingers=2),
         Mirror("otra_eaload", "nmos", w=max(0.3, snap(v("w_eaload") / 2)), l=1, ratios=[1, 1], units=2),
-        DiffPair("otra_shunt", "nmos", w=max(0.3, snap(v("w_shunt") / 2)), l=0.45, fingers=2),
+        DiffPair("otra_shunt", "nmos", w=max(0.3, snap(v("w_shunt") / 2)), l=v("l_shunt"), fingers=SHUNT_FINGERS),
         DiffPair("otra_pmirror", "pmos", w=snap(v("w_pmirror") / 2), l=1, fingers=2),
     ]
 
