@@ -31,7 +31,7 @@ The copy of INP sinks its current from the gain node directly. The copy of INN g
 
 Three small networks set the local loops:
 
-- Each error amplifier has 300 kΩ and 25 fF from its output to VSS. Without this zero the n input turns inductive and then shows negative resistance above about 50 MHz, and with the 2 pF it resonates.
+- Each error amplifier has 150 kΩ and 50 fF from its output to VSS. Without this zero the n input turns inductive and then shows negative resistance above about 50 MHz, and with the 2 pF it resonates.
 - INN has 300 Ω of rppd in series, which gives the integrator 0.22° of lead.
 - INP has 2 kΩ and 1 pF to VSS. Its regulation loop, with only the input resistor on the node, otherwise peaks sharply near 600 MHz.
 
@@ -58,7 +58,7 @@ The cell is built from the library's primitives. Devices that no primitive fits,
      - nmos mirror 1:1, L = 1 µm, two instances
      - their loads
    * - ``otra_shunt``
-     - nmos pair with its gates joined, L = 0.45 µm, two instances
+     - nmos pair with its gates joined, six fingers a side, L = 0.7 µm, two instances
      - shunt and copy of each input
    * - ``otra_pmirror``
      - pmos pair with its gates joined, L = 1 µm
@@ -74,7 +74,7 @@ The integrator's accuracy rests on the loop gain T of its local loop, OUT throug
 Three facts limit T at 100 µA:
 
 - Above the gain node's pole T falls as 1/f, so its crossover lies near \|T(1 MHz)\| × 1 MHz. A T of 100 at 1 MHz crosses near 100 MHz.
-- The n input regulates through an amplifier whose gain falls as 1/f, so its impedance is inductive, L = C_y / (gm_shunt gm_ea), about 15 µH here. With the 2 pF it resonates at 30 MHz to 60 MHz and goes negative above about 50 MHz. The loop must cross unity well below that, near 10 MHz to 20 MHz, unless the input is made much faster.
+- The n input regulates through an amplifier whose gain falls as 1/f, so its impedance is inductive, L = C_y / (gm_shunt gm_ea), some 10 µH to 20 µH. With the 2 pF it resonates at 30 MHz to 60 MHz and goes negative above about 50 MHz. The loop must cross unity well below that, near 10 MHz to 20 MHz, unless the input is made much faster.
 - The output pole, R_L (0.5 pF + 2 pF), lies at 0.36 MHz for 178 kΩ and at 1.9 MHz for 33 kΩ, so T's phase at 1 MHz moves with the position's load. A 40 dB per decade fall between 1 MHz and the crossover, which would let \|T(1 MHz)\| reach 100 with a crossover at 20 MHz, needs three integrating nodes in Rm whose phase does not depend on the load.
 
 The lag-lead network gives the loop its 40 dB per decade part between 0.9 MHz and 5 MHz, and the 0.4 pF sets the crossover at 7.4 MHz to 14.6 MHz. That leaves \|T(1 MHz)\| between 10.4 (slow, ``otra2``) and 44.4 (fast, ``otra1_code0``) with a phase of −58.8° to −99.6°, so the integrator runs 0.36% to 4.87% slow and lags by 0.80° to 4.48°, most at the heaviest load, 33 kΩ. These figures are from ``signoff sim signoff/otra_quad_osc.toml otra_loop --schematic --corner tt,slow,fast -j 2`` at commit 6b43dfb and the same command for ``otra_int`` at commit 541b048, on the bias generator, with T taken at the sweep's 1 MHz point by ``double_injection`` of ``dholp.measure.loop``. The stability rows are met with margin at the specification's corners, and the accuracy rows are missed.
@@ -137,7 +137,173 @@ The benches take their bias from the bias generator since commit 2dfc82d. It giv
 Mismatch
 --------
 
-The p to n gain difference has a σ of 8.2% and the input offset current one of 2.0 µA over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (commit 2dfc82d). With ideal bias sources they were 7.7% and 2.1 µA at e8d225f. Both come mainly from the shunt and copy pairs, 0.7 µm by 0.45 µm a side, which the speed of the input loop keeps small. With L = 1 µm and twice the width the copies would match about twice as well by the area law, but the gain margin then falls to about 0 dB. A gain error of 8% is a capacitance error of 8% for its integrator, which the trim can absorb only at the cost of reach, and an offset current of 2 µA into 80 kΩ is 0.16 V at an output, or 0.35 V on V01 through R2 at code 0 (Design review, row 43). The stretch rows stay open, and the next input cell must carry a smaller standing current in larger devices.
+The input offset current has a σ of 0.84 µA and the p to n gain difference one of 3.7% over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (``signoff sim signoff/otra_quad_osc.toml otra_mc --schematic --samples 30`` at commit a28b55d). Both come mainly from the shunt and copy pairs, so these are sized by the area law: six fingers of 0.34 µm a side at L = 0.7 µm, 1.43 µm² where there were 0.31 µm², for 8.3 mV of σ(ΔVT) between shunt and copy. An offset current of 0.84 µA into 80 kΩ is 67 mV at an output. The stretch rows stay open.
+
+We found the contributions by switching the kit's mismatch off (``mm_ok=0``) on every device outside one group, in a scratch copy of the netlist of commit 4d337de, 30 samples at tt each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - σ of the offset current (nA)
+     - σ of the gain difference (%)
+   * - shunt and copy pairs
+     - 1731
+     - 7.04
+   * - n path mirror and its cascodes
+     - 171
+     - 0.81
+   * - pmos sources (``otra_pbias``)
+     - 87
+     - 0.00
+   * - error amplifier loads
+     - 33
+     - 0.17
+   * - nmos cascodes and bias diodes
+     - 23
+     - 0.18
+   * - error amplifier pairs
+     - 22
+     - 0.11
+   * - every other device, bias generator and VMID buffer
+     - 1
+     - 0.01
+   * - all
+     - 1987
+     - 8.22
+
+The larger gates load the error amplifier's output, and above the zero of Ry and Cy that load sets how far the n input turns inductive, which the gain margin at fast reads first. Two changes pay for the area. Ry falls from 300 kΩ to 150 kΩ, with 50 fF in place of 25 fF, so the zero stays at 21 MHz and the pole of Ry with the gates moves up. The error amplifier runs at gm/Id = 16 V⁻¹ in place of 12.3 V⁻¹, at the same tail current, which wins back \|Zin\|. The trials below are from ``signoff sim`` of ``otra_mc`` (30 samples, tt) and of ``otra_zin`` and ``otra_loop`` (tt, slow and fast) on the schematic, each on an uncommitted change to the cell of commit 4d337de. Each figure is the worst over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - shunt fingers a side, L
+     - other changes
+     - σ(Ios) (µA)
+     - \|Zin\| (Ω)
+     - GM (dB)
+     - PM (°)
+     - peak
+   * - commit 4d337de
+     - 2, 0.45 µm
+     -
+     - 1.99
+     - 952
+     - 11.50
+     - 60.99
+     - 1.191
+   * - 1
+     - 4, 0.45 µm
+     -
+     - 1.71
+     - 794
+     - 11.34
+     - 61.54
+     - 1.189
+   * - 2
+     - 4, 0.9 µm
+     -
+     - 0.79
+     - 1046
+     - 6.59
+     - 60.83
+     - 1.190
+   * - 3
+     - 4, 0.6 µm
+     -
+     - 1.21
+     - 886
+     - 9.17
+     - 61.50
+     - 1.188
+   * - 4
+     - 6, 0.6 µm
+     -
+     - 0.99
+     - 807
+     - 8.32
+     - 61.77
+     - 1.187
+   * - 5
+     - 6, 0.6 µm
+     - Ry 200 kΩ, Cy 37.5 fF
+     - 0.99
+     - 849
+     - 10.19
+     - 61.19
+     - 1.190
+   * - 6
+     - 6, 0.8 µm
+     - Ry 150 kΩ, Cy 50 fF
+     - 0.73
+     - 1026
+     - 8.91
+     - 59.84
+     - 1.194
+   * - 7
+     - 6, 0.6 µm
+     - as 5, error amplifier at gm/Id = 16
+     - 0.99
+     - 752
+     - 10.05
+     - 61.91
+     - 1.186
+   * - 8, commit a28b55d
+     - 6, 0.7 µm
+     - as 6, error amplifier at gm/Id = 16
+     - 0.84
+     - 842
+     - 10.06
+     - 61.26
+     - 1.188
+
+Trial 8 is the cell. Against commit 4d337de it moves the other rows as follows, from ``signoff sim signoff/otra_quad_osc.toml BENCH --schematic --corner tt,slow,fast -j 3`` for ``otra_dc``, ``otra_zin``, ``otra_int``, ``otra_loop``, ``otra_gain`` and ``otra_thd`` on both netlists. The figures are the worst over corners and loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - commit 4d337de
+     - commit a28b55d
+   * - ``otra_r0``
+     - 127.0 MΩ (slow)
+     - 154.6 MΩ (slow)
+   * - ``otra_vin``
+     - 5.99 mV (slow)
+     - 2.40 mV (slow)
+   * - ``otra_idd``
+     - 97.2 µA (fast, 125 °C)
+     - 98.3 µA (fast, 125 °C)
+   * - ``otra_zin``
+     - 952 Ω (slow)
+     - 842 Ω (slow)
+   * - ``otra_int_error``
+     - 3.75% (tt), 4.87% (slow)
+     - 3.48% (tt), 4.53% (slow)
+   * - ``otra_lead_low``
+     - −4.48° (slow)
+     - −4.41° (slow)
+   * - ``otra_lead_high``
+     - −0.80° (fast)
+     - −0.84° (fast)
+   * - ``otra_gain``
+     - 0.27% (fast)
+     - 0.26% (fast)
+   * - ``otra_pm``
+     - 60.99° (slow)
+     - 61.26° (slow)
+   * - ``otra_gm``
+     - 11.50 dB (fast)
+     - 10.06 dB (fast)
+   * - ``otra_peak``
+     - 1.191 (slow)
+     - 1.188 (slow)
+   * - ``otra_thd``
+     - 2.47% (slow)
+     - 2.50% (slow)
+
+Every row that held still holds, and the missed rows moved by less than 0.4% or 0.1°. The gain margin at fast is the limit. Trials 2 and 6 show that a longer shunt costs it faster than Ry can win it back, and the supply current leaves no room for a larger tail. A σ of 0.6 µA or less needs an input cell whose offset does not rest on a shunt and its copy. The other figures in this document are from the commits that they name, before this change.
 
 Ideal elements in the benches
 -----------------------------
