@@ -3,7 +3,7 @@
 * and common-source output; sizes from python -m dholp.cells.otra sizes
 
 * otra_pbias: written by dholp.primitives.mirror; do not edit
-* pmos mirror 1:1:5:5:1:1:12, common_centroid, unit w=1.11u l=2u
+* pmos mirror 1:1:5:5:1:1:13, common_centroid, unit w=1.11u l=2u
 * centroid offsets in pitches: D0 0.00 D1 0.00 D2 0.00 D3 0.00 D4 0.00 D5 0.00 D6 0.00
 .subckt otra_pbias D0 D1 D2 D3 D4 D5 D6 VDD
 XDL0 VDD VDD VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
@@ -25,56 +25,56 @@ XM4_0 D4 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM5_0 D5 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_6 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_7 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_8 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM2_3 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM3_3 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_8 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_9 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_10 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_11 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM2_4 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM3_4 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_11 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_12 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_13 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM3_5 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM2_5 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_13 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_14 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_15 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_16 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM3_6 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM2_6 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_16 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_17 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_18 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_19 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM5_1 D5 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM4_1 D4 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM3_7 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM2_7 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM1_1 D1 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM0_1 D0 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_18 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_19 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM3_8 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM2_8 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_20 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_21 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM3_8 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM2_8 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM6_22 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_23 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_24 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM3_9 D3 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XM2_9 D2 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
-XM6_23 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
+XM6_25 D6 D0 VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 XDR0 VDD VDD VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 .ends otra_pbias
 
 * otra_nbias: written by dholp.primitives.mirror; do not edit
-* nmos mirror 1:1:2, common_centroid, unit w=0.49u l=2u
+* nmos mirror 1:1:1, common_centroid, unit w=0.49u l=2u
 * centroid offsets in pitches: D0 0.00 D1 0.00 D2 0.00
 .subckt otra_nbias D0 D1 D2 VSS
 XDL0 VSS VSS VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM2_0 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 XM0_0 D0 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 XM1_0 D1 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
+XM2_0 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 XM2_1 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM2_2 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 XM1_1 D1 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 XM0_1 D0 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM2_3 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 XDR0 VSS VSS VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
 .ends otra_nbias
 
@@ -167,11 +167,11 @@ XMc18 gain vcp mirror_b VDD sg13_hv_pmos w=2.12u l=0.45u ng=1
 
 * GAIN NODE AND FOLLOWER
 XCg gain VSS cap_cmim w=16.28u l=16.28u
-XMf VDD gain follow VSS sg13_hv_nmos w=2.01u l=0.45u ng=1
+XMf VDD gain follow VSS sg13_hv_nmos w=1.01u l=0.45u ng=1
 XRf follow lag VSS rhigh w=0.5u l=30.78u b=0
 XRz lag lag_z VSS rhigh w=0.5u l=6.08u b=0
 XCz lag_z VSS cap_cmim w=31.57u l=31.57u
 
 * OUTPUT
-XMout OUT lag VSS VSS sg13_hv_nmos w=5.96u l=0.45u ng=1
+XMout OUT lag VSS VSS sg13_hv_nmos w=6.46u l=0.45u ng=1
 .ends otra
