@@ -326,22 +326,30 @@ def test_a_sample_must_end_over_the_floor(amplitude, stopped):
     assert found["stopped"] == stopped
 
 
-@pytest.mark.parametrize("drop, stopped", [(0.94, 1), (0.96, 0)])
-def test_a_sample_whose_amplitude_still_moves_at_the_end_is_stopped(drop, stopped):
-    # the amplitude steps down in the middle of the last 20 us, once by 6 % and once by 4 %
+@pytest.mark.parametrize("change", [0.94, 1.06])
+@pytest.mark.parametrize("steady", [False, True])
+def test_a_sample_whose_envelope_still_moves_at_the_end_has_no_start(change, steady):
+    # the amplitude steps in the middle of the last 20 us, by 6 % either way, or by 4 % where steady
+    if steady:
+        change = 1 + (change - 1) * 4 / 6
     time, v02 = sample(0.5, 2e5)
-    v02 = np.where(time > time[-1] - benches.MC_TAIL / 2, drop * v02, v02)
-    found, _ = mc(time, v02)
-    assert found["stopped"] == stopped
+    v02 = np.where(time > time[-1] - benches.MC_TAIL / 2, change * v02, v02)
+    found, reason = mc(time, v02)
+    assert found["stopped"] == 0
+    assert found["envelope_change_pct"] == pytest.approx(100 * (change - 1), abs=0.2)
+    assert (found["startup_us"] > 200) != steady and bool(reason) != steady
 
 
-@pytest.mark.parametrize("reached, stopped", [(150e-6, 0), (205e-6, 1)])
-def test_a_late_start_gives_its_time_or_counts_as_stopped(reached, stopped):
+@pytest.mark.parametrize("reached", [150e-6, 205e-6])
+def test_a_late_start_gives_its_time_or_the_window(reached):
     # a start that passes 90 % after 200 us is still growing in the last 20 us
     rate = math.log(0.45 / 1e-3) / reached
     found, _ = mc(*sample(0.5, rate))
-    assert found["stopped"] == stopped
-    assert found["startup_us"] == pytest.approx(1e6 * reached, rel=0.02) if not stopped else found["startup_us"] > 200
+    assert found["stopped"] == 0
+    if reached < 200e-6:
+        assert found["startup_us"] == pytest.approx(1e6 * reached, rel=0.02)
+    else:
+        assert found["startup_us"] == pytest.approx(1e6 * benches.MC_WINDOW, rel=1e-3)
 
 
 def test_a_short_record_is_an_error():

@@ -378,10 +378,11 @@ MC_SWING = 1e-3  # V, least amplitude whose THD is printed; the FFT of a flat re
 def mc_figures(time, v02, hold=None):
     """Figures of one mismatch sample from V02 against VMID and the limiter's hold node, as (name, value) pairs.
 
-    A sample oscillates when V02's amplitude over the tail is at least the start-up floor and the
-    two halves of the tail agree within MC_STEADY. Its start-up time runs from the start of the
-    record to 90 % of that amplitude. A sample that does not oscillate gives the window length and
-    stopped = 1, and its THD is nan where V02 swings less than MC_SWING.
+    A sample is stopped where V02's amplitude over the tail is under the start-up floor. One that
+    swings but whose two tail halves differ by more than MC_STEADY has no final amplitude to start
+    to. Either gives the window length as its start-up time. Otherwise the start-up time runs from
+    the start of the record to 90 % of the tail's amplitude. THD is nan where V02 swings less
+    than MC_SWING.
     """
     time, v02 = checked(time, v02)
     window = time[-1] - time[0]
@@ -398,21 +399,22 @@ def mc_figures(time, v02, hold=None):
         except MeasureError:
             halves.append(0.0)
     amplitude = halves[1]
-    steady = min(halves) > 0 and abs(halves[1] / halves[0] - 1) <= MC_STEADY
-    reason = None
-    if amplitude < AMPLITUDE_FLOOR:
-        reason = "V02's amplitude at the end is %.4g V, under the %g V floor" % (amplitude, AMPLITUDE_FLOOR)
-    elif not steady:
-        reason = "V02's amplitude moves from %.4g V to %.4g V over the last %g us" % (halves[0], halves[1], MC_TAIL * 1e6)
+    change = 100 * (halves[1] / halves[0] - 1) if halves[0] > 0 else math.nan
+    stopped = amplitude < AMPLITUDE_FLOOR
     seconds = window
-    if not reason:
+    if stopped:
+        reason = "it stops: V02's amplitude at the end is %.4g V, under the %g V floor" % (amplitude, AMPLITUDE_FLOOR)
+    elif not abs(change) <= 100 * MC_STEADY:
+        reason = ("its envelope is not steady: V02's amplitude moves from %.4g V to %.4g V over the last %g us"
+                  % (halves[0], halves[1], MC_TAIL * 1e6))
+    else:
         found = startup_time(time, v02, amplitude)
         seconds, reason = found.seconds, found.reason
     distortion = math.nan
     if amplitude >= MC_SWING:
         distortion = thd(time[tail], v02[tail])
-    figures = [("stopped", 1 if reason else 0), ("startup_us", seconds * 1e6), ("thd_v02_pct", distortion),
-               ("amplitude_v02_v", amplitude), ("v02_dc_mv", 1e3 * dc)]
+    figures = [("stopped", 1 if stopped else 0), ("startup_us", seconds * 1e6), ("thd_v02_pct", distortion),
+               ("amplitude_v02_v", amplitude), ("envelope_change_pct", change), ("v02_dc_mv", 1e3 * dc)]
     if hold is not None:
         figures.append(("hold_v", time_mean(time[tail], hold[tail])))
     return figures, reason
@@ -427,7 +429,7 @@ def mismatch(condition):
     hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
     figures, reason = mc_figures(record.time, record.signal("v02"), hold)
     if reason:
-        print("mc: the oscillator does not start: %s" % reason)
+        print("mc: no start within the window, because %s" % reason)
     return figures
 
 
