@@ -12,7 +12,7 @@ The OTRA holds both inputs at VMID and drives OUT with Rm (Ip − In). Each of t
    * - INP, INN
      - current inputs, held at VMID
    * - OUT
-     - output, class A, up to 30 µA into the load
+     - output, class A, up to 32.5 µA into the load
    * - VMID
      - mid-rail reference, gates only
    * - IBN
@@ -27,7 +27,7 @@ Circuit
 
 Each input is a node at VMID. A pmos source feeds it 12.5 µA and an nmos shunt takes that current plus the input current. An error amplifier (a pmos pair with a long nmos mirror load) compares the node with VMID and drives the shunt's gate, so the node stays within a few mV of VMID and its impedance is the shunt's 1/gm divided by the amplifier's gain. A copy of the shunt, matched to it in one ABBA pair, carries the same current out through an nmos cascode.
 
-The copy of INP sinks its current from the gain node directly. The copy of INN goes through a wide-swing cascode pmos mirror, which turns it around and sources it into the gain node. The standing currents cancel, and the gain node integrates In − Ip on its 0.4 pF. An nmos follower drives a lag-lead network (100 kΩ, then 20 kΩ and 1.5 pF to VSS) into the gate of the nmos common-source output, whose load is a 30 µA pmos source. The output inverts, so the loop through the 2 pF from OUT to INN is negative.
+The copy of INP sinks its current from the gain node directly. The copy of INN goes through a wide-swing cascode pmos mirror, which turns it around and sources it into the gain node. The standing currents cancel, and the gain node integrates In − Ip on its 0.4 pF. An nmos follower drives a lag-lead network (100 kΩ, then 20 kΩ and 1.5 pF to VSS) into the gate of the nmos common-source output, whose load is a 32.5 µA pmos source. The follower runs on one unit, so that the output source can take thirteen and give V02 room above VMID in the oscillator. The output inverts, so the loop through the 2 pF from OUT to INN is negative.
 
 Three small networks set the local loops:
 
@@ -64,7 +64,7 @@ The cell is built from the library's primitives. Devices that no primitive fits,
      - pmos pair with its gates joined, L = 1 µm
      - the n path's mirror
 
-The currents are whole units of 2.5 µA: two bias inputs, two cascode biases, five for each input source and five for each copy, one for each tail, two for the follower and twelve for the output, 100 µA in all. The input sources carry 1.1 times the 11.3 µA that 0.9 V at 1 MHz drives through 2 pF, and the output carries 1.15 times the 25.6 µA that 0.75 V drives into 33 kΩ and 2.5 pF. The supply current measures 83.9 µA to 97.2 µA at 3.3 V over the corners and temperatures (Figures, and ``signoff sim signoff/otra_quad_osc.toml otra_dc --schematic --corner tt,slow,fast -j 2`` at commit 541b048), because the bias generator gives 2.20 µA to 2.55 µA in place of 2.5 µA (Bias generator, Figures) and the mirrors' outputs run slightly below their units.
+The currents are whole units of 2.5 µA: two bias inputs, two cascode biases, five for each input source and five for each copy, one for each tail, one for the follower and thirteen for the output, 100 µA in all. The input sources carry 1.1 times the 11.3 µA that 0.9 V at 1 MHz drives through 2 pF, and the output carries 1.27 times the 25.6 µA that 0.75 V drives into 33 kΩ and 2.5 pF. The supply current measures 83.9 µA to 97.2 µA at 3.3 V over the corners and temperatures (Figures, and ``signoff sim signoff/otra_quad_osc.toml otra_dc --schematic --corner tt,slow,fast -j 2`` at commit 541b048), because the bias generator gives 2.20 µA to 2.55 µA in place of 2.5 µA (Bias generator, Figures) and the mirrors' outputs run slightly below their units.
 
 Local loop
 ==========

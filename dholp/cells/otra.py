@@ -41,11 +41,12 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     if output_current < 1.15 * load:
         raise SizingError("the output's %.3g uA is less than 1.15 times the %.3g uA peak load"
                           % (output_current * 1e6, load * 1e6))
-    s.add("I_output", output_current * 1e6, "uA", "12 units >= 1.15 x %.3g uA = 0.75 V x |1/33k + j 2 pi 1 MHz 2.5 pF|"
-          % (load * 1e6))
+    s.add("I_output", output_current * 1e6, "uA", "%d units >= 1.15 x %.3g uA = 0.75 V x |1/33k + j 2 pi 1 MHz 2.5 pF|"
+          % (OUTPUT_UNITS, load * 1e6))
     branches = 2 + 1 + 1 + 2 * INPUT_UNITS + 2 * TAIL_UNITS + 2 * INPUT_UNITS + FOLLOWER_UNITS + OUTPUT_UNITS
     s.add("I_total", branches * UNIT * 1e6, "uA",
-          "units: 2 bias inputs, 2 cascode biases, 2 x 5 sources, 2 tails, 2 x 5 copies, 2 follower, 12 output")
+          "units: 2 bias inputs, 2 cascode biases, 2 x 5 sources, 2 tails, 2 x 5 copies, %d follower, %d output"
+          % (FOLLOWER_UNITS, OUTPUT_UNITS))
 
     # MIRRORS AND SOURCES
     s.width("w_psource", "pmos", 2.0, 5.0, UNIT, "current sources deep in strong inversion, for matching")
