@@ -65,7 +65,7 @@ The limiter is an amplitude loop. A comparator watches V02 against a threshold a
 
 - **Threshold.** IBNL's copy pulls 2.36 µA through a string of rppd segments from V02, so the comparator's gate sits 12 segments (0.354 V) below V02. The threshold is a bias current times rppd, which is VGS/R times rppd in the bias generator, so it follows neither the threshold voltage of the limiter's own devices nor the supply.
 - **Mean.** Two sections of 1.4 MΩ of rhigh and 2.4 pF of cap_cmim make the mean of V02 from V02 itself. Half of each capacitor returns to VDD and half to VSS, so the mean starts at VDD/2 at power-up, as VMID does. By hand the ripple is 1.8 mV at the slow corner's 0.78 MHz and the two sections' delay is 10 µs, short against the 200 µs start-up limit (``python -m dholp.cells.limiter sizes`` at commit 10eafad). The limiter keeps its VMID port for the oscillator's instance, but nothing inside uses it.
-- **Detector.** A pmos pair compares the shifted V02 with the mean on a tail of 1.18 µA. While V02 is over the threshold, its current is mirrored 1:1 into the hold node as a pull-down, against a steady pull-up of 0.295 µA. The hold node settles where V02 is over the threshold for a quarter of each cycle (duty = I_up/I_down = 0.25), which puts the peak at the threshold divided by cos(π/4), 0.5 V.
+- **Detector.** A pmos pair compares the shifted V02 with the mean on a tail of 1.18 µA. While V02 is over the threshold, its current is mirrored 1:1 into the hold node as a pull-down, against a steady pull-up of 0.295 µA. The hold node settles where V02 is over the threshold for a quarter of each cycle (duty = I_up/I_down = 0.25), which puts the peak 0.5 V above V02's mean, the threshold divided by cos(π/4), wherever V02's DC level lies.
 - **Attack.** A second pair on the string's lower tap, 0.65 V below V02, compares with the mean too and pulls the hold node down with 4.7 µA while V02 exceeds 1.3 times the target. In normal operation it is off. After a start, when V02 overshoots, it brings the hold node down from VDD in a few microseconds, so the loop leaves the clipped state described below sooner.
 - **Loop filter.** The hold node carries 2.4 pF to VDD, and 1.1 MΩ of rhigh in series with 12.1 pF to VDD gives the zero that damps the amplitude loop. Both capacitors return to VDD, so the hold node rises with the supply at power-up and the MOS resistor starts off.
 - **MOS resistor.** A pmos of 3 µm by 2 µm with its body on OUT, which sits at VMID, so body effect does not eat its gate range at the slow corner's 3.0 V. Fully on it adds about 17 kΩ to R_s at tt.
@@ -73,7 +73,7 @@ The limiter is an amplitude loop. A comparator watches V02 against a threshold a
 
 The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and the pull-up.
 
-Both pairs were first referred to VMID. Under mismatch the OTRAs' offset currents move V02's DC level with a sigma of 0.25 V, and against a fixed reference that offset reads as amplitude. Past about +0.35 V the detector conducted for over half of each cycle and the hold node fell to ground, which turns the MOS resistor fully on and can stop the oscillator. A negative offset let the loop hold a larger swing, until it clipped. Against the mean only the swing counts. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
+Against the mean only the swing counts, so the DC level that the OTRAs' offset currents give V02 under mismatch does not read as amplitude. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
 
 After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. We expect both to lengthen the settling of the rail starts by about 10 µs, but the startup bench has not been run on this limiter.
 
@@ -86,18 +86,14 @@ We checked the detector alone with a transient deck at tt that drives IN with a 
      - −0.4
      - 0
      - +0.4
-   * - detector duty at 0.5 V peak, mean referred (commit 10eafad)
+   * - detector duty at 0.5 V peak (commit 10eafad)
      - 0.260
      - 0.250
      - 0.245
-   * - amplitude where the hold node rests, mean referred (V, commit 10eafad)
+   * - amplitude where the hold node rests (V, commit 10eafad)
      - 0.471
      - 0.485
      - 0.498
-   * - detector duty at 0.5 V peak, VMID referred (commit 4d337de)
-     - 0
-     - 0.250
-     - 0.530, hold node at 0.06 V
 
 The remaining spread of ±13 mV comes from the threshold string, not from the mean. Its current sink sits at shift_low, 0.65 V below V02, and loses current as that node falls, so V_threshold reads 0.345 V, 0.357 V and 0.366 V at the three offsets (operating point of the same deck). The mean's ripple in these runs is 1.4 mV to 1.6 mV, a little over the hand figure because the pairs' gates couple their tails into it.
 
@@ -112,7 +108,7 @@ The latch bench (``benches/osc/limiter.sp``) holds the limiter to the latch rule
 
 ``dholp.measure.limiter`` divides the magnitude of the current into OUT by G_latch \|V02 − VMID\| at every point at least 20 mV from VMID. ``limiter.latch_ratio`` is the greatest over the three sweeps, and our row ``limiter_latch`` allows at most 0.5. The run fails where the pinned copy's mean strays 1 mV from its VMID, or where its hold node does not end under 0.1 V at the top of the sweep, which would mean that its detector never fired. The current that the threshold string draws from IN returns to VSS and only loads OTRA2's output, so it does not enter the figure, and neither does the current that the pinned copy's mean resistors carry into the bench's copy of VMID.
 
-The latch bench at every corner (``signoff sim signoff/otra_quad_osc.toml limiter --schematic --corner tt,slow,fast``) gives the ratios below, before the change at commit 4d337de, when the free copy's detector still fired against VMID, and after it at commit 10eafad. The pinned copy repeats the old free copy's figures, and the new free copy's worst point lies near VSS, where its threshold collapses. At the four crossing corners (``signoff sim benches/crossings.toml limiter --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold`` at commit 10eafad) the greatest ratio is 0.449 at ff_wcs_cold, from the saturated copy, with the pinned copy 0.0001 under it.
+The latch bench at every corner (``signoff sim signoff/otra_quad_osc.toml limiter --schematic --corner tt,slow,fast``) at commit 10eafad gives the ratios below. The free copy's worst point lies near VSS, where its threshold collapses, and the pinned and saturated copies peak at the top of the sweep. At the four crossing corners (``signoff sim benches/crossings.toml limiter --schematic --corner ss_wcs_cold,ff_bcs_hot,ss_bcs_hot,ff_wcs_cold`` at commit 10eafad) the greatest ratio is 0.449 at ff_wcs_cold, from the saturated copy, with the pinned copy 0.0001 under it.
 
 .. list-table::
    :header-rows: 1
@@ -121,23 +117,15 @@ The latch bench at every corner (``signoff sim signoff/otra_quad_osc.toml limite
      - tt
      - slow
      - fast
-   * - free, VMID referred (4d337de)
-     - 0.434 at 3.3 V
-     - 0.420 at 3.0 V
-     - 0.443 at 3.6 V
-   * - saturated (4d337de)
-     - 0.434
-     - 0.420
-     - 0.443
-   * - free, mean referred (10eafad)
+   * - free
      - 0.421 at 0.13 V
      - 0.397 at 0.19 V
      - 0.436 at 0.09 V
-   * - pinned (10eafad)
+   * - pinned
      - 0.434 at 3.3 V
      - 0.420 at 3.0 V
      - 0.443 at 3.6 V
-   * - saturated (10eafad)
+   * - saturated
      - 0.434
      - 0.420
      - 0.443
