@@ -372,3 +372,43 @@ def test_the_mismatch_deck_ramps_the_supply_with_no_kick_and_a_tight_tolerance(t
     (words,) = tran_words(text)
     assert float(words[4]) <= 5e-9 and float(words[2]) >= 200e-6
     assert ".option reltol=1e-4" in text.splitlines() and "Ikick" not in text and ".ic" not in text
+
+
+def fake_runs(monkeypatch, tmp_path, errors):
+    """Replaces the simulator: each deck in turn raises the next of errors, or returns a live sample."""
+    decks = []
+
+    def simulate(condition, name, text, data="osc.data"):
+        decks.append(text)
+        if errors:
+            error = errors.pop(0)
+            if error:
+                raise BenchError(error)
+        time, v02 = sample(0.5, 2e5)
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        (folder / "hold.data").write_text("time v(xdut.xlim.hold)\n" + "".join(
+            "%.9g 0.7\n" % moment for moment in time))
+        return benches.Record(time, {"v02": v02}, folder / data)
+
+    monkeypatch.setattr(benches, "simulate", simulate)
+    return decks
+
+
+def test_a_trapezoidal_time_step_stop_is_run_again_with_gear(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; trouble with node \"v01\""])
+    found = dict(benches.mismatch(benches.Condition(environment(tmp_path))))
+    assert len(decks) == 2 and "method=gear" not in decks[0] and "method=gear" in decks[1]
+    assert found["gear"] == 1 and found["stopped"] == 0
+
+
+def test_a_run_that_passes_with_trapezoidal_integration_runs_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [None])
+    assert dict(benches.mismatch(benches.Condition(environment(tmp_path))))["gear"] == 0 and len(decks) == 1
+
+
+@pytest.mark.parametrize("errors", [["ngspice ran past 3600 s"], ["Timestep too small", "Timestep too small"]])
+def test_any_other_stop_or_a_second_stop_fails_the_run(monkeypatch, tmp_path, errors):
+    fake_runs(monkeypatch, tmp_path, errors)
+    with pytest.raises(BenchError):
+        benches.mismatch(benches.Condition(environment(tmp_path)))
