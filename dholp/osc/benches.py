@@ -371,7 +371,6 @@ def startup(condition):
 MC_WINDOW = START_WINDOW  # s from the start of a 1 us supply ramp, with no kick and no saved state
 MC_TAIL = END_SPAN  # s at the end of the run that gives the final amplitude, THD and DC level
 MC_SOLVER = ".option reltol=1e-4"
-TIMESTEP_STOP = re.compile(r"timestep too small", re.I)
 MC_STEADY = END_TOLERANCE  # largest change of V02's amplitude between the two halves of the tail
 MC_SWING = 1e-3  # V, least amplitude whose THD is printed; the FFT of a flat record reads its numerical noise
 
@@ -422,26 +421,13 @@ def mc_figures(time, v02, hold=None):
 
 
 def mismatch(condition):
-    """One mismatch sample of the whole oscillator, started by a 1 us supply ramp alone.
-
-    Where trapezoidal integration stops with a time step too small, which some samples do at
-    V01 in the clipped start, the same deck runs again with Gear integration and says so.
-    """
+    """One mismatch sample of the whole oscillator, started by a 1 us supply ramp alone."""
     supply = "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd)
-    record = None
-    for name, solver in (("mc", MC_SOLVER), ("mc_gear", MC_SOLVER + " method=gear")):
-        text = deck(condition, supply, MC_WINDOW, 0.0, [solver], step=START_STEP,
-                    extra=["wrdata hold.data v(xdut.xlim.hold)"])
-        try:
-            record = simulate(condition, name, text)
-            break
-        except BenchError as error:
-            if name != "mc" or not TIMESTEP_STOP.search(str(error)):
-                raise
-            print("mc: trapezoidal integration stopped (%s), so the run is repeated with Gear integration" % error)
+    text = deck(condition, supply, MC_WINDOW, 0.0, [MC_SOLVER], step=START_STEP,
+                extra=["wrdata hold.data v(xdut.xlim.hold)"])
+    record = simulate(condition, "mc", text)
     hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
     figures, reason = mc_figures(record.time, record.signal("v02"), hold)
-    figures.append(("gear", 1 if name == "mc_gear" else 0))
     if reason:
         print("mc: no start within the window, because %s" % reason)
     return figures
