@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 to 28 come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. Rows 44 to 48 come from the assembly of the oscillator at schematic level with its limiter and benches (Oscillator). The rows that need the trim ladder, the oscillator's layout or the OTRA's new input stage name that part and say that it is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. Rows 44 to 48 come from the assembly of the oscillator at schematic level with its limiter and benches (Oscillator), and row 49 from its mismatch samples. The rows that need the trim ladder, the oscillator's layout or the OTRA's new input stage name that part and say that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 44
      - Every start of the oscillator first falls into a clipped state. V02 swings from near the low rail to about 0.85 V above VMID, because C2 and the resistors ask more of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA give, and the inputs leave VMID. The start-up figure is reached inside it, within 2 µs of every start.
      - high
-     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude 14 µs to 118 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
+     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude 14 µs to 101 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
      - spec:startup and the settle figures of the start-up bench at tt, slow and fast (Oscillator, Figures), and otra_range with the OTRA's new input stage (not built yet).
    * - 45
      - A MOS resistor of 1 µm beside R5 cannot hold the slow corner. The ring's lag there adds about 3 × 10⁵ s⁻¹ of growth, which needs about 5.3 µS from the limiter, and the 1 µm device with R_s reached about 4.7 µS, so a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs.
@@ -255,3 +255,8 @@ The primitives are built, with their matching benches and layout checks, and so 
      - medium
      - None in this part. The trim ladder must reach it: 30% of reach down from code 8 and the corners' spread are the trim issue's to place, with OTRA1's error at each code.
      - The osc bench's frequency at tt, slow and fast (Oscillator, Figures), and spec:trim_down, trim_up and freq_trimmed with the trim ladder (not built yet).
+   * - 49
+     - OTRA offset currents move V02's DC level onto the limiter's fixed threshold, so mismatch samples stop or clip.
+     - high
+     - Larger shunt pairs, the detector referred to V02's mean, one more output unit.
+     - osc_mc rows at tt, slow and fast.

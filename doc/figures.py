@@ -139,11 +139,14 @@ def at_temperature(values, row, corner, temperature):
     raise FiguresError("no figure of %s at %s, %s C" % (row, corner, temperature))
 
 
-def table(values, commit, bounds, block="otra", narrowed=None):
+RUN = "signoff run signoff/otra_quad_osc.toml"
+
+
+def table(values, commit, bounds, block="otra", narrowed=None, run=RUN):
     block = BLOCKS[block]
     lines = [".. Written by doc/figures.py from signoff's values.csv; do not edit.", "",
-             "Every figure below comes from ``signoff run signoff/otra_quad_osc.toml`` at commit %s, on the "
-             "schematic of %s." % (commit, block.run), "",
+             "Every figure below comes from ``%s`` at commit %s, on the "
+             "schematic of %s." % (run, commit, block.run), "",
              ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - limit", "     - unit"]
     lines += ["     - %s" % corner for corner in CORNERS]
     for row, label in block.rows:
@@ -182,10 +185,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/otra_quad_osc.toml")
     parser.add_argument("--out", help="default doc/BLOCK_figures.rst")
     parser.add_argument("--commit", required=True, help="commit of the run, named in the table")
+    parser.add_argument("--run", default=RUN, help="the command that wrote the values, named in the table")
     arguments = parser.parse_args(argv)
     try:
         text = table(read_values(arguments.values, BLOCKS[arguments.block].prefixes), arguments.commit,
-                     limits(arguments.config), arguments.block, row_corners(arguments.config))
+                     limits(arguments.config), arguments.block, row_corners(arguments.config), arguments.run)
     except FiguresError as error:
         print("figures: %s" % error, file=sys.stderr)
         return 2

@@ -75,7 +75,7 @@ The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and t
 
 Against the mean only the swing counts, so the DC level that the OTRAs' offset currents give V02 under mismatch does not read as amplitude. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
 
-After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. We expect both to lengthen the settling of the rail starts by about 10 µs, but the startup bench has not been run on this limiter.
+After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. The rail starts still settle within 5% of the saved amplitude 75.7 µs to 100.4 µs after their release (Figures).
 
 We checked the detector alone with a transient deck at tt that drives IN with a 1 MHz sine about VMID plus an offset, holds OUT at VMID and holds the hold node at 1.2 V to read the net current into it. The deck was run outside the benches and is not committed, so these figures cannot be rerun from main. The amplitude at which the net current is zero was interpolated between runs at 0.46 V, 0.50 V and 0.54 V peak.
 
@@ -97,7 +97,7 @@ We checked the detector alone with a transient deck at tt that drives IN with a 
 
 The remaining spread of ±13 mV comes from the threshold string, not from the mean. Its current sink sits at shift_low, 0.65 V below V02, and loses current as that node falls, so V_threshold reads 0.345 V, 0.357 V and 0.366 V at the three offsets (operating point of the same deck). The mean's ripple in these runs is 1.4 mV to 1.6 mV, a little over the hand figure because the pairs' gates couple their tails into it.
 
-The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it and ideal 2.36 µA bias currents, a deck run outside the benches and not committed, so this one figure cannot be rerun from main. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures). The osc, startup and osc_state benches have not been run on the mean-referred limiter, so the Figures and the saved states still belong to the VMID-referred limiter.
+The loop's hand figures are a natural frequency of 2.7 × 10⁵ rad/s and a damping of 1.8 (``python -m dholp.cells.limiter sizes``). The plant is the envelope of the oscillator, whose growth rate falls by 1/(4C) for each siemens that the limiter adds. The detector's gain is I_down times the change of duty with amplitude, and the MOS resistor's slope of 19 µS/V near 4 µS comes from a DC sweep of the hold node at tt with 0.5 V across it and ideal 2.36 µA bias currents, a deck run outside the benches and not committed, so this one figure cannot be rerun from main. These figures only set the filter's order of magnitude. The transient runs decide, and at tt, slow and fast each run from the saved states settles within 0.1% per cycle (Figures).
 
 The MOS resistor was first drawn 1 µm wide. It then reached only about 4.7 µS at the slow corner, against the 5.3 µS that the slow corner's lagging ring needs. The osc_state bench at the slow corner (``signoff sim signoff/otra_quad_osc.toml osc_state --schematic --corner slow``) ended its first run of 200 µs with V02 at 0.74 V, changing by 17% a cycle, at commit 40ad3ad, and settled within its first run at 3 µm at commit 669f39a (``make osc-states``).
 
@@ -148,9 +148,9 @@ Figures
 
 .. include:: oscillator_figures.rst
 
-``doc/oscillator_figures.rst`` is written by ``python3 doc/figures.py oscillator --commit COMMIT`` from the values of that run. Every row also fails for want of the oscillator's layout, so signoff/pending carries each with its figure on the schematic.
+``doc/oscillator_figures.rst`` is written by ``python3 doc/figures.py oscillator --commit COMMIT`` from the values of a run. Every row also fails for want of the oscillator's layout, so signoff/pending carries each with its figure on the schematic. The run at commit 511d58f shared the machine with the mismatch runs, so the start-up bench at tt and fast ran past its time-out and was run again alone (``signoff sim signoff/otra_quad_osc.toml startup --schematic --corner tt,fast`` at commit 635a161, on the same netlists), and so was the settled run at slow, 3.3 V and 125 °C, whose first run was stopped by hand. The table joins their values.
 
-The figures that no row judges come from the same run's logs (``build/signoff/otra_quad_osc/spec``), and the growth run from ``signoff sim signoff/otra_quad_osc.toml osc_growth --schematic --corner tt,slow,fast`` at the same commit.
+The figures that no row judges come from the same runs' logs. The growth run was not repeated on this cell, so its figures are from ``signoff sim signoff/otra_quad_osc.toml osc_growth --schematic --corner tt,slow,fast`` at commit 7419b6d, on the earlier OTRA and limiter.
 
 .. list-table::
    :header-rows: 1
@@ -160,59 +160,76 @@ The figures that no row judges come from the same run's logs (``build/signoff/ot
      - slow
      - fast
    * - frequency at the nominal code (kHz)
-     - 968.2
-     - 779.9
-     - 1208.9
+     - 972.1
+     - 783.2
+     - 1213.5
    * - formula 1/(2π√(R2R6C1C2)) at the corner's elements (kHz)
      - 1028.6
      - 833.5
      - 1281.0
    * - frequency at 3.0 V, 3.3 V and 3.6 V (kHz)
-     - 969.4, 968.2, 967.0
-     - 779.9, 779.0, 778.1
-     - 1212.1, 1210.5, 1208.9
+     - 972.9, 972.1, 971.2
+     - 783.2, 782.6, 782.0
+     - 1216.0, 1214.7, 1213.5
    * - amplitude of V01, V02 and V03 (V)
-     - 0.446, 0.469, 0.055
-     - 0.446, 0.470, 0.058
-     - 0.442, 0.464, 0.053
+     - 0.469, 0.494, 0.058
+     - 0.468, 0.494, 0.061
+     - 0.463, 0.488, 0.056
    * - THD of V01 (%)
-     - 1.14
-     - 0.74
-     - 1.45
+     - 1.18
+     - 0.76
+     - 1.47
    * - start-up of the 1 µs ramp, the 1 ms ramp, the high rail and the low rail (µs)
-     - 1.30, 0.34, 0.70, 1.13
-     - 1.50, 0.83, 2.03, 1.42
-     - 1.11, 0.47, 1.47, 0.85
+     - 1.48, 0.45, 0.70, 1.60
+     - 1.71, 0.83, 0.84, 1.68
+     - 1.30, 0.26, 0.62, 1.31
    * - time to stay within 5% of the settled amplitude, same order (µs)
-     - 118.4, 27.2, 69.8, 112.9
-     - 100.9, 18.2, 68.6, 91.6
-     - 94.3, 14.1, 66.0, 104.0
+     - 85.6, 25.7, 93.4, 90.1
+     - 78.8, 14.2, 100.4, 79.4
+     - 78.8, 20.9, 76.6, 75.7
    * - lead of OTRA1 and OTRA2 in the opened loop, with Rz (deg)
-     - −1.66, −2.21
-     - −1.82, −2.45
-     - −1.53, −1.97
+     - −1.59, −2.24
+     - −1.76, −2.52
+     - −1.47, −2.00
    * - small-signal V01 to V02 phase in the opened loop, and R2's own lag (deg)
-     - 92.98, 0.77
-     - 93.21, 0.77
-     - 92.78, 0.81
-   * - growth rate with the limiter off (1/s) and its frequency (kHz)
+     - 93.03, 0.80
+     - 93.33, 0.81
+     - 92.83, 0.83
+   * - growth rate with the limiter off (1/s) and its frequency (kHz), commit 7419b6d
      - 6.24 × 10⁵, 1048.2
      - 4.37 × 10⁵, 835.9
      - 7.68 × 10⁵, 1308.0
 
-The loop runs 5.9% (tt), 6.4% (slow) and 5.6% (fast) under the formula at the corner's elements. With the limiter off it runs 1.9% above it at tt, so most of the shortfall comes from the limiter, which must push g5 past g4 to hold the lagging ring and leaves V03 with 55 mV. A ring with the planned net lead needs far less of the limiter. The slow ramp is the easiest start, because the loop already runs at low supply and only follows the supply up.
+The loop runs 5.5% (tt), 6.0% (slow) and 5.3% (fast) under the formula at the corner's elements. Most of the shortfall comes from the limiter, which must push g5 past g4 to hold the lagging ring and leaves V03 with about 60 mV. A ring with the planned net lead needs far less of the limiter. The slow ramp is the easiest start, because the loop already runs at low supply and only follows the supply up.
 
-Every start reaches 90% of its settled amplitude within 2.1 µs, in the clipped state (Large signal, below), and every one ends within 0.5% of the saved state's amplitude.
+Every start reaches 90% of its settled amplitude within 1.8 µs, in the clipped state (Large signal, below), and every one ends within 0.5% of the saved state's amplitude.
+
+Mismatch
+--------
+
+We ran 30 mismatch samples at tt once, outside CI (``signoff sim signoff/otra_quad_osc.toml osc_mc --schematic --corner tt --samples 30 -j 5`` from commit af8fda0 to 635a161, on the netlists of b0440a2). The bench changed during the run only by a Gear rerun after a stopped run, which sample 21 took and which signoff does not count. The seeds are 1 to 30, so the first eight are those of the rows at tt.
+
+- No sample stops. Of the 29 runs that signoff counts, 27 settle and start within 1.8 µs, all in the clipped state, and their settled V02 amplitude lies between 0.435 V and 0.547 V.
+- V02's DC level has a σ of 156 mV about VMID, from −317 mV to +317 mV.
+- Two samples never settle. Sample 2 (V02 at +203 mV) and sample 10 (+317 mV) swing with an envelope that moves by 8.7% and 10.0% over the last 20 µs, so the bench gives them 210 µs of start-up. The highest level that settles is +204 mV (sample 11).
+- THD of V02 is 3.72 % at most, in the samples whose envelope cycles.
+- ngspice stops sample 21 at 101 µs with a time step too small at V01, so that run gives no figure.
+
+The samples whose envelope does not settle are those with V02 far above VMID. OTRA2's output source gives 32.5 µA, and at the top of each cycle R4, R5, R6, the limiter and its threshold string take most of it, so V02 does not rise past about 0.77 V above VMID at tt. With V02's DC level at about +0.2 V or more, the 0.5 V peak meets that ceiling, the limiter and the clipping take turns, and the envelope cycles by about 9% every 45 µs. The DC level comes from the offset currents of OTRA1 and OTRA3 (OTRA, Mismatch). The loop's DC gain from them to V02 is 1/(g3 g6/g1 + g4 − g5), 66 kΩ, and the limiter's own conductance beside R5 raises it, which is why V02 spreads by more than 66 kΩ times √2 σ(Ios), 80 mV.
+
+At slow and fast the rows run two samples each (``signoff sim signoff/otra_quad_osc.toml osc_mc --schematic --corner slow,fast --samples 2`` at commits 511d58f and 647f3d3). At slow both settle, with THD of 2.40% at most and V02 at −94 mV and +183 mV. At fast, sample 2 sits at +248 mV and clips, with THD of 10.7%, and ngspice stops 4.6 µs into sample 1 with a time step too small at V01.
+
+So the oscillator starts in every mismatch sample that ran to its end, but it does not settle in some of them, at fast one clips past the THD limit, and ngspice does not finish some runs. At tt, osc_mc_stopped and osc_mc_thd hold over their eight samples and osc_mc_startup misses at sample 2. At slow and fast all three rows fail, for fast sample 1, which gives no figure, and fast sample 2's THD. They stay on signoff/pending with these figures. A class-AB output stage for the OTRA, which gives V02 room above VMID, or input cells whose offset does not rest on a shunt and its copy, would mend it. Neither is part of this cell.
 
 CI time
 -------
 
-The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner, about 12 minutes of one core, and it starts only after the 1 µs ramp has passed. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not run.
+The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner, about 12 minutes of one core, and it starts only after the 1 µs ramp has passed. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not run. The mismatch rows add twelve runs of 210 µs, each 10 to 25 minutes of one core as the machine is shared. A spec stage with them has not been timed apart from CI.
 
 Large signal
 ============
 
-Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. The loop then stays within 5% of its settled amplitude from 66 µs to 118 µs after the 1 µs ramp and the all-rail starts, and from 14 µs to 27 µs after the end of the 1 ms ramp (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
+Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. The loop then stays within 5% of its settled amplitude from 76 µs to 101 µs after the 1 µs ramp and the all-rail starts, and from 14 µs to 26 µs after the end of the 1 ms ramp (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
 
 Cross-checks
 ============

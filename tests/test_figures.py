@@ -94,3 +94,11 @@ def test_a_row_narrowed_to_typical_is_not_run_at_the_other_corners(tmp_path):
     assert [line.strip() for line in block[3:6]] == ["- 1", "- not run", "- not run"]
     block = text.split("``phase_error``")[1].split("* -")[0].splitlines()
     assert [line.strip() for line in block[3:6]] == ["- 1", "- 2", "- 3"]
+
+
+def test_the_table_names_the_command_that_wrote_the_values():
+    values = figures.read_values(CASE, OTRA)
+    bounds = figures.limits(ROOT / "signoff" / "otra_quad_osc.toml")
+    assert "``signoff run signoff/otra_quad_osc.toml`` at commit abc1234" in figures.table(values, "abc1234", bounds)
+    text = figures.table(values, "abc1234", bounds, run="signoff sim signoff/otra_quad_osc.toml otra_dc")
+    assert "``signoff sim signoff/otra_quad_osc.toml otra_dc`` at commit abc1234" in text
