@@ -283,37 +283,19 @@ def test_sweep_within_50_mv_of_both_rails(capsys, tmp_path):
     assert code == 0, error
 
 
-def test_hold_node_just_off_0_v(capsys, tmp_path):
-    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), hold=0.0011)
-    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "not held at 0 V")
-
-
-def test_hold_node_within_1_mv_of_0_v(capsys, tmp_path):
-    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), hold=-0.0009)
-    code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"), sweep)
-    assert code == 0, error
-
-
-def test_pinned_mean_just_off_vmid(capsys, tmp_path):
-    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), mean=0.0011)
-    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "not held there")
-
-
-def test_pinned_mean_within_1_mv_of_vmid(capsys, tmp_path):
-    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), mean=-0.0009)
-    code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"), sweep)
-    assert code == 0, error
-
-
-def test_pinned_detector_that_never_fires(capsys, tmp_path):
-    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), fired=0.11)
-    assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, "never fired")
-
-
-def test_pinned_detector_that_fires(capsys, tmp_path):
-    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), fired=0.09)
-    code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"), sweep)
-    assert code == 0, error
+@pytest.mark.parametrize("change, refusal", [
+    ({"hold": 0.0011}, "not held at 0 V"), ({"hold": -0.0009}, None),
+    ({"mean": 0.0011}, "not held there"), ({"mean": -0.0009}, None),
+    ({"fired": 0.11}, "never fired"), ({"fired": 0.09}, None),
+])
+def test_held_nodes_just_past_and_within_their_limits(capsys, tmp_path, change, refusal):
+    # the saturated copy's hold node and the pinned copy's mean within 1 mV, the pinned hold node under 0.1 V
+    sweep = sweep_file(tmp_path / "sweep.data", ratio_curve(0.2), ratio_curve(0.3), **change)
+    if refusal:
+        assert_refused(capsys, resistor_file(tmp_path / "r.txt"), sweep, refusal)
+    else:
+        code, found, error = run_post(capsys, resistor_file(tmp_path / "r.txt"), sweep)
+        assert code == 0, error
 
 
 # HAND CHECK IN NGSPICE
