@@ -3,9 +3,9 @@ DESIGNS = designs/primitives/cells.py designs/primitives/sizes.py
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS)) examples/signoff.toml
 
-.PHONY: all cells otra example views test check-rings check-rules signoff clean
+.PHONY: all cells otra arrays example views test check-rings check-rules signoff clean
 
-all: cells otra example
+all: cells otra arrays example
 
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
@@ -17,6 +17,10 @@ otra:
 	$(PYTHON) -m dholp.cells.vmid --out build/netlists/vmid_buffer.spice
 	$(PYTHON) -m dholp.cells.limiter --out build/netlists/limiter.spice
 	$(PYTHON) -m dholp.cells.osc --out build/netlists/otra_quad_osc.spice
+
+# the extracted netlists of the arrays that the oscillator draws, for the mismatch bench osc_mc
+arrays: cells
+	signoff extract signoff/primitives.toml osc_rarray cap_array_3x2p
 
 # the user's example builds apart, so that its cells stay out of the library's views and checks
 example:

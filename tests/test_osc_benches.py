@@ -372,3 +372,79 @@ def test_the_mismatch_deck_ramps_the_supply_with_no_kick_and_a_tight_tolerance(t
     (words,) = tran_words(text)
     assert float(words[4]) <= 5e-9 and float(words[2]) >= 200e-6
     assert ".option reltol=1e-4" in text.splitlines() and "Ikick" not in text and ".ic" not in text
+
+
+# EXTRACTED ARRAYS OF THE MISMATCH RUNS
+
+DRAWN = """* osc view
+.subckt osc_rarray R1A R1B VSS
+XR1_0 R1A R1B VSS rppd w=2u l=10u b=0
+.ends osc_rarray
+.subckt cap_array_3x2p C1T C1B VSS
+XC1_0 C1T C1B cap_cmim w=18.2u l=18.2u
+.ends cap_array_3x2p
+.subckt otra_quad_osc V01 V02 V03 VDD VSS
+Xr a b 0 osc_rarray
+.ends otra_quad_osc
+"""
+
+
+def arrays(tmp_path, rarray="R1A R1B VSS", skip=()):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    texts = {"osc_rarray": ".subckt osc_rarray %s\nX0 R1A n1 VSS rppd l=5u w=2u\nX1 n1 R1B VSS rppd l=5u w=2u\n"
+                           "C0 n1 VSS 1.5f\n.ends\n" % rarray,
+             "cap_array_3x2p": ".subckt cap_array_3x2p C1T C1B VSS\nX0 C1T C1B cap_cmim w=18.2u l=18.2u\n"
+                               "C0 C1B VSS 60f\n.ends\n"}
+    for name, text in texts.items():
+        if name not in skip:
+            (folder / (name + ".spice")).write_text("* %s, extracted by Magic\n%s" % (name, text))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DRAWN)
+    return netlist, folder
+
+
+def test_the_mismatch_netlist_takes_both_arrays_as_extracted(tmp_path):
+    text = benches.with_arrays(*arrays(tmp_path))
+    assert "C0 n1 VSS 1.5f" in text and "C0 C1B VSS 60f" in text
+    assert "l=10u" not in text and "w=18.2u l=18.2u\n.ends cap_array_3x2p" not in text
+    assert text.count(".subckt osc_rarray") == 1 and "Xr a b 0 osc_rarray" in text
+
+
+@pytest.mark.parametrize("skip", [("osc_rarray",), ("cap_array_3x2p",)])
+def test_a_missing_extracted_array_is_an_error(tmp_path, skip):
+    with pytest.raises(BenchError, match="make arrays"):
+        benches.with_arrays(*arrays(tmp_path, skip=skip))
+
+
+def test_an_extracted_array_with_other_ports_is_an_error(tmp_path):
+    with pytest.raises(BenchError, match="ports"):
+        benches.with_arrays(*arrays(tmp_path, rarray="R1B R1A VSS"))
+
+
+def test_a_netlist_without_the_array_is_an_error(tmp_path):
+    netlist, folder = arrays(tmp_path)
+    netlist.write_text(DRAWN.replace("osc_rarray", "other_array"))
+    with pytest.raises(BenchError, match="no subcircuit osc_rarray"):
+        benches.with_arrays(netlist, folder)
+
+
+def stopped_records(folder, end=19.3e-6):
+    time = np.arange(0, end, 5e-9)
+    vmid = np.full_like(time, 1.65)
+    v02 = vmid + np.clip(1.2 * np.sin(2 * np.pi * F * time), -1.58, 0.82)
+    columns = np.column_stack([time, vmid + 0.3, v02, vmid - 0.1, vmid, -np.full_like(time, 3e-4)])
+    np.savetxt(folder / "osc.data", columns, header="time v(v01) v(v02) v(v03) v(xdut.vmid) i(vdd)", comments="")
+    np.savetxt(folder / "hold.data", np.column_stack([time, np.full_like(time, 0.17)]), header="time v(xdut.xlim.hold)",
+               comments="")
+
+
+def test_a_stopped_run_says_where_the_loop_stood(tmp_path):
+    stopped_records(tmp_path)
+    line = benches.where_stopped(tmp_path)
+    assert "stopped at 19.3 us" in line and "V02 from -1.200 V to +0.820 V" in line
+    assert "V01 from +0.300 V to +0.300 V" in line and "0.170 V to 0.170 V" in line
+
+
+def test_a_stopped_run_without_records_says_so(tmp_path):
+    assert "can't be read" in benches.where_stopped(tmp_path)

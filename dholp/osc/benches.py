@@ -420,12 +420,71 @@ def mc_figures(time, v02, hold=None):
     return figures, reason
 
 
+# The mismatch runs take the resistor and capacitor arrays from their extracted netlists, wire R and C
+# with them, because every chip carries them; make arrays writes them with signoff extract.
+ARRAYS = ("osc_rarray", "cap_array_3x2p")
+EXTRACTED = ROOT / "build" / "extracted"
+MC_STOP_SPAN = 5e-6  # s before a stopped run's end, over which its failure line says where the loop stood
+
+
+def subcircuit(name, text):
+    """The span of the subcircuit NAME in a netlist's text, from its .subckt line to its .ends line."""
+    return re.search(r"^\.subckt\s+%s\s.*?^\.ends\b[^\n]*$" % re.escape(name), text, re.M | re.I | re.S)
+
+
+def with_arrays(netlist, folder=EXTRACTED):
+    """The netlist's text with each of ARRAYS' subcircuits replaced by its extracted netlist, ports in the same order."""
+    text = netlist.read_text()
+    for name in ARRAYS:
+        path = folder / (name + ".spice")
+        try:
+            extracted = path.read_text()
+        except FileNotFoundError:
+            raise BenchError("no extracted netlist %s; write it with make arrays" % path) from None
+        drawn, own = subcircuit(name, extracted), subcircuit(name, text)
+        if not drawn:
+            raise BenchError("%s holds no subcircuit %s" % (path, name))
+        if not own:
+            raise BenchError("%s holds no subcircuit %s" % (netlist, name))
+        if drawn[0].split("\n", 1)[0].split()[2:] != own[0].split("\n", 1)[0].split()[2:]:
+            raise BenchError("%s's ports in %s differ from those in %s" % (name, path, netlist))
+        text = text[:own.start()] + drawn[0] + text[own.end():]
+    return text
+
+
+def where_stopped(folder):
+    """Where the loop stood when ngspice stopped a mismatch run, from the records that it wrote before."""
+    try:
+        waves = read_wrdata(folder / "osc.data")
+        hold = read_wrdata(folder / "hold.data")
+        time, vmid = checked(waves.time, waves.signal("v(xdut.vmid)"))
+    except MeasureError as error:
+        return "its records can't be read (%s)" % error
+    last = time >= time[-1] - MC_STOP_SPAN
+    swings = []
+    for name in ("v01", "v02", "v03"):
+        centred = waves.signal("v(%s)" % name)[last] - vmid[last]
+        swings.append("%s from %+.3f V to %+.3f V" % (name.upper(), centred.min(), centred.max()))
+    level = hold.signal("v(xdut.xlim.hold)")[hold.time >= time[-1] - MC_STOP_SPAN]
+    return ("it stopped at %.4g us; over the %g us before, about VMID, %s, and the limiter's hold node sat at "
+            "%.3f V to %.3f V" % (time[-1] * 1e6, MC_STOP_SPAN * 1e6, ", ".join(swings), level.min(), level.max()))
+
+
 def mismatch(condition):
-    """One mismatch sample of the whole oscillator, started by a 1 us supply ramp alone."""
+    """One mismatch sample of the whole oscillator with its arrays as extracted, started by a 1 us supply
+    ramp alone. A run that ngspice stops fails, with a line that says where the loop stood."""
+    folder = condition.folder / "mc"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "netlist.spice"
+    netlist.write_text(with_arrays(condition.netlist))
+    condition.netlist = netlist
     supply = "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd)
     text = deck(condition, supply, MC_WINDOW, 0.0, [MC_SOLVER], step=START_STEP,
                 extra=["wrdata hold.data v(xdut.xlim.hold)"])
-    record = simulate(condition, "mc", text)
+    try:
+        record = simulate(condition, "mc", text)
+    except BenchError as error:
+        raise BenchError("%s; %s" % (error, where_stopped(folder))) from None
     hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
     figures, reason = mc_figures(record.time, record.signal("v02"), hold)
     if reason:
