@@ -399,7 +399,7 @@ def arrays(tmp_path, rarray="R1A R1B VSS", skip=()):
     for name, text in texts.items():
         if name not in skip:
             (folder / (name + ".spice")).write_text("* %s, extracted by Magic\n%s" % (name, text))
-    netlist = tmp_path / "cells.spice"
+    netlist = tmp_path / "osc.spice"
     netlist.write_text(DRAWN)
     return netlist, folder
 
@@ -448,3 +448,51 @@ def test_a_stopped_run_says_where_the_loop_stood(tmp_path):
 
 def test_a_stopped_run_without_records_says_so(tmp_path):
     assert "can't be read" in benches.where_stopped(tmp_path)
+
+
+def mismatch_with(tmp_path, monkeypatch, outcomes):
+    """Runs the mismatch bench with simulate replaced: each outcome is 'stop' or 'run'; the decks are kept."""
+    netlist, folder = arrays(tmp_path)
+    monkeypatch.setattr(benches, "EXTRACTED", folder)
+    condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27",
+                                              SIGNOFF_NETLIST=str(netlist)))
+    decks, left = [], list(outcomes)
+
+    def simulate(condition, name, text):
+        decks.append(text)
+        run = condition.folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        if left.pop(0) == "stop":
+            stopped_records(run)
+            raise BenchError("ngspice failed in %s: timestep too small" % run)
+        time, v02 = sample(0.5, 2e5)
+        np.savetxt(run / "hold.data", np.column_stack([time, np.full_like(time, 0.7)]),
+                   header="time v(xdut.xlim.hold)", comments="")
+        return benches.Record(time, {"v02": v02}, run / "osc.data")
+
+    monkeypatch.setattr(benches, "simulate", simulate)
+    return condition, decks
+
+
+def test_a_stopped_mismatch_run_is_repeated_at_half_step_and_then_with_gear(tmp_path, monkeypatch, capsys):
+    condition, decks = mismatch_with(tmp_path, monkeypatch, ["stop", "stop", "run"])
+    figures = dict(benches.mismatch(condition))
+    steps = [float(tran_words(text)[0][4]) for text in decks]
+    assert steps == [5e-9, 2.5e-9, 2.5e-9]
+    assert [".option method=gear" in text for text in decks] == [False, False, True]
+    assert figures["stopped"] == 0 and figures["amplitude_v02_v"] == pytest.approx(0.5, rel=0.02)
+    assert "run mc_gear" in capsys.readouterr().out
+
+
+def test_a_mismatch_run_that_stops_every_time_fails_and_says_where_the_loop_stood(tmp_path, monkeypatch):
+    condition, decks = mismatch_with(tmp_path, monkeypatch, ["stop", "stop", "stop"])
+    with pytest.raises(BenchError, match="every run stopped.*mc_gear.*V02 from -1.200 V to \\+0.820 V"):
+        benches.mismatch(condition)
+    assert len(decks) == 3
+
+
+def test_the_mismatch_deck_includes_the_netlist_with_the_extracted_arrays(tmp_path, monkeypatch):
+    condition, decks = mismatch_with(tmp_path, monkeypatch, ["run"])
+    benches.mismatch(condition)
+    included = [line.split()[1] for line in decks[0].splitlines() if line.startswith(".include")]
+    assert included[1].endswith("mc/netlist.spice") and "C0 n1 VSS 1.5f" in Path(included[1]).read_text()

@@ -432,8 +432,10 @@ def subcircuit(name, text):
     return re.search(r"^\.subckt\s+%s\s.*?^\.ends\b[^\n]*$" % re.escape(name), text, re.M | re.I | re.S)
 
 
-def with_arrays(netlist, folder=EXTRACTED):
-    """The netlist's text with each of ARRAYS' subcircuits replaced by its extracted netlist, ports in the same order."""
+def with_arrays(netlist, folder=None):
+    """The netlist's text with each of ARRAYS' subcircuits replaced by its extracted netlist, ports in the same order;
+    the extracted netlists are read from folder, or else from EXTRACTED."""
+    folder = EXTRACTED if folder is None else folder
     text = netlist.read_text()
     for name in ARRAYS:
         path = folder / (name + ".spice")
@@ -470,21 +472,35 @@ def where_stopped(folder):
             "%.3f V to %.3f V" % (time[-1] * 1e6, MC_STOP_SPAN * 1e6, ", ".join(swings), level.min(), level.max()))
 
 
+# A run that ngspice stops is repeated at half the step, and then with Gear integration at that step.
+MC_RERUNS = (("", START_STEP / 2), (".option method=gear", START_STEP / 2))
+
+
 def mismatch(condition):
     """One mismatch sample of the whole oscillator with its arrays as extracted, started by a 1 us supply
-    ramp alone. A run that ngspice stops fails, with a line that says where the loop stood."""
+    ramp alone. A run that ngspice stops is repeated as MC_RERUNS says; one that stops every time fails,
+    with a line that says where the loop stood in the last."""
     folder = condition.folder / "mc"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist.spice"
     netlist.write_text(with_arrays(condition.netlist))
     condition.netlist = netlist
     supply = "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd)
-    text = deck(condition, supply, MC_WINDOW, 0.0, [MC_SOLVER], step=START_STEP,
-                extra=["wrdata hold.data v(xdut.xlim.hold)"])
-    try:
-        record = simulate(condition, "mc", text)
-    except BenchError as error:
-        raise BenchError("%s; %s" % (error, where_stopped(folder))) from None
+    stops = []
+    for name, (option, step) in zip(("mc", "mc_half_step", "mc_gear"), (("", START_STEP),) + MC_RERUNS):
+        solver = [MC_SOLVER] + ([option] if option else [])
+        text = deck(condition, supply, MC_WINDOW, 0.0, solver, step=step, extra=["wrdata hold.data v(xdut.xlim.hold)"])
+        try:
+            record = simulate(condition, name, text)
+        except BenchError as error:
+            stops.append("%s: %s; %s" % (name, error, where_stopped(condition.folder / name)))
+            continue
+        break
+    else:
+        raise BenchError("every run stopped: " + " | ".join(stops))
+    for stop in stops:
+        print("mc: rerun after a stop, %s" % stop)
+    print("mc: the figures are those of run %s" % record.path.parent.name)
     hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
     figures, reason = mc_figures(record.time, record.signal("v02"), hold)
     if reason:
