@@ -35,9 +35,11 @@ Three small networks set the local loops:
 - INN has 300 Ω of rppd in series, which gives the integrator 0.22° of lead.
 - INP has 2 kΩ and 1 pF to VSS. Its regulation loop, with only the input resistor on the node, otherwise peaks sharply near 600 MHz.
 
-The bias gates IBN and IBP are decoupled to their rails by 0.2 pF each, because a loop through the follower's current sink and the IBN gate resonated near 760 MHz at the fast and cold crossing.
+The bias gates IBN and IBP are decoupled to their rails by 0.2 pF each, because a loop through the follower's current sink and the IBN gate resonated near 760 MHz at the fast and cold crossing. On the n side the capacitor sits on the sinks' gate, which the anti-windup clamp below moves off IBN.
 
-The cell is built from the library's primitives. Devices that no primitive fits, the cascodes, the follower, the output and the bias diodes, are single kit devices, and so are the resistors and capacitors.
+An anti-windup clamp keeps the output's gate from running down while the output stage sits at its ceiling. With the output device off, the follower's sink pulls the lag-lead network towards VSS, and when the gain node turns back, the output does not move until 1.5 pF has recharged through 120 kΩ, a time constant of 0.18 µs. In the oscillator that delay, repeated each cycle, held some mismatch samples in the clipped state (Oscillator, Large signal). The sinks' mirror, ``otra_nbias``, runs at the output device's current density at 1.5 µA, so its gate, floor, sits where the output would carry 1.5 µA. IBN enters through a diode at gm/Id = 20 on top of floor, and a quarter-width copy of that diode from VDD to the output's gate supplies 0.63 µA once the gate has fallen to floor, and more below it. Above floor it carries a few nA. The clamp draws no current of its own, because the IBN current flows through its diode to the sinks' mirror.
+
+The cell is built from the library's primitives. Devices that no primitive fits, the cascodes, the follower, the output, the bias diodes and the clamp, are single kit devices, and so are the resistors and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +48,11 @@ The cell is built from the library's primitives. Devices that no primitive fits,
      - primitive
      - use
    * - ``otra_pbias``
-     - pmos mirror 1:1:5:5:1:1:12, two units a step, L = 2 µm
+     - pmos mirror 1:1:5:5:1:1:13, two units a step, L = 2 µm
      - IBP diode, cascode bias, both input sources, both tails, output load
    * - ``otra_nbias``
-     - nmos mirror 1:1:2, L = 2 µm
-     - IBN diode, pmos cascode bias, follower sink
+     - nmos mirror 1:1:1, two units a step, L = 0.45 µm, at the output's density at 1.5 µA
+     - the clamp's floor, pmos cascode bias, follower sink
    * - ``otra_ea``
      - pmos pair, L = 0.45 µm, two instances
      - error amplifiers

@@ -122,6 +122,7 @@ def test_the_load_replicas_match_the_otra_bias_inputs():
     assert devices(loads, "otra_inputs", ["XMn"]) == devices(otra, "otra_nbias", ["XM0_"])
     assert devices(loads, "otra_inputs", ["XMp"]) == devices(otra, "otra_pbias", ["XM0_"])
     assert devices(loads, "otra_inputs", ["XCn", "XCp"]) == devices(otra, "otra", ["XCbn", "XCbp"])
+    assert devices(loads, "otra_inputs", ["XMr"]) == devices(otra, "otra", ["XMcr"])
 
 
 # OUTPUT CURRENTS

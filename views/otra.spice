@@ -65,17 +65,17 @@ XDR0 VDD VDD VDD VDD sg13_hv_pmos w=1.11u l=2u ng=1
 .ends otra_pbias
 
 * otra_nbias: written by dholp.primitives.mirror; do not edit
-* nmos mirror 1:1:1, common_centroid, unit w=0.49u l=2u
+* nmos mirror 1:1:1, common_centroid, unit w=5.38u l=0.45u
 * centroid offsets in pitches: D0 0.00 D1 0.00 D2 0.00
 .subckt otra_nbias D0 D1 D2 VSS
-XDL0 VSS VSS VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM0_0 D0 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM1_0 D1 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM2_0 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM2_1 D2 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM1_1 D1 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XM0_1 D0 D0 VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
-XDR0 VSS VSS VSS VSS sg13_hv_nmos w=0.49u l=2u ng=1
+XDL0 VSS VSS VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XM0_0 D0 D0 VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XM1_0 D1 D0 VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XM2_0 D2 D0 VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XM2_1 D2 D0 VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XM1_1 D1 D0 VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XM0_1 D0 D0 VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
+XDR0 VSS VSS VSS VSS sg13_hv_nmos w=5.38u l=0.45u ng=1
 .ends otra_nbias
 
 * otra_ea: written by dholp.primitives.diffpair; do not edit
@@ -134,11 +134,13 @@ XDR0 VDD VDD VDD VDD sg13_hv_pmos w=2.61u l=1u ng=1
 .subckt otra INP INN OUT VMID IBN IBP VDD VSS
 * BIAS
 Xpbias IBP vcn INP inn_i tail_p tail_n OUT VDD otra_pbias
-Xnbias IBN vcp follow VSS otra_nbias
+Xnbias floor vcp_sink follow_sink VSS otra_nbias
+XMpc vcp IBN vcp_sink VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMfc follow IBN follow_sink VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMcd2 vcn vcn vcm VSS sg13_hv_nmos w=0.85u l=1u ng=1
 XMcd1 vcm vcm VSS VSS sg13_hv_nmos w=0.85u l=1u ng=1
 XMcpb vcp vcp VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XCbn IBN VSS cap_cmim w=11.49u l=11.49u
+XCbn floor VSS cap_cmim w=11.49u l=11.49u
 XCbp VDD IBP cap_cmim w=11.49u l=11.49u
 
 * P INPUT
@@ -174,4 +176,10 @@ XCz lag_z VSS cap_cmim w=31.57u l=31.57u
 
 * OUTPUT
 XMout OUT lag VSS VSS sg13_hv_nmos w=6.46u l=0.45u ng=1
+
+* ANTI-WINDUP CLAMP
+* floor is where the output device would carry I_FLOOR; the clamp holds lag there while the output
+* stage sits at its ceiling, and carries a few nA above it.
+XMcr IBN IBN floor VSS sg13_hv_nmos w=3.31u l=0.45u ng=1
+XMcl VDD IBN lag VSS sg13_hv_nmos w=0.83u l=0.45u ng=1
 .ends otra

@@ -20,6 +20,15 @@ OUTPUT_UNITS = 13
 SHUNT_FINGERS = 6  # each side of a shunt pair
 SHUNT_LENGTH = 0.7  # um
 VT_MISMATCH = 7.0  # mV um, the kit's delvto coefficient of one nmos
+# ANTI-WINDUP CLAMP
+# While the output stage is at its ceiling the output device is off, and without a clamp its gate
+# and the lag-lead capacitor run down towards VSS, so the output returns only after the lag network
+# has recharged. The sinks' mirror runs at the output device's current density at I_FLOOR, so its
+# gate sits where the output would carry I_FLOOR. A diode on that gate, fed by IBN, and a copy of
+# that diode at CLAMP_SHARE of its width from VDD to the output's gate hold the gate there.
+I_FLOOR = 1.5e-6  # A of the output device at which the clamp holds its gate
+CLAMP_GM_ID = 20.0  # 1/V of the clamp's diode, the table's weakest inversion, for a sharp turn-on
+CLAMP_SHARE = 0.25
 PEAK_SWING = 0.9  # V at 1 MHz through 2 pF, the input current the shunts must carry
 LOAD_SWING = 0.75  # V into the heaviest load, 33 kOhm and 2.5 pF
 C_INTEGRATOR = 2e-12
@@ -50,7 +59,6 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
 
     # MIRRORS AND SOURCES
     s.width("w_psource", "pmos", 2.0, 5.0, UNIT, "current sources deep in strong inversion, for matching")
-    s.width("w_nsource", "nmos", 2.0, 6.0, UNIT, "current sinks deep in strong inversion")
 
     # INPUT CELLS
     s.width("w_shunt", "nmos", 0.45, 5.6, input_current,
@@ -79,6 +87,17 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     s.width("w_follower", "nmos", 0.45, 13.7, FOLLOWER_UNITS * UNIT, "follower that drives the lag-lead network")
     s.width("w_output", "nmos", 0.45, 10.3, output_current, "common-source output")
 
+    # ANTI-WINDUP CLAMP
+    s.add("w_nsource", snap(value(s.sizes, "w_output") * UNIT / I_FLOOR), "um",
+          "sinks at the output's density at %.3g uA, L = 0.45 um: w_output x %.3g / %.3g, so that their gate is the "
+          "clamp's floor" % (I_FLOOR * 1e6, UNIT * 1e6, I_FLOOR * 1e6))
+    s.width("w_clamp_diode", "nmos", 0.45, CLAMP_GM_ID, UNIT, "the clamp's diode on the sinks' gate, fed by IBN")
+    s.add("w_sink_cascode", 1.0, "um", "cascodes of the two sinks, gates on IBN, so that each sink's drain sits near "
+          "floor as the diode's does; narrow, so that the follower's node stays as light as with the sinks at L = 2 um")
+    s.add("w_clamp", max(0.3, snap(value(s.sizes, "w_clamp_diode") * CLAMP_SHARE)), "um",
+          "%g of the diode: %.3g uA into the output's gate when it reaches the floor, a few nA above it"
+          % (CLAMP_SHARE, CLAMP_SHARE * UNIT * 1e6))
+
     # COMPENSATION
     s.rppd("l_rs", 300.0, "lead of the n input: 2 pi 1 MHz x 2 pF x 300 Ohm = 0.22 deg")
     s.rppd("l_rd", 2000.0, "damper of the p input, resistive above 80 MHz, so that its regulation loop has no peak near 600 MHz")
@@ -101,7 +120,7 @@ def subcells(sizes):
         # one pmos mirror holds every pmos source: IBP, cascode bias, two inputs, two tails, output
         Mirror("otra_pbias", "pmos", w=snap(v("w_psource") / 2), l=2,
                ratios=[1, 1, INPUT_UNITS, INPUT_UNITS, TAIL_UNITS, TAIL_UNITS, OUTPUT_UNITS], units=2),
-        Mirror("otra_nbias", "nmos", w=snap(v("w_nsource") / 2), l=2, ratios=[1, 1, FOLLOWER_UNITS], units=2),
+        Mirror("otra_nbias", "nmos", w=snap(v("w_nsource") / 2), l=0.45, ratios=[1, 1, FOLLOWER_UNITS], units=2),
         DiffPair("otra_ea", "pmos", w=snap(v("w_ea") / 2), l=0.45, fingers=2),
         Mirror("otra_eaload", "nmos", w=max(0.3, snap(v("w_eaload") / 2)), l=1, ratios=[1, 1], units=2),
         DiffPair("otra_shunt", "nmos", w=max(0.3, snap(v("w_shunt") / 2)), l=v("l_shunt"), fingers=SHUNT_FINGERS),

@@ -9,11 +9,13 @@
 .subckt {{ name }} {{ ports|join(' ') }}
 * BIAS
 Xpbias IBP vcn INP inn_i tail_p tail_n OUT VDD otra_pbias
-Xnbias IBN vcp follow VSS otra_nbias
+Xnbias floor vcp_sink follow_sink VSS otra_nbias
+XMpc vcp IBN vcp_sink VSS sg13_hv_nmos w={{ size.w_sink_cascode|um }} l=0.45u ng=1
+XMfc follow IBN follow_sink VSS sg13_hv_nmos w={{ size.w_sink_cascode|um }} l=0.45u ng=1
 XMcd2 vcn vcn vcm VSS sg13_hv_nmos w={{ size.w_cascode_bias|um }} l=1u ng=1
 XMcd1 vcm vcm VSS VSS sg13_hv_nmos w={{ size.w_cascode_bias|um }} l=1u ng=1
 XMcpb vcp vcp VDD VDD sg13_hv_pmos w={{ size.w_pcascode_bias|um }} l=2u ng=1
-XCbn IBN VSS cap_cmim w={{ size.s_decouple|um }} l={{ size.s_decouple|um }}
+XCbn floor VSS cap_cmim w={{ size.s_decouple|um }} l={{ size.s_decouple|um }}
 XCbp VDD IBP cap_cmim w={{ size.s_decouple|um }} l={{ size.s_decouple|um }}
 
 * P INPUT
@@ -49,4 +51,10 @@ XCz lag_z VSS cap_cmim w={{ size.s_cz|um }} l={{ size.s_cz|um }}
 
 * OUTPUT
 XMout OUT lag VSS VSS sg13_hv_nmos w={{ size.w_output|um }} l=0.45u ng=1
+
+* ANTI-WINDUP CLAMP
+* floor is where the output device would carry I_FLOOR; the clamp holds lag there while the output
+* stage sits at its ceiling, and carries a few nA above it.
+XMcr IBN IBN floor VSS sg13_hv_nmos w={{ size.w_clamp_diode|um }} l=0.45u ng=1
+XMcl VDD IBN lag VSS sg13_hv_nmos w={{ size.w_clamp|um }} l=0.45u ng=1
 .ends {{ name }}
