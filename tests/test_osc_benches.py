@@ -496,3 +496,33 @@ def test_the_mismatch_deck_includes_the_netlist_with_the_extracted_arrays(tmp_pa
     benches.mismatch(condition)
     included = [line.split()[1] for line in decks[0].splitlines() if line.startswith(".include")]
     assert included[1].endswith("mc/netlist.spice") and "C0 n1 VSS 1.5f" in Path(included[1]).read_text()
+
+
+def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch):
+    condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
+    decks, left = [], ["stop", "run"]
+
+    def simulate(condition, name, text):
+        decks.append(text)
+        if left.pop(0) == "stop":
+            raise BenchError("ngspice failed: timestep too small")
+        time, v02 = sample(0.5, 1e7, window=25e-6)
+        return benches.Record(time, {"v02": v02}, tmp_path / name / "osc.data")
+
+    monkeypatch.setattr(benches, "simulate", simulate)
+    monkeypatch.setattr(benches, "last_point", lambda raw: [("v01", 1.6), ("v02", 1.7)])
+    monkeypatch.setattr(benches, "state_path", lambda corner, vdd, temp: tmp_path / "states" / "tt.ic")
+    figures = dict(benches.state(condition))
+    assert [float(tran_words(text)[0][4]) for text in decks] == [5e-9, 2.5e-9]
+    assert figures["state_runs"] == 1 and (tmp_path / "states" / "tt.ic").exists()
+
+
+def test_a_state_run_that_stops_twice_fails(tmp_path, monkeypatch):
+    condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
+
+    def simulate(condition, name, text):
+        raise BenchError("ngspice failed: timestep too small")
+
+    monkeypatch.setattr(benches, "simulate", simulate)
+    with pytest.raises(BenchError, match="timestep too small"):
+        benches.state(condition)

@@ -17,6 +17,23 @@ def test_budget_counts_every_branch():
     assert sizes["I_total"] <= 100.0
 
 
+def test_the_clamp_floor_is_the_output_at_its_floor_current():
+    sizes = {size.name: size.value for size in otra.design().sizes}
+    density = otra.UNIT / sizes["w_nsource"]
+    assert density == pytest.approx(otra.I_FLOOR / sizes["w_output"], rel=0.01)
+    assert sizes["w_clamp"] == pytest.approx(otra.CLAMP_SHARE * sizes["w_clamp_diode"], abs=0.01)
+
+
+def test_the_clamp_and_the_sink_cascodes_hang_on_ibn_and_the_sinks_on_floor():
+    text = (ROOT / "views" / "otra.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt otra .*?^\.ends", text)[0]
+    lines = {line.split()[0]: line.split()[1:5] for line in body.splitlines() if line.startswith("X")}
+    assert lines["XMcr"] == ["IBN", "IBN", "floor", "VSS"]
+    assert lines["XMcl"] == ["VDD", "IBN", "lag", "VSS"]
+    assert lines["XMfc"][:3] == ["follow", "IBN", "follow_sink"] and lines["XMpc"][:3] == ["vcp", "IBN", "vcp_sink"]
+    assert lines["Xnbias"][:3] == ["floor", "vcp_sink", "follow_sink"]
+
+
 @pytest.mark.parametrize("units, fails", [(5, False), (4, True)])
 def test_input_current_just_past_the_signal(monkeypatch, units, fails):
     # 4 units are 10 uA, under 1.1 times the 11.3 uA peak; 5 units pass

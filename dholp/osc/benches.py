@@ -516,7 +516,13 @@ def state(condition):
     for attempt in range(1, STATE_TRIES + 1):
         name = "state_%d" % attempt
         text = deck(condition, supply, stop, stop - STATE_RECORD, initial, extra=["write state.raw"])
-        record = simulate(condition, name, text)
+        try:
+            record = simulate(condition, name, text)
+        except BenchError as error:
+            # a run that ngspice stops is repeated once at half the step, as a mismatch run is
+            print("state: run %d stopped, so it runs again at %g ns: %s" % (attempt, STEP / 2 * 1e9, error))
+            text = deck(condition, supply, stop, stop - STATE_RECORD, initial, step=STEP / 2, extra=["write state.raw"])
+            record = simulate(condition, name, text)
         found = settling(record.time, record.signal("v02"))
         nodes = last_point(condition.folder / name / "state.raw")
         print("state: run %d ends with V02 at %.5g V, changing %.4g %% a cycle"
