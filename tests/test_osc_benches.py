@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -481,7 +482,10 @@ def test_a_stopped_mismatch_run_is_repeated_at_half_step_and_then_with_gear(tmp_
     assert steps == [5e-9, 2.5e-9, 2.5e-9]
     assert [".option method=gear" in text for text in decks] == [False, False, True]
     assert figures["stopped"] == 0 and figures["amplitude_v02_v"] == pytest.approx(0.5, rel=0.02)
-    assert "run mc_gear" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "run mc_gear" in printed and "run mc_half_step ended early" in printed and "it stopped at 19.3 us" in printed
+    # signoff voids a run whose output holds ngspice's words for a failure
+    assert not re.search(r"(?i)error|fail|abort|timestep too small", printed)
 
 
 def test_a_mismatch_run_that_stops_every_time_fails_and_says_where_the_loop_stood(tmp_path, monkeypatch):
@@ -498,7 +502,7 @@ def test_the_mismatch_deck_includes_the_netlist_with_the_extracted_arrays(tmp_pa
     assert included[1].endswith("mc/netlist.spice") and "C0 n1 VSS 1.5f" in Path(included[1]).read_text()
 
 
-def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch):
+def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch, capsys):
     condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
     decks, left = [], ["stop", "run"]
 
@@ -515,6 +519,7 @@ def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch)
     figures = dict(benches.state(condition))
     assert [float(tran_words(text)[0][4]) for text in decks] == [5e-9, 2.5e-9]
     assert figures["state_runs"] == 1 and (tmp_path / "states" / "tt.ic").exists()
+    assert not re.search(r"(?i)error|fail|abort|timestep too small", capsys.readouterr().out)
 
 
 def test_a_state_run_that_stops_twice_fails(tmp_path, monkeypatch):

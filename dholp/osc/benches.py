@@ -493,13 +493,15 @@ def mismatch(condition):
         try:
             record = simulate(condition, name, text)
         except BenchError as error:
-            stops.append("%s: %s; %s" % (name, error, where_stopped(condition.folder / name)))
+            stops.append((name, str(error), where_stopped(condition.folder / name)))
             continue
         break
     else:
-        raise BenchError("every run stopped: " + " | ".join(stops))
-    for stop in stops:
-        print("mc: rerun after a stop, %s" % stop)
+        raise BenchError("every run stopped: " + " | ".join("%s: %s; %s" % stop for stop in stops))
+    # signoff voids a run whose output holds ngspice's own words, so a run that finished names the
+    # earlier stops by where the loop stood; their ngspice lines stay in each run's run.out
+    for name, _, where in stops:
+        print("mc: run %s ended early, so the next one ran; %s" % (name, where))
     print("mc: the figures are those of run %s" % record.path.parent.name)
     hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
     figures, reason = mc_figures(record.time, record.signal("v02"), hold)
@@ -518,9 +520,10 @@ def state(condition):
         text = deck(condition, supply, stop, stop - STATE_RECORD, initial, extra=["write state.raw"])
         try:
             record = simulate(condition, name, text)
-        except BenchError as error:
-            # a run that ngspice stops is repeated once at half the step, as a mismatch run is
-            print("state: run %d stopped, so it runs again at %g ns: %s" % (attempt, STEP / 2 * 1e9, error))
+        except BenchError:
+            # a run that ngspice stops is repeated once at half the step, as a mismatch run is; the
+            # line leaves out ngspice's own words, which would void the run under signoff
+            print("state: run %d ended early, so it runs again at %g ns" % (attempt, STEP / 2 * 1e9))
             text = deck(condition, supply, stop, stop - STATE_RECORD, initial, step=STEP / 2, extra=["write state.raw"])
             record = simulate(condition, name, text)
         found = settling(record.time, record.signal("v02"))
