@@ -531,3 +531,21 @@ def test_a_state_run_that_stops_twice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(benches, "simulate", simulate)
     with pytest.raises(BenchError, match="timestep too small"):
         benches.state(condition)
+
+
+def test_a_stopped_start_runs_again_at_half_the_step(tmp_path, monkeypatch, capsys):
+    condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
+    decks, left = [], ["stop", "run"]
+
+    def simulate(condition, name, text):
+        decks.append(text)
+        if left.pop(0) == "stop":
+            raise BenchError("ngspice failed: timestep too small")
+        time, v02 = sample(0.5, 1e6, window=benches.START_SHORT)
+        return benches.Record(time, {"v02": v02}, tmp_path / name / "osc.data")
+
+    monkeypatch.setattr(benches, "simulate", simulate)
+    name, seconds, *_ = benches.start_run(condition, ("ramp_1us", "pwl(0 0 1e-06 3.3)", [], None, 0.0), 0.5)
+    assert [float(tran_words(text)[0][4]) for text in decks] == [5e-9, 2.5e-9]
+    assert name == "ramp_1us" and seconds < 20e-6
+    assert not re.search(r"(?i)error|fail|abort|timestep too small", capsys.readouterr().out)

@@ -35,6 +35,16 @@ CORNERS = {"tt": (3.3, 27.0), "slow": (3.0, 125.0), "fast": (3.6, -40.0)}
 LOAD = "0.5p"  # on each output, the Ports table's largest
 STEP = 5e-9  # s, T/200, the cap of every run that takes a settled figure
 
+def simulate_halving(condition, name, make_deck, step, bench):
+    """Runs make_deck(step); a run that ngspice stops runs once more at half the step. The line that
+    says so leaves out ngspice's own words, which would void the run under signoff."""
+    try:
+        return simulate(condition, name, make_deck(step))
+    except BenchError:
+        print("%s: run %s ended early, so it runs again at %g ns" % (bench, name, step / 2 * 1e9))
+        return simulate(condition, name, make_deck(step / 2))
+
+
 # SETTLED RUN
 SETTLE = 5e-6  # s from the saved state before the record starts
 WINDOW = 25e-6  # s of record
@@ -333,7 +343,8 @@ def start_run(condition, case, amplitude):
     if ramp:
         lines = ramp_state(condition, name, lines)
     def timed(folder, window):
-        record = simulate(condition, folder, deck(condition, supply, release + window, 0.0, lines, step=START_STEP))
+        record = simulate_halving(condition, folder, lambda step: deck(condition, supply, release + window, 0.0, lines,
+                                                                       step=step), START_STEP, "startup")
         kept = record.time >= release
         return record.time[kept] - release, record.signal("v02")[kept]
 
@@ -517,15 +528,8 @@ def state(condition):
     initial, supply, stop = [], "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd), STATE_RUN
     for attempt in range(1, STATE_TRIES + 1):
         name = "state_%d" % attempt
-        text = deck(condition, supply, stop, stop - STATE_RECORD, initial, extra=["write state.raw"])
-        try:
-            record = simulate(condition, name, text)
-        except BenchError:
-            # a run that ngspice stops is repeated once at half the step, as a mismatch run is; the
-            # line leaves out ngspice's own words, which would void the run under signoff
-            print("state: run %d ended early, so it runs again at %g ns" % (attempt, STEP / 2 * 1e9))
-            text = deck(condition, supply, stop, stop - STATE_RECORD, initial, step=STEP / 2, extra=["write state.raw"])
-            record = simulate(condition, name, text)
+        record = simulate_halving(condition, name, lambda step: deck(condition, supply, stop, stop - STATE_RECORD, initial,
+                                                                     step=step, extra=["write state.raw"]), STEP, "state")
         found = settling(record.time, record.signal("v02"))
         nodes = last_point(condition.folder / name / "state.raw")
         print("state: run %d ends with V02 at %.5g V, changing %.4g %% a cycle"
