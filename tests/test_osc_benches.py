@@ -547,5 +547,6 @@ def test_a_stopped_start_runs_again_at_half_the_step(tmp_path, monkeypatch, caps
     monkeypatch.setattr(benches, "simulate", simulate)
     name, seconds, *_ = benches.start_run(condition, ("ramp_1us", "pwl(0 0 1e-06 3.3)", [], None, 0.0), 0.5)
     assert [float(tran_words(text)[0][4]) for text in decks] == [5e-9, 2.5e-9]
+    assert all(".option reltol=1e-4" in text.splitlines() for text in decks)
     assert name == "ramp_1us" and seconds < 20e-6
     assert not re.search(r"(?i)error|fail|abort|timestep too small", capsys.readouterr().out)

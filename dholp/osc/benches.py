@@ -55,6 +55,8 @@ START_SHORT = 120e-6  # s, the first window; only a start that has not passed wi
 HOLD_RESISTANCE = "10"  # Ohm, of the bench's ideal switches that hold each output at a rail, against the output stage
 HOLD_END, HOLD_FALL = 20e-6, 10e-9  # s; the operating point of an .ic at a rail does not converge at fast
 START_STEP = 5e-9  # s, T/200; at 20 ns ngspice stops in the clipped state after a 1 us ramp (timestep too small)
+# At the default reltol of 1e-3 the 1 us ramp at tt stopped 6.03 us in (time step too small at V01)
+START_SOLVER = ".option reltol=1e-4"
 # The loop already runs clipped from about 1.7 V of a slow ramp, where ngspice stops at 20 ns steps
 # (timestep too small at the fast corner), so the ramp runs at 10 ns once its supply passes 30 %.
 RAMP_SPLIT = 0.3  # of the 1 ms ramp, run at RAMP_STEP_LOW
@@ -343,8 +345,9 @@ def start_run(condition, case, amplitude):
     if ramp:
         lines = ramp_state(condition, name, lines)
     def timed(folder, window):
-        record = simulate_halving(condition, folder, lambda step: deck(condition, supply, release + window, 0.0, lines,
-                                                                       step=step), START_STEP, "startup")
+        record = simulate_halving(condition, folder, lambda step: deck(condition, supply, release + window, 0.0,
+                                                                       lines + [START_SOLVER], step=step),
+                                  START_STEP, "startup")
         kept = record.time >= release
         return record.time[kept] - release, record.signal("v02")[kept]
 
