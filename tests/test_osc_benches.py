@@ -550,3 +550,10 @@ def test_a_stopped_start_runs_again_at_half_the_step(tmp_path, monkeypatch, caps
     assert all(".option reltol=1e-4" in text.splitlines() for text in decks)
     assert name == "ramp_1us" and seconds < 20e-6
     assert not re.search(r"(?i)error|fail|abort|timestep too small", capsys.readouterr().out)
+
+
+def test_the_loop_deck_shunts_every_node_for_its_operating_point(tmp_path):
+    netlist = tmp_path / "osc.spice"
+    netlist.write_text(NETLIST)
+    condition = benches.Condition(environment(tmp_path, SIGNOFF_NETLIST=str(netlist)))
+    assert ".option rshunt=1e12" in benches.loop_deck(condition).splitlines()

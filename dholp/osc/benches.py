@@ -624,6 +624,9 @@ def open_loop(netlist):
     return "\n".join([".subckt %s %s" % (OPEN, ports)] + body + [".ends %s" % OPEN]) + "\n"
 
 
+LOOP_SOLVER = ".option rshunt=1e12"
+
+
 def loop_deck(condition):
     lines = ["* oscillator opened at V03 into R1, %s, %.1f V, %g C" % (condition.corner, condition.vdd, condition.temp),
              ".include %s" % condition.header,
@@ -637,7 +640,9 @@ def loop_deck(condition):
     lines += ["* TEST SOURCE",
               "* An ideal copy of VMID carries the AC drive, so the open loop keeps its operating point.",
               "Ecopy vmid_copy 0 xopen.vmid 0 1",
-              "Vtest test vmid_copy dc 0 ac 1", "", REPLICA, LOOP_CONTROL, ".end"]
+              "Vtest test vmid_copy dc 0 ac 1", "",
+              "* 1 TOhm from every node to ground, without which the operating point at fast does not converge",
+              LOOP_SOLVER, REPLICA, LOOP_CONTROL, ".end"]
     return "\n".join(lines) + "\n"
 
 
