@@ -228,12 +228,12 @@ The primitives are built, with their matching benches and layout checks, and so 
    * - 43
      - OTRA mismatch costs trim reach and V01's headroom. Over 30 samples at tt the p to n gain has a σ of 8.22% and the input offset current one of 1.99 µA (otra_mc at commit 2dfc82d). A gain error g makes its integrator act as C/(1 + g), and f goes as 1/√(C1 C2), so OTRA1 or OTRA2 at 3σ (24.7%) moves f by +11.7% or −13.2%, about 12% of the 30% reach. With the ladder of ``ladder_r2`` the slow corner runs 19% low at code 8 and trims near code 13 (Design review of the oscillator plan, Second round), so code 15 reaches 1.077 MHz, and 13.2% less leaves it near 935 kHz, under the 970 kHz of freq_trimmed. The fast corner runs 24.7% high and trims near code 3, and a part 11.7% faster still trims, between codes 1 and 2. OTRA2's offset current flows in R2, so V01 moves by Ios R2, 0.16 V per σ at code 8 and 0.35 V at code 0, where V01 swings 0.75 V and has 0.15 V left within VMID ± 0.9 V. The offsets of OTRA1 and OTRA3 move V02 and V03 by 0.13 V to 0.16 V per σ through the 80 kΩ resistors.
      - high
-     - The shunt and copy pairs, which set the p to n gain and the offset, are sized by the area law, six fingers of 0.34 µm by 0.7 µm a side, which gives σ of 3.7% and 0.86 µA (OTRA, Mismatch). The offsets of OTRA1 and OTRA3 also move V02's DC level onto the limiter's threshold, which the detector read as amplitude while it was referred to VMID, so some mismatch samples stopped. The detector is now referred to V02's own mean (row 49). The reach rows, measured against code 8, do not show the gain's loss.
+     - The shunt and copy pairs, which set the p to n gain and the offset, are sized by the area law, six fingers of 0.34 µm by 0.7 µm a side, which gives σ of 4.3% and 0.90 µA (OTRA, Mismatch). The offsets of OTRA1 and OTRA3 also move V02's DC level onto the limiter's threshold, which the detector read as amplitude while it was referred to VMID, so some mismatch samples stopped. The detector is now referred to V02's own mean (row 49). The reach rows, measured against code 8, do not show the gain's loss.
      - otra_gain_sigma and otra_ios_sigma, stretch, 30 samples at tt, both missed (signoff/pending). The osc_mc rows run the oscillator's own mismatch samples at tt, slow and fast and print V02's DC level in each (Oscillator, Mismatch). The frequency under mismatch at the nominal code is not run yet.
    * - 44
      - Every start of the oscillator first falls into a clipped state. V02 swings from near the low rail to about 0.85 V above VMID, because C2 and the resistors ask more of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA give, and the inputs leave VMID. The start-up figure is reached inside it, within 2 µs of every start.
      - high
-     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude 14 µs to 101 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
+     - The limiter has an attack pair at 1.3 times the target, which pulls its hold node down with 4.7 µA, and the loop stays within 5% of its settled amplitude 0.7 µs to 82 µs after each start at tt, slow and fast. The OTRA's new input stage, whose inputs carry 50 µA, removes the state. Until then the start-up bench prints each start's time to stay within 5% beside the specification's figure, and a start that ends outside 5% of the settled amplitude counts as never started.
      - spec:startup and the settle figures of the start-up bench at tt, slow and fast (Oscillator, Figures), and otra_range with the OTRA's new input stage (not built yet).
    * - 45
      - A MOS resistor of 1 µm beside R5 cannot hold the slow corner. The ring's lag there adds about 3 × 10⁵ s⁻¹ of growth, which needs about 5.3 µS from the limiter, and the 1 µm device with R_s reached about 4.7 µS, so a run from a 1 µs ramp still swung between 0.6 V and 0.8 V after 200 µs.

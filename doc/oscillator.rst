@@ -75,7 +75,7 @@ The limiter draws 8.6 µA (its ``sizes``): the two bias inputs, both tails and t
 
 Against the mean only the swing counts, so the DC level that the OTRAs' offset currents give V02 under mismatch does not read as amplitude. The mean's resistors carry no DC current, because the threshold string draws its current from V02 directly and the pairs' gates draw none. The MOS resistor's gate drive is the hold node against OUT, which OTRA3's p input holds at VMID, so an offset of V02 only moves where the hold node settles.
 
-After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. The rail starts still settle within 5% of the saved amplitude 75.7 µs to 100.4 µs after their release (Figures).
+After V02 has been held at a rail, the mean lags its return by about the filter's delay. From the low rail, where the threshold has also collapsed, the detector and the attack fire through that time and the hold node starts from ground, as it already did after the high rail with VMID as reference. From the high rail neither fires until the mean has come down, so the loop runs clipped for those microseconds. The rail starts still settle within 5% of the saved amplitude 56.7 µs to 82.0 µs after their release (Figures).
 
 We checked the detector alone with a transient deck at tt that drives IN with a 1 MHz sine about VMID plus an offset, holds OUT at VMID and holds the hold node at 1.2 V to read the net current into it. The deck was run outside the benches and is not committed, so these figures cannot be rerun from main. The amplitude at which the net current is zero was interpolated between runs at 0.46 V, 0.50 V and 0.54 V peak.
 
@@ -148,7 +148,7 @@ Figures
 
 .. include:: oscillator_figures.rst
 
-``doc/oscillator_figures.rst`` is written by ``python3 doc/figures.py oscillator --commit COMMIT`` from the values of a run. Every row also fails for want of the oscillator's layout, so signoff/pending carries each with its figure on the schematic. The run at commit 511d58f shared the machine with the mismatch runs, so the start-up bench at tt and fast ran past its time-out and was run again alone (``signoff sim signoff/otra_quad_osc.toml startup --schematic --corner tt,fast`` at commit 635a161, on the same netlists), and so was the settled run at slow, 3.3 V and 125 °C, whose first run was stopped by hand. The table joins their values.
+``doc/oscillator_figures.rst`` is written by ``python3 doc/figures.py oscillator --commit COMMIT`` from the values of a run. Every row also fails for want of the oscillator's layout, so signoff/pending carries each with its figure on the schematic. In the run at commit ebca688 the start-up bench's 1 µs ramp at tt stopped in ngspice and the loop bench's operating point at fast did not converge, so the table takes the start-up figures from ``signoff sim signoff/otra_quad_osc.toml startup --schematic --corner tt,slow,fast`` at commit 12e120e (start runs at reltol 1e-4) and the loop figures from ``signoff sim signoff/otra_quad_osc.toml loop --schematic --corner tt,slow,fast`` at commit c6b8a1b (1 TΩ from every node to ground), on the same netlists, joined into one values file.
 
 The figures that no row judges come from the same runs' logs. The growth run was not repeated on this cell, so its figures are from ``signoff sim signoff/otra_quad_osc.toml osc_growth --schematic --corner tt,slow,fast`` at commit 7419b6d, on the earlier OTRA and limiter.
 
@@ -160,76 +160,74 @@ The figures that no row judges come from the same runs' logs. The growth run was
      - slow
      - fast
    * - frequency at the nominal code (kHz)
-     - 972.1
-     - 783.2
-     - 1213.5
+     - 966.5
+     - 781.4
+     - 1196.8
    * - formula 1/(2π√(R2R6C1C2)) at the corner's elements (kHz)
      - 1028.6
      - 833.5
      - 1281.0
    * - frequency at 3.0 V, 3.3 V and 3.6 V (kHz)
-     - 972.9, 972.1, 971.2
-     - 783.2, 782.6, 782.0
-     - 1216.0, 1214.7, 1213.5
+     - 968.8, 966.5, 963.7
+     - 781.4, 780.2, 779.0
+     - 1207.4, 1202.6, 1196.8
    * - amplitude of V01, V02 and V03 (V)
-     - 0.469, 0.494, 0.058
-     - 0.468, 0.494, 0.061
-     - 0.463, 0.488, 0.056
+     - 0.472, 0.495, 0.060
+     - 0.469, 0.494, 0.062
+     - 0.471, 0.489, 0.060
    * - THD of V01 (%)
-     - 1.18
-     - 0.76
-     - 1.47
+     - 0.92
+     - 0.65
+     - 1.03
    * - start-up of the 1 µs ramp, the 1 ms ramp, the high rail and the low rail (µs)
-     - 1.48, 0.45, 0.70, 1.60
-     - 1.71, 0.83, 0.84, 1.68
-     - 1.30, 0.26, 0.62, 1.31
+     - 1.36, 0.44, 1.64, 1.66
+     - 1.66, 0.57, 1.30, 1.69
+     - 1.15, 0.31, 1.66, 1.61
    * - time to stay within 5% of the settled amplitude, same order (µs)
-     - 85.6, 25.7, 93.4, 90.1
-     - 78.8, 14.2, 100.4, 79.4
-     - 78.8, 20.9, 76.6, 75.7
+     - 70.0, 9.8, 76.9, 75.1
+     - 74.1, 4.4, 82.0, 70.8
+     - 53.3, 0.7, 58.7, 56.7
    * - lead of OTRA1 and OTRA2 in the opened loop, with Rz (deg)
-     - −1.59, −2.24
-     - −1.76, −2.52
-     - −1.47, −2.00
+     - −1.62, −2.28
+     - −1.78, −2.54
+     - −1.53, −2.10
    * - small-signal V01 to V02 phase in the opened loop, and R2's own lag (deg)
-     - 93.03, 0.80
-     - 93.33, 0.81
-     - 92.83, 0.83
+     - 93.08, 0.80
+     - 93.35, 0.81
+     - 92.92, 0.83
    * - growth rate with the limiter off (1/s) and its frequency (kHz), commit 7419b6d
      - 6.24 × 10⁵, 1048.2
      - 4.37 × 10⁵, 835.9
      - 7.68 × 10⁵, 1308.0
 
-The loop runs 5.5% (tt), 6.0% (slow) and 5.3% (fast) under the formula at the corner's elements. Most of the shortfall comes from the limiter, which must push g5 past g4 to hold the lagging ring and leaves V03 with about 60 mV. A ring with the planned net lead needs far less of the limiter. The slow ramp is the easiest start, because the loop already runs at low supply and only follows the supply up.
+The loop runs 6.0% (tt), 6.3% (slow) and 6.6% (fast) under the formula at the corner's elements. Most of the shortfall comes from the limiter, which must push g5 past g4 to hold the lagging ring and leaves V03 with about 60 mV. A ring with the planned net lead needs far less of the limiter. The slow ramp is the easiest start, because the loop already runs at low supply and only follows the supply up.
 
 Every start reaches 90% of its settled amplitude within 1.8 µs, in the clipped state (Large signal, below), and every one ends within 0.5% of the saved state's amplitude.
 
 Mismatch
 --------
 
-We ran 30 mismatch samples at tt once, outside CI (``signoff sim signoff/otra_quad_osc.toml osc_mc --schematic --corner tt --samples 30 -j 5`` from commit af8fda0 to 635a161, on the netlists of b0440a2). The bench changed during the run only by a Gear rerun after a stopped run, which sample 21 took and which signoff does not count. The seeds are 1 to 30, so the first eight are those of the rows at tt.
+Every mismatch sample runs with ``osc_rarray`` and ``cap_array_3x2p`` as extracted (Benches, osc_mc). The rows' samples come from ``signoff run signoff/otra_quad_osc.toml`` at commit ebca688: seeds 1 to 8 at tt and 1 and 2 at slow and fast. More samples were run once, outside CI, on the same netlists: 22 at tt (``signoff sim signoff/otra_quad_osc.toml osc_mc --schematic --corner tt --samples 11 --seed 1`` and ``--seed 2``, seeds 10001 to 10011 and 20001 to 20011, at commit c82b7a8) and 8 at fast (``--corner fast --samples 4``, seeds 1 to 4, at commit d1cf5b1, and ``--samples 4 --seed 1``, seeds 10001 to 10004, at commit ebca688).
 
-- No sample stops. Of the 29 runs that signoff counts, 27 settle and start within 1.8 µs, all in the clipped state, and their settled V02 amplitude lies between 0.435 V and 0.547 V.
-- V02's DC level has a σ of 156 mV about VMID, from −317 mV to +317 mV.
-- Two samples never settle. Sample 2 (V02 at +203 mV) and sample 10 (+317 mV) swing with an envelope that moves by 8.7% and 10.0% over the last 20 µs, so the bench gives them 210 µs of start-up. The highest level that settles is +204 mV (sample 11).
-- THD of V02 is 3.72 % at most, in the samples whose envelope cycles.
-- ngspice stops sample 21 at 101 µs with a time step too small at V01, so that run gives no figure.
+- No sample stays in the clipped state of design review row 44, in which V02 runs from near VSS to its ceiling. Every sample settles, and reaches 90% of its amplitude within 2.6 µs.
+- The rows' samples all hold: THD of V02 0.62% to 3.02% at tt, 0.98% and 1.15% at slow, 0.89% and 2.01% at fast.
+- Of the 22 more samples at tt, 8 miss the 5% THD limit, at 5.1% to 24.0%. Their V02 sits 109 mV to 354 mV above VMID, and every sample at +191 mV or more misses except one (10006, +191 mV, 3.38%). The other 14 give 0.53% to 4.77%.
+- In one of them, seed 20010, the limiter saturates: its hold node ends at 46 mV and V02 settles at 0.76 V of amplitude, 52% over the 0.5 V target, at 4.77% THD, with V02 161 mV and V03 about 230 mV below VMID.
+- Of the 8 samples at fast, 2 miss the THD limit (6.50% and 5.28%, seeds 10002 and 10003, V02 at +36 mV and +87 mV); the others give 0.89% to 4.85%.
+- Over the 30 samples at tt, V02's DC level has a σ of 153 mV, from −284 mV to +354 mV.
+- ngspice stopped the first run of two samples with a time step too small, tt seed 10003 at 16.0 µs and fast seed 10004 at 32.1 µs. The bench's rerun at 2.5 ns finished in both (3.10% and 2.93% THD). The second was run on commit ebca688, whose line about the stop held ngspice's words, so signoff gave that sample no value and its figures come from the bench's own output.
 
-The samples whose envelope does not settle are those with V02 far above VMID. OTRA2's output source gives 32.5 µA, and at the top of each cycle R4, R5, R6, the limiter and its threshold string take most of it, so V02 does not rise past about 0.77 V above VMID at tt. With V02's DC level at about +0.2 V or more, the 0.5 V peak meets that ceiling, the limiter and the clipping take turns, and the envelope cycles by about 9% every 45 µs. The DC level comes from the offset currents of OTRA1 and OTRA3 (OTRA, Mismatch). The loop's DC gain from them to V02 is 1/(g3 g6/g1 + g4 − g5), 66 kΩ, and the limiter's own conductance beside R5 raises it, which is why V02 spreads by more than 66 kΩ times √2 σ(Ios), 80 mV.
-
-At slow and fast the rows run two samples each (``signoff sim signoff/otra_quad_osc.toml osc_mc --schematic --corner slow,fast --samples 2`` at commits 511d58f and 647f3d3). At slow both settle, with THD of 2.40% at most and V02 at −94 mV and +183 mV. At fast, sample 2 sits at +248 mV and clips, with THD of 10.7%, and ngspice stops 4.6 µs into sample 1 with a time step too small at V01.
-
-So the oscillator starts in every mismatch sample that ran to its end, but it does not settle in some of them, at fast one clips past the THD limit, and ngspice does not finish some runs. At tt, osc_mc_stopped and osc_mc_thd hold over their eight samples and osc_mc_startup misses at sample 2. At slow and fast all three rows fail, for fast sample 1, which gives no figure, and fast sample 2's THD. They stay on signoff/pending with these figures. A class-AB output stage for the OTRA, which gives V02 room above VMID, or input cells whose offset does not rest on a shunt and its copy, would mend it. Neither is part of this cell.
+A sample with V02's DC level above VMID meets the ceiling of OTRA2's class-A output at the top of each cycle. OTRA2's output source gives 32.5 µA, and at the top of the cycle R4, R5, R6, the limiter and its threshold string take most of it, so the top of the sine is flattened, and THD rises steeply with the DC level. The DC level comes from the offset currents of OTRA1 and OTRA3 (OTRA, Mismatch) through the loop's DC gain of 1/(g3 g6/g1 + g4 − g5), 66 kΩ, which the limiter's conductance beside R5 raises. The anti-windup clamp holds the output device at 1.5 µA or more, so it takes that much from the ceiling. Why a sample at only +36 mV misses at fast, and why the limiter saturates in seed 20010, was not worked out. These samples miss the specification's 5% THD, and they stand on signoff/pending as a study row with these figures; the rows' own seeds all hold. A class-AB output stage that gives V02 room above VMID, or input cells whose offset does not rest on a shunt and its copy, would reduce the misses of the samples far above VMID. A lower floor for the clamp might too; two runs of it (tt seeds 20006 and 20008 with the sinks at 0.5 µA's density) were stopped by ngspice before 10 µs and gave no figure.
 
 CI time
 -------
 
-The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner, about 12 minutes of one core, and it starts only after the 1 µs ramp has passed. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not run. The mismatch rows add twelve runs of 210 µs, each 10 to 25 minutes of one core as the machine is shared. A spec stage with them has not been timed apart from CI.
+The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner, about 12 minutes of one core, and it starts only after the 1 µs ramp has passed. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not run. The mismatch rows add twelve runs of 210 µs, each 10 to 25 minutes of one core as the machine is shared. With them, ``signoff run signoff/otra_quad_osc.toml`` at commit ebca688 took 2256 s in its spec stage and 702 s for the fault, on this machine while up to four mismatch runs of another command shared it for the first few minutes.
 
 Large signal
 ============
 
-Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. While V02 sits at its ceiling, OTRA2's output device is off, and each OTRA's anti-windup clamp (OTRA, Circuit) holds that device's gate at its floor, so V02 turns down as soon as the gain node does. Without the clamp the gate ran down towards VSS each cycle, and with the extracted arrays some mismatch samples stayed in the clipped state to the end of the run (design review row 50). The loop then stays within 5% of its settled amplitude from 76 µs to 101 µs after the 1 µs ramp and the all-rail starts, and from 14 µs to 26 µs after the end of the 1 ms ramp (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
+Every start first falls into a clipped state, in which V02 swings from near the low rail to about 0.85 V above VMID. When V02 swings low, C2 and the resistors ask more current of OTRA2's n input and OTRA3's inputs than their class-A sources of 12.5 µA can give (the plan's Large signal part), and the inputs leave VMID. The limiter sees the high peaks and pulls the hold node down, and the attack pair does so quickly, until the loop leaves the clipped state and settles. While V02 sits at its ceiling, OTRA2's output device is off, and each OTRA's anti-windup clamp (OTRA, Circuit) holds that device's gate at its floor, so V02 turns down as soon as the gain node does. Without the clamp the gate ran down towards VSS each cycle, and with the extracted arrays some mismatch samples stayed in the clipped state to the end of the run (design review row 50). The loop then stays within 5% of its settled amplitude from 53 µs to 82 µs after the 1 µs ramp and the all-rail starts, and from 0.7 µs to 9.8 µs after the end of the 1 ms ramp (settle figures above). The start-up figure is reached within the first 2 µs, because the clipped swing already exceeds 90% of the settled amplitude. It is the figure that the specification defines, and the settle figures show how long the loop actually takes. The OTRA input-stage work, whose inputs carry 50 µA, removes the clipped state.
 
 Cross-checks
 ============

@@ -139,7 +139,7 @@ The benches take their bias from the bias generator since commit 2dfc82d. It giv
 Mismatch
 --------
 
-The input offset current has a σ of 0.86 µA and the p to n gain difference one of 3.7% over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (``signoff sim signoff/otra_quad_osc.toml otra_mc --schematic --samples 30`` at commit 511d58f). Both come mainly from the shunt and copy pairs, so these are sized by the area law: six fingers of 0.34 µm a side at L = 0.7 µm, 1.43 µm² where there were 0.31 µm², for 8.3 mV of σ(ΔVT) between shunt and copy. An offset current of 0.86 µA into 80 kΩ is 69 mV at an output. In the oscillator the offsets of OTRA1 and OTRA3 reach V02 through the loop's DC gain, and V02's DC level spreads further than that (Oscillator, Mismatch). The stretch rows stay open.
+The input offset current has a σ of 0.86 µA and the p to n gain difference one of 3.7% over 30 samples at tt, on the bias generator, whose own mismatch is in every sample (``signoff sim signoff/otra_quad_osc.toml otra_mc --schematic --samples 30`` at commit 511d58f). With the anti-windup clamp they are 0.90 µA and 4.3% (``signoff run signoff/otra_quad_osc.toml`` at commit ebca688). The clamp adds devices to each OTRA, so the same seeds draw other values for the devices that follow them in the netlist, and a σ over 30 samples is itself known only to about 13% (1/√58). Both come mainly from the shunt and copy pairs, so these are sized by the area law: six fingers of 0.34 µm a side at L = 0.7 µm, 1.43 µm² where there were 0.31 µm², for 8.3 mV of σ(ΔVT) between shunt and copy. An offset current of 0.86 µA into 80 kΩ is 69 mV at an output. In the oscillator the offsets of OTRA1 and OTRA3 reach V02 through the loop's DC gain, and V02's DC level spreads further than that (Oscillator, Mismatch). The stretch rows stay open.
 
 We found the contributions by switching the kit's mismatch off (``mm_ok=0``) on every device outside one group, in a scratch copy of the netlist of commit 4d337de, 30 samples at tt each.
 
@@ -305,7 +305,7 @@ Trial 8 is the cell. Against commit 4d337de it moves the other rows as follows, 
      - 2.47% (slow)
      - 2.50% (slow)
 
-Every row that held still holds, and the missed rows moved by less than 0.4% or 0.1°. The cell then gave one unit of the follower to the output source (Circuit). On it the least phase margin is 60.6°, the least gain margin 10.1 dB and the greatest peak 1.198, all at otra1_code0, the integrator error 4.18% and the least lead −4.57° at slow, and THD 2.28% at slow (``signoff sim signoff/otra_quad_osc.toml BENCH --schematic`` for the same benches at commit 511d58f). The gain margin at fast is the limit. Trials 2 and 6 show that a longer shunt costs it faster than Ry can win it back, and the supply current leaves no room for a larger tail. A σ of 0.6 µA or less needs an input cell whose offset does not rest on a shunt and its copy. The other figures in this document are from the commits that they name, before this change.
+Every row that held still holds, and the missed rows moved by less than 0.4% or 0.1°. The cell then gave one unit of the follower to the output source (Circuit). On it the least phase margin is 60.6°, the least gain margin 10.1 dB and the greatest peak 1.198, all at otra1_code0, the integrator error 4.18% and the least lead −4.57° at slow, and THD 2.28% at slow (``signoff sim signoff/otra_quad_osc.toml BENCH --schematic`` for the same benches at commit 511d58f). With the anti-windup clamp and the sinks' cascodes (Circuit) they are 60.56°, 10.17 dB and 1.198, the integrator error 4.24% and the least lead −4.59° at slow, and THD 2.29% at slow (``signoff run signoff/otra_quad_osc.toml`` at commit ebca688, OTRA, Figures). The gain margin at fast is the limit. Trials 2 and 6 show that a longer shunt costs it faster than Ry can win it back, and the supply current leaves no room for a larger tail. A σ of 0.6 µA or less needs an input cell whose offset does not rest on a shunt and its copy. The other figures in this document are from the commits that they name, before this change.
 
 Ideal elements in the benches
 -----------------------------
