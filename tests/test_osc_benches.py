@@ -502,7 +502,9 @@ def test_the_mismatch_deck_includes_the_netlist_with_the_extracted_arrays(tmp_pa
     assert included[1].endswith("mc/netlist.spice") and "C0 n1 VSS 1.5f" in Path(included[1]).read_text()
 
 
-def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch, capsys):
+def stopping_once(tmp_path, monkeypatch, window, rate):
+    """A tt condition whose first simulation stops and whose second gives V02 grown at rate to 0.5 V over window;
+    the decks are kept."""
     condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
     decks, left = [], ["stop", "run"]
 
@@ -510,10 +512,15 @@ def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch,
         decks.append(text)
         if left.pop(0) == "stop":
             raise BenchError("ngspice failed: timestep too small")
-        time, v02 = sample(0.5, 1e7, window=25e-6)
+        time, v02 = sample(0.5, rate, window=window)
         return benches.Record(time, {"v02": v02}, tmp_path / name / "osc.data")
 
     monkeypatch.setattr(benches, "simulate", simulate)
+    return condition, decks
+
+
+def test_a_stopped_state_run_is_repeated_at_half_the_step(tmp_path, monkeypatch, capsys):
+    condition, decks = stopping_once(tmp_path, monkeypatch, 25e-6, 1e7)
     monkeypatch.setattr(benches, "last_point", lambda raw: [("v01", 1.6), ("v02", 1.7)])
     monkeypatch.setattr(benches, "state_path", lambda corner, vdd, temp: tmp_path / "states" / "tt.ic")
     figures = dict(benches.state(condition))
@@ -534,17 +541,7 @@ def test_a_state_run_that_stops_twice_fails(tmp_path, monkeypatch):
 
 
 def test_a_stopped_start_runs_again_at_half_the_step(tmp_path, monkeypatch, capsys):
-    condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
-    decks, left = [], ["stop", "run"]
-
-    def simulate(condition, name, text):
-        decks.append(text)
-        if left.pop(0) == "stop":
-            raise BenchError("ngspice failed: timestep too small")
-        time, v02 = sample(0.5, 1e6, window=benches.START_SHORT)
-        return benches.Record(time, {"v02": v02}, tmp_path / name / "osc.data")
-
-    monkeypatch.setattr(benches, "simulate", simulate)
+    condition, decks = stopping_once(tmp_path, monkeypatch, benches.START_SHORT, 1e6)
     name, seconds, *_ = benches.start_run(condition, ("ramp_1us", "pwl(0 0 1e-06 3.3)", [], None, 0.0), 0.5)
     assert [float(tran_words(text)[0][4]) for text in decks] == [5e-9, 2.5e-9]
     assert all(".option reltol=1e-4" in text.splitlines() for text in decks)
