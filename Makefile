@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS)) examples/signoff.toml
 
 .PHONY: all cells otra arrays example views test check-rings check-rules signoff clean
 
-all: cells otra arrays example
+all: cells otra example
 
 cells:
 	$(PYTHON) -m dholp.build $(DESIGNS)
@@ -18,7 +18,8 @@ otra:
 	$(PYTHON) -m dholp.cells.limiter --out build/netlists/limiter.spice
 	$(PYTHON) -m dholp.cells.osc --out build/netlists/otra_quad_osc.spice
 
-# the extracted netlists of the arrays that the oscillator draws, for the mismatch bench osc_mc
+# the extracted netlists of the arrays that the oscillator draws, for the mismatch bench osc_mc; out of
+# make all, because the primitives' open_segment fault must build and reach lvs
 arrays: cells
 	signoff extract signoff/primitives.toml osc_rarray cap_array_3x2p
 
@@ -47,7 +48,7 @@ check-rules:
 	$(PYTHON) -m dholp.checks.wide_metal build/gds/*.gds build/example/gds/*.gds
 
 # the part statistics read the logs of the primitives run, so they come last
-signoff:
+signoff: arrays
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \

@@ -104,7 +104,7 @@ The OTRA is drawn at schematic level. `python -m dholp.cells.otra sizes` prints 
 
 The bias generator and the VMID buffer are drawn at schematic level too, and the OTRA benches take their bias and VMID from them. `python -m dholp.cells.bias sizes` and `python -m dholp.cells.vmid sizes` print their sizes with the equations that set them, and `python -m dholp.cells.bias` and `python -m dholp.cells.vmid` write their netlists. Their benches are in `benches/bias/` and `benches/vmid/`, and their design and figures in `doc/bias.rst` and `doc/vmid.rst`. Both meet every row of their own on the schematic.
 
-The oscillator itself is drawn at schematic level at the nominal code, with a fixed R2 and an amplitude limiter of our own. `python -m dholp.cells.osc` and `python -m dholp.cells.limiter` write its netlist and the limiter's, and `python -m dholp.osc.benches` runs its benches under signoff: the settled run with the supply sweep, the four starts, the broken loop, the growth run and the mismatch samples. The mismatch samples take the resistor and capacitor arrays from the netlists that `make arrays` extracts (part of `make`). The settled run starts from the states that `make osc-states` saves in `benches/osc/states/`, which must be written again after any change to the oscillator's netlists. Its design, benches and figures are in `doc/oscillator.rst`.
+The oscillator itself is drawn at schematic level at the nominal code, with a fixed R2 and an amplitude limiter of our own. `python -m dholp.cells.osc` and `python -m dholp.cells.limiter` write its netlist and the limiter's, and `python -m dholp.osc.benches` runs its benches under signoff: the settled run with the supply sweep, the four starts, the broken loop, the growth run and the mismatch samples. The mismatch samples take the resistor and capacitor arrays from the netlists that `make arrays` extracts (part of `make signoff`). The settled run starts from the states that `make osc-states` saves in `benches/osc/states/`, which must be written again after any change to the oscillator's netlists. Its design, benches and figures are in `doc/oscillator.rst`.
 
 ## Sign-off
 
