@@ -35,16 +35,6 @@ CORNERS = {"tt": (3.3, 27.0), "slow": (3.0, 125.0), "fast": (3.6, -40.0)}
 LOAD = "0.5p"  # on each output, the Ports table's largest
 STEP = 5e-9  # s, T/200, the cap of every run that takes a settled figure
 
-def simulate_halving(condition, name, make_deck, step, bench):
-    """Runs make_deck(step); a run that ngspice stops runs once more at half the step. The line that
-    says so leaves out ngspice's own words, which would void the run under signoff."""
-    try:
-        return simulate(condition, name, make_deck(step))
-    except BenchError:
-        print("%s: run %s ended early, so it runs again at %g ns" % (bench, name, step / 2 * 1e9))
-        return simulate(condition, name, make_deck(step / 2))
-
-
 # SETTLED RUN
 SETTLE = 5e-6  # s from the saved state before the record starts
 WINDOW = 25e-6  # s of record
@@ -205,6 +195,16 @@ def simulate(condition, name, text, data="osc.data"):
     columns["vmid"] = vmid
     columns["idd"] = -waves.signal("i(vdd)")
     return Record(waves.time, columns, folder / data)
+
+
+def simulate_halving(condition, name, make_deck, step, bench):
+    """Runs make_deck(step); a run that ngspice stops runs once more at half the step. The line that
+    says so leaves out ngspice's own words, which would void the run under signoff."""
+    try:
+        return simulate(condition, name, make_deck(step))
+    except BenchError:
+        print("%s: run %s ended early, so it runs again at %g ns" % (bench, name, step / 2 * 1e9))
+        return simulate(condition, name, make_deck(step / 2))
 
 
 # SETTLED RUN
