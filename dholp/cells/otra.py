@@ -17,6 +17,7 @@ INPUT_UNITS = 5  # each input's standing current
 TAIL_UNITS = 1  # each error amplifier's tail
 FOLLOWER_UNITS = 1
 OUTPUT_UNITS = 13
+PSOURCE_LENGTH = 2.0  # um, of every pmos source
 SHUNT_FINGERS = 6  # each side of a shunt pair
 SHUNT_LENGTH = 0.7  # um
 VT_MISMATCH = 7.0  # mV um, the kit's delvto coefficient of one nmos
@@ -66,7 +67,7 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
           % (FOLLOWER_UNITS, OUTPUT_UNITS))
 
     # MIRRORS AND SOURCES
-    s.width("w_psource", "pmos", 2.0, 5.0, UNIT, "current sources deep in strong inversion, for matching")
+    s.width("w_psource", "pmos", PSOURCE_LENGTH, 5.0, UNIT, "current sources deep in strong inversion, for matching")
 
     # INPUT CELLS
     s.width("w_shunt", "nmos", 0.45, 5.6, input_current,
@@ -140,7 +141,7 @@ def subcells(sizes):
     v = lambda name: value(sizes, name)
     return [
         # one pmos mirror holds every pmos source: IBP, cascode bias, two inputs, two tails, output
-        Mirror("otra_pbias", "pmos", w=snap(v("w_psource") / 2), l=2,
+        Mirror("otra_pbias", "pmos", w=snap(v("w_psource") / 2), l=PSOURCE_LENGTH,
                ratios=[1, 1, INPUT_UNITS, INPUT_UNITS, TAIL_UNITS, TAIL_UNITS, OUTPUT_UNITS], units=2),
         Mirror("otra_nbias", "nmos", w=snap(v("w_nsource") / 2), l=0.45, ratios=[1, 1, FOLLOWER_UNITS], units=2),
         DiffPair("otra_ea", "pmos", w=snap(v("w_ea") / 2), l=0.45, fingers=2),
