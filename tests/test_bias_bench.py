@@ -50,8 +50,8 @@ def test_every_output_gives_the_designed_current(typical):
     assert typical["most_ua"] == pytest.approx(current, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the OTRA's IBN input sits at 1.36 V behind the sink cascodes' bias "
-                   "diode, against 0.87 V without it, so IBN1 slopes at 0.53 %/V against the hand 0.36 %/V, whose VA is "
+@pytest.mark.xfail(strict=True, reason="listed miss: the OTRA's IBN input sits at 1.36 V behind the anti-windup clamp's "
+                   "diode, against 0.87 V before, so IBN1 slopes at 0.53 %/V against the hand 0.36 %/V, whose VA is "
                    "the table's at its own drain voltage")
 def test_the_source_outputs_slope_as_their_early_voltage(typical):
     # The loop holds its current to a few hundredths of a percent per volt, so a source output

@@ -447,44 +447,6 @@ def test_a_stopped_run_says_where_the_loop_stood(tmp_path):
     assert "V01 from +0.300 V to +0.300 V" in line and "0.170 V to 0.170 V" in line
 
 
-def clamp_records(folder, time, levels):
-    columns = [np.full_like(time, level) for level in levels]
-    header = "time " + " ".join("v(%s)" % node for node in benches.CLAMP_NODES)
-    np.savetxt(folder / "clamp.data", np.column_stack([time] + columns), header=header, comments="")
-
-
-@pytest.mark.parametrize("levels", [[0.004, 0.9, 0.005], [0.9, 0.005, 0.004], [0.005, 0.004, 0.9]])
-def test_the_clamp_level_is_the_highest_node_of_the_three(tmp_path, levels):
-    clamp_records(tmp_path, np.arange(0, 30e-6, 5e-9), levels)
-    assert benches.clamp_level(tmp_path, 20e-6) == pytest.approx(900.0)
-
-
-def test_the_clamp_level_reads_only_the_last_span(tmp_path):
-    time = np.arange(0, 30e-6, 5e-9)
-    clamp_records(tmp_path, time, [0.004, 0.005, 0.006])
-    text = (tmp_path / "clamp.data").read_text().splitlines()
-    # the clamp held a node at 1.2 V early in the run, before the last 20 us
-    early = text[1].split()
-    text[1] = " ".join([early[0], "1.2", early[2], early[3]])
-    (tmp_path / "clamp.data").write_text("\n".join(text) + "\n")
-    assert benches.clamp_level(tmp_path, 20e-6) == pytest.approx(6.0)
-    assert benches.clamp_level(tmp_path, 30e-6) == pytest.approx(1200.0)
-
-
-def test_missing_or_garbled_clamp_records_are_an_error(tmp_path):
-    with pytest.raises(MeasureError):
-        benches.clamp_level(tmp_path, 20e-6)
-    (tmp_path / "clamp.data").write_text("time v(xdut.xotra1.wu)\n0 0.1\n1e-6 0.1\n")
-    with pytest.raises(MeasureError):
-        benches.clamp_level(tmp_path, 20e-6)
-    clamp_records(tmp_path, np.arange(0, 30e-6, 5e-9), [0.004, 0.005, 0.006])
-    lines = (tmp_path / "clamp.data").read_text().splitlines()
-    lines[5] = " ".join(lines[5].split()[:2] + ["x"] + lines[5].split()[3:])
-    (tmp_path / "clamp.data").write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError):
-        benches.clamp_level(tmp_path, 20e-6)
-
-
 def test_a_stopped_run_without_records_says_so(tmp_path):
     assert "can't be read" in benches.where_stopped(tmp_path)
 
@@ -507,7 +469,6 @@ def mismatch_with(tmp_path, monkeypatch, outcomes):
         time, v02 = sample(0.5, 2e5)
         np.savetxt(run / "hold.data", np.column_stack([time, np.full_like(time, 0.7)]),
                    header="time v(xdut.xlim.hold)", comments="")
-        clamp_records(run, time, [0.004, 0.006, 0.005])
         return benches.Record(time, {"v02": v02}, run / "osc.data")
 
     monkeypatch.setattr(benches, "simulate", simulate)

@@ -17,51 +17,21 @@ def test_budget_counts_every_branch():
     assert sizes["I_total"] <= 100.0
 
 
-def test_the_sinks_run_at_the_output_density_at_their_current():
+def test_the_clamp_floor_is_the_output_at_its_floor_current():
     sizes = {size.name: size.value for size in otra.design().sizes}
     density = otra.UNIT / sizes["w_nsource"]
-    assert density == pytest.approx(otra.SINK_DENSITY_CURRENT / sizes["w_output"], rel=0.01)
+    assert density == pytest.approx(otra.I_FLOOR / sizes["w_output"], rel=0.01)
+    assert sizes["w_clamp"] == pytest.approx(otra.CLAMP_SHARE * sizes["w_clamp_diode"], abs=0.01)
 
 
-def test_the_replica_meets_the_reference_where_the_output_carries_the_trip_current():
-    sizes = {size.name: size.value for size in otra.design().sizes}
-    share = otra.UNIT * sizes["w_reference"] / (sizes["w_reference"] + sizes["w_reference_split"])
-    assert share == pytest.approx(otra.I_REFERENCE, rel=0.01)
-    trip = share * sizes["w_output"] / sizes["w_replica"]
-    assert trip == pytest.approx(otra.I_TRIP, rel=0.01)
-
-
-@pytest.mark.parametrize("share, fails", [(0.9, False), (1.0, True), (0.0, True)])
-def test_the_reference_is_a_share_of_the_unit_just_past_each_end(monkeypatch, share, fails):
-    monkeypatch.setattr(otra, "I_REFERENCE", share * otra.UNIT)
-    if fails:
-        with pytest.raises(SizingError, match="no share"):
-            otra.design()
-    else:
-        otra.design()
-
-
-def body_lines():
+def test_the_clamp_and_the_sink_cascodes_hang_on_ibn_and_the_sinks_on_floor():
     text = (ROOT / "views" / "otra.spice").read_text()
     body = re.search(r"(?ms)^\.subckt otra .*?^\.ends", text)[0]
-    return {line.split()[0]: line.split()[1:5] for line in body.splitlines() if line.startswith("X")}
-
-
-def test_the_clamp_turns_on_from_the_replica_and_the_reference_split_off_the_cascode_bias_source():
-    lines = body_lines()
-    assert lines["XMrp"] == ["wu", "lag", "VSS", "VSS"]
-    assert lines["XMcl"] == ["VDD", "wu", "lag", "VSS"]
-    # the pair shares its gate, source and well, so that its currents split at the ratio of its widths
-    assert lines["XMrf"] == ["wu", "vcn", "vcn_top", "vcn_top"]
-    assert lines["XMra"] == ["vcn", "vcn", "vcn_top", "vcn_top"]
-    assert lines["Xpbias"][:2] == ["IBP", "vcn_top"]
-
-
-def test_the_sink_cascodes_hang_on_ibn_and_the_sinks_on_the_diode_below_it():
-    lines = body_lines()
-    assert lines["XMcr"] == ["IBN", "IBN", "sink", "VSS"]
+    lines = {line.split()[0]: line.split()[1:5] for line in body.splitlines() if line.startswith("X")}
+    assert lines["XMcr"] == ["IBN", "IBN", "floor", "VSS"]
+    assert lines["XMcl"] == ["VDD", "IBN", "lag", "VSS"]
     assert lines["XMfc"][:3] == ["follow", "IBN", "follow_sink"] and lines["XMpc"][:3] == ["vcp", "IBN", "vcp_sink"]
-    assert lines["Xnbias"][:3] == ["sink", "vcp_sink", "follow_sink"]
+    assert lines["Xnbias"][:3] == ["floor", "vcp_sink", "follow_sink"]
 
 
 @pytest.mark.parametrize("units, fails", [(5, False), (4, True)])

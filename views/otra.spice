@@ -133,17 +133,14 @@ XDR0 VDD VDD VDD VDD sg13_hv_pmos w=2.61u l=1u ng=1
 
 .subckt otra INP INN OUT VMID IBN IBP VDD VSS
 * BIAS
-Xpbias IBP vcn_top INP inn_i tail_p tail_n OUT VDD otra_pbias
-Xnbias sink vcp_sink follow_sink VSS otra_nbias
+Xpbias IBP vcn INP inn_i tail_p tail_n OUT VDD otra_pbias
+Xnbias floor vcp_sink follow_sink VSS otra_nbias
 XMpc vcp IBN vcp_sink VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMfc follow IBN follow_sink VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* the cascode bias source's unit enters at vcn_top; XMra passes most of it to the two diodes on vcn,
-* and XMrf below the rest to the clamp
-XMra vcn vcn vcn_top vcn_top sg13_hv_pmos w=3.45u l=1u ng=1
 XMcd2 vcn vcn vcm VSS sg13_hv_nmos w=0.85u l=1u ng=1
 XMcd1 vcm vcm VSS VSS sg13_hv_nmos w=0.85u l=1u ng=1
 XMcpb vcp vcp VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XCbn sink VSS cap_cmim w=11.49u l=11.49u
+XCbn floor VSS cap_cmim w=11.49u l=11.49u
 XCbp VDD IBP cap_cmim w=11.49u l=11.49u
 
 * P INPUT
@@ -180,15 +177,9 @@ XCz lag_z VSS cap_cmim w=31.57u l=31.57u
 * OUTPUT
 XMout OUT lag VSS VSS sg13_hv_nmos w=6.46u l=0.45u ng=1
 
-* CASCODE BIAS DIODE
-* sink is where the output device would carry SINK_DENSITY_CURRENT; IBN sits one diode above it
-XMcr IBN IBN sink VSS sg13_hv_nmos w=3.31u l=0.45u ng=1
-
 * ANTI-WINDUP CLAMP
-* The replica carries the output's current scaled by w_replica / w_output and meets XMrf's share at wu.
-* While the output carries more than I_TRIP, wu sits near VSS and XMcl is off; below it, XMcl holds lag
-* where the output carries I_TRIP.
-XMcl VDD wu lag VSS sg13_hv_nmos w=0.83u l=0.45u ng=1
-XMrp wu lag VSS VSS sg13_hv_nmos w=4.31u l=0.45u ng=1
-XMrf wu vcn vcn_top vcn_top sg13_hv_pmos w=0.3u l=1u ng=1
+* floor is where the output device would carry I_FLOOR; the clamp holds lag there while the output
+* stage sits at its ceiling, and carries a few nA above it.
+XMcr IBN IBN floor VSS sg13_hv_nmos w=3.31u l=0.45u ng=1
+XMcl VDD IBN lag VSS sg13_hv_nmos w=0.83u l=0.45u ng=1
 .ends otra

@@ -1,13 +1,13 @@
-* Bias inputs of one OTRA: the cascodes' bias diode over the diode of its otra_nbias mirror, the diode of its
+* Bias inputs of one OTRA: the clamp's diode over the diode of its otra_nbias mirror, the diode of its
 * otra_pbias mirror (two units each) and their decoupling capacitors. tests/test_bias.py holds these
 * devices to views/otra.spice.
 .subckt otra_inputs ibn ibp vdd vss
-XMr ibn ibn sink vss sg13_hv_nmos w=3.31u l=0.45u ng=1
-XMn0 sink sink vss vss sg13_hv_nmos w=5.38u l=0.45u ng=1
-XMn1 sink sink vss vss sg13_hv_nmos w=5.38u l=0.45u ng=1
+XMr ibn ibn floor vss sg13_hv_nmos w=3.31u l=0.45u ng=1
+XMn0 floor floor vss vss sg13_hv_nmos w=5.38u l=0.45u ng=1
+XMn1 floor floor vss vss sg13_hv_nmos w=5.38u l=0.45u ng=1
 XMp0 ibp ibp vdd vdd sg13_hv_pmos w=1.11u l=2u ng=1
 XMp1 ibp ibp vdd vdd sg13_hv_pmos w=1.11u l=2u ng=1
-XCn sink vss cap_cmim w=11.49u l=11.49u
+XCn floor vss cap_cmim w=11.49u l=11.49u
 XCp vdd ibp cap_cmim w=11.49u l=11.49u
 .ends otra_inputs
 

@@ -17,27 +17,18 @@ INPUT_UNITS = 5  # each input's standing current
 TAIL_UNITS = 1  # each error amplifier's tail
 FOLLOWER_UNITS = 1
 OUTPUT_UNITS = 13
-PSOURCE_LENGTH = 2.0  # um, of every pmos source
 SHUNT_FINGERS = 6  # each side of a shunt pair
 SHUNT_LENGTH = 0.7  # um
 VT_MISMATCH = 7.0  # mV um, the kit's delvto coefficient of one nmos
-# SINKS
-# The follower's and the pmos cascode bias's sinks run at the output device's current density at
-# SINK_DENSITY_CURRENT, under 1 um cascodes whose gates sit one diode above theirs, on IBN.
-SINK_DENSITY_CURRENT = 1.5e-6  # A of the output device at the sinks' density
-DIODE_GM_ID = 20.0  # 1/V of the cascodes' bias diode, fed by IBN
 # ANTI-WINDUP CLAMP
 # While the output stage is at its ceiling the output device is off, and without a clamp its gate
 # and the lag-lead capacitor run down towards VSS, so the output returns only after the lag network
-# has recharged. A replica of the output device on its gate, at I_REFERENCE / I_TRIP of its width,
-# meets I_REFERENCE at the node wu. A pmos pair splits that share off the cascode bias source's unit
-# at the ratio of their widths, so the clamp draws no current of its own. While the output carries
-# more than I_TRIP the replica holds wu near VSS and the clamp device, from VDD to the output's gate,
-# is off; below I_TRIP wu rises and the clamp holds the gate where the output carries I_TRIP.
-I_TRIP = 0.3e-6  # A of the output device at which the clamp turns on
-I_REFERENCE = 0.2e-6  # A of the share
-REFERENCE_WIDTH = 0.3  # um, the least
-REFERENCE_LENGTH = 1.0  # um
+# has recharged. The sinks' mirror runs at the output device's current density at I_FLOOR, so its
+# gate sits where the output would carry I_FLOOR. A diode on that gate, fed by IBN, and a copy of
+# that diode at CLAMP_SHARE of its width from VDD to the output's gate hold the gate there.
+I_FLOOR = 1.5e-6  # A of the output device at which the clamp holds its gate
+CLAMP_GM_ID = 20.0  # 1/V of the clamp's diode, the table's weakest inversion, for a sharp turn-on
+CLAMP_SHARE = 0.25
 PEAK_SWING = 0.9  # V at 1 MHz through 2 pF, the input current the shunts must carry
 LOAD_SWING = 0.75  # V into the heaviest load, 33 kOhm and 2.5 pF
 C_INTEGRATOR = 2e-12
@@ -67,7 +58,7 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
           % (FOLLOWER_UNITS, OUTPUT_UNITS))
 
     # MIRRORS AND SOURCES
-    s.width("w_psource", "pmos", PSOURCE_LENGTH, 5.0, UNIT, "current sources deep in strong inversion, for matching")
+    s.width("w_psource", "pmos", 2.0, 5.0, UNIT, "current sources deep in strong inversion, for matching")
 
     # INPUT CELLS
     s.width("w_shunt", "nmos", 0.45, 5.6, input_current,
@@ -96,30 +87,16 @@ def design(corner=DESIGN_CORNER, table=sizing.TABLE):
     s.width("w_follower", "nmos", 0.45, 13.7, FOLLOWER_UNITS * UNIT, "follower that drives the lag-lead network")
     s.width("w_output", "nmos", 0.45, 10.3, output_current, "common-source output")
 
-    # SINKS
-    s.add("w_nsource", snap(value(s.sizes, "w_output") * UNIT / SINK_DENSITY_CURRENT), "um",
-          "sinks at the output's density at %.3g uA, L = 0.45 um: w_output x %.3g / %.3g"
-          % (SINK_DENSITY_CURRENT * 1e6, UNIT * 1e6, SINK_DENSITY_CURRENT * 1e6))
-    s.width("w_cascode_diode", "nmos", 0.45, DIODE_GM_ID, UNIT, "the cascodes' bias diode on the sinks' gate, fed by IBN")
-    s.add("w_sink_cascode", 1.0, "um", "cascodes of the two sinks, gates on IBN, so that each sink's drain sits near "
-          "its gate as the diode's does; narrow, so that the follower's node stays as light as with the sinks at L = 2 um")
-
     # ANTI-WINDUP CLAMP
-    if not 0 < I_REFERENCE < UNIT:
-        raise SizingError("the clamp's reference of %.3g uA is no share of the %.3g uA unit"
-                          % (I_REFERENCE * 1e6, UNIT * 1e6))
-    s.add("w_reference", REFERENCE_WIDTH, "um", "the least width; with w_reference_split it splits the cascode "
-          "bias source's unit, so that the clamp draws no current of its own")
-    s.add("w_reference_split", snap(REFERENCE_WIDTH * (UNIT - I_REFERENCE) / I_REFERENCE), "um",
-          "the cascode bias source's other share, a diode on vcn: w_reference x (%.3g - %.3g) / %.3g"
-          % (UNIT * 1e6, I_REFERENCE * 1e6, I_REFERENCE * 1e6))
-    s.add("l_reference", REFERENCE_LENGTH, "um", "both shares, in a well of their own on the source, whose VSG leaves "
-          "the source's unit 0.3 V or more at slow")
-    s.add("w_replica", snap(value(s.sizes, "w_output") * I_REFERENCE / I_TRIP), "um",
-          "replica of the output, L = 0.45 um: w_output x %.3g / %.3g, so that it meets the reference where the "
-          "output carries %.3g uA" % (I_REFERENCE * 1e6, I_TRIP * 1e6, I_TRIP * 1e6))
-    s.add("w_clamp", 0.83, "um", "clamp from VDD to the output's gate, gate on wu; it gives the few uA that the "
-          "follower's sink draws through the lag-lead network with wu a volt or so above the gate")
+    s.add("w_nsource", snap(value(s.sizes, "w_output") * UNIT / I_FLOOR), "um",
+          "sinks at the output's density at %.3g uA, L = 0.45 um: w_output x %.3g / %.3g, so that their gate is the "
+          "clamp's floor" % (I_FLOOR * 1e6, UNIT * 1e6, I_FLOOR * 1e6))
+    s.width("w_clamp_diode", "nmos", 0.45, CLAMP_GM_ID, UNIT, "the clamp's diode on the sinks' gate, fed by IBN")
+    s.add("w_sink_cascode", 1.0, "um", "cascodes of the two sinks, gates on IBN, so that each sink's drain sits near "
+          "floor as the diode's does; narrow, so that the follower's node stays as light as with the sinks at L = 2 um")
+    s.add("w_clamp", max(0.3, snap(value(s.sizes, "w_clamp_diode") * CLAMP_SHARE)), "um",
+          "%g of the diode: %.3g uA into the output's gate when it reaches the floor, a few nA above it"
+          % (CLAMP_SHARE, CLAMP_SHARE * UNIT * 1e6))
 
     # COMPENSATION
     s.rppd("l_rs", 300.0, "lead of the n input: 2 pi 1 MHz x 2 pF x 300 Ohm = 0.22 deg")
@@ -141,7 +118,7 @@ def subcells(sizes):
     v = lambda name: value(sizes, name)
     return [
         # one pmos mirror holds every pmos source: IBP, cascode bias, two inputs, two tails, output
-        Mirror("otra_pbias", "pmos", w=snap(v("w_psource") / 2), l=PSOURCE_LENGTH,
+        Mirror("otra_pbias", "pmos", w=snap(v("w_psource") / 2), l=2,
                ratios=[1, 1, INPUT_UNITS, INPUT_UNITS, TAIL_UNITS, TAIL_UNITS, OUTPUT_UNITS], units=2),
         Mirror("otra_nbias", "nmos", w=snap(v("w_nsource") / 2), l=0.45, ratios=[1, 1, FOLLOWER_UNITS], units=2),
         DiffPair("otra_ea", "pmos", w=snap(v("w_ea") / 2), l=0.45, fingers=2),

@@ -39,11 +39,6 @@ STEP = 5e-9  # s, T/200, the cap of every run that takes a settled figure
 SETTLE = 5e-6  # s from the saved state before the record starts
 WINDOW = 25e-6  # s of record
 
-# ANTI-WINDUP CLAMPS
-# each OTRA's clamp node, which sits near VSS while its output carries more than the clamp's trip current
-CLAMP_NODES = ("xdut.xotra1.wu", "xdut.xotra2.wu", "xdut.xotra3.wu")
-CLAMP_DATA = "wrdata clamp.data " + " ".join("v(%s)" % node for node in CLAMP_NODES)
-
 # START-UP RUNS
 START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
 START_SHORT = 120e-6  # s, the first window; only a start that has not passed within it runs the whole window
@@ -212,23 +207,14 @@ def simulate_halving(condition, name, make_deck, step, bench):
         return simulate(condition, name, make_deck(step / 2))
 
 
-def clamp_level(folder, span):
-    """The highest of the OTRAs' clamp nodes over the last span of a run, in mV, from its clamp.data."""
-    waves = read_wrdata(folder / "clamp.data")
-    time, _ = checked(waves.time, waves.signal("v(%s)" % CLAMP_NODES[0]))
-    last = time >= time[-1] - span
-    return 1e3 * max(float(np.max(waves.signal("v(%s)" % node)[last])) for node in CLAMP_NODES)
-
-
 # SETTLED RUN
 
 def settled_run(condition, vdd, name):
     """Figures of one settled run at a supply, started from its saved state."""
     lines, _ = read_state(state_path(condition.corner, vdd, condition.temp))
-    record = simulate(condition, name, deck(condition, "dc %g" % vdd, SETTLE + WINDOW, SETTLE, lines, extra=[CLAMP_DATA]))
+    record = simulate(condition, name, deck(condition, "dc %g" % vdd, SETTLE + WINDOW, SETTLE, lines))
     figures, _, _ = measure(record, ["v01", "v02"], "v02")
     found = dict(figures)
-    found["clamp_wu_mv"] = clamp_level(record.path.parent, WINDOW)
     for signal in ("v01", "v02", "v03"):
         found["amplitude_%s_v" % signal] = settling(record.time, record.signal(signal)).amplitude
     found["idd_ua"] = 1e6 * time_mean(record.time, record.signal("idd"))
@@ -249,7 +235,7 @@ def osc(condition):
     found = runs[0]
     keys = ("frequency_hz", "frequency_crossings_hz", "freq_methods_pct", "phase_deg", "phase_error_deg",
             "thd_v02_pct", "thd_v01_pct", "amplitude_v02_v", "amplitude_v01_v", "amplitude_v03_v", "idd_ua",
-            "settled", "envelope_change_pct", "clamp_wu_mv")
+            "settled", "envelope_change_pct")
     figures = [(key, found[key]) for key in keys]
     if condition.own:
         points = {vdd: other["frequency_hz"] for vdd, other in zip(supplies, runs)}
@@ -517,7 +503,7 @@ def mismatch(condition):
     stops = []
     for name, (option, step) in zip(("mc", "mc_half_step", "mc_gear"), (("", START_STEP),) + MC_RERUNS):
         solver = [MC_SOLVER] + ([option] if option else [])
-        text = deck(condition, supply, MC_WINDOW, 0.0, solver, step=step, extra=["wrdata hold.data v(xdut.xlim.hold)", CLAMP_DATA])
+        text = deck(condition, supply, MC_WINDOW, 0.0, solver, step=step, extra=["wrdata hold.data v(xdut.xlim.hold)"])
         try:
             record = simulate(condition, name, text)
         except BenchError as error:
@@ -533,7 +519,6 @@ def mismatch(condition):
     print("mc: the figures are those of run %s" % record.path.parent.name)
     hold = read_wrdata(record.path.parent / "hold.data").signal("v(xdut.xlim.hold)")
     figures, reason = mc_figures(record.time, record.signal("v02"), hold)
-    figures.append(("clamp_wu_mv", clamp_level(record.path.parent, MC_TAIL)))
     if reason:
         print("mc: no start within the window, because %s" % reason)
     return figures

@@ -8,17 +8,14 @@
 
 .subckt {{ name }} {{ ports|join(' ') }}
 * BIAS
-Xpbias IBP vcn_top INP inn_i tail_p tail_n OUT VDD otra_pbias
-Xnbias sink vcp_sink follow_sink VSS otra_nbias
+Xpbias IBP vcn INP inn_i tail_p tail_n OUT VDD otra_pbias
+Xnbias floor vcp_sink follow_sink VSS otra_nbias
 XMpc vcp IBN vcp_sink VSS sg13_hv_nmos w={{ size.w_sink_cascode|um }} l=0.45u ng=1
 XMfc follow IBN follow_sink VSS sg13_hv_nmos w={{ size.w_sink_cascode|um }} l=0.45u ng=1
-* the cascode bias source's unit enters at vcn_top; XMra passes most of it to the two diodes on vcn,
-* and XMrf below the rest to the clamp
-XMra vcn vcn vcn_top vcn_top sg13_hv_pmos w={{ size.w_reference_split|um }} l={{ size.l_reference|um }} ng=1
 XMcd2 vcn vcn vcm VSS sg13_hv_nmos w={{ size.w_cascode_bias|um }} l=1u ng=1
 XMcd1 vcm vcm VSS VSS sg13_hv_nmos w={{ size.w_cascode_bias|um }} l=1u ng=1
 XMcpb vcp vcp VDD VDD sg13_hv_pmos w={{ size.w_pcascode_bias|um }} l=2u ng=1
-XCbn sink VSS cap_cmim w={{ size.s_decouple|um }} l={{ size.s_decouple|um }}
+XCbn floor VSS cap_cmim w={{ size.s_decouple|um }} l={{ size.s_decouple|um }}
 XCbp VDD IBP cap_cmim w={{ size.s_decouple|um }} l={{ size.s_decouple|um }}
 
 * P INPUT
@@ -55,15 +52,9 @@ XCz lag_z VSS cap_cmim w={{ size.s_cz|um }} l={{ size.s_cz|um }}
 * OUTPUT
 XMout OUT lag VSS VSS sg13_hv_nmos w={{ size.w_output|um }} l=0.45u ng=1
 
-* CASCODE BIAS DIODE
-* sink is where the output device would carry SINK_DENSITY_CURRENT; IBN sits one diode above it
-XMcr IBN IBN sink VSS sg13_hv_nmos w={{ size.w_cascode_diode|um }} l=0.45u ng=1
-
 * ANTI-WINDUP CLAMP
-* The replica carries the output's current scaled by w_replica / w_output and meets XMrf's share at wu.
-* While the output carries more than I_TRIP, wu sits near VSS and XMcl is off; below it, XMcl holds lag
-* where the output carries I_TRIP.
-XMcl VDD wu lag VSS sg13_hv_nmos w={{ size.w_clamp|um }} l=0.45u ng=1
-XMrp wu lag VSS VSS sg13_hv_nmos w={{ size.w_replica|um }} l=0.45u ng=1
-XMrf wu vcn vcn_top vcn_top sg13_hv_pmos w={{ size.w_reference|um }} l={{ size.l_reference|um }} ng=1
+* floor is where the output device would carry I_FLOOR; the clamp holds lag there while the output
+* stage sits at its ceiling, and carries a few nA above it.
+XMcr IBN IBN floor VSS sg13_hv_nmos w={{ size.w_clamp_diode|um }} l=0.45u ng=1
+XMcl VDD IBN lag VSS sg13_hv_nmos w={{ size.w_clamp|um }} l=0.45u ng=1
 .ends {{ name }}

@@ -22,13 +22,13 @@
 | `test_otra_benches.py` | every OTRA bench run on the behavioural OTRA of `cases/otra/otra_behavioural.spice` against its hand figures, the loop bench on the known loops of `cases/otra/pole_loops.sp`, the positions against `ladder_r2`, and the post scripts on missing and short files |
 | `test_otra_measure.py` | the AC reader, double injection, margins, pickers and integrator and THD figures of `dholp.measure` on synthetic responses, and on the bad files in `cases/otra/garbled/` |
 | `test_cell_netlists.py` | for the OTRA, the VMID buffer, the bias generator, the limiter and the oscillator: each netlist against its committed view, its ports, every subcell defined once and used, no ideal element and no multiplier on our own subcircuits, sizes on the grid and above the least, each size's equation, the sizing command's print of them, and the netlist command with its views and a refused sizing |
-| `test_otra_cell.py` | the OTRA's budget, the current limits of its sizing just past each end, the sinks' density, the anti-windup clamp's replica and reference against its trip current and its reference share just past each end, the wiring of the clamp, the reference pair and the sink cascodes in the view, a missing table, an unknown corner, and the resistor and MIM fits against ngspice |
+| `test_otra_cell.py` | the OTRA's budget, the current limits of its sizing just past each end, a missing table, an unknown corner, and the resistor and MIM fits against ngspice |
 | `test_vmid.py` | the mid-rail buffer's ports, the follower connection, the divider's two equal resistors, the budget, offset and phase-margin limits of the sizing just past each end, the narrow rppd fit against ngspice, the bench's loop copy against `vmid_buffer`, the post script on the tt files and the bad files of `cases/vmid/` with its picks in both orders, and, in one kit run at tt, the crossover and phase margin against the two-pole hand figure and the VMID error against the pair's drain offset |
 | `test_bias.py` | the bias generator's sizing (the current against the OTRA limit, the slow floor just past its end, the zero-temperature point of synthetic tables, garbled and missing tables), the bench's replica loads against the OTRA's bias inputs, and `dholp.measure.bias` on synthetic currents, supply files and start-up records, with stopped, missing and garbled inputs and its picks in both orders, an output at 0 V supply just past the stopped current and a supply just past 0.2 V, and the start-up records of `cases/bias/` |
 | `test_bias_bench.py` | one kit run of the bias bench at tt against the hand figures: output current, source slope, supply at which the slow ramp settles, and settling after the fast ramp |
 | `test_limiter.py` | `dholp.measure.limiter` on synthetic sweeps (a ratio just past 0.5 each way, the worst sweep in both orders, points just inside and outside 20 mV of VMID, a step just past 20 mV, sweeps short of a rail, a hold node just off 0 V) and on missing, garbled and short files and bad resistors, and the limiter bench run in ngspice on `cases/limiter/resistor_cells.spice` against the hand ratio |
 | `test_limiter_cell.py` | the limiter's MOS resistor with its body on OUT, its filter capacitors on VDD, the series resistor between IN and the MOS resistor, G_latch by hand, the latch share of the series resistor, the threshold against the duty, the series resistor just past the conductance it must cancel, and the threshold string's two taps |
-| `test_osc_benches.py` | the oscillator benches of `dholp.osc.benches`: signoff's environment read and refused, the saved states named, read and refused, every committed state written from the committed views and every state that the rows need, the last point of an ngspice raw file (`cases/osc/rc_raw.sp`) against the hand value, start-up timing and settling on synthetic starts (one just inside and one just outside each end of the 5 % band, a start that never grows, one held at a rail), the four start cases, the 5 ns step of the settled and state runs and the free steps of the start runs, one thread in every deck, the loop opened from a netlist, with netlists that it can't cut, and the loop deck's shunts to ground; the mismatch bench's figures on synthetic samples (stopped, flat, unsteady, late and short records, the DC level's sign, a known third harmonic), its deck and netlist with both arrays as extracted and the refusals of a missing array or one with other ports, a stopped run's line and its reruns at half step and with Gear, the half-step rerun of the state and start runs, and the clamp level as the highest of the three OTRAs' nodes in either order, over the last span only, with missing and garbled records |
+| `test_osc_benches.py` | the oscillator benches of `dholp.osc.benches`: signoff's environment read and refused, the saved states named, read and refused, every committed state written from the committed views and every state that the rows need, the last point of an ngspice raw file (`cases/osc/rc_raw.sp`) against the hand value, start-up timing and settling on synthetic starts (one just inside and one just outside each end of the 5 % band, a start that never grows, one held at a rail), the four start cases, the 5 ns step of the settled and state runs and the free steps of the start runs, one thread in every deck, and the loop opened from a netlist, with netlists that it can't cut |
 | `test_crosscheck.py` | the analysis's OTRA fitted to an integrator's error and lead and read back by a direct computation, a fast or leading integrator refused, the signed phase budget's terms, the supply sum's single count of each bias input, and a slower integrator's lower loop frequency |
 | `test_figures.py` | the figure tables of `doc/figures.py` on `cases/otra/values.csv` and `cases/bias/values.csv`, with missing, garbled and short values files |
 | `test_crossings.py` | the crossing configuration: its four crossings beside the specification's typical corner, its rows, benches and cells equal to the specification's, and its place outside `signoff/` |
