@@ -4,7 +4,7 @@ Design review
 
 The first release of dholp is a 1 MHz three-OTRA quadrature oscillator with a 4-bit trim, and its plan was put through two design reviews before any of it was designed. The table holds every finding of the first review (rows 1 to 12) with the fix now in the plan, and the four cases of the second review (rows 13 to 16, its cases 1 to 4 in order). Rows 17 to 28 come from a review of the built primitives, checks and measurements and from a trial of the library as a new user would run it. All four cases hold for the plan. Their fixes are rules that the part in the last column must meet. Every number in the rows was recomputed for this table from the plan's values. The loop figures come from a linearised loop with R0 and Rin only, without Cp or a second pole.
 
-The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. Rows 44 to 48 come from the assembly of the oscillator at schematic level with its limiter and benches (Oscillator), and rows 49 and 50 from its mismatch samples. The rows that need the trim ladder, the oscillator's layout or the OTRA's new input stage name that part and say that it is not built yet.
+The primitives are built, with their matching benches and layout checks, and so are the oscillator analysis, the measurement library, the behavioural worked example, and the OTRA, the bias generator and the VMID buffer at schematic level with their benches. Rows 29 to 33 are the five findings of the plan's second review, which judged the OTRA section after a transistor-level probe, in its order 2.1 to 2.5. Rows 34 to 37 come from the design of the bias generator. Rows 38 to 42 are the five findings of the plan's third review, which judged its large-signal and series-lead parts after a closed-loop probe of the first OTRA cell in the oscillator, in its order 3.1 to 3.5 (Design review of the oscillator plan, Third round: large signal and the series lead element). Their figures are the review's own. Row 43 weighs the OTRA's mismatch samples against the oscillator, worked by hand from the otra_mc figures. Rows 44 to 48 come from the assembly of the oscillator at schematic level with its limiter and benches (Oscillator), and rows 49 to 51 from its mismatch samples. The rows that need the trim ladder, the oscillator's layout or the OTRA's new input stage name that part and say that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +265,8 @@ The primitives are built, with their matching benches and layout checks, and so 
      - high
      - Anti-windup clamp on each OTRA's output gate; osc_mc runs the extracted arrays.
      - osc_mc rows at tt, slow and fast.
+   * - 51
+     - The anti-windup clamp conducts within the normal swing and flattens V02's top: fast mismatch sample 6 gives 11.6% THD.
+     - high
+     - Open: a replica-comparator clamp fixed it but missed otra_peak and the fast start-up, and was reverted.
+     - osc_mc_thd_fast.
