@@ -219,7 +219,7 @@ Every mismatch sample runs with ``osc_rarray`` and ``cap_array_3x2p`` as extract
 
 The row osc_mc_thd_fast takes samples 1 to 6 at fast. On this cell it misses: sample 6 gives 11.60% with V02 57.6 mV above VMID, samples 3 and 4 4.85% and 4.27% (+87.8 mV and +73.4 mV), samples 2 and 5 0.89% and 1.01%, and ngspice stopped sample 1 at 5 ns and at 2.5 ns, and its run under Gear was cut short (``signoff sim signoff/otra_quad_osc.toml osc_mc --corner fast --samples 6`` at commit dfc0b49). The anti-windup clamp itself raises THD in samples near V02's ceiling, because it conducts within the normal swing: at the top of each cycle OTRA2's output gate comes down near floor, and the clamp, whose gate sits one diode above floor, already carries current there, so the output cannot turn off. A clamp turned on by a replica comparator only below 0.3 µA of output current (commits 958905f and 91936d5, reverted in c0db2fc) kept out of the normal swing: on its own draws THD of V02 at fast fell to 0.98% and fast sample 6 gave 1.59% (``signoff run signoff/otra_quad_osc.toml`` at commit 958905f). It was reverted because it missed otra_peak (1.203 against 1.2) and ngspice stopped the start-up bench's 1 ms ramp at fast; its figures and its three attempts are in the revert's message.
 
-A sample with V02's DC level above VMID meets the ceiling of OTRA2's class-A output at the top of each cycle. OTRA2's output source gives 32.5 µA, and at the top of the cycle R4, R5, R6, the limiter and its threshold string take most of it, so the top of the sine is flattened, and THD rises steeply with the DC level. The DC level comes from the offset currents of OTRA1 and OTRA3 (OTRA, Mismatch) through the loop's DC gain of 1/(g3 g6/g1 + g4 − g5), 66 kΩ, which the limiter's conductance beside R5 raises. The anti-windup clamp flattens the top further, as the paragraph above says. Why a sample at only +36 mV misses at fast, and why the limiter saturates in seed 20010, was not worked out. These samples miss the specification's 5% THD, and the osc_* row of signoff/pending names them; of the rows' own seeds, fast samples 3, 4 and 6 near the ceiling are those above. A class-AB output stage that gives V02 room above VMID, or input cells whose offset does not rest on a shunt and its copy, would reduce the misses of the samples far above VMID. A lower floor for the clamp might too; two runs of it (tt seeds 20006 and 20008 with the sinks at 0.5 µA's density, on netlists edited by hand outside the repository and not committed) were stopped by ngspice before 10 µs and gave no figure.
+A sample with V02's DC level above VMID meets the ceiling of OTRA2's class-A output at the top of each cycle. OTRA2's output source gives 32.5 µA, and at the top of the cycle R4, R5, R6, the limiter and its threshold string take most of it, so the top of the sine is flattened, and THD rises steeply with the DC level. The DC level comes from the offset currents of OTRA1 and OTRA3 (OTRA, Mismatch) through the loop's DC gain of 1/(g3 g6/g1 + g4 − g5), 66 kΩ, which the limiter's conductance beside R5 raises. The anti-windup clamp flattens the top further, as the paragraph above says. Why a sample at only +36 mV misses at fast, and why the limiter saturates in seed 20010, was not worked out. These samples miss the specification's 5% THD, and the osc_* row of signoff/pending names them; of the rows' own seeds, fast sample 6 misses (above) and the others hold. A class-AB output stage that gives V02 room above VMID, or input cells whose offset does not rest on a shunt and its copy, would reduce the misses of the samples far above VMID. A lower floor for the clamp might too; two runs of it (tt seeds 20006 and 20008 with the sinks at 0.5 µA's density, on netlists edited by hand outside the repository and not committed) were stopped by ngspice before 10 µs and gave no figure.
 
 CI time
 -------
