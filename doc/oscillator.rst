@@ -136,10 +136,10 @@ Benches
 Every bench is a ``[[bench]]`` of ``signoff/otra_quad_osc.toml`` and runs on signoff's header and netlist, with 0.5 pF on each output. ``dholp.osc.benches`` writes and runs the transient and AC decks, one ngspice thread each.
 
 - **osc.** Each run starts from the saved settled state of its own corner, supply and temperature, runs 5 µs and records 25 µs with the time step capped at 5 ns. ``dholp.measure.osc`` gives the frequency by FFT and by zero crossings, the V01 to V02 phase and THD, and the settled test. The amplitudes, and the mean supply current over the 25 µs of about 24 cycles, are taken on the same record. Every figure is nan where the envelope changes by 0.1% per cycle or more, so it fails. At the corner's own supply and temperature the bench also runs 3.0 V, 3.3 V and 3.6 V from their states and prints the larger half-range slope as ``fsens_pct_per_v``. At 3.3 V and −40 °C, 27 °C and 125 °C it gives the supply current of the rows ``supply_current`` and ``osc_idd_temp``.
-- **startup.** Four starts with no kick: a 1 µs supply ramp, a 1 ms ramp, and both all-rail states, with V01, V02 and V03 all at VDD or all at VSS. The 1 ms ramp runs on its own, at 100 ns steps up to 30% of the supply and at 10 ns after it, and its last point starts a run on a full supply, so it is timed from the end of the ramp. The all-rail states are held by bench switches of 10 Ω from each output to a rail from a 1 µs ramp until 20 µs, and are timed from their release, because the operating point with the outputs at a rail does not converge at the fast corner. Each timed run lasts 120 µs at 5 ns steps, and a start that has not passed by then runs again for the whole window of 210 µs. The loop already runs, clipped, from about 1.7 V of the slow ramp. At 20 ns ngspice stops there at the fast corner (timestep too small), as it does in the clipped state after the 1 µs ramp. Each start is timed to 90% of the settled V02 amplitude of the corner's saved state, and the worst start is ``startup_us``. A start must end within 5% of the saved amplitude over its last 20 µs, or it counts as never started and gives the window of 210 µs. The bench also prints each start's time to stay within 5% (``settle_us_*``). The 1 µs ramp runs first, and where it fails, its window is the worst figure that any start can give, so the other three are not run. This keeps the R4 and R5 swap fault to one run a corner.
+- **startup.** Four starts with no kick: a 1 µs supply ramp, a 1 ms ramp, and both all-rail states, with V01, V02 and V03 all at VDD or all at VSS. The 1 ms ramp runs on its own, at 100 ns steps up to 30% of the supply and at 10 ns after it, and its last point starts a run on a full supply, so it is timed from the end of the ramp. The all-rail states are held by bench switches of 10 Ω from each output to a rail from a 1 µs ramp until 20 µs, and are timed from their release, because the operating point with the outputs at a rail does not converge at the fast corner. The 1 µs ramp is timed over the whole window of 210 µs at once. Each other timed run lasts 120 µs at 5 ns steps, and a start that has not passed by then runs again for the whole window. The loop already runs, clipped, from about 1.7 V of the slow ramp. At 20 ns ngspice stops there at the fast corner (timestep too small), as it does in the clipped state after the 1 µs ramp. Each start is timed to 90% of the settled V02 amplitude of the corner's saved state, and the worst start is ``startup_us``. A start must end within 5% of the saved amplitude over its last 20 µs, or it counts as never started and gives the window of 210 µs. The bench also prints each start's time to stay within 5% (``settle_us_*``). The 1 µs ramp is timed first, and where it fails, its window is the worst figure that any start can give, so the other three are not timed. The 1 ms ramp's own run, the longest, needs nothing from the 1 µs ramp and runs beside it from the start. So the R4 and R5 swap fault costs one run of the whole window and one ramp a corner, side by side.
 - **loop.** The bench cuts the ``otra_quad_osc`` subcircuit of the netlist under test at V03 into R1 and brings out the ends of R1, R6 and R2 through 0 V sources. A copy of VMID carries the AC drive into R1. V03 drives a second R1 into a second OTRA, with its own bias generator, as the replica of OTRA1's p input. The corner's R2, R6, C1 and C2 are read from copies of the arrays, and ``dholp.measure.crossing`` gives the 0° crossing against the formula, each integrator's lead and the inner ring's net lead. The bench also prints the small-signal V01 to V02 phase and the lag of R2's own capacitance. A run with no crossing within ±20% gives 20% and a line that says so. The limiter is off at the operating point, since V02 sits at VMID.
 - **limiter.** The latch bench above.
-- **osc_mc.** One fixed-seed mismatch sample of the whole oscillator a run, on the kit's mismatch sections of the MOS, resistor and capacitor libraries. The bench swaps the subcircuits ``osc_rarray`` and ``cap_array_3x2p`` for their extracted netlists (``signoff extract`` on the primitives, with wire R and C, which ``make arrays`` writes before ``make signoff``), because every chip carries them, and the ports must come in the same order. The supply ramps from 0 V in 1 µs with no kick, no saved state and no initial condition, and the run lasts 210 µs at 5 ns steps with reltol at 1e-4. Where ngspice stops, the run is repeated at 2.5 ns steps, and then with Gear integration at 2.5 ns. The bench prints which run gave the figures, and a sample whose three runs all stop fails, with a line for each that gives V01, V02 and V03 about VMID and the hold node over the 5 µs before the stop. A sample has stopped (``stopped = 1``) when V02's amplitude over the last 20 µs is under 0.3 V. Otherwise the two halves of those 20 µs must agree within 5%, and the start-up time runs to 90% of the last half's amplitude. A stopped sample, or one whose envelope still moves, gives 210 µs. The bench also prints the THD of V02 over the last 20 µs (nan where V02 swings under 1 mV), the change between the two halves (``envelope_change_pct``), V02's DC level against VMID (``v02_dc_mv``) and the limiter's hold node. Our rows take eight samples at tt and two at slow and fast, the seeds 1 to 8 and 1 to 2 that signoff gives.
+- **osc_mc.** One fixed-seed mismatch sample of the whole oscillator a run, on the kit's mismatch sections of the MOS, resistor and capacitor libraries. The bench swaps the subcircuits ``osc_rarray`` and ``cap_array_3x2p`` for their extracted netlists (``signoff extract`` on the primitives, with wire R and C, which ``make arrays`` writes before ``make signoff``), because every chip carries them, and the ports must come in the same order. The supply ramps from 0 V in 1 µs with no kick, no saved state and no initial condition, and the run lasts 210 µs at 5 ns steps with reltol at 1e-4. Where ngspice stops, the run is repeated with Gear integration at 5 ns, and then with Gear at 2.5 ns. The bench prints which run gave the figures, and a sample whose three runs all stop fails, with a line for each that gives V01, V02 and V03 about VMID and the hold node over the 5 µs before the stop. A sample has stopped (``stopped = 1``) when V02's amplitude over the last 20 µs is under 0.3 V. Otherwise the two halves of those 20 µs must agree within 5%, and the start-up time runs to 90% of the last half's amplitude. A stopped sample, or one whose envelope still moves, gives 210 µs. The bench also prints the THD of V02 over the last 20 µs (nan where V02 swings under 1 mV), the change between the two halves (``envelope_change_pct``), V02's DC level against VMID (``v02_dc_mv``) and the limiter's hold node. Our rows take eight samples at tt and two at slow and fast, the seeds 1 to 8 and 1 to 2 that signoff gives.
 - **osc_state** (no row). From a 1 µs ramp, runs of 200 µs at 5 ns are repeated from their own end until V02 has settled, and every node voltage at the last point is written as ``benches/osc/states/CORNER_VDDv_TEMPc.ic``, with the amplitude and a digest of the five netlists it belongs to. ``make osc-states`` writes all fifteen, and ``tests/test_osc_benches.py`` holds them to the committed views.
 - **osc_growth** (no row). The loop's own operating point does not converge in ngspice, so rest comes from a run of 60 µs after a 1 µs ramp with the hold node clamped to 0 V, which damps the loop. From that run's last point, with the hold node at VDD so that the limiter is off, a 4 fC pulse into INN1 moves V01 by 2 mV. The loop grows by a factor of e in about two cycles, too fast for the 20 whole cycles of ``dholp.measure.growth``, so the bench fits ln of the mean of each two neighbouring half-cycle peaks, which cancels V02's offset, from 10 mV to the first beyond 0.25 V, below the limiter's threshold.
 

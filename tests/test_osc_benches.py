@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -475,22 +476,33 @@ def mismatch_with(tmp_path, monkeypatch, outcomes):
     return condition, decks
 
 
-def test_a_stopped_mismatch_run_is_repeated_at_half_step_and_then_with_gear(tmp_path, monkeypatch, capsys):
+def test_a_mismatch_run_that_stops_once_is_repeated_with_gear_at_the_same_step(tmp_path, monkeypatch, capsys):
+    condition, decks = mismatch_with(tmp_path, monkeypatch, ["stop", "run"])
+    figures = dict(benches.mismatch(condition))
+    assert [float(tran_words(text)[0][4]) for text in decks] == [5e-9, 5e-9]
+    assert [".option method=gear" in text for text in decks] == [False, True]
+    assert figures["stopped"] == 0
+    printed = capsys.readouterr().out
+    assert "the figures are those of run mc_gear\n" in printed and "run mc ended early" in printed
+
+
+def test_a_stopped_mismatch_run_is_repeated_with_gear_then_at_half_step(tmp_path, monkeypatch, capsys):
     condition, decks = mismatch_with(tmp_path, monkeypatch, ["stop", "stop", "run"])
     figures = dict(benches.mismatch(condition))
     steps = [float(tran_words(text)[0][4]) for text in decks]
-    assert steps == [5e-9, 2.5e-9, 2.5e-9]
-    assert [".option method=gear" in text for text in decks] == [False, False, True]
+    assert steps == [5e-9, 5e-9, 2.5e-9]
+    assert [".option method=gear" in text for text in decks] == [False, True, True]
     assert figures["stopped"] == 0 and figures["amplitude_v02_v"] == pytest.approx(0.5, rel=0.02)
     printed = capsys.readouterr().out
-    assert "run mc_gear" in printed and "run mc_half_step ended early" in printed and "it stopped at 19.3 us" in printed
+    assert "the figures are those of run mc_gear_half_step" in printed
+    assert "run mc ended early" in printed and "run mc_gear ended early" in printed and "it stopped at 19.3 us" in printed
     # signoff voids a run whose output holds ngspice's words for a failure
     assert not re.search(r"(?i)error|fail|abort|timestep too small", printed)
 
 
 def test_a_mismatch_run_that_stops_every_time_fails_and_says_where_the_loop_stood(tmp_path, monkeypatch):
     condition, decks = mismatch_with(tmp_path, monkeypatch, ["stop", "stop", "stop"])
-    with pytest.raises(BenchError, match="every run stopped.*mc_gear.*V02 from -1.200 V to \\+0.820 V"):
+    with pytest.raises(BenchError, match="every run stopped.*mc_gear_half_step.*V02 from -1.200 V to \\+0.820 V"):
         benches.mismatch(condition)
     assert len(decks) == 3
 
@@ -547,6 +559,53 @@ def test_a_stopped_start_runs_again_at_half_the_step(tmp_path, monkeypatch, caps
     assert all(".option reltol=1e-4" in text.splitlines() for text in decks)
     assert name == "ramp_1us" and seconds < 20e-6
     assert not re.search(r"(?i)error|fail|abort|timestep too small", capsys.readouterr().out)
+
+
+def startup_with(tmp_path, monkeypatch, first_starts):
+    """Runs the start-up bench with simulate and ramp_state replaced. The 1 us ramp's run grows to the saved
+    0.5 V if first_starts, and otherwise stays flat; it waits for the 1 ms ramp's own run to have begun.
+    Gives the figures, the names of the timed runs and the tran words of each."""
+    condition = benches.Condition(environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27"))
+    monkeypatch.setattr(benches, "read_state", lambda path: ([], 0.5))
+    ramp_begun, timed, decks = threading.Event(), [], {}
+
+    def ramp_state(condition, name, lines):
+        ramp_begun.set()
+        return [".ic v(v01)=1.23"]
+
+    def simulate(condition, name, text):
+        timed.append(name)
+        decks[name] = tran_words(text)[0]
+        if name.startswith("start_ramp_1us"):
+            assert ramp_begun.wait(5), "the 1 ms ramp's own run had not begun"
+            (words,) = tran_words(text)
+            time, v02 = sample(0.5 if first_starts else 1e-3, 1e6, window=float(words[2]))
+        else:
+            assert not name.startswith("start_ramp_1ms") or ".ic v(v01)=1.23" in text.splitlines()
+            time, v02 = sample(0.5, 1e6, window=benches.START_SHORT)
+        return benches.Record(time, {"v02": v02}, tmp_path / name / "osc.data")
+
+    monkeypatch.setattr(benches, "ramp_state", ramp_state)
+    monkeypatch.setattr(benches, "simulate", simulate)
+    return dict(benches.startup(condition)), timed, decks
+
+
+def test_the_slow_ramp_runs_beside_the_first_start_and_every_start_is_timed(tmp_path, monkeypatch):
+    figures, timed, decks = startup_with(tmp_path, monkeypatch, True)
+    assert sorted(timed) == ["start_rail_high", "start_rail_low", "start_ramp_1ms", "start_ramp_1us"]
+    assert figures["startup_us"] < 20
+    # the first start runs the whole window at once, the others only the short one
+    assert {name: float(words[2]) for name, words in decks.items()} == {
+        "start_ramp_1us": benches.START_WINDOW, "start_ramp_1ms": benches.START_SHORT,
+        "start_rail_high": benches.START_SHORT + benches.HOLD_END + benches.HOLD_FALL,
+        "start_rail_low": benches.START_SHORT + benches.HOLD_END + benches.HOLD_FALL}
+
+
+def test_where_the_first_start_fails_the_other_starts_are_not_timed(tmp_path, monkeypatch, capsys):
+    figures, timed, decks = startup_with(tmp_path, monkeypatch, False)
+    assert timed == ["start_ramp_1us"]
+    assert figures["startup_us"] > 200 and "startup_us_ramp_1ms" not in figures
+    assert "the other starts are not timed" in capsys.readouterr().out
 
 
 def test_the_loop_deck_shunts_every_node_for_its_operating_point(tmp_path):

@@ -41,7 +41,7 @@ WINDOW = 25e-6  # s of record
 
 # START-UP RUNS
 START_WINDOW = 210e-6  # s after each start, longer than the 200 us limit
-START_SHORT = 120e-6  # s, the first window; only a start that has not passed within it runs the whole window
+START_SHORT = 120e-6  # s, first window of each start but the 1 us ramp; one not passed by then runs the whole window
 HOLD_RESISTANCE = "10"  # Ohm, of the bench's ideal switches that hold each output at a rail, against the output stage
 HOLD_END, HOLD_FALL = 20e-6, 10e-9  # s; the operating point of an .ic at a rail does not converge at fast
 START_STEP = 5e-9  # s, T/200; at 20 ns ngspice stops in the clipped state after a 1 us ramp (timestep too small)
@@ -333,17 +333,17 @@ def ramp_state(condition, name, lines):
     return lines
 
 
-def start_run(condition, case, amplitude):
+def start_run(condition, case, amplitude, ramped=None, window=START_SHORT):
     """One start, timed from its own time 0; the amplitude that it is judged on comes from the saved state.
 
-    The 1 ms ramp runs first on its own, and its last point starts the timed run on a full supply,
-    so it is timed from the end of the ramp; an all-rail start is timed from its release. A start
-    that has passed within START_SHORT is judged there; any other runs again over the whole window,
-    so that a failed start gives its length.
+    The 1 ms ramp runs first on its own, or is already running as the future ramped, and its last
+    point starts the timed run on a full supply, so it is timed from the end of the ramp; an all-rail
+    start is timed from its release. A start that has passed within window is judged there; any
+    other runs again over the whole window, so that a failed start gives its length.
     """
     name, supply, lines, ramp, release = case
     if ramp:
-        lines = ramp_state(condition, name, lines)
+        lines = ramped.result() if ramped else ramp_state(condition, name, lines)
     def timed(folder, window):
         record = simulate_halving(condition, folder, lambda step: deck(condition, supply, release + window, 0.0,
                                                                        lines + [START_SOLVER], step=step),
@@ -351,23 +351,25 @@ def start_run(condition, case, amplitude):
         kept = record.time >= release
         return record.time[kept] - release, record.signal("v02")[kept]
 
-    time, v02 = timed("start_" + name, START_SHORT)
-    if not passed_within(time, v02, amplitude):
+    time, v02 = timed("start_" + name, window)
+    if window < START_WINDOW and not passed_within(time, v02, amplitude):
         time, v02 = timed("start_%s_whole" % name, START_WINDOW)
     return (name,) + judged_start(time, v02, amplitude)
 
 
 def startup(condition):
-    """The worst of the four starts. The 1 µs ramp runs first, and where it fails it gives the window
-    length, which no other start can exceed, so the other three are not run."""
+    """The worst of the four starts. The 1 µs ramp is timed first, over the whole window at once, and where
+    it fails it gives the window length, which no other start can exceed, so the other three are not
+    timed. The 1 ms ramp's own run, the longest, needs nothing from it and runs beside it from the start."""
     _, amplitude = read_state(state_path(condition.corner, condition.vdd, condition.temp))
     first, *others = start_cases(condition.vdd)
-    results = [start_run(condition, first, amplitude)]
-    if results[0][4]:
-        print("startup: %s fails, so the worst is its window and the other starts are not run" % first[0])
-    else:
-        with ThreadPoolExecutor(max_workers=len(others)) as pool:
-            results += list(pool.map(lambda case: start_run(condition, case, amplitude), others))
+    with ThreadPoolExecutor(max_workers=len(others) + 1) as pool:
+        ramped = {case[0]: pool.submit(ramp_state, condition, case[0], case[2]) for case in others if case[3]}
+        results = [start_run(condition, first, amplitude, window=START_WINDOW)]
+        if results[0][4]:
+            print("startup: %s fails, so the worst is its window and the other starts are not timed" % first[0])
+        else:
+            results += list(pool.map(lambda case: start_run(condition, case, amplitude, ramped.get(case[0])), others))
     figures = [("settled_amplitude_v", amplitude)]
     for name, seconds, end, settle, reason in results:
         figures += [("startup_us_%s" % name, seconds * 1e6), ("settle_us_%s" % name, settle * 1e6),
@@ -486,8 +488,11 @@ def where_stopped(folder):
             "%.3f V to %.3f V" % (time[-1] * 1e6, MC_STOP_SPAN * 1e6, ", ".join(swings), level.min(), level.max()))
 
 
-# A run that ngspice stops is repeated at half the step, and then with Gear integration at that step.
-MC_RERUNS = (("", START_STEP / 2), (".option method=gear", START_STEP / 2))
+# A run that ngspice stops is repeated with Gear integration at the same step, and then with Gear at half
+# the step. Gear damps the numerical ringing at the clipped start where the trapezoidal runs stop, and a
+# rerun at the same step costs one run where one at half the step costs two.
+MC_RERUNS = (("mc_gear", ".option method=gear", START_STEP),
+             ("mc_gear_half_step", ".option method=gear", START_STEP / 2))
 
 
 def mismatch(condition):
@@ -501,7 +506,7 @@ def mismatch(condition):
     condition.netlist = netlist
     supply = "pwl(0 0 %g %g)" % (FAST_RAMP, condition.vdd)
     stops = []
-    for name, (option, step) in zip(("mc", "mc_half_step", "mc_gear"), (("", START_STEP),) + MC_RERUNS):
+    for name, option, step in (("mc", "", START_STEP),) + MC_RERUNS:
         solver = [MC_SOLVER] + ([option] if option else [])
         text = deck(condition, supply, MC_WINDOW, 0.0, solver, step=step, extra=["wrdata hold.data v(xdut.xlim.hold)"])
         try:
