@@ -224,7 +224,9 @@ A sample with V02's DC level above VMID meets the ceiling of OTRA2's class-A out
 CI time
 -------
 
-The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner, about 12 minutes of one core, and it starts only after the 1 µs ramp has passed. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not run. The mismatch rows add twelve runs of 210 µs, each 10 to 25 minutes of one core as the machine is shared. With them, ``signoff run signoff/otra_quad_osc.toml`` at commit ebca688 took 2256 s in its spec stage and 702 s for the fault, on this machine while up to four mismatch runs of another command shared it for the first few minutes.
+The oscillator's configuration ran for 1488 s in its spec stage at commit 7419b6d on this machine (8 cores, with signoff running every run in parallel), against about 190 s before the oscillator's benches were added (commit 5255b74). The start-up bench takes most of it. Its 1 ms ramp alone is 0.7 ms of simulation at 10 ns steps at each corner. The R4 and R5 swap fault runs the start-up row once more, and there the 1 µs ramp fails over its whole window, so the other starts are not timed. The mismatch rows add twelve runs of 210 µs, each 10 to 25 minutes of one core as the machine is shared. With them, ``signoff run signoff/otra_quad_osc.toml`` at commit ebca688 took 2256 s in its spec stage and 702 s for the fault, on this machine while up to four mismatch runs of another command shared it for the first few minutes.
+
+With sixteen mismatch runs the bench no longer fit. ``signoff run signoff/otra_quad_osc.toml --only spec`` at commit 028460f, on this machine with one other ngspice run beside it, started the benches in the order of the rows that use them, so the mismatch runs, whose rows came last, began 31 minutes in. The start-up bench timed the 1 µs ramp first, for 14 minutes under that load, and its 1 ms ramp then ran from 16 minutes in until signoff stopped the bench at its 50 minutes, at all three corners. The 1 ms ramp at fast alone ran for more than 17 minutes on a quiet machine. So the mismatch rows now come first among the rows, the 1 ms ramp runs beside the 1 µs ramp from the start (Benches, startup), a stopped mismatch run is repeated under Gear at 5 ns before 2.5 ns (Benches, osc_mc), and the start-up bench has 90 minutes.
 
 Large signal
 ============
